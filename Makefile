@@ -1,0 +1,36 @@
+PYTHON ?= python3
+BENCHES := function droop margin calibration power xt_a xt_b
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SOURCES := $(wildcard rom256/*.py) $(wildcard tests/cases/*.hex)
+
+.PHONY: all netlists cases read test unit signoff clean
+
+all: build/rom_cal.vvp netlists
+
+build/rom_cal.vvp: rtl/rom_cal.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+netlists: build/.netlists
+
+build/.netlists: $(SOURCES)
+	$(PYTHON) -m rom256.build $(BENCHES)
+	touch $@
+
+# The images are written by rom256.cases and committed; this rewrites them.
+cases:
+	$(PYTHON) -m rom256.cases tests/cases
+
+read: all
+	$(PYTHON) -m rom256.simulate read
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,15 @@
+cell current and leakage
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.param vdd=1.2
+vd bl 0 {vdd}
+vw wl 0 {vdd}
+vo blo 0 {vdd}
+x0 bl wl 0 rom_cell0
+xoff blo 0 0 rom_cell0
+.control
+op
+let icell = -i(vd)*1e6
+let ileak = -i(vo)*1e9
+print icell ileak
+.endc
+.end

@@ -1,0 +1,16 @@
+ROM256 droop: calibrate, then one read of bitline 6 beside discharging lines
+.include ../sp/rom_core.sp
+.include ../build/droop/rom_array.sp
+.include ../build/droop/rom256.sp
+.include ../build/droop/stimulus.sp
+.options method=gear reltol=1e-3 xtrtol=7
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(rst_n) v(ready) v(range) v(dout0) v(dout1) v(dout2) v(dout3) v(xrom.sae) v(xrom.xcore.saed) v(xrom.bl6) v(xrom.wl3)
+tran 0.1n 205n
+wrdata waves.txt v(clk) v(rst_n) v(ready) v(range) v(dout0) v(dout1) v(dout2) v(dout3) v(xrom.sae) v(xrom.xcore.saed) v(xrom.bl6) v(xrom.wl3)
+.endc
+.end

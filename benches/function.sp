@@ -1,0 +1,16 @@
+ROM256 function: calibrate, then read all 64 addresses of the function image
+.include ../sp/rom_core.sp
+.include ../build/function/rom_array.sp
+.include ../build/function/rom256.sp
+.include ../build/function/stimulus.sp
+.options method=gear reltol=1e-3 xtrtol=7
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(rst_n) v(ready) v(range) v(dout0) v(dout1) v(dout2) v(dout3) v(xrom.sae) v(xrom.xcore.saed) v(xrom.y0) v(xrom.y1) v(xrom.y2) v(xrom.y3) v(xrom.ys) v(xrom.pre_e_n) v(xrom.pre_o_n) v(xrom.pre_r_n)
+tran 0.1n 825n
+wrdata waves.txt v(clk) v(rst_n) v(ready) v(range) v(dout0) v(dout1) v(dout2) v(dout3) v(xrom.sae) v(xrom.xcore.saed) v(xrom.y0) v(xrom.y1) v(xrom.y2) v(xrom.y3) v(xrom.ys) v(xrom.pre_e_n) v(xrom.pre_o_n) v(xrom.pre_r_n)
+.endc
+.end

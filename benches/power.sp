@@ -1,0 +1,16 @@
+ROM256 supply current: calibrate, then 8 reads of the all-0 image at 100 MHz
+.include ../sp/rom_core.sp
+.include ../build/power/rom_array.sp
+.include ../build/power/rom256.sp
+.include ../build/power/stimulus.sp
+.options method=gear reltol=1e-3 xtrtol=7
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(rst_n) v(ready) v(range) v(dout0) v(dout1) v(dout2) v(dout3) v(xrom.sae) v(xrom.xcore.saed) i(vddm)
+tran 0.1n 265n
+wrdata waves.txt v(clk) v(rst_n) v(ready) v(range) v(dout0) v(dout1) v(dout2) v(dout3) v(xrom.sae) v(xrom.xcore.saed) i(vddm)
+.endc
+.end

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation, against the
+specification's limits. Each finding below is a failing case worked through the plan, the fix that
+went into the architecture, and what now covers it. A second reading of the plan added the cases
+D1 and D2 at the end. Where a row names a bench, its figures are in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At SAE the StrongARM tail pulls its common source down by about 0.6 V. Through the input
+       pair's gate capacitance this kicks an isolated 12 fF data line down by 110 to 190 mV while
+       VREF, on 1 pF, moves about 10 mV. A read of 1 is then misread and calibration lands low.
+     - serious
+     - Each sense amplifier compares its data line with a reference line (rom_refline) that is a
+       copy of one mux path and data line, following VREF or VCAL until SAE and isolated on the
+       same edge. The amplifier fires about 0.2 ns after SAE, once both lines float, so the kick
+       and the switch injection meet equal capacitance.
+     - benches/sa_trip.sp, the trip point with a real data line on INP and a reference line on
+       INN, at every corner (project row sa_trip_residual); rows function, xt_patterns and
+       replica_swing.
+   * - R2
+     - Bitline precharge returning in the same event as the mux opening lifts the data line of a
+       read-0 by about 130 mV under a deciding amplifier (worst at fs_hot).
+     - serious
+     - Clamps and data-line precharge return only at CLK fall, after every mux and reference gate
+       has opened on SAE and DOUT is latched. CLK stays high at least the clock-to-data time.
+     - function bench figure mux_to_clamp_ns at every corner, held positive by the project row
+       mux_clamp_gap; rows function and xt_patterns.
+   * - R3
+     - Two macros, each with its own calibration logic through d_cosim and Icarus, in one deck.
+       The second Icarus engine in one ngspice process stops with the VVP reuse error, so the
+       crosstalk bench prints nothing.
+     - serious
+     - xt64 is a command bench (rom256.simulate) that runs one ngspice process for each crosstalk
+       image. Every deck holds exactly one d_cosim device.
+     - rows xt_patterns, xt_reads and clock_to_data.
+   * - R4
+     - rom_blload as seven separate off devices per 0-cell gives 1,900 to 2,800 devices, about
+       40 minutes of CI.
+     - moderate
+     - One kit sg13_lv_nmos per column with m = 7 x zeros and one cell's drain area and perimeter,
+       none for a column with no 0-cell.
+     - benches/blload_check.sp against 112 repeated cells (run once, recorded in the design
+       notes); CPU per cycle and CI time in the README.
+   * - R5
+     - The kit's sf corner is a half skew, so sf_hot is not the slowest cell, and no row held
+       slow-hot or the shortest pulse at fast-cold.
+     - moderate
+     - ss_hot is one of the five corners, and replica_swing_fast_cold holds ff at 1.32 V and
+       -40 C.
+     - every row at ss_hot; row replica_swing_fast_cold.
+   * - R6
+     - A released 10 um clamp couples its channel charge and overlap onto the floating line. Droop
+       measured from VDD then comes out negative, and the replica swing is misread.
+     - moderate
+     - Droop and swing are measured from the line's level when its wordline starts to rise. A
+       3 um dummy PMOS on the bitline, driven in antiphase, takes back most of the charge.
+     - benches/prechg_step.sp at every corner (project row clamp_release_step); rows
+       victim_droop and replica_swing.
+   * - R7
+     - If every trial overshoots, or none does, the search ends on code 0 or 31 and the swing is
+       bounded on one side only, with no sign of it.
+     - moderate
+     - RANGE rises with READY when the search ends on a rail code. The calibration bench prints
+       the landed code and RANGE.
+     - calibration bench (land_code, range_flag); benches/cal_cosim.sp runs a saturating search
+       through d_cosim. The self-checking logic bench is not built yet (pending).
+   * - R8
+     - clock_to_data is timed on DOUT edges, so a timed read whose bits equal the previous word's
+       moves no output and goes untimed.
+     - moderate
+     - Every timed read of the crosstalk sequence follows the read whose word is nearest its
+       complement, and the measurement fails if a timed read toggles no bit.
+     - tests/test_schedule.py and tests/test_measure.py; xt64 clock_to_data.
+   * - R9
+     - The replica's clamp and pass gate followed no stated control, so calibration at the other
+       parity lands on code 31. The RST_N release was not synchronised for logic that uses both
+       clock edges.
+     - moderate
+     - The replica has its own clamp control PRE_R_N and its pass gate follows YS, both on every
+       read. rom_cal synchronises the RST_N release with two flops.
+     - calibration bench, whose calibration reads alternate A0; benches/cal_cosim.sp (reset in
+       mid-search). The logic reset test is not built yet (pending).
+   * - D1
+     - Every bench calibrates at the corner where it reads, so supply and temperature drift after
+       start-up are never tested. A pulse that tracks the cell as C VDD / I gives a swing
+       proportional to VDD: calibrated at 1.32 V to 275 mV, read at 1.08 V, the swing is 225 mV
+       and read-0 margin about 69 mV before any temperature mistracking.
+     - serious
+     - The pulse delay is starved by cell-like devices so that it tracks the cell current, and
+       rows are planned that apply the trim landed at one extreme to reads at the opposite one.
+     - not built yet: listed in signoff/pending (drift rows).
+   * - D2
+     - Crosstalk and clock-to-data never run on the extracted core, and droop is split between
+       the schematic macro and a core-alone bench, so a layout coupling adds to the budgeted
+       wire droop unseen.
+     - moderate
+     - Once rom_core is drawn, xt64 and droop run with its extracted netlist together with
+       rom_array, rom_blload and rom_wires, and the core's own bench carries the same array load.
+     - not built yet: the layout and its configuration are listed in signoff/pending.

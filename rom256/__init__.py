@@ -1,0 +1,1 @@
+"""ROM256 code images, netlist generation, read schedules and waveform measurements."""

@@ -1,0 +1,63 @@
+"""Netlists, stimulus and read schedule of every macro bench: python3 -m rom256.build [BENCH ...]."""
+
+import sys
+from pathlib import Path
+
+from .generate import generate
+from .image import ImageError
+from .patterns import crosstalk_images, droop_image, margin_image
+from .schedule import (calibration_schedule, crosstalk_schedule, function_schedule, power_schedule,
+                       single_read_schedule, stimulus)
+
+CASES = Path("tests/cases")
+BENCHES = ["function", "droop", "margin", "calibration", "power", "xt_a", "xt_b"]
+IMAGES = {"function": "function", "droop": "droop", "margin": "margin", "calibration": "function",
+          "power": "allzero", "xt_a": "xt_a", "xt_b": "xt_b"}
+
+
+def schedule_for(bench, image, words):
+    if bench == "function":
+        return function_schedule(image, words)
+    if bench == "droop":
+        _, (row, select) = droop_image()
+        schedule = single_read_schedule("droop", image, words, row, select)
+        schedule.notes["victim"] = 6
+        return schedule
+    if bench == "margin":
+        _, (row, select) = margin_image()
+        return single_read_schedule("margin", image, words, row, select)
+    if bench == "calibration":
+        return calibration_schedule(image, words)
+    if bench == "power":
+        return power_schedule(image, words)
+    _, reads = crosstalk_images()[bench]
+    return crosstalk_schedule(bench, image, words, reads)
+
+
+def build(bench, root=Path("build")):
+    image = CASES / f"{IMAGES[bench]}.hex"
+    folder = root / bench
+    words = generate(image, folder)
+    schedule = schedule_for(bench, str(image), words)
+    schedule.save(folder / "schedule.json")
+    (folder / "stimulus.sp").write_text(stimulus(schedule, folder))
+    return schedule
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        for bench in argv or BENCHES:
+            if bench not in BENCHES:
+                print(f"error: no bench {bench} (benches: {' '.join(BENCHES)})", file=sys.stderr)
+                return 2
+            schedule = build(bench)
+            print(f"build/{bench}: {schedule.cycles} cycles, {schedule.cycles * schedule.period_ns:g} ns")
+    except ImageError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

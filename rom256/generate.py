@@ -1,0 +1,108 @@
+"""Array and top netlists of ROM256 for one code image."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from .image import COLUMNS, ROWS, ImageError, cell_bits, read_image, zeros_per_column
+
+BITLINES = [f"BL{column}" for column in range(COLUMNS)]
+WORDLINES = [f"WL{row}" for row in range(ROWS)]
+TRIM = [f"TRIM{bit}" for bit in range(5)]
+TOP_PORTS = ["CLK", "RST_N", "A0", "A1", "A2", "A3", "A4", "A5", "VREF", "VCAL",
+             "DOUT0", "DOUT1", "DOUT2", "DOUT3", "READY", "RANGE", "VDD", "VSS"]
+CONTROLS = ["PRE_E_N", "PRE_E", "PRE_O_N", "PRE_O", "PRE_R_N", "PRE_R",
+            "Y0", "Y1", "Y2", "Y3", "YB0", "YB1", "YB2", "YB3", "YS", "YSB", "PCD_N"]
+SENSE_LINES = ["DL0", "DL1", "DL2", "DL3", "DLR", "REF0", "REF1", "REF2", "REF3", "REFC"]
+
+
+def array_netlist(words, source):
+    bits = cell_bits(words)
+    lines = [f"* rom_array for {source}, written by rom256.generate",
+             ".subckt rom_array " + " ".join(BITLINES + ["BLR"] + WORDLINES + ["VSS"])]
+    for row in range(ROWS):
+        lines.append("")
+        lines.append(f"* row {row}")
+        for column in range(COLUMNS):
+            cell = "rom_cell1" if bits[row][column] else "rom_cell0"
+            lines.append(f"XR{row}C{column} BL{column} WL{row} VSS {cell}")
+        lines.append(f"XR{row}CR BLR WL{row} VSS rom_cell0")
+    lines.append("")
+    lines.append("* rows 16 to 127")
+    for column, zeros in enumerate(zeros_per_column(bits)):
+        if zeros:
+            lines.append(f"XLOAD{column} BL{column} VSS rom_blload zeros={zeros}")
+    lines.append(f"XLOADR BLR VSS rom_blload zeros={ROWS}")
+    lines.append(".ends rom_array")
+    return "\n".join(lines) + "\n"
+
+
+def calibration_logic(vvp):
+    """rom_cal through d_cosim and Icarus, its outputs buffered by kit cells."""
+    outputs = TRIM + ["READY", "RANGE"]
+    # Icarus fills a vector port MSB first, so TRIM4 leads the output vector.
+    order = TRIM[::-1] + ["READY", "RANGE"]
+    digital = {name: f"dig_{name.lower()}" for name in outputs}
+    analog = {name: f"{name.lower()}_dac" for name in outputs}
+    lines = [
+        "* calibration logic",
+        "ACALIN [CLK RST_N CAL_CMP] [dig_clk dig_rst_n dig_cmp] rom_cal_in",
+        f"ACAL [dig_clk dig_rst_n dig_cmp] [{' '.join(digital[name] for name in order)}] rom_cal_logic",
+        f"ACALOUT [{' '.join(digital[name] for name in outputs)}] [{' '.join(analog[name] for name in outputs)}] rom_cal_out",
+        ".model rom_cal_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p)",
+        f'.model rom_cal_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
+        ".model rom_cal_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)",
+        "",
+        "* Every logic output reaches the analog blocks through a kit buffer, so each sees a transistor edge.",
+    ]
+    for name in outputs:
+        lines.append(f"XB{name} {name} {analog[name]} VDD VSS sg13g2_buf_1")
+    return lines
+
+
+def top_netlist(source, vvp):
+    lines = [f"* rom256 for {source}, written by rom256.generate",
+             ".subckt rom256 " + " ".join(TOP_PORTS),
+             "",
+             "* control, decode and timing",
+             "XCTRL CLK A0 A1 A2 A3 A4 A5 SAE CLKI RA2 RA3 RA4 RA5 " + " ".join(CONTROLS) + " VDD VSS rom_ctrl",
+             "XDEC RA2 RA3 RA4 RA5 WLEN " + " ".join(WORDLINES) + " VDD VSS rom_rowdec",
+             "XPULSE CLKI " + " ".join(TRIM) + " WLEN SAE VDD VSS rom_pulsegen",
+             "",
+             "* array, its 128-row load and wires",
+             "XARRAY " + " ".join(BITLINES + ["BLR"] + WORDLINES) + " VSS rom_array",
+             "XWIRES " + " ".join(BITLINES + ["BLR"] + WORDLINES + SENSE_LINES) + " VDD VSS rom_wires",
+             "",
+             "* periphery",
+             "XCORE " + " ".join(BITLINES + ["BLR"] + CONTROLS) + " SAE READY VREF VCAL DOUT0 DOUT1 DOUT2 DOUT3 CAL_CMP "
+             + " ".join(SENSE_LINES) + " VDD VSS rom_core",
+             ""]
+    lines += calibration_logic(vvp)
+    lines.append(".ends rom256")
+    return "\n".join(lines) + "\n"
+
+
+def generate(image, folder, vvp="$ROOT/build/rom_cal.vvp"):
+    words = read_image(image)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "rom_array.sp").write_text(array_netlist(words, image))
+    (folder / "rom256.sp").write_text(top_netlist(image, vvp))
+    return words
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rom256.generate", description=__doc__)
+    parser.add_argument("image", help="code image, tests/cases/NAME.hex")
+    parser.add_argument("folder", help="output folder, build/NAME")
+    arguments = parser.parse_args(argv)
+    try:
+        generate(arguments.image, arguments.folder)
+    except ImageError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,196 @@
+"""Figures of the macro benches, taken from the waveforms of one run against its read schedule."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from .schedule import load
+from .waves import WaveError, read_wrdata
+
+DOUT = ["dout0", "dout1", "dout2", "dout3"]
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def ready_time(waves, schedule, vdd):
+    release = schedule.resets[-1][1] if schedule.resets else 2
+    start = release * schedule.period_ns * 1e-9
+    when = waves.cross("ready", vdd / 2, True, start)
+    if when is None:
+        raise MeasureError("READY never rose after the reset release")
+    return release, when
+
+
+def calibration_cycles(waves, schedule, vdd):
+    """CLK rising edges from the reset release to READY, READY's own edge included."""
+    release, when = ready_time(waves, schedule, vdd)
+    return sum(1 for cycle in range(release, schedule.cycles) if schedule.rise_ns(cycle) * 1e-9 <= when)
+
+
+def word_read(waves, schedule, cycle, vdd):
+    """DOUT just before the clock falls."""
+    time = (schedule.rise_ns(cycle) + 0.48 * schedule.period_ns) * 1e-9
+    return sum((waves.at(name, time) > vdd / 2) << bit for bit, name in enumerate(DOUT))
+
+
+def read_errors(waves, schedule, vdd):
+    _, ready = ready_time(waves, schedule, vdd)
+    errors = 0
+    for cycle in schedule.reads:
+        if schedule.rise_ns(cycle) * 1e-9 < ready:
+            raise MeasureError(f"cycle {cycle} is a compared read before READY")
+        errors += word_read(waves, schedule, cycle, vdd) != schedule.expected(cycle)
+    return errors, len(schedule.reads)
+
+
+def held_changes(waves, schedule, vdd):
+    """DOUT edges between the reset release and READY: the outputs must hold while calibrating."""
+    release, ready = ready_time(waves, schedule, vdd)
+    start = release * schedule.period_ns * 1e-9
+    changes = 0
+    for name in DOUT:
+        for rising in (True, False):
+            time = start
+            while (time := waves.cross(name, vdd / 2, rising, time, ready)) is not None:
+                changes += 1
+                time += 1e-12
+    return changes
+
+
+def mux_to_clamp(waves, schedule, vdd):
+    """The shortest time from the last mux or reference gate opening to the first clamp turning on."""
+    gaps = []
+    for cycle in schedule.timed:
+        rise = schedule.rise_ns(cycle) * 1e-9
+        stop = rise + schedule.period_ns * 1e-9
+        opened = [waves.cross(name, 0.25 * vdd, False, rise, stop) for name in ("xrom.y0", "xrom.y1", "xrom.y2", "xrom.y3", "xrom.ys")]
+        clamped = [waves.cross(name, 0.75 * vdd, False, rise, stop) for name in ("xrom.pre_e_n", "xrom.pre_o_n", "xrom.pre_r_n")]
+        opened, clamped = [t for t in opened if t is not None], [t for t in clamped if t is not None]
+        if len(opened) < 2 or not clamped:
+            raise MeasureError(f"cycle {cycle}: the mux select or the clamp controls never switched")
+        gaps.append(min(clamped) - max(opened))
+    return min(gaps) * 1e9
+
+
+def clock_to_data(waves, schedule, vdd):
+    """Clock rise to the last toggling output bit, worst timed read. Each timed read must toggle a bit."""
+    worst = 0.0
+    period = schedule.period_ns * 1e-9
+    for cycle in schedule.timed:
+        before = schedule.expected(cycle - 1)
+        now = schedule.expected(cycle)
+        if before == now:
+            raise MeasureError(f"cycle {cycle}: the timed read toggles no output bit")
+        clock = waves.cross("clk", vdd / 2, True, (schedule.rise_ns(cycle) - 1) * 1e-9)
+        if clock is None:
+            raise MeasureError(f"cycle {cycle}: no clock edge")
+        for bit in range(4):
+            if (before ^ now) >> bit & 1:
+                when = waves.cross(DOUT[bit], vdd / 2, bool(now >> bit & 1), clock, clock + period / 2)
+                worst = max(worst, period if when is None else when - clock)
+    return worst * 1e9
+
+
+def sense_time(waves, schedule, cycle, vdd, node="xrom.xcore.saed"):
+    rise = schedule.rise_ns(cycle) * 1e-9
+    when = waves.cross(node, vdd / 2, True, rise, rise + schedule.period_ns * 1e-9)
+    if when is None:
+        raise MeasureError(f"cycle {cycle}: {node} never rose")
+    return when
+
+
+def margins(waves, schedule, vdd):
+    """Input difference at sense enable, for every bit of the timed read: the worst read-1 and read-0."""
+    cycle = schedule.timed[0]
+    when = sense_time(waves, schedule, cycle, vdd)
+    word = schedule.expected(cycle)
+    ones, zeros = [], []
+    for bit in range(4):
+        difference = waves.at(f"xrom.dl{bit}", when) - waves.at(f"xrom.ref{bit}", when)
+        (ones if word >> bit & 1 else zeros).append(difference)
+    if not ones or not zeros:
+        raise MeasureError(f"the timed word {word:X} does not hold both a 1 and a 0")
+    return min(ones) * 1e3, -max(zeros) * 1e3
+
+
+def line_droop(waves, schedule, vdd, line, row):
+    """Largest fall of a line below its level at the wordline's rise, up to sense enable, its fall
+    at sense enable, and its level at the wordline's rise above the supply (the release step)."""
+    cycle = schedule.timed[0]
+    rise = schedule.rise_ns(cycle) * 1e-9
+    start = waves.cross(f"xrom.wl{row}", 0.1 * vdd, True, rise, rise + schedule.period_ns * 1e-9)
+    if start is None:
+        raise MeasureError(f"cycle {cycle}: WL{row} never rose")
+    stop = sense_time(waves, schedule, cycle, vdd, "xrom.sae")
+    reference = waves.at(line, start)
+    return (reference - waves.lowest(line, start, stop)) * 1e3, (reference - waves.at(line, stop)) * 1e3, (reference - vdd) * 1e3
+
+
+def trim_code(waves, time, vdd):
+    return sum((waves.at(f"xrom.trim{bit}", time) > vdd / 2) << bit for bit in range(5))
+
+
+def supply_current(waves, schedule):
+    first = schedule.timed[0]
+    start = schedule.rise_ns(first) * 1e-9
+    stop = start + len(schedule.timed) * schedule.period_ns * 1e-9
+    name = "i(vddm)" if "i(vddm)" in waves.signals else "vddm#branch"
+    return -waves.mean(name, start, stop) * 1e6
+
+
+def figures(bench, waves, schedule, vdd):
+    if waves.end < (schedule.cycles + 0.5) * schedule.period_ns * 1e-9 * 0.999:
+        raise MeasureError(f"the run ends at {waves.end * 1e9:.1f} ns, before the schedule's {schedule.cycles} cycles")
+    found = {"cycles": calibration_cycles(waves, schedule, vdd)}
+    if bench == "function":
+        found["errors"], found["reads"] = read_errors(waves, schedule, vdd)
+        found["mux_to_clamp_ns"] = mux_to_clamp(waves, schedule, vdd)
+        found["held_changes"] = held_changes(waves, schedule, vdd)
+    elif bench == "droop":
+        found["victim_droop_mv"], found["victim_at_sense_mv"], found["release_step_mv"] = line_droop(
+            waves, schedule, vdd, f"xrom.bl{schedule.notes['victim']}", schedule.notes["row"])
+        found["errors"], _ = read_errors(waves, schedule, vdd)
+    elif bench == "margin":
+        found["read1_mv"], found["read0_mv"] = margins(waves, schedule, vdd)
+    elif bench == "calibration":
+        cycle = schedule.timed[0]
+        found["replica_swing_mv"] = line_droop(waves, schedule, vdd, "xrom.blr", schedule.notes["row"])[1]
+        found["land_code"] = trim_code(waves, sense_time(waves, schedule, cycle, vdd, "xrom.sae"), vdd)
+        found["range_flag"] = int(waves.at("range", waves.end) > vdd / 2)
+    elif bench == "power":
+        found["supply_ua"] = supply_current(waves, schedule)
+        found["errors"], found["reads"] = read_errors(waves, schedule, vdd)
+    elif bench.startswith("xt"):
+        found["errors"], found["reads"] = read_errors(waves, schedule, vdd)
+        found["clock_to_data_ns"] = clock_to_data(waves, schedule, vdd)
+    else:
+        raise MeasureError(f"no bench {bench}")
+    for name, value in found.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+    return found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m rom256.measure BENCH  (in a signoff post, with SIGNOFF_DIR and SIGNOFF_VDD set)", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        found = figures(bench, read_wrdata(folder / "waves.txt"), load(Path("build") / bench / "schedule.json"), vdd)
+    except (KeyError, MeasureError, WaveError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,180 @@
+"""Read schedules of the macro benches and the stimulus decks that drive them.
+
+Cycle n has its CLK rise at (n + 0.5) T and its fall at (n + 1) T. Addresses and RST_N change at
+falling edges, half a period ahead of the rise that uses them. RST_N is released at the fall that
+ends cycle RELEASE - 1, and the first valid read is cycle RELEASE + 16, the last cycle that the
+calibration may take.
+"""
+
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+PERIOD_NS = 10.0
+EDGE_NS = 0.1
+RELEASE = 2
+FIRST_READ = RELEASE + 16
+
+
+@dataclass
+class Schedule:
+    name: str
+    image: str
+    words: list
+    addresses: list                      # one a cycle
+    timed: list = field(default_factory=list)   # cycles that a bench times or measures
+    compared: list = field(default_factory=list)  # cycles whose words are compared, the timed ones if empty
+    notes: dict = field(default_factory=dict)
+    resets: list = field(default_factory=list)  # (low from cycle, released at cycle)
+    period_ns: float = PERIOD_NS
+
+    @property
+    def cycles(self):
+        return len(self.addresses)
+
+    def rise_ns(self, cycle):
+        return (cycle + 0.5) * self.period_ns
+
+    @property
+    def reads(self):
+        return self.compared or self.timed
+
+    def expected(self, cycle):
+        return self.words[self.addresses[cycle]]
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+
+def load(path):
+    return Schedule(**json.loads(Path(path).read_text()))
+
+
+def calibration_addresses():
+    """Calibration reads alternate the parity, so the replica must release on both."""
+    return [cycle % 2 for cycle in range(FIRST_READ)]
+
+
+def complement_before(words, address):
+    """The address whose word toggles the most bits of the timed word, and always its bit 0 where it can."""
+    target = words[address]
+    return max((a for a in range(64) if a != address), key=lambda a: (bin(words[a] ^ target).count("1"), -a))
+
+
+def timed_sequence(words, timed):
+    """Each timed read preceded by the read of the word nearest its complement."""
+    addresses, cycles = [], []
+    for address in timed:
+        addresses.append(complement_before(words, address))
+        addresses.append(address)
+    return addresses
+
+
+def function_schedule(image, words):
+    addresses = calibration_addresses() + list(range(64))
+    return Schedule("function", image, words, addresses, timed=list(range(FIRST_READ, len(addresses))))
+
+
+def single_read_schedule(name, image, words, row, select, extra=1):
+    address = row * 4 + select
+    addresses = calibration_addresses() + timed_sequence(words, [address]) + [address] * (extra - 1)
+    return Schedule(name, image, words, addresses, timed=[FIRST_READ + 1], notes={"row": row, "select": select})
+
+
+def calibration_schedule(image, words):
+    """A reset in mid-search, then a whole search and one read. Cycles count from the second release."""
+    restart = RELEASE + 7
+    addresses = [cycle % 2 for cycle in range(restart + 16)] + [0]
+    schedule = Schedule("calibration", image, words, addresses, timed=[restart + 16],
+                        resets=[(0, RELEASE), (RELEASE + 5, restart)])
+    schedule.notes = {"row": 0, "select": 0, "release": restart}
+    return schedule
+
+
+def power_schedule(image, words, reads=8):
+    addresses = calibration_addresses() + [(3 * n) % 64 for n in range(reads)]
+    return Schedule("power", image, words, addresses, timed=list(range(FIRST_READ, FIRST_READ + reads)))
+
+
+def crosstalk_schedule(name, image, words, pattern_reads, reads=32):
+    """Each pattern read first, then the further rows of the victims' select, up to reads words in
+    all, with a complement read before every timed read."""
+    timed = [row * 4 + select for row, select, _ in pattern_reads]
+    selects = [select for _, select, _ in pattern_reads]
+    for row in range(16):
+        for select in selects:
+            if len(timed) * 2 < reads and row * 4 + select not in timed:
+                timed.append(row * 4 + select)
+    addresses = calibration_addresses() + timed_sequence(words, timed)
+    cycles = [FIRST_READ + 2 * n + 1 for n in range(len(timed))]
+    notes = {"patterns": {",".join(names): FIRST_READ + 2 * n + 1 for n, (_, _, names) in enumerate(pattern_reads)}}
+    return Schedule(name, image, words, addresses, timed=cycles, compared=list(range(FIRST_READ, len(addresses))), notes=notes)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.4g}n {level}" for time, level in points) + ")"
+
+
+def level_wave(levels, period, edge):
+    """A PWL from one logic level per cycle, each taking effect at that cycle's start (a falling edge)."""
+    points = [(0.0, "{vdd}" if levels[0] else "0")]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            start = cycle * period
+            points.append((start, "{vdd}" if levels[cycle - 1] else "0"))
+            points.append((start + edge, "{vdd}" if levels[cycle] else "0"))
+    return pwl(points)
+
+
+def clock_wave(cycles, period, edge):
+    points = [(0.0, "0")]
+    for cycle in range(cycles):
+        rise, fall = (cycle + 0.5) * period, (cycle + 1) * period
+        points += [(rise, "0"), (rise + edge, "{vdd}"), (fall, "{vdd}"), (fall + edge, "0")]
+    return pwl(points)
+
+
+def reset_levels(schedule):
+    levels = [1] * schedule.cycles
+    for low, release in schedule.resets or [(0, RELEASE)]:
+        for cycle in range(low, release):
+            levels[cycle] = 0
+    return levels
+
+
+def stimulus(schedule, netlist_folder):
+    """Sources, bench buffers and loads around one rom256 instance XROM. The bench drivers have their
+    own supply VDDB, so the macro's current is that of its source VDDM alone."""
+    period, edge = schedule.period_ns, EDGE_NS
+    lines = [f"* stimulus of bench {schedule.name}, written by rom256.schedule",
+             "VDDM VDD 0 {vdd}",
+             "VDDB VDDB 0 {vdd}",
+             "",
+             "* references through 1 kohm",
+             "VREFS VREFS 0 {vdd-0.1}",
+             "RREF VREFS VREF 1k",
+             "VCALS VCALS 0 {vdd-0.35}",
+             "RCAL VCALS VCAL 1k",
+             "",
+             "* clock, reset and address, 100 ps edges through kit buffers",
+             f"VCLK CLKS 0 {clock_wave(schedule.cycles, period, edge)}",
+             f"VRST RSTS 0 {level_wave(reset_levels(schedule), period, edge)}"]
+    for bit in range(6):
+        levels = [(address >> bit) & 1 for address in schedule.addresses]
+        lines.append(f"VA{bit} AS{bit} 0 {level_wave(levels, period, edge)}")
+    lines += ["XDCLK CLK CLKS VDDB 0 sg13g2_buf_4",
+              "XDRST RST_N RSTS VDDB 0 sg13g2_buf_2"]
+    lines += [f"XDA{bit} A{bit} AS{bit} VDDB 0 sg13g2_buf_2" for bit in range(6)]
+    lines += ["",
+              "* the macro",
+              "XROM CLK RST_N A0 A1 A2 A3 A4 A5 VREF VCAL DOUT0 DOUT1 DOUT2 DOUT3 READY RANGE VDD 0 rom256",
+              "",
+              "* output loads, 20 fF of wire and a kit gate each"]
+    for name in ["DOUT0", "DOUT1", "DOUT2", "DOUT3", "READY", "RANGE"]:
+        lines.append(f"XW{name} {name} 0 cparasitic c=20f")
+        lines.append(f"XG{name} N{name} {name} VDDB 0 sg13g2_inv_1")
+    return "\n".join(lines) + "\n"
+
+
+def stop_ns(schedule):
+    return schedule.cycles * schedule.period_ns

@@ -1,0 +1,70 @@
+`timescale 1ns/1ps
+
+// Start-up trim search for the wordline pulse. After reset we run a 5-bit
+// successive-approximation search on TRIM, MSB first, one read per trial:
+// the trial code goes out on a CLK falling edge, the next rising edge starts a
+// read with it, and the replica comparator (CAL_CMP) is sampled on the rising
+// edge after that, where a 1 (swing over the reference) clears the trial bit.
+// READY rises with the final code after about 12 cycles, and TRIM then holds.
+module rom_cal (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       CAL_CMP,
+    output logic [4:0] TRIM,
+    output logic       READY,
+    output logic       RANGE
+);
+
+    logic       sync_first;
+    logic       run_n;
+    logic [4:0] trial;
+    logic [4:0] bit_mask;
+    logic       sample_due;
+    logic       done;
+    logic [4:0] decided;
+
+    // Reset synchroniser
+    // RST_N clears at once but is released only on a CLK rising edge, so the
+    // falling-edge registers below always see the release half a cycle early.
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) begin
+            sync_first <= 1'b0;
+            run_n      <= 1'b0;
+        end else begin
+            sync_first <= 1'b1;
+            run_n      <= sync_first;
+        end
+
+    // Search state, rising edge
+    assign decided = CAL_CMP ? (trial & ~bit_mask) : trial;
+
+    always_ff @(posedge CLK or negedge run_n)
+        if (!run_n) begin
+            trial      <= 5'b10000;
+            bit_mask   <= 5'b10000;
+            sample_due <= 1'b0;
+            done       <= 1'b0;
+        end else if (!done) begin
+            sample_due <= !sample_due;
+            if (sample_due) begin
+                trial    <= decided | (bit_mask >> 1);
+                bit_mask <= bit_mask >> 1;
+                done     <= bit_mask[0];
+            end
+        end
+
+    // Outputs, falling edge
+    // TRIM resets to 0, the shortest pulse, so a reset that lands inside a
+    // read can only end that wordline pulse early.
+    always_ff @(negedge CLK or negedge run_n)
+        if (!run_n) begin
+            TRIM  <= 5'd0;
+            READY <= 1'b0;
+            RANGE <= 1'b0;
+        end else begin
+            TRIM  <= trial;
+            READY <= done;
+            RANGE <= done && (trial == 5'd0 || trial == 5'd31);
+        end
+
+endmodule

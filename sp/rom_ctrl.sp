@@ -1,0 +1,63 @@
+* rom_ctrl: address registers, clock buffer, clamp and column-select drivers
+.subckt rom_ctrl CLK A0 A1 A2 A3 A4 A5 SAE CLKI RA2 RA3 RA4 RA5 PRE_E_N PRE_E PRE_O_N PRE_O
++ PRE_R_N PRE_R Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N VDD VSS
+
+* Clock
+xclkbuf CLKI CLK VDD VSS sg13g2_buf_4
+xclkinv clk_b CLKI VDD VSS sg13g2_inv_2
+xtie high VDD VSS sg13g2_tiehi
+
+* Row address registers
+xra2 RA2 CLKI A2 high VDD VSS sg13g2_dfrbpq_1
+xra3 RA3 CLKI A3 high VDD VSS sg13g2_dfrbpq_1
+xra4 RA4 CLKI A4 high VDD VSS sg13g2_dfrbpq_1
+xra5 RA5 CLKI A5 high VDD VSS sg13g2_dfrbpq_1
+
+* Column address latches
+* A0 and A1 go through latches that are open while CLK is low and close on
+* its rise. The column and parity are then settled when CLK rises, so the
+* clamp release does not wait for a clock-to-Q and never glitches onto the
+* other parity.
+xla0 col0 A0 CLKI high VDD VSS sg13g2_dllrq_1
+xla1 col1 A1 CLKI high VDD VSS sg13g2_dllrq_1
+xa0b col0_b col0 VDD VSS sg13g2_inv_1
+xa1b col1_b col1 VDD VSS sg13g2_inv_1
+
+* Parity clamps
+* The NANDs take CLK ahead of the clock buffer, so the release gains the
+* buffer's delay over the wordline, which is timed from CLKI. PRE_E and PRE_O are taken from the
+* clamp line itself, so each dummy falls after its clamp has turned off and
+* its charge lands on the floating line.
+xpre_e pre_e_int CLK col0_b VDD VSS sg13g2_nand2_2
+xpre_en PRE_E_N pre_e_int VDD VSS sg13g2_inv_16 $ 250 fF within 0.1 V of VDD in 0.5 ns at ss_hot
+xpre_ed PRE_E PRE_E_N VDD VSS sg13g2_inv_8 $ 125 fF of dummies, settled before the wordline
+xpre_o pre_o_int CLK col0 VDD VSS sg13g2_nand2_2
+xpre_on PRE_O_N pre_o_int VDD VSS sg13g2_inv_16 $ 250 fF within 0.1 V of VDD in 0.5 ns at ss_hot
+xpre_od PRE_O PRE_O_N VDD VSS sg13g2_inv_8 $ 125 fF of dummies, settled before the wordline
+
+* Replica clamp and data-line precharge
+xpre_rn PRE_R_N clk_b VDD VSS sg13g2_inv_4
+xpre_rd PRE_R PRE_R_N VDD VSS sg13g2_inv_2
+xpcd PCD_N clk_b VDD VSS sg13g2_inv_4
+
+* Select enable
+* sae_seen is set by SAE and held until CLK falls, so the selects cannot come
+* back when SAE falls at the end of the cycle, whichever of CLK and SAE
+* falls first.
+xsae sae_seen sae_seen CLKI SAE VDD VSS sg13g2_a21o_1
+xyen y_en sae_seen SAE clk_b VDD VSS sg13g2_nor3_2 $ five NAND3 inputs, first stage after SAE
+
+* Column and reference selects
+* YS goes through the same NAND3 and inverter as Y0..Y3, so every pass gate
+* opens on the same edge.
+xy0 YB0 y_en col1_b col0_b VDD VSS sg13g2_nand3_1
+xy1 YB1 y_en col1_b col0 VDD VSS sg13g2_nand3_1
+xy2 YB2 y_en col1 col0_b VDD VSS sg13g2_nand3_1
+xy3 YB3 y_en col1 col0 VDD VSS sg13g2_nand3_1
+xys YSB y_en high high VDD VSS sg13g2_nand3_1
+xy0d Y0 YB0 VDD VSS sg13g2_inv_2
+xy1d Y1 YB1 VDD VSS sg13g2_inv_2
+xy2d Y2 YB2 VDD VSS sg13g2_inv_2
+xy3d Y3 YB3 VDD VSS sg13g2_inv_2
+xysd YS YSB VDD VSS sg13g2_inv_2
+.ends rom_ctrl

@@ -1,0 +1,91 @@
+* rom_pulsegen: wordline enable pulse and sense enable
+.subckt rom_pulsegen CLK T0 T1 T2 T3 T4 WLEN SAE VDD VSS
+
+* address-path replica
+* The latch gate lags D by two long-channel inverters, so GO rises through the gate path
+* (as a flop's clock-to-Q does) and falls through the D path soon after CLK falls.
+* The gate lag also keeps D ahead of the closing gate, so GO can never be latched high.
+XCP1 CKN CLK VDD VDD sg13_lv_pmos w=0.6u l=0.8u
+XCN1 CKN CLK VSS VSS sg13_lv_nmos w=0.3u l=0.8u
+XCP2 CKD CKN VDD VDD sg13_lv_pmos w=0.6u l=0.8u
+XCN2 CKD CKN VSS VSS sg13_lv_nmos w=0.3u l=0.8u
+XLAT GO CLK CKD VDD VSS sg13g2_dlhq_1
+
+* WLEN = GO and not DONE
+XGN GON GO VDD VSS sg13g2_inv_1
+XEP1 EMID GON VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XEP2 WLEN DONE EMID VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XEN1 WLEN GON VSS VSS sg13_lv_nmos w=1u l=0.13u
+XEN2 WLEN DONE VSS VSS sg13_lv_nmos w=3u l=0.13u
+
+* starved stage
+* X is discharged through three bitcell-sized devices while WLEN is high, so T_WL follows
+* the cell current. WLEN lets go of X at the end of the pulse, so the keeper must hold it
+* low until GO falls.
+XSP X GO VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XSE X WLEN SRC VSS sg13_lv_nmos w=3u l=0.13u
+XSC SRC VDD VSS VSS sg13_lv_nmos w=0.15u l=0.3u m=3
+XDP DONE X VDD VDD sg13_lv_pmos w=4u l=0.13u
+XDN DONE X VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XK1 X DONE KEEP VSS sg13_lv_nmos w=1u l=0.13u
+XK2 KEEP GO VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* trim load on X
+* Each leg is an NMOS gate on X whose channel is tied to TNk: at VSS it adds its full oxide
+* cap, at VDD only overlap and depletion. Legs are copies of one short unit so they scale
+* exactly, and each TNk driver grows with its leg because the channel current of a large
+* leg lifts a weak driver and made the MSB step negative at ff_hot.
+XTI0 TN0 T0 VDD VSS sg13g2_inv_1
+XTI1 TN1 T1 VDD VSS sg13g2_inv_1
+XTI2 TN2 T2 VDD VSS sg13g2_inv_2
+XTI3 TN3 T3 VDD VSS sg13g2_inv_4
+XTI4 TN4 T4 VDD VSS sg13g2_inv_8
+XC0 TN0 X TN0 VSS sg13_lv_nmos w=0.15u l=1u
+XC1 TN1 X TN1 VSS sg13_lv_nmos w=0.15u l=1u m=2
+XC2 TN2 X TN2 VSS sg13_lv_nmos w=0.15u l=1u m=4
+XC3 TN3 X TN3 VSS sg13_lv_nmos w=0.15u l=1u m=8
+XC4 TN4 X TN4 VSS sg13_lv_nmos w=0.15u l=1u m=16
+
+* wordline replica, same gates and sizes as one rom_rowdec path
+XRN1 WRAN WLEN RM1 VSS sg13_lv_nmos w=1.5u l=0.13u
+XRN2 RM1 VDD RM2 VSS sg13_lv_nmos w=1.5u l=0.13u
+XRN3 RM2 VDD VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XRP1 WRAN WLEN VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XRP2 WRAN VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
+XRP3 WRAN VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
+XRPD WRA WRAN VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2
+XRND WRA WRAN VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+* other three row gates on the predecode line
+XRLN VSS WRA VSS VSS sg13_lv_nmos w=1.4u l=0.13u m=3
+XRLP VDD WRA VDD VDD sg13_lv_pmos w=1.2u l=0.13u m=3
+XNA WRB WRA MID VSS sg13_lv_nmos w=1.4u l=0.13u
+XNB MID VDD VSS VSS sg13_lv_nmos w=1.4u l=0.13u
+XPA WRB WRA VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XPB WRB VDD VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XPD WLR WRB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
+XND WLR WRB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+* 17 cell gates
+XWL VSS WLR VSS VSS sg13_lv_nmos w=0.15u l=0.3u m=17
+
+* arm once the replica wordline has been up
+* ARM keeps SAE from firing before WLR has risen at all, which a short pulse could
+* otherwise allow. Y floats low for the rest of the cycle, so a weak keeper holds it.
+XYP Y GO VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XYN Y WLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XYK Y ARM VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XAP ARM Y VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XAN ARM Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* SAE = CLK and ARM and not WLR
+XRIP WLRN WLR VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XRIN WLRN WLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XSN1 SAEN WLRN S1 VSS sg13_lv_nmos w=2.5u l=0.13u
+XSN2 S1 ARM S2 VSS sg13_lv_nmos w=2.5u l=0.13u
+XSN3 S2 CLK VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+XSP1 SAEN CLK VDD VDD sg13_lv_pmos w=3u l=0.13u
+XSP2 SAEN ARM VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSP3 SAEN WLRN VDD VDD sg13_lv_pmos w=1u l=0.13u
+* driver sized for about 50 fF of sense amplifiers and gating
+XOP SAE SAEN VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XON SAE SAEN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+.ends rom_pulsegen

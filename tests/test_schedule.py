@@ -1,0 +1,69 @@
+import pytest
+
+from rom256.build import BENCHES, IMAGES, schedule_for
+from rom256.cases import images
+from rom256.image import cell_bits, read_image, zeros_per_column
+from rom256.patterns import PATTERNS, crosstalk_images
+from rom256.schedule import FIRST_READ, RELEASE, clock_wave, complement_before, level_wave, timed_sequence
+
+
+def test_committed_images_are_the_generated_ones():
+    for name, (words, _) in images().items():
+        assert read_image(f"tests/cases/{name}.hex") == words, name
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_every_timed_read_toggles_a_bit(bench):
+    words = read_image(f"tests/cases/{IMAGES[bench]}.hex")
+    schedule = schedule_for(bench, "x", words)
+    for cycle in schedule.timed:
+        assert cycle >= FIRST_READ
+        if bench.startswith("xt"):
+            assert schedule.expected(cycle) != schedule.expected(cycle - 1), cycle
+
+
+def test_complement_read_is_the_nearest_complement():
+    words = [0] * 64
+    words[9], words[40], words[41] = 0b1010, 0b0101, 0b0111
+    assert complement_before(words, 9) == 40
+    assert timed_sequence(words, [9]) == [40, 9]
+
+
+def test_crosstalk_images_hold_every_pattern_worst_read():
+    found = set()
+    for words, reads in crosstalk_images().values():
+        bits = cell_bits(words)
+        zeros = zeros_per_column(bits)
+        for row, select, names in reads:
+            victims = [4 * k + select for k in range(4)]
+            for name in names:
+                aggressors, victim = PATTERNS[name]
+                match = [v for v in victims if zeros[v] == victim and bits[row][v] == 1
+                         and all(zeros[a] == aggressors and (aggressors == 0 or bits[row][a] == 0)
+                                 for a in (v - 2, v + 2) if 0 <= a < 16)]
+                assert match, (name, row, select)
+                found.add(name)
+    assert found == set(PATTERNS)
+
+
+def test_waves_have_real_edges():
+    clock = clock_wave(2, 10.0, 0.1)
+    assert "5n 0 5.1n {vdd} 10n {vdd} 10.1n 0" in clock
+    assert level_wave([0, 0, 1], 10.0, 0.1) == "pwl(0n 0 20n 0 20.1n {vdd})"
+
+
+def test_reset_release_and_first_read():
+    words = read_image("tests/cases/function.hex")
+    schedule = schedule_for("function", "x", words)
+    assert schedule.timed[0] == FIRST_READ == RELEASE + 16
+    assert sorted(schedule.addresses[cycle] for cycle in schedule.timed) == list(range(64))
+
+
+def test_crosstalk_sequence_compares_64_words():
+    reads = 0
+    for bench in ("xt_a", "xt_b"):
+        schedule = schedule_for(bench, "x", read_image(f"tests/cases/{bench}.hex"))
+        assert len(schedule.timed) == 16
+        assert all(cycle - 1 in schedule.reads for cycle in schedule.timed)
+        reads += len(schedule.reads)
+    assert reads == 64
