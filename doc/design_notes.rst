@@ -41,6 +41,12 @@ against 5.4 mV with the tight settings, calibration cycles and read errors equal
 integration at the same tolerance was faster still (78 s) but moved the droop by 1.4 mV, so the
 macro benches use gear, reltol 1e-3 and xtrtol 7.
 
+At ss_cold every macro bench takes about 3.5 times the CPU of the other corners for the same
+number of time points (margin bench 327 s against 103 to 121 s), so the kit's model needs more
+Newton iterations when cold. The first whole run stopped the crosstalk bench at ss_cold, whose
+12-minute limit for each image was too short. Each image now has 40 minutes, the two images run
+side by side, and the function bench's limit is 60 minutes.
+
 A first timing test with 1,000 idle PSP devices took 45 ms for each time step, about 45 us a
 device, so the 5 s of CPU that the plan allows for a 10 ns cycle covers only about 110 time steps.
 The benches therefore use a 0.1 ns largest step, save only the nodes that they measure, and the
@@ -87,6 +93,24 @@ the other wire loads.
 
 Calibration landing code
 ------------------------
+
+The first whole run of all corners ended the search on code 31 with RANGE high at ss_hot and
+ss_cold (calibration bench, replica swing 342 and 372 mV), and on 26 at tt. The macro's replica
+line is heavier than the stand-in line of benches/pulse_trim.sp, and the replica data line lags
+its bitline by about 12 mV at sense enable, so the macro needs a longer pulse than the block
+bench showed. We added a fixed load of ten trim units on the starved node of rom_pulsegen, which
+moves every landing down by about ten codes (attempt 1). The project rows that held the block
+bench's code-0 and code-31 swings against the landing window were dropped with it, because that
+bench's line is not the macro's replica. calibration_in_range and the replica_swing rows judge
+the landing in the macro at every corner.
+
+The replica swing lands at 370 to 395 mV, near the top of the 250 to 400 mV window, for three
+reasons that add up. The search stops when the replica data line falls below VCAL, 350 mV under
+VDD. The replica bitline starts about 20 mV above VDD after its clamp releases, and the swing is
+measured from there. Its data line trails the bitline by about 12 mV at sense enable. Driving the
+replica's clamp and dummy (PRE_R_N, PRE_R) from an inv_4 each gave 379 mV at tt, against 395 mV
+with an inv_2 and an inv_1 and 389 mV with an inv_8 on the dummy, the spread being mostly the
+quantisation of one trim step (about 10 mV).
 
 rom_pulsegen starves its delay through cell-sized devices so that the pulse tracks the cell
 current, but its landing code in benches/pulse_trim.sp still moves from 6 (ff at -40 C) to 22

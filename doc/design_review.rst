@@ -98,7 +98,10 @@ D1 and D2 at the end. Where a row names a bench, its figures are in the README's
      - serious
      - The pulse delay is starved by cell-like devices so that it tracks the cell current, and
        rows are planned that apply the trim landed at one extreme to reads at the opposite one.
-     - not built yet: listed in signoff/pending (drift rows).
+       A first look with benches/pulse_trim.sp at tt: the code landed at 1.32 V (11) swings
+       317 mV at 1.08 V, and the code landed at 1.08 V (14) swings 375 mV at 1.32 V, so supply
+       drift alone stays inside 250 to 400 mV. Temperature drift was not run.
+     - not built yet: listed in signoff/pending (drift_rows).
    * - D2
      - Crosstalk and clock-to-data never run on the extracted core, and droop is split between
        the schematic macro and a core-alone bench, so a layout coupling adds to the budgeted

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .measure import MeasureError, calibration_cycles, figures, read_errors, word_read
@@ -71,15 +72,18 @@ def run_bench(bench, folder, header, minutes):
 
 
 def crosstalk(argv=None):
-    """Command bench xt64: the two crosstalk images, each calibrated and read in its own process."""
+    """Command bench xt64: the two crosstalk images, each calibrated and read in its own process.
+    The two processes run side by side, because the slowest corner's pair sets the CI time."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         header = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+        with ThreadPoolExecutor(2) as pool:
+            runs = {bench: pool.submit(run_bench, bench, folder / bench, header, 40) for bench in ("xt_a", "xt_b")}
         errors = reads = 0
         worst = 0.0
-        for bench in ("xt_a", "xt_b"):
-            schedule, waves = run_bench(bench, folder / bench, header, minutes=12)
+        for bench, run in runs.items():
+            schedule, waves = run.result()
             found = figures(bench, waves, schedule, vdd)
             print(f"{bench}: " + ", ".join(f"{name} {value:.4g}" for name, value in found.items()))
             errors += found["errors"]

@@ -37,7 +37,7 @@ xpre_od PRE_O PRE_O_N VDD VSS sg13g2_inv_8 $ 125 fF of dummies, settled before t
 
 * Replica clamp and data-line precharge
 xpre_rn PRE_R_N clk_b VDD VSS sg13g2_inv_4
-xpre_rd PRE_R PRE_R_N VDD VSS sg13g2_inv_2
+xpre_rd PRE_R PRE_R_N VDD VSS sg13g2_inv_4 $ a strong dummy edge keeps the replica release step near 20 mV, which adds to its swing
 xpcd PCD_N clk_b VDD VSS sg13g2_inv_4
 
 * Select enable

@@ -45,6 +45,9 @@ XC1 TN1 X TN1 VSS sg13_lv_nmos w=0.15u l=1u m=2
 XC2 TN2 X TN2 VSS sg13_lv_nmos w=0.15u l=1u m=4
 XC3 TN3 X TN3 VSS sg13_lv_nmos w=0.15u l=1u m=8
 XC4 TN4 X TN4 VSS sg13_lv_nmos w=0.15u l=1u m=16
+* Fixed load of ten units: the macro's replica line is heavier than the block bench's, and
+* without it the search ran out of codes at ss_hot.
+XCB VSS X VSS VSS sg13_lv_nmos w=0.15u l=1u m=10
 
 * wordline replica, same gates and sizes as one rom_rowdec path
 XRN1 WRAN WLEN RM1 VSS sg13_lv_nmos w=1.5u l=0.13u

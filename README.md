@@ -97,7 +97,7 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | Bench | What it runs | Figures |
 |---|---|---|
 | function | reset, calibration, all 64 addresses | errors, reads, mux_to_clamp_ns, held_changes, cycles |
-| xt64 | command bench: one ngspice process for each crosstalk image, each calibrating and reading 32 words, a read of the nearest complement before each timed read | errors, reads, clock_to_data_ns |
+| xt64 | command bench: one ngspice process for each crosstalk image, the two side by side, each calibrating and reading 32 words with a read of the nearest complement before each of its 16 timed reads | errors, reads, clock_to_data_ns |
 | droop | calibration, one read of the droop image | victim_droop_mv, release_step_mv |
 | margin | calibration, one read of the margin image | read1_mv, read0_mv |
 | calibration | a reset in mid-search, a whole search with reads on both parities, one read | cycles, replica_swing_mv, land_code, range_flag |
