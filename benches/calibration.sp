@@ -3,7 +3,7 @@ ROM256 calibration: reset in mid-search, a whole search, one read
 .include ../build/calibration/rom_array.sp
 .include ../build/calibration/rom256.sp
 .include ../build/calibration/stimulus.sp
-.options method=gear reltol=1e-3 xtrtol=7
+.options method=gear reltol=1e-3 xtrtol=7 klu
 
 .control
 set num_threads=1

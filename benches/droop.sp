@@ -3,7 +3,7 @@ ROM256 droop: calibrate, then one read of bitline 6 beside discharging lines
 .include ../build/droop/rom_array.sp
 .include ../build/droop/rom256.sp
 .include ../build/droop/stimulus.sp
-.options method=gear reltol=1e-3 xtrtol=7
+.options method=gear reltol=1e-3 xtrtol=7 klu
 
 .control
 set num_threads=1

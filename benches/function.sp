@@ -3,7 +3,7 @@ ROM256 function: calibrate, then read all 64 addresses of the function image
 .include ../build/function/rom_array.sp
 .include ../build/function/rom256.sp
 .include ../build/function/stimulus.sp
-.options method=gear reltol=1e-3 xtrtol=7
+.options method=gear reltol=1e-3 xtrtol=7 klu
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@ ROM256 margin: calibrate, then the worst read-1 and read-0 in one read
 .include ../build/margin/rom_array.sp
 .include ../build/margin/rom256.sp
 .include ../build/margin/stimulus.sp
-.options method=gear reltol=1e-3 xtrtol=7
+.options method=gear reltol=1e-3 xtrtol=7 klu
 
 .control
 set num_threads=1

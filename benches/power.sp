@@ -3,7 +3,7 @@ ROM256 supply current: calibrate, then 8 reads of the all-0 image at 100 MHz
 .include ../build/power/rom_array.sp
 .include ../build/power/rom256.sp
 .include ../build/power/stimulus.sp
-.options method=gear reltol=1e-3 xtrtol=7
+.options method=gear reltol=1e-3 xtrtol=7 klu
 
 .control
 set num_threads=1

@@ -41,11 +41,14 @@ against 5.4 mV with the tight settings, calibration cycles and read errors equal
 integration at the same tolerance was faster still (78 s) but moved the droop by 1.4 mV, so the
 macro benches use gear, reltol 1e-3 and xtrtol 7.
 
-At ss_cold every macro bench takes about 3.5 times the CPU of the other corners for the same
-number of time points (margin bench 327 s against 103 to 121 s), so the kit's model needs more
-Newton iterations when cold. The first whole run stopped the crosstalk bench at ss_cold, whose
-12-minute limit for each image was too short. Each image now has 40 minutes, the two images run
-side by side, and the function bench's limit is 60 minutes.
+At ss_cold every macro bench took about 3.5 times the CPU of the other corners (margin bench
+327 s against 103 to 121 s), and the first whole run stopped the crosstalk bench there on its
+12-minute limit for each image. ngspice's statistics for 60 ns of the droop bench showed the same
+4,800 Newton iterations at tt and ss_cold, but 79 s of matrix factoring at ss_cold against 1.8 s
+at tt: the cold off-currents are so small that the default sparse solver pivots badly. With KLU
+the ss_cold run took 26 s against 118 s, and tt 28 s against 31 s, with the same iteration
+counts, so every bench now runs with `klu`. The crosstalk images also run side by side, with
+40 minutes each, and the function bench has 60 minutes.
 
 A first timing test with 1,000 idle PSP devices took 45 ms for each time step, about 45 us a
 device, so the 5 s of CPU that the plan allows for a 10 ns cycle covers only about 110 time steps.

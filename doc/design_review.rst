@@ -63,9 +63,10 @@ D1 and D2 at the end. Where a row names a bench, its figures are in the README's
        measured from VDD then comes out negative, and the replica swing is misread.
      - moderate
      - Droop and swing are measured from the line's level when its wordline starts to rise. A
-       3 um dummy PMOS on the bitline, driven in antiphase, takes back most of the charge.
-     - benches/prechg_step.sp at every corner (project row clamp_release_step); rows
-       victim_droop and replica_swing.
+       1.5 um dummy PMOS on the bitline, driven in antiphase, takes back most of the charge.
+     - droop bench figure release_step_mv at every corner, held within 15 mV by the project row
+       clamp_release_step; rows victim_droop and replica_swing. benches/prechg_step.sp
+       characterises the clamp alone.
    * - R7
      - If every trial overshoots, or none does, the search ends on code 0 or 31 and the swing is
        bounded on one side only, with no sign of it.

@@ -37,7 +37,7 @@ def macro_deck(bench, folder, header, stop_ns):
              f".include {ROOT}/build/{bench}/rom_array.sp",
              ".include rom256.sp",
              f".include {ROOT}/build/{bench}/stimulus.sp",
-             ".options method=gear reltol=1e-3 xtrtol=7",
+             ".options method=gear reltol=1e-3 xtrtol=7 klu",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(SAVED),
              f"tran 0.1n {stop_ns:g}n",
