@@ -10,7 +10,7 @@ Clamp release step
 
 A 10 um clamp (rom_prechg) released from a floating, all-0 bitline lifted it by 155 mV at tt
 (benches/prechg_step.sp, no dummy). The clamp's channel charge splits onto the line when it turns
-off, which is far more than the plan's overlap estimate. We added a dummy PMOS on the bitline,
+off, which is far more than the overlap estimate of the budget. We added a dummy PMOS on the bitline,
 source and drain tied together, whose gate (PRE) falls as the clamp's rises, so its channel takes
 the charge back. A 5 um dummy overshot to -70 mV and 3 um left -5.6 mV at tt.
 
@@ -51,7 +51,7 @@ counts, so every bench now runs with `klu`. The crosstalk images also run side b
 40 minutes each, and the function bench has 60 minutes.
 
 A first timing test with 1,000 idle PSP devices took 45 ms for each time step, about 45 us a
-device, so the 5 s of CPU that the plan allows for a 10 ns cycle covers only about 110 time steps.
+device, so a budget of 5 s of CPU for a 10 ns cycle covers only about 110 time steps.
 The benches therefore use a 0.1 ns largest step, save only the nodes that they measure, and the
 bitline load of rows 16 to 127 is one device a column (rom_blload). benches/blload_check.sp shows
 that the one-device load equals 112 repeated cells within 0.01% in capacitance (12.18 fF) and in
@@ -114,6 +114,11 @@ measured from there. Its data line trails the bitline by about 12 mV at sense en
 replica's clamp and dummy (PRE_R_N, PRE_R) from an inv_4 each gave 379 mV at tt, against 395 mV
 with an inv_2 and an inv_1 and 389 mV with an inv_8 on the dummy, the spread being mostly the
 quantisation of one trim step (about 10 mV).
+
+The whole run of all corners then gave 356 mV (ff_hot) to 399.1 mV (ss_cold), which meets the
+row with under 1 mV to spare at ss_cold. The next attempt should take the replica's release step
+out of the swing, for example with a replica dummy sized for its own heavier line, or set the
+comparison a trim step lower, and then recheck the read-0 margin, which is 260 mV or more today.
 
 rom_pulsegen starves its delay through cell-sized devices so that the pulse tracks the cell
 current, but its landing code in benches/pulse_trim.sp still moves from 6 (ff at -40 C) to 22

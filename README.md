@@ -47,13 +47,57 @@ co-simulated through ngspice's d_cosim and Icarus. The macro is not drawn yet.
 
 ## Results
 
-Every figure below is from transistor-level schematic netlists (kit models, junction areas, and
-the wire estimates of rom_wires), run by `signoff` on the benches named. None is from an
-extracted layout or from a model, because neither exists yet. The corners are tt (1.2 V, 27 C),
-ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_hot (1.32 V, 125 C) and fs_hot (1.32 V,
-125 C).
+Every figure below comes from one run, the CI run of `bash .ci/run` on a clean clone
+(`signoff run signoff/rom256.toml`), on transistor-level schematic netlists with the kit's models,
+junction areas and the wire estimates of rom_wires. None is from an extracted layout or from a
+model, because neither exists yet. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C),
+ss_hot (1.08 V, 125 C), ff_hot (1.32 V, 125 C) and fs_hot (1.32 V, 125 C), and Result gives the
+range over the corners named. The rows after flow_derate are the project's own, for the design
+review's findings and the block benches. The model, logic and flow rows are not measured because
+those parts are not built, and sa_offset_mismatch is missed (3 sigma of the trip point is about
+24 mV against 15).
 
-RESULTS_TABLE
+| Row | Limit | Result | Where | Bench | Status in the run |
+|---|---|---|---|---|---|
+| function_typical | at most 0 | 0 | tt | function | met on the schematic |
+| function | at most 0 | 0 | all five corners | function | met on the schematic |
+| function_reads | at least 64 | 64 | all five corners | function | met on the schematic |
+| xt_patterns | at most 0 | 0 | all five corners | xt64 | met on the schematic |
+| xt_reads | at least 64 | 64 | all five corners | xt64 | met on the schematic |
+| xt_patterns_model | at most 0 | not measured |  | model | not measured |
+| xt_patterns_model_count | at least 10 | not measured |  | model | not measured |
+| xt_patterns_low_vdd | at most 0 | 0 | tt vdd=0.95 | xt64 | met on the schematic (stretch) |
+| clock_to_data | at most 5 ns | 1.894 to 4.005 ns | all five corners | xt64 | met on the schematic |
+| victim_droop | at most 15 mV | 4.82 to 7.939 mV | all five corners | droop | met on the schematic |
+| read1_margin | at least 60 mV | 70.13 to 109.9 mV | all five corners | margin | met on the schematic |
+| read0_margin | at least 60 mV | 261.8 to 273.1 mV | all five corners | margin | met on the schematic |
+| read1_margin_mismatch | at least 60 mV | 97.35 to 102.7 mV | tt, 20 mismatch samples | margin | met on the schematic |
+| read0_margin_mismatch | at least 60 mV | 242.2 to 320.9 mV | tt, 20 mismatch samples | margin | met on the schematic |
+| calibration_cycles | at most 16 | 12 | all five corners | calibration | met on the schematic |
+| replica_swing | at least 250 and at most 400 mV | 356.5 to 399.1 mV | all five corners | calibration | met on the schematic |
+| replica_swing_fast_cold | at least 250 and at most 400 mV | 384.5 mV | ff_hot temp=-40 | calibration | met on the schematic |
+| supply_current | at most 300 uA | 195.6 uA | tt | power | met on the schematic |
+| model_agreement | at most 15 mV | not measured |  | model | not measured |
+| logic_bench | at most 0 | not measured |  | logic | not measured |
+| logic_reset | at most 0 | not measured |  | logic | not measured |
+| flow_route_drc | at most 0 | not measured |  | flow | not measured |
+| flow_antenna | at most 0 | not measured |  | flow | not measured |
+| flow_setup_slow | at least 0 ns | not measured |  | flow | not measured |
+| flow_hold_slow | at least 0 ns | not measured |  | flow | not measured |
+| flow_setup_fast | at least 0 ns | not measured |  | flow | not measured |
+| flow_hold_fast | at least 0 ns | not measured |  | flow | not measured |
+| flow_derate | at least 5 % | not measured |  | flow | not measured |
+| mux_clamp_gap | at least 0 ns | 2.002 to 3.615 ns | all five corners | function | met on the schematic |
+| dout_held | at most 0 | 0 | all five corners | function | met on the schematic |
+| clamp_release_step | at least -15 and at most 15 mV | -1.145 to 11.78 mV | all five corners | droop | met on the schematic |
+| sa_trip_residual | at least -15 and at most 15 mV | -3 to 1 mV | all five corners | sa_trip | met on the schematic |
+| sa_offset_mismatch | at least -15 and at most 15 mV | -24.45 to 24.25 mV | tt, 3sigma of 20 samples, 20 mismatch samples | sa_trip | missed on the schematic |
+| rowdec_decode | at most 0 | 0 | all five corners | rowdec | met on the schematic |
+| trim_step | at most 60 mV | 7.597 to 10.93 mV | all five corners | pulse_trim | met on the schematic |
+| calibration_in_range | at most 0 | 0 | all five corners | calibration | met on the schematic |
+| clamp_release_before_wordline | at least 0 ns | 0.3075 to 0.5504 ns | all five corners | ctrl | met on the schematic |
+| ctrl_selects | at most 0 | 0 | all five corners | ctrl | met on the schematic |
+| cal_sequences | at most 0 | 0 | all five corners | cal_cosim | met on the schematic |
 
 The rows that are not met, and every part not built yet, are listed with their reasons in
 signoff/pending. The verdict of a whole run is therefore SIGNOFF OPEN.
@@ -126,14 +170,14 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | rom_core | bitlines, controls, references, DOUT, CAL_CMP, data and reference line taps | clamps, edge row, mux, reference lines, sense amplifiers, 1 pF MIM capacitors on VREF and VCAL |
 | rom_cal | CLK RST_N CAL_CMP TRIM[4:0] READY RANGE | rtl/rom_cal.sv, synchronised reset, two cycles a bit |
 
-Three port lists differ from the first plan, for reasons given in doc/design_notes.rst: rom_prechg
+Three port lists grew during the first cut, for reasons given in doc/design_notes.rst: rom_prechg
 has the antiphase input PRE for its dummy, rom_ctrl drives PRE_E, PRE_O and PRE_R for the dummies
 and the reference select YS and YSB, and rom_core brings out its data and reference lines so that
 rom_wires can load them.
 
 ## Simulation time
 
-CPU_LINE
+The whole macro takes 5.7 s of CPU for each simulated 10 ns cycle at tt, one thread: `make read` used 473.6 s for the 82.5 cycles of the function bench, with gear integration, reltol 1e-3 and xtrtol 7, before the benches moved to the KLU solver. The budget is 5 s. KLU took a 60 ns droop run at tt from 31 s to 28 s and at ss_cold from 118 s to 26 s (doc/design_notes.rst). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 23 minutes 5 s.
 
 ## Documents
 
