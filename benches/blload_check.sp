@@ -1,5 +1,5 @@
 rom_blload against 112 repeated off cells
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../sp/rom_blload.sp
 .include ../sp/rom_cell0.sp
 .param vdd=1.2

@@ -1,5 +1,5 @@
 cell current and leakage
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .param vdd=1.2
 vd bl 0 {vdd}
 vw wl 0 {vdd}

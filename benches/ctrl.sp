@@ -1,8 +1,12 @@
 rom_ctrl clamp release, column select and sense-enable timing
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../sp/rom_ctrl.sp
+.include ../sp/rom_prechg.sp
+.include ../sp/rom_colmux.sp
+.include ../sp/rom_refline.sp
+.include ../sp/rom_wires.sp
 .param vdd=1.2
 
 vdd VDD 0 {vdd}
@@ -40,34 +44,41 @@ xa5 A5 a5_src VDD 0 sg13g2_inv_1
 xdut CLK A0 A1 A2 A3 A4 A5 SAE CLKI RA2 RA3 RA4 RA5 PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R
 + Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N VDD 0 rom_ctrl
 
-* Clamp loads
-* Eight 10 um clamps load a parity line with about 115 fF, and eight 5 um
-* dummies with about 58 fF. The rest of 250 fF and 125 fF is wire.
-xclamp_e VDD PRE_E_N VDD VDD sg13_lv_pmos w=10u l=0.13u m=8
-xdummy_e VDD PRE_E VDD VDD sg13_lv_pmos w=5u l=0.13u m=8
-xwire_en PRE_E_N 0 cparasitic c=135f
-xwire_e PRE_E 0 cparasitic c=67f
-xclamp_o VDD PRE_O_N VDD VDD sg13_lv_pmos w=10u l=0.13u m=8
-xdummy_o VDD PRE_O VDD VDD sg13_lv_pmos w=5u l=0.13u m=8
-xwire_on PRE_O_N 0 cparasitic c=135f
-xwire_o PRE_O 0 cparasitic c=67f
-xclamp_r VDD PRE_R_N VDD VDD sg13_lv_pmos w=10u l=0.13u
-xdummy_r VDD PRE_R VDD VDD sg13_lv_pmos w=5u l=0.13u
-xwire_rn PRE_R_N 0 cparasitic c=10f
-xwire_r PRE_R 0 cparasitic c=5f
+* Next stages
+* The clamp, mux and reference blocks of rom_core on lines held at VDD, and the estimated wire of
+* every control line from rom_wires.
+xpre0 VDD PRE_E_N PRE_E VDD rom_prechg
+xpre1 VDD PRE_O_N PRE_O VDD rom_prechg
+xpre2 VDD PRE_E_N PRE_E VDD rom_prechg
+xpre3 VDD PRE_O_N PRE_O VDD rom_prechg
+xpre4 VDD PRE_E_N PRE_E VDD rom_prechg
+xpre5 VDD PRE_O_N PRE_O VDD rom_prechg
+xpre6 VDD PRE_E_N PRE_E VDD rom_prechg
+xpre7 VDD PRE_O_N PRE_O VDD rom_prechg
+xpre8 VDD PRE_E_N PRE_E VDD rom_prechg
+xpre9 VDD PRE_O_N PRE_O VDD rom_prechg
+xpre10 VDD PRE_E_N PRE_E VDD rom_prechg
+xpre11 VDD PRE_O_N PRE_O VDD rom_prechg
+xpre12 VDD PRE_E_N PRE_E VDD rom_prechg
+xpre13 VDD PRE_O_N PRE_O VDD rom_prechg
+xpre14 VDD PRE_E_N PRE_E VDD rom_prechg
+xpre15 VDD PRE_O_N PRE_O VDD rom_prechg
+xprer VDD PRE_R_N PRE_R VDD rom_prechg
+xmux0 VDD VDD VDD VDD Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 DL0 PCD_N VDD 0 rom_colmux
+xmux1 VDD VDD VDD VDD Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 DL1 PCD_N VDD 0 rom_colmux
+xmux2 VDD VDD VDD VDD Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 DL2 PCD_N VDD 0 rom_colmux
+xmux3 VDD VDD VDD VDD Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 DL3 PCD_N VDD 0 rom_colmux
+xref0 VDD YS YSB PCD_N REF0 VDD 0 rom_refline
+xref1 VDD YS YSB PCD_N REF1 VDD 0 rom_refline
+xref2 VDD YS YSB PCD_N REF2 VDD 0 rom_refline
+xref3 VDD YS YSB PCD_N REF3 VDD 0 rom_refline
+xrefc VDD YS YSB PCD_N REFC VDD 0 rom_refline
+xpassr VDD YS YSB PCD_N DLR VDD 0 rom_refline
+xwires VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 DL0 DL1 DL2 DL3 DLR REF0 REF1 REF2 REF3 REFC
++ PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N VDD 0 rom_wires
 
-* Data-line precharge, pass gates, decoder and pulse generator
-xpcd VDD PCD_N VDD VDD sg13_lv_pmos w=3.5u l=0.13u m=4
-xwire_y0 Y0 0 cparasitic c=8f
-xwire_y1 Y1 0 cparasitic c=8f
-xwire_y2 Y2 0 cparasitic c=8f
-xwire_y3 Y3 0 cparasitic c=8f
-xwire_yb0 YB0 0 cparasitic c=8f
-xwire_yb1 YB1 0 cparasitic c=8f
-xwire_yb2 YB2 0 cparasitic c=8f
-xwire_yb3 YB3 0 cparasitic c=8f
-xwire_ys YS 0 cparasitic c=12f
-xwire_ysb YSB 0 cparasitic c=12f
+* row address and clock, to the decoder and pulse generator
 xwire_ra2 RA2 0 cparasitic c=5f
 xwire_ra3 RA3 0 cparasitic c=5f
 xwire_ra4 RA4 0 cparasitic c=5f

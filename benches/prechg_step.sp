@@ -1,5 +1,5 @@
 clamp release step with the rom_ctrl drivers and a parity line of eight clamps
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../sp/rom_prechg.sp
 .include ../sp/rom_cell0.sp
 .include ../sp/rom_cell1.sp

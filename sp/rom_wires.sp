@@ -1,5 +1,6 @@
-* rom_wires: estimated wire load of 128 rows, bitlines and shields, wordlines, data and reference lines
-.subckt rom_wires BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DL0 DL1 DL2 DL3 DLR REF0 REF1 REF2 REF3 REFC VDD VSS
+* rom_wires: estimated wire load of 128 rows, bitlines and shields, wordlines, data, reference, clamp and select lines
+.subckt rom_wires BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DL0 DL1 DL2 DL3 DLR REF0 REF1 REF2 REF3 REFC
++ PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N VDD VSS
 * per row at 0.9 um pitch: 0.055 fF to ground, 0.036 fF to each neighbour, a twentieth of that to each second neighbour
 
 * bitlines to ground
@@ -90,4 +91,29 @@ XLREF1 REF1 VSS cparasitic c=3f
 XLREF2 REF2 VSS cparasitic c=3f
 XLREF3 REF3 VSS cparasitic c=3f
 XLREFC REFC VSS cparasitic c=3f
+
+* clamp and dummy lines
+* A parity line runs about 40 um of Metal2 from rom_ctrl across the clamp row, at about 0.25 fF/um
+* with neighbours on both sides. The replica's own pair is local to its column.
+XLPEN PRE_E_N VSS cparasitic c=10f
+XLPE PRE_E VSS cparasitic c=10f
+XLPON PRE_O_N VSS cparasitic c=10f
+XLPO PRE_O VSS cparasitic c=10f
+XLPRN PRE_R_N VSS cparasitic c=5f
+XLPR PRE_R VSS cparasitic c=5f
+
+* column and reference selects, across the four mux groups and the six reference copies
+XLY0 Y0 VSS cparasitic c=8f
+XLY1 Y1 VSS cparasitic c=8f
+XLY2 Y2 VSS cparasitic c=8f
+XLY3 Y3 VSS cparasitic c=8f
+XLYB0 YB0 VSS cparasitic c=8f
+XLYB1 YB1 VSS cparasitic c=8f
+XLYB2 YB2 VSS cparasitic c=8f
+XLYB3 YB3 VSS cparasitic c=8f
+XLYS YS VSS cparasitic c=10f
+XLYSB YSB VSS cparasitic c=10f
+
+* line precharge, ten gates along the whole periphery
+XLPCD PCD_N VSS cparasitic c=12f
 .ends rom_wires
