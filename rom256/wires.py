@@ -1,0 +1,118 @@
+"""rom_wires from the extraction of the drawn edge row: python3 -m rom256.wires EXTRACTED OUTPUT.
+
+The edge row rom_edge is drawn one row pitch tall with the bitlines and shields as they run over
+every array row, so each of its wire capacitances, times the 128 rows, is the array's wire load.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ROWS = 128
+BITLINES = [f"BL{column}" for column in range(16)] + ["BLR"]
+WORDLINES = [f"WL{row}" for row in range(16)]
+RAILS = ["VDD", "VSS"]
+WORDLINE_FF = 4.0
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+
+
+class WireError(ValueError):
+    pass
+
+
+def value(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnua]?)f?", text.lower())
+    if not match:
+        raise WireError(f"'{text}' is not a capacitance")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def row_capacitances(path):
+    """Wire capacitance of one row for each pair of bitlines and rails, in farads."""
+    path = Path(path)
+    if not path.exists():
+        raise WireError(f"{path}: no such file")
+    pairs = {}
+    found = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            found = fields[1] == "rom_edge"
+            continue
+        if not found or fields[0][0].upper() != "C":
+            continue
+        if len(fields) < 4:
+            raise WireError(f"{path}:{number}: '{line.strip()}' is not a capacitor line")
+        ends = fields[1:3]
+        for end in ends:
+            if end not in BITLINES + RAILS:
+                raise WireError(f"{path}:{number}: capacitor to {end}, which is neither a bitline nor a rail")
+        farads = value(fields[3])
+        if farads <= 0:
+            raise WireError(f"{path}:{number}: capacitance {fields[3]} is not positive")
+        if set(ends) <= set(RAILS):
+            continue
+        key = tuple(sorted(ends, key=(BITLINES + RAILS).index))
+        pairs[key] = pairs.get(key, 0.0) + farads
+    if not found:
+        raise WireError(f"{path}: no subcircuit rom_edge")
+    for line in BITLINES:
+        if (line, "VSS") not in pairs:
+            raise WireError(f"{path}: {line} has no capacitance to VSS")
+    for left, right in zip(BITLINES[:15], BITLINES[1:16]):
+        if (left, right) not in pairs:
+            raise WireError(f"{path}: no coupling between neighbours {left} and {right}")
+    return pairs
+
+
+def summary(pairs):
+    """Mean ground, neighbour and second-neighbour capacitance of one row of the data bitlines."""
+    data = BITLINES[:16]
+    ground = [pairs[(line, "VSS")] for line in data]
+    first = [pairs[(a, b)] for a, b in zip(data, data[1:])]
+    second = [pairs.get((a, b), 0.0) for a, b in zip(data, data[2:])]
+    mean = lambda values: sum(values) / len(values)
+    return mean(ground), mean(first), mean(second)
+
+
+def netlist(pairs, source):
+    ground, first, second = summary(pairs)
+    lines = [f"* rom_wires: written by `make wires` (python3 -m rom256.wires) from {source}",
+             f"* one row: {ground * 1e15:.4f} fF to ground, {first * 1e15:.4f} fF to each neighbour, "
+             f"{second * 1e15:.4f} fF to each second neighbour (data bitlines, mean), times {ROWS} rows",
+             ".subckt rom_wires " + " ".join(BITLINES + WORDLINES + RAILS)]
+    lines += ["", "* bitlines to ground"]
+    for line in BITLINES:
+        lines.append(f"XG{line} {line} VSS cparasitic c={pairs[(line, 'VSS')] * ROWS * 1e15:.4f}f")
+    lines += ["", "* bitline couplings and shields"]
+    for (a, b), farads in sorted(pairs.items(), key=lambda item: [(BITLINES + RAILS).index(n) for n in item[0]]):
+        if b != "VSS":
+            lines.append(f"XC{a}_{b} {a} {b} cparasitic c={farads * ROWS * 1e15:.4f}f")
+    lines += ["",
+              "* wordlines across 17 columns and the shields, not drawn: about 19 um of poly strapped in Metal2"]
+    for row, line in enumerate(WORDLINES):
+        lines.append(f"XW{row} {line} VSS cparasitic c={WORDLINE_FF:g}f")
+    lines.append(".ends rom_wires")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rom256.wires", description=__doc__.splitlines()[0])
+    parser.add_argument("extracted", help="the extracted netlist of rom_edge")
+    parser.add_argument("output", help="the rom_wires netlist to write")
+    arguments = parser.parse_args(argv)
+    try:
+        text = netlist(row_capacitances(arguments.extracted), "the extraction of the drawn edge row rom_edge")
+    except (WireError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
