@@ -1,9 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 BENCHES := function droop margin calibration power xt_a xt_b
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard rom256/*.py) $(wildcard tests/cases/*.hex)
 
-.PHONY: all netlists cases read test unit signoff clean
+.PHONY: all netlists cases read test unit signoff clean layout plot
 
 all: build/rom_cal.vvp netlists
 
@@ -24,10 +25,17 @@ cases:
 read: all
 	$(PYTHON) -m rom256.simulate read
 
+# The layout script is quick, so it always runs: a planted layout fault must reach the GDS.
+layout:
+	$(PYTHON_EXE) layout/rom_core.py build/layout
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/rom_core.gds rom_core doc/rom_core.png 700
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff

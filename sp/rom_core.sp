@@ -21,23 +21,7 @@ XPRE15 BL15 PRE_O_N PRE_O VDD rom_prechg
 XPRER BLR PRE_R_N PRE_R VDD rom_prechg
 
 * edge row, gate at VSS, one junction on every line
-XEDGE0 BL0 VSS VSS rom_cell0
-XEDGE1 BL1 VSS VSS rom_cell0
-XEDGE2 BL2 VSS VSS rom_cell0
-XEDGE3 BL3 VSS VSS rom_cell0
-XEDGE4 BL4 VSS VSS rom_cell0
-XEDGE5 BL5 VSS VSS rom_cell0
-XEDGE6 BL6 VSS VSS rom_cell0
-XEDGE7 BL7 VSS VSS rom_cell0
-XEDGE8 BL8 VSS VSS rom_cell0
-XEDGE9 BL9 VSS VSS rom_cell0
-XEDGE10 BL10 VSS VSS rom_cell0
-XEDGE11 BL11 VSS VSS rom_cell0
-XEDGE12 BL12 VSS VSS rom_cell0
-XEDGE13 BL13 VSS VSS rom_cell0
-XEDGE14 BL14 VSS VSS rom_cell0
-XEDGE15 BL15 VSS VSS rom_cell0
-XEDGER BLR VSS VSS rom_cell0
+XEDGE BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLR VDD VSS rom_edge
 
 * column mux, bit k from bitlines 4k to 4k+3
 XMUX0 BL0 BL1 BL2 BL3 Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 DL0 PCD_N VDD VSS rom_colmux
