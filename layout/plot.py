@@ -8,9 +8,9 @@ import klayout.lay as lay
 
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
-# Layers shown, from the bottom up. Text, marker and recognition layers of the kit's cells are left out.
-SHOWN = {(1, 0), (5, 0), (31, 0), (14, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0),
-         (66, 0), (67, 0), (36, 0), (129, 0), (125, 0), (126, 0)}
+# Layers shown: devices and Metal1 to Metal4, and of the capacitors only their MIM layer, whose plates
+# would hide the circuits below them. Text, marker and recognition layers of the kit's cells are left out.
+SHOWN = {(1, 0), (5, 0), (31, 0), (14, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (36, 0)}
 
 
 def main(argv):

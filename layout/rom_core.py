@@ -38,7 +38,12 @@ PASS_INPUT = -0.85
 # Data-line precharge
 PRECHARGE_W = 0.3
 
-# Standard-cell rows under the amplifiers
+# Kit standard cells, as in sp/rom_sa.sp and sp/rom_core.sp
+OUTPUT_LATCH = "sg13g2_nand2_1"
+ENABLE_GATE = "sg13g2_and2_2"
+TIE_HIGH = "sg13g2_tiehi"
+DATA_BUFFER = "sg13g2_buf_2"
+REPLICA_BUFFER = "sg13g2_buf_1"
 ROW_APART = 1.0
 
 # Sense amplifier (rom_sa)
@@ -263,20 +268,21 @@ def clamp_tile(drawing):
     contact(drawing, cell, gate_x, CLAMP_GATE_Y)
     via(drawing, cell, gate_x, CLAMP_GATE_Y, "m1", "m3", wires=["m3"])
 
-    # dummy, turned so that both its diffusions lie under the left track
-    turned = drawing.turned(dummy, rotation=1)
-    active, low = turned.boxes("activ")[0], turned.pads[0]
-    placed = drawing.place(cell, dummy, -0.3 - active.x1, bar[1] - low.y1, rotation=1)
-    low, high = placed.pads
-    gate = placed.gates[0]
-    drawing.box(cell, "m1", -0.105, low.y1, 0.105, high.y2)
-    for pad in (low, high):
-        via(drawing, cell, 0, pad.cy, "m1", "m2", wires=["m2"])
-    dummy_x = -COLUMN_PITCH / 2
-    drawing.box(cell, "poly", dummy_x - 0.15, gate.cy - 0.15, gate.x1 + 0.05, gate.cy + 0.15)
-    contact(drawing, cell, dummy_x, gate.cy)
-    via(drawing, cell, dummy_x, gate.cy, "m1", "m3", wires=["m3"])
-    return cell, gate.cy
+    # dummy above, both diffusions on the bitline, its gate contact between the tracks
+    placed = put(drawing, cell, dummy, 0, bar[1] + 0.15 + CLAMP_DUMMY_W)
+    pads, gate = placed.pads, placed.gates[0]
+    for pad in pads:
+        drawing.box(cell, "m1", pad.x1, bar[0], pad.x2, pad.y2)
+    drawing.box(cell, "m1", -0.105, bar[0], 0.105, pads[0].y2)
+    cuts = max(1, int(CLAMP_DUMMY_W / 0.6))
+    for step in range(cuts):
+        via(drawing, cell, 0, pads[0].y1 + (step + 0.5) * (pads[0].y2 - pads[0].y1) / cuts, "m1", "m2", wires=["m1", "m2"])
+    dummy_y = gate.y2 + 0.3
+    drawing.box(cell, "poly", gate.x1, gate.y2 - 0.02, gate.x2, dummy_y)
+    drawing.box(cell, "poly", gate.x1, dummy_y - 0.15, gate_x + 0.15, dummy_y + 0.15)
+    contact(drawing, cell, gate_x, dummy_y)
+    via(drawing, cell, gate_x, dummy_y, "m1", "m3", wires=["m3"])
+    return cell, dummy_y
 
 
 def pass_tile(drawing):
@@ -361,7 +367,7 @@ def pass_tier(drawing, core, tile, y, slots, bands, outputs, well_top):
 
 def stub(drawing, cell, x, start, end, upper="m3"):
     """A Metal2 riser from a landing at start to a cut up (or down, upper = "m1") at end."""
-    x = snap(x)
+    x, start, end = snap(x), snap(start), snap(end)
     drawing.box(cell, "m2", x - 0.1, min(start, end) - 0.15, x + 0.1, max(start, end) + 0.15)
     if upper == "m1":
         via(drawing, cell, x, end, "m1", "m2", wires=["m1", "m2"])
@@ -499,14 +505,15 @@ def sense_amplifier(drawing, pins):
     top = bottom - 1.6
     m5 = put(drawing, cell, p_latch, x_lp, top)
     m6 = put(drawing, cell, p_latch, x_ln, top, anchor=1)
-    x_gl, x_gr = 0.8, width - 0.8
+    x_gl, x_gr = snap(x_lp - 0.55), snap(x_ln + 0.55)
     y_gl, y_gr = bottom - 0.5, bottom - 1.1
     for upper, lower, x, y in ((m3, m5, x_gl, y_gl), (m4, m6, x_gr, y_gr)):
         a, b = upper.gates[0], lower.gates[0]
         drawing.box(cell, "poly", min(a.x1, b.x1), b.y2 - 0.02, max(a.x2, b.x2), a.y1 + 0.02)
         drawing.box(cell, "poly", min(x - 0.15, a.x1), y - 0.15, max(x + 0.15, a.x2), y + 0.15)
         contact(drawing, cell, x, y)
-        via(drawing, cell, x, y, "m1", "m3", wires=["m3"])
+        via(drawing, cell, x, y, "m1", "m3", wires=["m2", "m3"])
+        drawing.box(cell, "m2", x - 0.1, snap(y) - 0.38, x + 0.1, snap(y) + 0.38)
     line(drawing, cell, "m3", x_gl - 0.15, x_ln + 0.15, y_gl, 0.24)
     via(drawing, cell, x_ln, y_gl, "m2", "m3", wires=["m2", "m3"])
     line(drawing, cell, "m3", x_lp - 0.15, x_gr + 0.15, y_gr, 0.24)
@@ -580,7 +587,7 @@ def sense_amplifier(drawing, pins):
     y_cells = min(diffusion(xd2)[1], diffusion(xd4)[1]) - 0.55
     for pad in (xd2.pads[0], xd4.pads[1]):
         drawing.box(cell, "m1", pad.x1, y_cells, pad.x2, pad.y2)
-    nand = drawing.stdcell("sg13g2_nand2_1")
+    nand = drawing.stdcell(OUTPUT_LATCH)
     left = Cell(drawing, cell, nand, pins, db.Trans(0, True, nm(centre - 1.92), nm(y_cells)))
     right = Cell(drawing, cell, nand, pins, db.Trans(2, False, nm(centre + 1.92), nm(y_cells)))
     vss.append(rail(drawing, cell, y_cells + 0.22, 0.44))
@@ -591,9 +598,11 @@ def sense_amplifier(drawing, pins):
 
     # latch nodes down to the B inputs, the outputs crossing over on Metal3
     for x, pin in ((x_lp, left.pin("B")), (x_ln, right.pin("B"))):
+        x_pin = snap(pin.cx)
         drawing.box(cell, "m2", x - 0.1, y_cells + 0.2, x + 0.1, m3.pads[0].cy + 0.15)
-        drawing.box(cell, "m2", min(x, snap(pin.cx)) - 0.1, y_cells + 0.2, max(x, snap(pin.cx)) + 0.1, y_cells + 0.4)
-        stub(drawing, cell, pin.cx, y_cells + 0.3, pin.cy, upper="m1")
+        drawing.box(cell, "m2", min(x, x_pin) - 0.1, y_cells + 0.2, max(x, x_pin) + 0.1, y_cells + 0.4)
+        drawing.box(cell, "m2", x_pin - 0.1, snap(pin.cy) - 0.15, x_pin + 0.1, y_cells + 0.4)
+        via(drawing, cell, x_pin, pin.cy, "m1", "m2", wires=["m1", "m2"])
     out, outb = left.pin("Y"), right.pin("Y")
     a_left, a_right = left.pin("A"), right.pin("A")
     y_out, y_outb = y_cells - 3.3, y_cells - 2.7
@@ -660,7 +669,7 @@ def clamp_tiers(drawing, core, top):
     """Even clamps in the upper tier, odd ones mirrored in the lower, the replica's at the right of the
     upper tier. Both tiers share one well, tapped at its ends. Returns the bottom of the lower tier."""
     tile, dummy_y = clamp_tile(drawing)
-    tile_top = dummy_y + 0.72
+    tile_top = dummy_y + 0.3
     even = top - tile_top
     odd = even + CLAMP_GATE_Y - 0.5 - tile_top
     well_lines = []
@@ -685,7 +694,7 @@ def clamp_tiers(drawing, core, top):
     # replica clamp
     drawing.place(core, tile, track_x(19), even)
     line(drawing, core, "m3", track_x(19) - 0.6, CORE_WIDTH, even + CLAMP_GATE_Y, 0.3, "PRE_R_N", at_right=True)
-    line(drawing, core, "m3", track_x(19) - 1.0, CORE_WIDTH, even + dummy_y, 0.3, "PRE_R", at_right=True)
+    line(drawing, core, "m3", track_x(19) + 0.3, CORE_WIDTH, even + dummy_y, 0.3, "PRE_R", at_right=True)
 
     drawing.box(core, "nwell", 0, odd + CLAMP_GATE_Y - 0.15, CORE_WIDTH, even + tile_top)
     return odd + CLAMP_GATE_Y - 0.15, [y + sum(CLAMP_RAIL) / 2 for y in well_lines]
@@ -768,7 +777,7 @@ def output_rows(drawing, core, top, ports, pins):
     # buffers under their amplifiers: data outputs, and the replica's inverted output
     outputs = []
     for group in range(5):
-        name, source, pin = ("sg13g2_buf_2", "OUT", f"DOUT{group}") if group < 4 else ("sg13g2_buf_1", "OUTB", "CAL_CMP")
+        name, source, pin = (DATA_BUFFER, "OUT", f"DOUT{group}") if group < 4 else (REPLICA_BUFFER, "OUTB", "CAL_CMP")
         rects = pins[name]["A"][0]
         x = group_x(group) + ports[source]
         buffer = Cell(drawing, cell, drawing.stdcell(name), pins, db.Trans(nm(snap(x - (rects[0] + rects[2]) / 2)), nm(base)))
@@ -785,8 +794,8 @@ def output_rows(drawing, core, top, ports, pins):
     # sense enables: SAED to the data amplifiers, SAER to the replica's. The rows keep apart, because
     # cells off the common site grid would overlap their rail contacts.
     flip = lambda x: db.Trans(0, True, nm(x), nm(flipped))
-    gates = {name: Cell(drawing, cell, drawing.stdcell("sg13g2_and2_2"), pins, flip(x)) for name, x in (("SAED", 3.2), ("SAER", 8.4))}
-    tie = Cell(drawing, cell, drawing.stdcell("sg13g2_tiehi"), pins, flip(14.0))
+    gates = {name: Cell(drawing, cell, drawing.stdcell(ENABLE_GATE), pins, flip(x)) for name, x in (("SAED", 3.2), ("SAER", 8.4))}
+    tie = Cell(drawing, cell, drawing.stdcell(TIE_HIGH), pins, flip(14.0))
     enable_y = {"SAED": base + 2.5, "SAER": base + 3.1}
     for name, gate in gates.items():
         groups = range(4) if name == "SAED" else [4]
@@ -915,9 +924,9 @@ def core_cell(drawing, edge, pins):
     for group, (line_name, reference) in enumerate(zip(["DL0", "DL1", "DL2", "DL3", "DLR"], ["REF0", "REF1", "REF2", "REF3", "REFC"])):
         for name, port in ((line_name, "INP"), (reference, "INN")):
             x, target = (data | references)[name][0], group_x(group) + ports[port]
-            drawing.box(cell, "m4", x - 0.1, sense_top - 0.4, x + 0.1, top + 0.1)
-            drawing.box(cell, "m4", min(x, target) - 0.1, sense_top - 0.4, max(x, target) + 0.1, sense_top - 0.2)
-            drawing.box(cell, "m4", target - 0.1, sense_top - 0.4, target + 0.1, sense_top + 0.05)
+            drawing.box(cell, "m4", x - 0.1, sense_top + 0.05, x + 0.1, top + 0.1)
+            drawing.box(cell, "m4", min(x, target) - 0.1, sense_top + 0.05, max(x, target) + 0.1, sense_top + 0.25)
+            drawing.box(cell, "m4", target - 0.1, sense_top - 0.05, target + 0.1, sense_top + 0.25)
             drawing.label(cell, "m4", name, x, ref_bottom)
     bottom = output_rows(drawing, core, sense_top + height + 0.22, ports, pins)
     supplies(drawing, core, -ROW_PITCH + 0.4, bottom)
@@ -931,7 +940,7 @@ def main(argv):
     drawing = Drawing()
     edge = edge_row(drawing)
     edge.write(str(folder / "rom_edge.gds"))
-    pins = read_pins(STDCELLS / "lef/sg13g2_stdcell.lef", {"sg13g2_nand2_1", "sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_and2_2", "sg13g2_tiehi"})
+    pins = read_pins(STDCELLS / "lef/sg13g2_stdcell.lef", {OUTPUT_LATCH, ENABLE_GATE, TIE_HIGH, DATA_BUFFER, REPLICA_BUFFER})
     core = core_cell(drawing, edge, pins)
     core.write(str(folder / "rom_core.gds"))
     return 0
