@@ -10,10 +10,15 @@ sys.path += [str(KIT / "libs.tech/klayout/python"), str(KIT / "libs.tech/klayout
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-# Pitches
+# Pitches of an array row and of a track (bitline, shield or replica line). Device sizes below are
+# the schematics' under sp/, and LVS holds the two together.
 ROW_PITCH = 0.9
 COLUMN_PITCH = 1.3
 BITLINE_WIDTH = 0.2
+TRACKS = ["VDD"] + [f"BL{column}" for column in range(16)] + ["VDD", "VDD", "BLR", "VDD"]
+CORE_WIDTH = len(TRACKS) * COLUMN_PITCH
+DATA_LINES = ["DL0", "DL1", "DL2", "DL3", "DLR"]
+REFERENCE_LINES = ["REF0", "REF1", "REF2", "REF3", "REFC"]
 
 # Edge row
 CELL_W, CELL_L = 0.15, 0.3
@@ -25,7 +30,7 @@ SHORT_L = 0.13
 CLAMP_RAIL = (-0.6, -0.36)
 CLAMP_GATE_Y = -0.95
 
-# Column mux and reference lines
+# Column mux and reference lines: one tile a track, select lines in bands above and below
 PASS_P_W, PASS_N_W = 0.6, 0.15
 PASS_GAP = 0.65
 PASS_GATES = (0.95, -1.35)
@@ -38,7 +43,7 @@ PASS_INPUT = -0.85
 # Data-line precharge
 PRECHARGE_W = 0.3
 
-# Kit standard cells, as in sp/rom_sa.sp and sp/rom_core.sp
+# Kit standard cells
 OUTPUT_LATCH = "sg13g2_nand2_1"
 ENABLE_GATE = "sg13g2_and2_2"
 TIE_HIGH = "sg13g2_tiehi"
@@ -54,6 +59,16 @@ SA_LATCH_N_W, SA_LATCH_N_L = 2, 0.2
 SA_LATCH_P_W, SA_LATCH_P_L = 1, 0.2
 SA_RESET_W = 0.5
 SA_DELAY = {"XD1": ("pmos", 0.3, 0.13), "XD2": ("nmos", 0.15, 0.6), "XD3": ("pmos", 0.5, 0.13), "XD4": ("nmos", 0.5, 0.13)}
+
+# MIM capacitors on VREF and VCAL (1 pF each)
+CAP_SIDE = 25.8
+CAP_X = -0.3
+CAP_GAP = 2.0
+
+# Supply spines at both sides, outside the tracks
+RIGHT_END = CORE_WIDTH + 1.35
+LEFT_END = -1.65
+SPINES = {"VSS_left": -0.55, "VDD_left": -1.35, "VSS_right": RIGHT_END + 0.55, "VDD_right": RIGHT_END + 1.35}
 
 # Layers
 LAYERS = {
@@ -76,12 +91,12 @@ def snap(value):
 
 
 class Drawing:
-    """A KLayout layout with the kit's PCells and standard cells, and the few drawing helpers we need."""
+    """The layout, its kit PCells and standard cells, and boxes and labels in um."""
 
     def __init__(self):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.devices = {}
+        self.cells = {}
 
     def layer(self, name, datatype=None):
         number, kind = LAYERS[name]
@@ -94,12 +109,11 @@ class Drawing:
         cell.shapes(self.layer(name, LABEL_DATATYPE)).insert(db.Text(text, nm(x), nm(y)))
 
     def device(self, kind, w, l, ng=1):
-        """One kit PCell, sized as in the schematic (um)."""
         key = (kind, w, l, ng)
-        if key not in self.devices:
+        if key not in self.cells:
             params = {"w": f"{w:g}u", "l": f"{l:g}u"} | ({"ng": ng} if kind in ("nmos", "pmos") else {})
-            self.devices[key] = self.layout.create_cell(kind, "SG13_dev", params)
-        return self.devices[key]
+            self.cells[key] = self.layout.create_cell(kind, "SG13_dev", params)
+        return self.cells[key]
 
     def place(self, parent, child, x, y, rotation=0, mirror=False):
         trans = db.Trans(rotation, mirror, nm(x), nm(y))
@@ -107,22 +121,21 @@ class Drawing:
         return Placed(self, child, trans)
 
     def stdcell(self, name):
-        """A kit standard cell, copied in from the kit's GDS and placed by reference."""
-        if name not in self.devices:
+        if name not in self.cells:
             if not hasattr(self, "kit"):
                 self.kit = db.Layout()
                 self.kit.read(str(STDCELLS / "gds/sg13g2_stdcell.gds"))
-            self.devices[name] = self.layout.create_cell(name)
-            self.devices[name].copy_tree(self.kit.cell(name))
-        return self.devices[name]
+            self.cells[name] = self.layout.create_cell(name)
+            self.cells[name].copy_tree(self.kit.cell(name))
+        return self.cells[name]
 
     def turned(self, child, rotation=0, mirror=False):
-        """The child as it would lie at the origin, to work out where to place it."""
+        """The child as it would lie at the origin, to measure before placing it."""
         return Placed(self, child, db.Trans(rotation, mirror, 0, 0))
 
 
 def read_pins(path, names):
-    """Metal1 rectangles of each pin of the named cells in the kit's LEF, in the cell's own um."""
+    """{cell: {pin: [Metal1 rectangles]}} of the named cells in the kit's LEF."""
     pins, macro, pin = {}, None, None
     for words in (line.split() for line in path.read_text().splitlines()):
         if words[:1] == ["MACRO"]:
@@ -137,7 +150,7 @@ def read_pins(path, names):
 
 
 class Placed:
-    """A placed device and the boxes of its contacts and gates, in the parent's um."""
+    """A placed device and its boxes in the parent, in um."""
 
     def __init__(self, drawing, cell, trans):
         self.drawing, self.cell, self.trans = drawing, cell, trans
@@ -148,27 +161,23 @@ class Placed:
 
     @property
     def pads(self):
-        """Metal1 over each source and drain, in order along the device."""
+        """Metal1 of each source and drain, in order along the device."""
         return self.boxes("m1")
 
     @property
     def gates(self):
         return self.boxes("poly")
 
-    @property
-    def bbox(self):
-        return Box(self.cell.bbox().transformed(self.trans))
-
 
 class Cell:
-    """A placed standard cell and its pins, from the kit's LEF."""
+    """A placed standard cell and its pins."""
 
     def __init__(self, drawing, parent, child, pins, trans):
         parent.insert(db.CellInstArray(child.cell_index(), trans))
         self.trans, self.rects = trans, pins[child.name]
 
     def pin(self, name):
-        """The pin's widest rectangle, where a cut lands best."""
+        """The pin's widest rectangle, where a cut fits best."""
         x1, y1, x2, y2 = max(self.rects[name], key=lambda rect: (min(rect[2] - rect[0], rect[3] - rect[1]), (rect[2] - rect[0]) * (rect[3] - rect[1])))
         return Box(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)).transformed(self.trans))
 
@@ -185,8 +194,77 @@ class Box:
     def cy(self):
         return (self.y1 + self.y2) / 2
 
-    def __repr__(self):
-        return f"Box({self.x1:g}, {self.y1:g}, {self.x2:g}, {self.y2:g})"
+
+def contact(drawing, cell, x, y):
+    drawing.box(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+CUTS = {"m1": ("via1", "m2"), "m2": ("via2", "m3"), "m3": ("via3", "m4"), "m4": ("via4", "m5")}
+CUT = 0.19
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+
+
+def via(drawing, cell, x, y, lower, upper, wires=()):
+    """Single cuts from metal lower up to metal upper, each metal on a landing of its least area but
+    those in wires, which the caller draws as lines through the cut."""
+    x, y = snap(x), snap(y)
+    for metal in METALS[METALS.index(lower):METALS.index(upper)]:
+        cut, above = CUTS[metal]
+        drawing.box(cell, cut, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+        for layer in (metal, above):
+            if layer not in wires:
+                half = 0.15 if layer == "m1" else 0.19
+                drawing.box(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def line(drawing, cell, layer, x1, x2, y, width, text=None, at_right=False):
+    """A horizontal wire, labelled at one end if it is a port."""
+    y = snap(y)
+    drawing.box(cell, layer, x1, y - width / 2, x2, y + width / 2)
+    if text:
+        drawing.label(cell, layer, text, x2 - 0.2 if at_right else x1 + 0.2, y)
+
+
+def stub(drawing, cell, x, start, end, upper="m3"):
+    """A Metal2 riser from a landing at start to a cut up to upper (or down to Metal1) at end."""
+    x, start, end = snap(x), snap(start), snap(end)
+    drawing.box(cell, "m2", x - 0.1, min(start, end) - 0.15, x + 0.1, max(start, end) + 0.15)
+    if upper == "m1":
+        via(drawing, cell, x, end, "m1", "m2", wires=["m1", "m2"])
+    else:
+        via(drawing, cell, x, end, "m2", upper, wires=["m2", "m3"])
+
+
+def put(drawing, cell, device, x, top, anchor=0, rotation=0, centre=False):
+    """A device with pad anchor (or its diffusion, with centre) centred on x, its diffusion's top at top."""
+    probe = drawing.turned(device, rotation)
+    active = probe.boxes("activ")
+    left, right, high = min(box.x1 for box in active), max(box.x2 for box in active), max(box.y2 for box in active)
+    middle = (left + right) / 2 if centre else probe.pads[anchor].cx
+    return drawing.place(cell, device, x - middle, top - high, rotation)
+
+
+def diffusion(placed):
+    boxes = placed.boxes("activ")
+    return min(box.x1 for box in boxes), min(box.y1 for box in boxes), max(box.x2 for box in boxes), max(box.y2 for box in boxes)
+
+
+def well_tap(drawing, cell, x, y, columns=2, rows=2):
+    """The kit's ntap1 brings a buried layer, which makes a notch with the one that the rule deck derives
+    under a wide well, so we draw our own: N+ diffusion under a grid of contacts."""
+    pitch = 0.34
+    half_x, half_y = (columns - 1) * pitch / 2, (rows - 1) * pitch / 2
+    drawing.box(cell, "activ", x - half_x - 0.15, y - half_y - 0.15, x + half_x + 0.15, y + half_y + 0.15)
+    drawing.box(cell, "m1", x - half_x - 0.13, y - half_y - 0.13, x + half_x + 0.13, y + half_y + 0.13)
+    for column in range(columns):
+        for row in range(rows):
+            contact(drawing, cell, x - half_x + column * pitch, y - half_y + row * pitch)
+
+
+def substrate_tap(drawing, cell, x, y):
+    tap = drawing.device("ptap1", 0.78, 0.78)
+    box = drawing.turned(tap).boxes("activ")[0]
+    drawing.place(cell, tap, x - box.cx, y - box.cy)
 
 
 def track_x(track):
@@ -194,25 +272,12 @@ def track_x(track):
 
 
 def group_x(group):
-    """Left edge of the group of four tracks 4 group + 1 to 4 group + 4; group 4 is the replica's."""
+    """Left edge of tracks 4 group + 1 to 4 group + 4; group 4 holds the replica line."""
     return (4 * group + 1) * COLUMN_PITCH
 
 
-# Bitline tracks, left to right
-TRACKS = ["VDD"] + [f"BL{column}" for column in range(16)] + ["VDD", "VDD", "BLR", "VDD"]
-CORE_WIDTH = len(TRACKS) * COLUMN_PITCH
-
-# Supply spines and the capacitors' islands lie outside the tracks
-RIGHT_END = CORE_WIDTH + 1.35
-LEFT_END = -1.65
-SPINES = {"VSS_left": -0.55, "VDD_left": -1.35, "VSS_right": RIGHT_END + 0.55, "VDD_right": RIGHT_END + 1.35}
-CAP_SIDE = 25.8
-CAP_X = -0.3
-CAP_GAP = 2.0
-
-
 def edge_row(drawing):
-    """rom_edge: a 0-cell on every bitline with its gate at VSS, the VDD shields, and taps under the shields."""
+    """rom_edge: a 0-cell on every bitline, gate at VSS, and the shields with substrate taps under them."""
     cell = drawing.layout.create_cell("rom_edge")
     device = drawing.device("nmos", CELL_W, CELL_L)
     tap = drawing.device("ptap1", 0.78, 0.78)
@@ -240,8 +305,8 @@ def edge_row(drawing):
 
 
 def clamp_tile(drawing):
-    """rom_prechg for an even line: the clamp's bitline contacts lie under the left track (x = 0), its
-    gate contact between the tracks, and the antiphase dummy above. The odd lines take it mirrored."""
+    """rom_prechg two tracks wide, its bitline under the left one (x = 0). Odd lines take it mirrored.
+    Returns the cell and the height of the dummy's gate line."""
     cell = drawing.layout.create_cell("rom_prechg")
     clamp = drawing.device("pmos", CLAMP_W, SHORT_L, CLAMP_FINGERS)
     dummy = drawing.device("pmos", CLAMP_DUMMY_W, SHORT_L)
@@ -285,9 +350,44 @@ def clamp_tile(drawing):
     return cell, dummy_y
 
 
+def clamp_tiers(drawing, core, top):
+    """Even clamps in the upper tier, the replica's at its right, odd ones mirrored below, all in one
+    well. Returns the bottom edge and the supply bars."""
+    tile, dummy_y = clamp_tile(drawing)
+    tile_top = dummy_y + 0.3
+    even = top - tile_top
+    odd = even + CLAMP_GATE_Y - 0.5 - tile_top
+    well_lines = []
+    for tier, y, parity in ((0, even, "E"), (1, odd, "O")):
+        for column in range(tier, 16, 2):
+            left = track_x(column + 1)
+            if tier == 0:
+                drawing.place(core, tile, left, y)
+            else:
+                drawing.place(core, tile, left, y, rotation=2, mirror=True)
+        last = track_x(16) + 0.9
+        line(drawing, core, "m3", 0, last, y + CLAMP_GATE_Y, 0.3, f"PRE_{parity}_N")
+        line(drawing, core, "m3", 0, last, y + dummy_y, 0.3, f"PRE_{parity}")
+        line(drawing, core, "m1", 0, CORE_WIDTH, y + sum(CLAMP_RAIL) / 2, CLAMP_RAIL[1] - CLAMP_RAIL[0])
+        well_lines.append(y)
+        for track, net in enumerate(TRACKS):
+            if net == "VDD":
+                via(drawing, core, track_x(track), y + sum(CLAMP_RAIL) / 2, "m1", "m2", wires=["m1", "m2"])
+        for x in (0.6, (track_x(17) + track_x(18)) / 2):
+            well_tap(drawing, core, x, y + sum(CLAMP_RAIL) / 2)
+
+    # replica clamp
+    drawing.place(core, tile, track_x(19), even)
+    line(drawing, core, "m3", track_x(19) + 0.3, CORE_WIDTH, even + CLAMP_GATE_Y, 0.3, "PRE_R_N", at_right=True)
+    line(drawing, core, "m3", track_x(19) + 0.3, CORE_WIDTH, even + dummy_y, 0.3, "PRE_R", at_right=True)
+
+    drawing.box(core, "nwell", 0, odd + CLAMP_GATE_Y - 0.15, CORE_WIDTH, even + tile_top)
+    return odd + CLAMP_GATE_Y - 0.15, [y + sum(CLAMP_RAIL) / 2 for y in well_lines]
+
+
 def pass_tile(drawing):
-    """One transmission gate under its track (x = 0): PMOS above, NMOS below, the output bar between
-    them, and both gate contacts in the gap to the right, ready for a stub to a select line or a rail."""
+    """A transmission gate under its track (x = 0), PMOS above NMOS, both gates contacted in the gap
+    to the right of the track."""
     cell = drawing.layout.create_cell("rom_pass")
     pmos = drawing.device("pmos", PASS_P_W, SHORT_L)
     nmos = drawing.device("nmos", PASS_N_W, SHORT_L)
@@ -315,15 +415,14 @@ def pass_tile(drawing):
 
 
 def band_y(index, side):
-    """Height of select line index above the upper gate contacts (side 1) or below the lower ones (-1)."""
+    """Height of a select line in the band above (side 1) or below (-1) a pass tier."""
     return BAND_START[0] + index * BAND_PITCH if side > 0 else BAND_START[1] - index * BAND_PITCH
 
 
 def pass_tier(drawing, core, tile, y, slots, bands, outputs, well_top):
-    """A row of pass tiles. slots maps a track to (input, upper gate, lower gate): the input is a line of
-    the upper band, "VDD", or None for a bitline that comes in from above; a gate is a band line, or the
-    rail "VDD" (upper) or "VSS" (lower) for a gate held off. outputs maps a line name to its group's
-    tracks and the x of its cut up to Metal4. Returns the tier's span."""
+    """A row of pass tiles. slots gives each track (input, upper gate, lower gate), where an input is an
+    upper band line, "VDD" or None (a bitline from above), and a gate a band line or the rail that holds
+    it off. outputs gives each line its group's tracks and the x of its cuts up to Metal4."""
     upper_lines, lower_lines = bands
     last = max(slots)
     left, right = 0, RIGHT_END
@@ -362,52 +461,21 @@ def pass_tier(drawing, core, tile, y, slots, bands, outputs, well_top):
     for x in (0.6, right - 0.6):
         well_tap(drawing, core, x, y + sum(PASS_RAILS[0]) / 2, rows=1)
         substrate_tap(drawing, core, x, y + sum(PASS_RAILS[1]) / 2)
-    return found, y + band_y(len(upper_lines) - 1, 1) + 0.15, y + band_y(len(lower_lines) - 1, -1) - 0.15
+    return found, y + band_y(len(lower_lines) - 1, -1) - 0.15
 
 
-def stub(drawing, cell, x, start, end, upper="m3"):
-    """A Metal2 riser from a landing at start to a cut up (or down, upper = "m1") at end."""
-    x, start, end = snap(x), snap(start), snap(end)
-    drawing.box(cell, "m2", x - 0.1, min(start, end) - 0.15, x + 0.1, max(start, end) + 0.15)
-    if upper == "m1":
-        via(drawing, cell, x, end, "m1", "m2", wires=["m1", "m2"])
-    else:
-        via(drawing, cell, x, end, "m2", upper, wires=["m2", "m3"])
-
-
-def substrate_tap(drawing, cell, x, y):
-    tap = drawing.device("ptap1", 0.78, 0.78)
-    box = drawing.turned(tap).boxes("activ")[0]
-    drawing.place(cell, tap, x - box.cx, y - box.cy)
-
-
-def put(drawing, cell, device, x, top, anchor=0, rotation=0, centre=False):
-    """Place a device with pad anchor (or, with centre, its diffusion) centred on x and the top of its
-    diffusion at top."""
-    probe = drawing.turned(device, rotation)
-    active = probe.boxes("activ")
-    left, right, high = min(box.x1 for box in active), max(box.x2 for box in active), max(box.y2 for box in active)
-    middle = (left + right) / 2 if centre else probe.pads[anchor].cx
-    return drawing.place(cell, device, x - middle, top - high, rotation)
-
-
-def diffusion(placed):
-    boxes = placed.boxes("activ")
-    return min(box.x1 for box in boxes), min(box.y1 for box in boxes), max(box.x2 for box in boxes), max(box.y2 for box in boxes)
-
-
-def rail(drawing, cell, top, width, text=None, x1=0.0, x2=SA_WIDTH):
-    drawing.box(cell, "m1", x1, top - RAIL, x2, top)
+def supply_rail(drawing, cell, top, text=None):
+    """A Metal1 rail across the amplifier, hanging from top; returns its centre line."""
+    drawing.box(cell, "m1", 0, top - RAIL, SA_WIDTH, top)
     if text:
-        drawing.label(cell, "m1", text, x1 + 0.3, top - RAIL / 2)
+        drawing.label(cell, "m1", text, 0.3, top - RAIL / 2)
     return top - RAIL / 2
 
 
 def sense_amplifier(drawing, pins):
-    """rom_sa in one group's width. Input pair in the middle of the top half, interdigitated A B B A with
-    a dummy finger at each end, then the tail, the cross-coupled latch, its reset devices, the firing
-    delay and the output latch of two NAND gates. Supply rails run across, strapped on Metal2 at the
-    sides, so that the amplifiers of a row abut."""
+    """rom_sa, one group wide. From the top: the input pair, the tail, the latch, its reset devices, the
+    firing delay and the output latch. Its rails run across, so that a row of amplifiers abuts.
+    Returns the cell, its height, the x of its ports and its rails."""
     cell = drawing.layout.create_cell("rom_sa")
     width, centre = SA_WIDTH, SA_WIDTH / 2
     finger_w = SA_PAIR_W / SA_PAIR_FINGERS
@@ -416,8 +484,10 @@ def sense_amplifier(drawing, pins):
     x_vss, x_vdd = 0.25, width - 0.25
     vss, vdd = [], []
 
-    # input pair
-    vss.append(rail(drawing, cell, -0.06, RAIL, "VSS"))
+    # input pair, A B B A with a dummy finger at each end
+    # An island is two fingers on one tail diffusion. Islands break between like drains, so that each
+    # drain gets two outer diffusions and the junctions of drainp and drainn match.
+    vss.append(supply_rail(drawing, cell, -0.06, "VSS"))
     finger = drawing.device("nmos", finger_w, SA_PAIR_L)
     probe = drawing.turned(finger, 1)
     span = max(box.y2 for box in probe.boxes("activ"))
@@ -463,7 +533,7 @@ def sense_amplifier(drawing, pins):
 
     # dummies shorted to VSS on the rails above and below
     rail_b = top + 0.4 - 0.3
-    vss.append(rail(drawing, cell, rail_b, RAIL))
+    vss.append(supply_rail(drawing, cell, rail_b))
     for number, (x1, y1, x2, y2) in enumerate(dummies):
         reach = -0.1 if number == 0 else rail_b - RAIL + 0.02
         drawing.box(cell, "m1", x_inp - 0.15, min(y1, reach), x2, max(y2, reach))
@@ -523,7 +593,7 @@ def sense_amplifier(drawing, pins):
     for x, pad in ((x_lp, m5.pads[0]), (x_ln, m6.pads[1])):
         via(drawing, cell, x, pad.cy, "m1", "m2", wires=["m2"])
     rail_a = diffusion(m5)[1] - 0.3
-    vdd.append(rail(drawing, cell, rail_a, RAIL))
+    vdd.append(supply_rail(drawing, cell, rail_a))
     for pad in (m5.pads[1], m6.pads[0]):
         drawing.box(cell, "m1", pad.x1, rail_a - 0.02, pad.x2, pad.y2)
     reset = drawing.device("pmos", SA_RESET_W, SHORT_L)
@@ -544,7 +614,7 @@ def sense_amplifier(drawing, pins):
 
     # firing delay: SAE inverted on the left, fire driven on the centre line
     rail_b2 = y_fire - 0.15 - 0.25
-    vdd.append(rail(drawing, cell, rail_b2, RAIL))
+    vdd.append(supply_rail(drawing, cell, rail_b2))
     top = rail_b2 - RAIL - 0.25
     kind, w, l = SA_DELAY["XD1"]
     x_fn = centre - 0.65
@@ -590,8 +660,8 @@ def sense_amplifier(drawing, pins):
     nand = drawing.stdcell(OUTPUT_LATCH)
     left = Cell(drawing, cell, nand, pins, db.Trans(0, True, nm(centre - 1.92), nm(y_cells)))
     right = Cell(drawing, cell, nand, pins, db.Trans(2, False, nm(centre + 1.92), nm(y_cells)))
-    vss.append(rail(drawing, cell, y_cells + 0.22, 0.44))
-    vdd.append(rail(drawing, cell, y_cells - 3.78 + 0.22, 0.44))
+    vss.append(supply_rail(drawing, cell, y_cells + 0.22))
+    vdd.append(supply_rail(drawing, cell, y_cells - 3.78 + 0.22))
     drawing.box(cell, "m1", 0, y_cells - 0.22, width, y_cells + 0.22)
     drawing.box(cell, "m1", 0, y_cells - 3.78 - 0.22, width, y_cells - 3.78 + 0.22)
     drawing.box(cell, "nwell", -0.3, y_cells - 4.17, width + 0.3, y_cells - 1.75)
@@ -635,85 +705,8 @@ def sense_amplifier(drawing, pins):
     return cell, sa_bottom, ports, rails
 
 
-def contact(drawing, cell, x, y):
-    drawing.box(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
-CUTS = {"m1": ("via1", "m2"), "m2": ("via2", "m3"), "m3": ("via3", "m4"), "m4": ("via4", "m5")}
-CUT = 0.19
-METALS = ["m1", "m2", "m3", "m4", "m5"]
-
-
-def via(drawing, cell, x, y, lower, upper, wires=()):
-    """A stack of single cuts from metal lower to metal upper. Each metal gets a landing of its minimum
-    area, except those named in wires, which the caller draws as lines of at least 0.2 um through the cut."""
-    x, y = snap(x), snap(y)
-    for metal in METALS[METALS.index(lower):METALS.index(upper)]:
-        cut, above = CUTS[metal]
-        drawing.box(cell, cut, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-        for layer in (metal, above):
-            if layer not in wires:
-                half = 0.15 if layer == "m1" else 0.19
-                drawing.box(cell, layer, x - half, y - half, x + half, y + half)
-
-
-def line(drawing, cell, layer, x1, x2, y, width, text=None, at_right=False):
-    """A horizontal wire, labelled at one end when it carries a port."""
-    y = snap(y)
-    drawing.box(cell, layer, x1, y - width / 2, x2, y + width / 2)
-    if text:
-        drawing.label(cell, layer, text, x2 - 0.2 if at_right else x1 + 0.2, y)
-
-
-def clamp_tiers(drawing, core, top):
-    """Even clamps in the upper tier, odd ones mirrored in the lower, the replica's at the right of the
-    upper tier. Both tiers share one well, tapped at its ends. Returns the bottom of the lower tier."""
-    tile, dummy_y = clamp_tile(drawing)
-    tile_top = dummy_y + 0.3
-    even = top - tile_top
-    odd = even + CLAMP_GATE_Y - 0.5 - tile_top
-    well_lines = []
-    for tier, y, parity in ((0, even, "E"), (1, odd, "O")):
-        for column in range(tier, 16, 2):
-            left = track_x(column + 1)
-            if tier == 0:
-                drawing.place(core, tile, left, y)
-            else:
-                drawing.place(core, tile, left, y, rotation=2, mirror=True)
-        last = track_x(16) + 0.9
-        line(drawing, core, "m3", 0, last, y + CLAMP_GATE_Y, 0.3, f"PRE_{parity}_N")
-        line(drawing, core, "m3", 0, last, y + dummy_y, 0.3, f"PRE_{parity}")
-        line(drawing, core, "m1", 0, CORE_WIDTH, y + sum(CLAMP_RAIL) / 2, CLAMP_RAIL[1] - CLAMP_RAIL[0])
-        well_lines.append(y)
-        for track, net in enumerate(TRACKS):
-            if net == "VDD":
-                via(drawing, core, track_x(track), y + sum(CLAMP_RAIL) / 2, "m1", "m2", wires=["m1", "m2"])
-        for x in (0.6, 23.1):
-            well_tap(drawing, core, x, y + sum(CLAMP_RAIL) / 2)
-
-    # replica clamp
-    drawing.place(core, tile, track_x(19), even)
-    line(drawing, core, "m3", track_x(19) - 0.6, CORE_WIDTH, even + CLAMP_GATE_Y, 0.3, "PRE_R_N", at_right=True)
-    line(drawing, core, "m3", track_x(19) + 0.3, CORE_WIDTH, even + dummy_y, 0.3, "PRE_R", at_right=True)
-
-    drawing.box(core, "nwell", 0, odd + CLAMP_GATE_Y - 0.15, CORE_WIDTH, even + tile_top)
-    return odd + CLAMP_GATE_Y - 0.15, [y + sum(CLAMP_RAIL) / 2 for y in well_lines]
-
-
-def well_tap(drawing, cell, x, y, columns=2, rows=2):
-    """N+ diffusion in the well under a grid of contacts. The kit's ntap1 brings its own buried layer,
-    which makes a notch with the one that the deck derives under a wide well, so we draw the tap."""
-    pitch = 0.34
-    half_x, half_y = (columns - 1) * pitch / 2, (rows - 1) * pitch / 2
-    drawing.box(cell, "activ", x - half_x - 0.15, y - half_y - 0.15, x + half_x + 0.15, y + half_y + 0.15)
-    drawing.box(cell, "m1", x - half_x - 0.13, y - half_y - 0.13, x + half_x + 0.13, y + half_y + 0.13)
-    for column in range(columns):
-        for row in range(rows):
-            contact(drawing, cell, x - half_x + column * pitch, y - half_y + row * pitch)
-
-
 class Core:
-    """The top cell, with the horizontal supply rails that the spines at both sides will collect."""
+    """The top cell, and the supply rails that the spines collect."""
 
     def __init__(self, drawing):
         self.drawing = drawing
@@ -725,7 +718,7 @@ class Core:
 
 
 def precharge_row(drawing, core, top, lines):
-    """Data-line and reference-line precharge, one device under each line, gates on PCD_N."""
+    """The precharge device of every data and reference line, under its line. Returns the bottom edge."""
     device = drawing.device("pmos", PRECHARGE_W, SHORT_L)
     rail_y = top - RAIL / 2
     drawing.box(core.cell, "m1", 0, top - RAIL, RIGHT_END, top)
@@ -751,7 +744,7 @@ def precharge_row(drawing, core, top, lines):
     return gate_y - 0.15
 
 
-def sense_row(drawing, core, top, amplifier, ports, rails):
+def sense_row(drawing, core, top, amplifier, rails):
     """The five amplifiers side by side, one under each group of four tracks."""
     for group in range(5):
         drawing.place(core.cell, amplifier, group_x(group), top)
@@ -762,8 +755,8 @@ def sense_row(drawing, core, top, amplifier, ports, rails):
 
 
 def output_rows(drawing, core, top, ports, pins):
-    """Output buffers in a row under the amplifiers, sharing its supply rail with their output latches,
-    and below it, turned over, the enable gates and the tie cell. Returns the bottom edge."""
+    """Output buffers under the amplifiers, and below them, turned over, the enable gates and the tie
+    cell. Returns the bottom edge."""
     cell = core.cell
     base = top - ROW_APART - 3.78
     flipped = base - ROW_APART
@@ -825,7 +818,7 @@ def output_rows(drawing, core, top, ports, pins):
 
 
 def supplies(drawing, core, top, bottom):
-    """Metal4 spines at both sides, each rail cut up to its own net's spine."""
+    """Metal4 spines at both sides, every rail cut up to its own net's."""
     cell = core.cell
     for net, x in SPINES.items():
         drawing.box(cell, "m4", x - 0.2, bottom, x + 0.2, top)
@@ -838,8 +831,8 @@ def supplies(drawing, core, top, bottom):
 
 
 def capacitors(drawing, core, bottom, lines):
-    """The two 1 pF MIM capacitors stacked over the periphery, bottom plates on VSS through the left
-    spine, top plates taken out at the left to their own islands and down to their select-tier lines."""
+    """The two MIM capacitors stacked over the periphery, their bottom plates on the left VSS spine and
+    their top plates taken out at the left and down to their reference-tier lines."""
     cell = core.cell
     device = drawing.device("cmim", CAP_SIDE, CAP_SIDE)
     y = bottom + 0.6
@@ -861,73 +854,93 @@ def capacitors(drawing, core, bottom, lines):
         y += CAP_SIDE + CAP_GAP
 
 
-def core_cell(drawing, edge, pins):
-    core = Core(drawing)
-    cell = core.cell
-    drawing.place(cell, edge, 0, -ROW_PITCH)
-    for track, net in enumerate(TRACKS):
-        drawing.label(cell, "m2", net, track_x(track), -0.1)
-    core.rail("VSS", -ROW_PITCH + 0.14, 0.24)
-    clamps, clamp_rails = clamp_tiers(drawing, cell, -ROW_PITCH - 0.45)
-    for y in clamp_rails:
-        core.rail("VDD", y, CLAMP_RAIL[1] - CLAMP_RAIL[0])
-    tile = pass_tile(drawing)
-
-    # column mux, replica pass path at the right
-    mux_y = clamps - 0.3 - (band_y(4, 1) + 0.15)
+def column_mux(drawing, core, tile, top, well_top):
+    """The four rom_colmux, one pass tile under each bitline, and the replica's pass path under BLR
+    with its three held-off inputs on the shields. Returns the tier's origin, its outputs and bottom."""
+    y = top - (band_y(4, 1) + 0.15)
     slots = {4 * group + 1 + slot: (None, f"YB{slot}", f"Y{slot}") for group in range(4) for slot in range(4)}
     slots |= {17: (None, "VDD", "VSS"), 18: (None, "VDD", "VSS"), 19: (None, "YSB", "YS"), 20: (None, "VDD", "VSS")}
     bands = (["YB0", "YB1", "YB2", "YB3", "YSB"], ["Y0", "Y1", "Y2", "Y3", "YS"])
     outputs = {name: (range(4 * group + 1, 4 * group + 5), group_x(group) + COLUMN_PITCH)
-               for group, name in enumerate(["DL0", "DL1", "DL2", "DL3", "DLR"])}
-    data, _, mux_bottom = pass_tier(drawing, cell, tile, mux_y, slots, bands, outputs, clamps)
+               for group, name in enumerate(DATA_LINES)}
+    found, bottom = pass_tier(drawing, core.cell, tile, y, slots, bands, outputs, well_top)
     for index, name in enumerate(bands[0]):
-        drawing.label(cell, "m3", name, 0.1, mux_y + band_y(index, 1))
+        drawing.label(core.cell, "m3", name, 0.1, y + band_y(index, 1))
     for index, name in enumerate(bands[1]):
-        drawing.label(cell, "m3", name, 0.1, mux_y + band_y(index, -1))
-    core.rail("VDD", mux_y + sum(PASS_RAILS[0]) / 2, RAIL)
-    core.rail("VSS", mux_y + sum(PASS_RAILS[1]) / 2, RAIL)
+        drawing.label(core.cell, "m3", name, 0.1, y + band_y(index, -1))
+    core.rail("VDD", y + sum(PASS_RAILS[0]) / 2, RAIL)
+    core.rail("VSS", y + sum(PASS_RAILS[1]) / 2, RAIL)
+    return y, found, bottom
 
-    # reference lines, each a copy of one mux path
-    ref_y = mux_bottom - 0.3 - (band_y(2, 1) + 0.15)
+
+def reference_lines(drawing, core, tile, top, mux_y):
+    """The six rom_refline copies but the replica's pass path: the same tiles as the mux, each group's
+    third passing VREF (VCAL under the replica) on YS and the other three held off on VDD."""
+    y = top - (band_y(2, 1) + 0.15)
     slots = {}
     for group in range(5):
         for slot in range(4):
-            track = 4 * group + 1 + slot
-            slots[track] = (("VREF" if group < 4 else "VCAL"), "YSB", "YS") if slot == 2 else ("VDD", "VDD", "VSS")
+            passing = ("VREF" if group < 4 else "VCAL", "YSB", "YS")
+            slots[4 * group + 1 + slot] = passing if slot == 2 else ("VDD", "VDD", "VSS")
     bands = (["YSB", "VREF", "VCAL"], ["YS"])
     outputs = {name: (range(4 * group + 1, 4 * group + 5), group_x(group) + 3 * COLUMN_PITCH)
-               for group, name in enumerate(["REF0", "REF1", "REF2", "REF3", "REFC"])}
-    references, _, ref_bottom = pass_tier(drawing, cell, tile, ref_y, slots, bands, outputs, ref_y + PASS_RAILS[0][1] + 0.31)
+               for group, name in enumerate(REFERENCE_LINES)}
+    found, bottom = pass_tier(drawing, core.cell, tile, y, slots, bands, outputs, y + PASS_RAILS[0][1] + 0.31)
     for index, name in enumerate(bands[0][1:], 1):
-        drawing.label(cell, "m3", name, 0.1, ref_y + band_y(index, 1))
-    for name, x, upper, lower in (("YS", 0.25, mux_y + band_y(4, -1), ref_y + band_y(0, -1)),
-                                  ("YSB", 0.95, mux_y + band_y(4, 1), ref_y + band_y(0, 1))):
-        drawing.box(cell, "m2", x - 0.1, lower - 0.15, x + 0.1, upper + 0.15)
-        for y in (upper, lower):
-            via(drawing, cell, x, y, "m2", "m3", wires=["m2", "m3"])
-    core.rail("VDD", ref_y + sum(PASS_RAILS[0]) / 2, RAIL)
-    core.rail("VSS", ref_y + sum(PASS_RAILS[1]) / 2, RAIL)
+        drawing.label(core.cell, "m3", name, 0.1, y + band_y(index, 1))
+
+    # YS and YSB of both tiers joined at the left
+    for x, upper, lower in ((0.25, mux_y + band_y(4, -1), y + band_y(0, -1)), (0.95, mux_y + band_y(4, 1), y + band_y(0, 1))):
+        drawing.box(core.cell, "m2", x - 0.1, lower - 0.15, x + 0.1, upper + 0.15)
+        for level in (upper, lower):
+            via(drawing, core.cell, x, level, "m2", "m3", wires=["m2", "m3"])
+    core.rail("VDD", y + sum(PASS_RAILS[0]) / 2, RAIL)
+    core.rail("VSS", y + sum(PASS_RAILS[1]) / 2, RAIL)
+    return y, found, bottom
+
+
+def core_cell(drawing, edge, pins):
+    core = Core(drawing)
+    cell = core.cell
+
+    # edge row, its bitlines the core's pins at the top
+    drawing.place(cell, edge, 0, -ROW_PITCH)
+    for track, net in enumerate(TRACKS):
+        drawing.label(cell, "m2", net, track_x(track), -0.1)
+    core.rail("VSS", -ROW_PITCH + 0.14, 0.24)
+
+    # clamps, mux and reference lines
+    clamps, clamp_rails = clamp_tiers(drawing, cell, -ROW_PITCH - 0.45)
+    for y in clamp_rails:
+        core.rail("VDD", y, CLAMP_RAIL[1] - CLAMP_RAIL[0])
+    tile = pass_tile(drawing)
+    mux_y, data, mux_bottom = column_mux(drawing, core, tile, clamps - 0.3, clamps)
+    ref_y, references, ref_bottom = reference_lines(drawing, core, tile, mux_bottom - 0.3, mux_y)
 
     # bitlines and shields down to the mux
-    for track, net in enumerate(TRACKS):
+    for track in range(len(TRACKS)):
         x = track_x(track)
         end = clamps + 0.47 if track == 0 else mux_y + PASS_INPUT - 0.15
         drawing.box(cell, "m2", x - BITLINE_WIDTH / 2, end, x + BITLINE_WIDTH / 2, -ROW_PITCH)
 
-    # precharge and amplifiers, the data and reference lines alike from the mux down
-    lines = sorted(x for x, _ in (data | references).values())
-    sense_top = precharge_row(drawing, core, ref_bottom - 0.5, lines) - 0.3
+    # precharge and amplifiers
+    lines = data | references
+    sense_top = precharge_row(drawing, core, ref_bottom - 0.5, sorted(x for x, _ in lines.values())) - 0.3
     amplifier, height, ports, rails = sense_amplifier(drawing, pins)
-    sense_row(drawing, core, sense_top, amplifier, ports, rails)
+    sense_row(drawing, core, sense_top, amplifier, rails)
+
+    # Each reference line starts level with its data line, so that both cross one tier of pass tiles
+    # on their way down and meet alike loads.
     top = max(y for _, y in data.values())
-    for group, (line_name, reference) in enumerate(zip(["DL0", "DL1", "DL2", "DL3", "DLR"], ["REF0", "REF1", "REF2", "REF3", "REFC"])):
-        for name, port in ((line_name, "INP"), (reference, "INN")):
-            x, target = (data | references)[name][0], group_x(group) + ports[port]
+    for group, pair in enumerate(zip(DATA_LINES, REFERENCE_LINES)):
+        for name, port in zip(pair, ("INP", "INN")):
+            x, target = lines[name][0], group_x(group) + ports[port]
             drawing.box(cell, "m4", x - 0.1, sense_top + 0.05, x + 0.1, top + 0.1)
             drawing.box(cell, "m4", min(x, target) - 0.1, sense_top + 0.05, max(x, target) + 0.1, sense_top + 0.25)
             drawing.box(cell, "m4", target - 0.1, sense_top - 0.05, target + 0.1, sense_top + 0.25)
             drawing.label(cell, "m4", name, x, ref_bottom)
+
+    # outputs, supplies and capacitors
     bottom = output_rows(drawing, core, sense_top + height + 0.22, ports, pins)
     supplies(drawing, core, -ROW_PITCH + 0.4, bottom)
     capacitors(drawing, core, bottom, {"VREF": ref_y + band_y(1, 1), "VCAL": ref_y + band_y(2, 1)})
