@@ -709,7 +709,6 @@ class Core:
     """The top cell, and the supply rails that the spines collect."""
 
     def __init__(self, drawing):
-        self.drawing = drawing
         self.cell = drawing.layout.create_cell("rom_core")
         self.rails = []
 
@@ -768,7 +767,6 @@ def output_rows(drawing, core, top, ports, pins):
     drawing.box(cell, "nwell", 0, flipped - 4.17, RIGHT_END, flipped - 1.75)
 
     # buffers under their amplifiers: data outputs, and the replica's inverted output
-    outputs = []
     for group in range(5):
         name, source, pin = (DATA_BUFFER, "OUT", f"DOUT{group}") if group < 4 else (REPLICA_BUFFER, "OUTB", "CAL_CMP")
         rects = pins[name]["A"][0]
@@ -782,7 +780,6 @@ def output_rows(drawing, core, top, ports, pins):
         via(drawing, cell, x_out, strip.cy, "m1", "m2", wires=["m1", "m2"])
         drawing.box(cell, "m2", x_out - 0.1, vdd_y - 0.22, x_out + 0.1, snap(strip.cy) + 0.15)
         drawing.label(cell, "m2", pin, x_out, vdd_y)
-        outputs.append(x_out)
 
     # sense enables: SAED to the data amplifiers, SAER to the replica's. The rows keep apart, because
     # cells off the common site grid would overlap their rail contacts.
