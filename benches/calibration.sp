@@ -1,5 +1,4 @@
 ROM256 calibration: reset in mid-search, a whole search, one read
-.include ../sp/rom_core.sp
 .include ../build/calibration/rom_array.sp
 .include ../build/calibration/rom256.sp
 .include ../build/calibration/stimulus.sp

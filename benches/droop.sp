@@ -1,5 +1,4 @@
 ROM256 droop: calibrate, then one read of bitline 6 beside discharging lines
-.include ../sp/rom_core.sp
 .include ../build/droop/rom_array.sp
 .include ../build/droop/rom256.sp
 .include ../build/droop/stimulus.sp

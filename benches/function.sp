@@ -1,5 +1,4 @@
 ROM256 function: calibrate, then read all 64 addresses of the function image
-.include ../sp/rom_core.sp
 .include ../build/function/rom_array.sp
 .include ../build/function/rom256.sp
 .include ../build/function/stimulus.sp

@@ -1,5 +1,4 @@
 ROM256 margin: calibrate, then the worst read-1 and read-0 in one read
-.include ../sp/rom_core.sp
 .include ../build/margin/rom_array.sp
 .include ../build/margin/rom256.sp
 .include ../build/margin/stimulus.sp

@@ -1,5 +1,4 @@
 ROM256 supply current: calibrate, then 8 reads of the all-0 image at 100 MHz
-.include ../sp/rom_core.sp
 .include ../build/power/rom_array.sp
 .include ../build/power/rom256.sp
 .include ../build/power/stimulus.sp

@@ -71,7 +71,7 @@ def top_netlist(source, vvp):
              "",
              "* array, its 128-row load and wires",
              "XARRAY " + " ".join(BITLINES + ["BLR"] + WORDLINES) + " VSS rom_array",
-             "XWIRES " + " ".join(BITLINES + ["BLR"] + WORDLINES + SENSE_LINES + CONTROLS) + " VDD VSS rom_wires",
+             "XWIRES " + " ".join(BITLINES + ["BLR"] + WORDLINES) + " VDD VSS rom_wires",
              "",
              "* periphery",
              "XCORE " + " ".join(BITLINES + ["BLR"] + CONTROLS) + " SAE READY VREF VCAL DOUT0 DOUT1 DOUT2 DOUT3 CAL_CMP "

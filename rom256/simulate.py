@@ -33,7 +33,6 @@ def macro_deck(bench, folder, header, stop_ns):
     top = (ROOT / "build" / bench / "rom256.sp").read_text().replace("$ROOT/build/rom_cal.vvp", "./rom_cal.vvp")
     (folder / "rom256.sp").write_text(top)
     lines = [f"ROM256 {bench}", *header,
-             f".include {ROOT}/sp/rom_core.sp",
              f".include {ROOT}/build/{bench}/rom_array.sp",
              ".include rom256.sp",
              f".include {ROOT}/build/{bench}/stimulus.sp",
@@ -100,7 +99,7 @@ def crosstalk(argv=None):
 
 def typical_header():
     models = KIT / "libs.tech" / "ngspice" / "models"
-    cells = sorted(str(path) for path in (ROOT / "sp").glob("rom_*.sp") if path.name != "rom_core.sp")
+    cells = sorted(str(path) for path in (ROOT / "sp").glob("rom_*.sp"))
     return [f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerCAP.lib cap_typ",
             f".lib {models}/cornerRES.lib res_typ", ".param vdd=1.2", ".temp 27",
             f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",

@@ -13,7 +13,7 @@ ROWS = 128
 BITLINES = [f"BL{column}" for column in range(16)] + ["BLR"]
 WORDLINES = [f"WL{row}" for row in range(16)]
 RAILS = ["VDD", "VSS"]
-WORDLINE_FF = 4.0
+WORDLINE_FF = 5.0
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 
 
@@ -92,7 +92,7 @@ def netlist(pairs, source):
         if b != "VSS":
             lines.append(f"XC{a}_{b} {a} {b} cparasitic c={farads * ROWS * 1e15:.4f}f")
     lines += ["",
-              "* wordlines across 17 columns and the shields, not drawn: about 19 um of poly strapped in Metal2"]
+              "* wordlines, not drawn: 27.3 um across 21 tracks of 1.3 um, poly strapped in Metal2"]
     for row, line in enumerate(WORDLINES):
         lines.append(f"XW{row} {line} VSS cparasitic c={WORDLINE_FF:g}f")
     lines.append(".ends rom_wires")
