@@ -60,7 +60,21 @@ def calibration_logic(vvp):
     return lines
 
 
-def top_netlist(source, vvp):
+def held_logic(code):
+    """The trim held at one code by kit tie cells, with READY high, for reads after calibration in a
+    process of its own. RANGE follows the code as rom_cal would set it."""
+    if not 0 <= code < 32:
+        raise ValueError(f"trim code {code} is outside 0 to 31")
+    level = {name: (code >> bit) & 1 for bit, name in enumerate(TRIM)}
+    level["READY"] = 1
+    level["RANGE"] = int(code in (0, 31))
+    lines = [f"* trim held at code {code}, no calibration logic"]
+    for name, high in level.items():
+        lines.append(f"XHOLD{name} {name} VDD VSS {'sg13g2_tiehi' if high else 'sg13g2_tielo'}")
+    return lines
+
+
+def top_netlist(source, vvp, held=None):
     lines = [f"* rom256 for {source}, written by rom256.generate",
              ".subckt rom256 " + " ".join(TOP_PORTS),
              "",
@@ -77,7 +91,7 @@ def top_netlist(source, vvp):
              "XCORE " + " ".join(BITLINES + ["BLR"] + CONTROLS) + " SAE READY VREF VCAL DOUT0 DOUT1 DOUT2 DOUT3 CAL_CMP "
              + " ".join(SENSE_LINES) + " VDD VSS rom_core",
              ""]
-    lines += calibration_logic(vvp)
+    lines += calibration_logic(vvp) if held is None else held_logic(held)
     lines.append(".ends rom256")
     return "\n".join(lines) + "\n"
 

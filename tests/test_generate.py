@@ -80,3 +80,20 @@ def test_comments_and_blank_lines(tmp_path):
     path = tmp_path / "c.hex"
     path.write_text("# title\n\n" + "a # one\n" * 64)
     assert read_image(path) == [10] * 64
+
+
+def test_held_top_ties_the_code():
+    from rom256.generate import top_netlist
+    text = top_netlist("x", "vvp", held=0b10110)
+    assert "d_cosim" not in text and "ACAL" not in text
+    ties = dict(re.findall(r"(?m)^XHOLD(\w+) \w+ VDD VSS sg13g2_tie(hi|lo)$", text))
+    assert ties == {"TRIM0": "lo", "TRIM1": "hi", "TRIM2": "hi", "TRIM3": "lo", "TRIM4": "hi",
+                    "READY": "hi", "RANGE": "lo"}
+    assert "sg13g2_tiehi" in top_netlist("x", "vvp", held=31).split("XHOLDRANGE")[1].splitlines()[0]
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_held_top_refuses_a_code_out_of_range(code):
+    from rom256.generate import top_netlist
+    with pytest.raises(ValueError, match="outside 0 to 31"):
+        top_netlist("x", "vvp", held=code)
