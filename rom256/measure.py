@@ -129,8 +129,72 @@ def line_droop(waves, schedule, vdd, line, row):
     return (reference - waves.lowest(line, start, stop)) * 1e3, (reference - waves.at(line, stop)) * 1e3, (reference - vdd) * 1e3
 
 
+def clamp_return(waves, schedule, cycle, vdd, start):
+    """When the replica's clamp starts to turn back on after the read, its gate 25% below VDD."""
+    stop = (schedule.rise_ns(cycle) + schedule.period_ns) * 1e-9
+    when = waves.cross("xrom.pre_r_n", 0.75 * vdd, False, start, stop)
+    if when is None:
+        raise MeasureError(f"cycle {cycle}: the replica clamp never returned")
+    return when
+
+
+def replica_fall(waves, schedule, vdd, cycle, row):
+    """The replica line's fall in one read, from its level at the wordline's rise: its whole fall (the
+    lowest point until both sense enable and the wordline's return below 10% of VDD), its fall at sense
+    enable, and its lowest point before the clamp returns.
+
+    The whole fall stops at the later of those two edges, because after them the line only leaks, and at
+    ff_hot its off cells take it about 120 mV further down before the clamp returns at CLK fall."""
+    rise = schedule.rise_ns(cycle) * 1e-9
+    start = waves.cross(f"xrom.wl{row}", 0.1 * vdd, True, rise, rise + schedule.period_ns * 1e-9)
+    if start is None:
+        raise MeasureError(f"cycle {cycle}: WL{row} never rose")
+    off = waves.cross(f"xrom.wl{row}", 0.1 * vdd, False, start, rise + schedule.period_ns * 1e-9)
+    if off is None:
+        raise MeasureError(f"cycle {cycle}: WL{row} never fell")
+    sense = sense_time(waves, schedule, cycle, vdd, "xrom.sae")
+    clamp = clamp_return(waves, schedule, cycle, vdd, sense)
+    reference = waves.at("xrom.blr", start)
+    fall = lambda level: (reference - level) * 1e3
+    return (fall(waves.lowest("xrom.blr", start, max(sense, off))), fall(waves.at("xrom.blr", sense)),
+            fall(waves.lowest("xrom.blr", start, clamp)))
+
+
 def trim_code(waves, time, vdd):
     return sum((waves.at(f"xrom.trim{bit}", time) > vdd / 2) << bit for bit in range(5))
+
+
+def held_read_errors(waves, schedule, vdd):
+    """Wrong words among the compared reads of a run whose trim is held and READY tied high."""
+    return sum(word_read(waves, schedule, cycle, vdd) != schedule.expected(cycle) for cycle in schedule.reads)
+
+
+def drift_calibration(waves, schedule, vdd):
+    """Search cycles and the landed code of a calibration run that stops once READY has risen."""
+    _, ready = ready_time(waves, schedule, vdd)
+    if waves.end < ready + 1e-9:
+        raise MeasureError(f"the run ends {(waves.end - ready) * 1e9:.2f} ns after READY, too soon to read the code")
+    return calibration_cycles(waves, schedule, vdd), trim_code(waves, waves.end, vdd)
+
+
+def drift_read(waves, schedule, vdd):
+    cycle = schedule.timed[0]
+    found = {}
+    found["replica_swing_mv"], found["replica_at_sense_mv"], _ = replica_fall(waves, schedule, vdd, cycle, schedule.notes["row"])
+    found["read1_mv"], found["read0_mv"] = margins(waves, schedule, vdd)
+    found["errors"] = held_read_errors(waves, schedule, vdd)
+    return found
+
+
+def drift_worst(cases):
+    """The figures over every drift case: both ends of the replica swing, the smaller margins and all errors."""
+    if not cases:
+        raise MeasureError("no drift case gave figures")
+    swings = [case["replica_swing_mv"] for case in cases]
+    return {"replica_swing_mv": [min(swings), max(swings)],
+            "read1_mv": min(case["read1_mv"] for case in cases),
+            "read0_mv": min(case["read0_mv"] for case in cases),
+            "errors": sum(case["errors"] for case in cases)}
 
 
 def supply_current(waves, schedule):
@@ -157,7 +221,9 @@ def figures(bench, waves, schedule, vdd):
         found["read1_mv"], found["read0_mv"] = margins(waves, schedule, vdd)
     elif bench == "calibration":
         cycle = schedule.timed[0]
-        found["replica_swing_mv"] = line_droop(waves, schedule, vdd, "xrom.blr", schedule.notes["row"])[1]
+        if ready_time(waves, schedule, vdd)[1] > schedule.rise_ns(cycle) * 1e-9:
+            raise MeasureError(f"READY rose after the read of cycle {cycle}")
+        found["replica_swing_mv"], found["replica_at_sense_mv"], found["replica_to_clamp_mv"] = replica_fall(waves, schedule, vdd, cycle, schedule.notes["row"])
         found["land_code"] = trim_code(waves, sense_time(waves, schedule, cycle, vdd, "xrom.sae"), vdd)
         found["range_flag"] = int(waves.at("range", waves.end) > vdd / 2)
     elif bench == "power":

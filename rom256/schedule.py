@@ -12,8 +12,11 @@ from pathlib import Path
 
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
+REFERENCE_DROP = 0.1
+CALIBRATION_DROP = 0.29
 RELEASE = 2
 FIRST_READ = RELEASE + 16
+SEARCH = 12
 
 
 @dataclass
@@ -82,13 +85,28 @@ def single_read_schedule(name, image, words, row, select, extra=1):
 
 
 def calibration_schedule(image, words):
-    """A reset in mid-search, then a whole search and one read. Cycles count from the second release."""
+    """A reset in mid-search, then a whole search and one read. Cycles count from the second release.
+    The search always takes SEARCH cycles, so the read follows READY at once."""
     restart = RELEASE + 7
-    addresses = [cycle % 2 for cycle in range(restart + 16)] + [0]
-    schedule = Schedule("calibration", image, words, addresses, timed=[restart + 16],
+    addresses = [cycle % 2 for cycle in range(restart + SEARCH)] + [0]
+    schedule = Schedule("calibration", image, words, addresses, timed=[restart + SEARCH],
                         resets=[(0, RELEASE), (RELEASE + 5, restart)])
     schedule.notes = {"row": 0, "select": 0, "release": restart}
     return schedule
+
+
+def drift_calibration_schedule(image, words):
+    """A reset and one whole search, ending once READY has risen."""
+    addresses = calibration_addresses()[:RELEASE + SEARCH]
+    return Schedule("drift_calibration", image, words, addresses, resets=[(0, RELEASE)], notes={"release": RELEASE})
+
+
+def drift_read_schedule(image, words, row, select):
+    """Two reads with the trim held and READY high from the start: the word nearest the complement of
+    the timed word, then the timed word."""
+    address = row * 4 + select
+    return Schedule("drift_read", image, words, timed_sequence(words, [address]), timed=[1], compared=[0, 1],
+                    notes={"row": row, "select": select})
 
 
 def power_schedule(image, words, reads=8):
@@ -151,9 +169,9 @@ def stimulus(schedule, netlist_folder):
              "VDDB VDDB 0 {vdd}",
              "",
              "* references through 1 kohm",
-             "VREFS VREFS 0 {vdd-0.1}",
+             f"VREFS VREFS 0 {{vdd-{REFERENCE_DROP:g}}}",
              "RREF VREFS VREF 1k",
-             "VCALS VCALS 0 {vdd-0.35}",
+             f"VCALS VCALS 0 {{vdd-{CALIBRATION_DROP:g}}}",
              "RCAL VCALS VCAL 1k",
              "",
              "* clock, reset and address, 100 ps edges through kit buffers",

@@ -137,3 +137,137 @@ def test_supply_current_average():
     waves = Waves(time, {"i(vddm)": [-100e-6 if t < 190e-9 else -300e-6 for t in time]})
     # reads from 185 ns to 205 ns: 5 ns at 100 uA and 15 ns at 300 uA
     assert measure.supply_current(waves, schedule) == pytest.approx(250.0, rel=0.01)
+
+
+def ramp(time, points):
+    """Piecewise-linear signal through (time, level) points, flat outside them."""
+    values = []
+    for t in time:
+        if t <= points[0][0]:
+            values.append(points[0][1])
+        elif t >= points[-1][0]:
+            values.append(points[-1][1])
+        else:
+            for (t0, v0), (t1, v1) in zip(points, points[1:]):
+                if t0 <= t <= t1:
+                    values.append(v0 + (v1 - v0) * (t - t0) / (t1 - t0))
+                    break
+    return values
+
+
+def replica_waves(top=1.22, bottom=0.87, at_sense=0.88, later=0.6):
+    """One read on row 0 at cycle 1 (rise 15 ns): the replica line starts at top, falls to bottom while
+    the wordline is up, shares charge back to at_sense by SAE and is clamped at CLK fall. The next
+    read falls further, to later, and must not count."""
+    schedule = Schedule("calibration", "none", [0] * 64, [0, 0, 0], timed=[1], notes={"row": 0})
+    time = grid(35)
+    ns = 1e-9
+    signals = {
+        "xrom.wl0": ramp(time, [(0, 0), (15.8 * ns, 0), (15.9 * ns, VDD), (17.0 * ns, VDD), (17.1 * ns, 0),
+                                (25.8 * ns, 0), (25.9 * ns, VDD), (27.0 * ns, VDD), (27.1 * ns, 0)]),
+        "xrom.sae": steps(time, [(17.4 * ns, VDD), (20.0 * ns, 0), (27.4 * ns, VDD), (30.0 * ns, 0)]),
+        "xrom.pre_r_n": steps(time, [(15.2 * ns, VDD), (20.2 * ns, 0), (25.2 * ns, VDD), (30.2 * ns, 0)]),
+        "xrom.blr": ramp(time, [(0, VDD), (15.2 * ns, VDD), (15.4 * ns, top), (15.9 * ns, top), (17.1 * ns, bottom),
+                                (17.35 * ns, at_sense), (20.2 * ns, at_sense), (20.5 * ns, VDD), (25.2 * ns, VDD),
+                                (25.4 * ns, top), (25.9 * ns, top), (27.1 * ns, later), (30.5 * ns, VDD)]),
+    }
+    return schedule, Waves(time, signals)
+
+
+def test_replica_fall_known_answer():
+    schedule, waves = replica_waves()
+    whole, at_sense, to_clamp = measure.replica_fall(waves, schedule, VDD, 1, 0)
+    # from 1.22 V at the wordline's rise to 0.87 V, and 0.88 V at SAE
+    assert whole == pytest.approx(350.0, abs=0.5)
+    assert at_sense == pytest.approx(340.0, abs=1.0)
+    assert to_clamp == pytest.approx(350.0, abs=0.5)
+
+
+def test_replica_fall_is_the_lowest_point_not_the_level_at_sense():
+    schedule, waves = replica_waves(bottom=0.80, at_sense=0.90)
+    whole, at_sense, _ = measure.replica_fall(waves, schedule, VDD, 1, 0)
+    assert whole == pytest.approx(420.0, abs=0.5)
+    assert at_sense == pytest.approx(320.0, abs=1.0)
+
+
+def test_replica_fall_leaves_out_the_leakage_after_sense():
+    # the line leaks from 0.88 V at SAE to 0.80 V before the clamp returns
+    schedule, waves = replica_waves()
+    time = waves.time
+    blr = waves.signals["xrom.blr"]
+    for index, t in enumerate(time):
+        if 17.35e-9 <= t <= 20.2e-9:
+            blr[index] = 0.88 - 0.08 * min(1.0, (t - 17.35e-9) / 2.5e-9)
+    whole, at_sense, to_clamp = measure.replica_fall(waves, schedule, VDD, 1, 0)
+    assert whole == pytest.approx(350.0, abs=0.5)
+    assert to_clamp == pytest.approx(420.0, abs=1.0)
+
+
+def test_replica_fall_needs_its_edges():
+    schedule, waves = replica_waves()
+    waves.signals["xrom.pre_r_n"] = [VDD] * len(waves.time)
+    with pytest.raises(MeasureError, match="clamp never returned"):
+        measure.replica_fall(waves, schedule, VDD, 1, 0)
+    schedule, waves = replica_waves()
+    waves.signals["xrom.wl0"] = [0.0] * len(waves.time)
+    with pytest.raises(MeasureError, match="WL0 never rose"):
+        measure.replica_fall(waves, schedule, VDD, 1, 0)
+
+
+def drift_case(swing, read1, read0, errors=0):
+    return {"replica_swing_mv": swing, "replica_at_sense_mv": swing - 10, "read1_mv": read1, "read0_mv": read0,
+            "errors": errors}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_worst_in_either_order(order):
+    cases = [drift_case(310.0, 95.0, 180.0), drift_case(372.0, 81.0, 230.0, errors=1), drift_case(295.0, 120.0, 150.0)]
+    worst = measure.drift_worst(cases[::order])
+    assert worst["replica_swing_mv"] == [295.0, 372.0]
+    assert worst["read1_mv"] == 81.0 and worst["read0_mv"] == 150.0
+    assert worst["errors"] == 1
+
+
+def test_drift_worst_needs_cases():
+    with pytest.raises(MeasureError, match="no drift case"):
+        measure.drift_worst([])
+
+
+def test_held_read_errors_count_wrong_words():
+    words = [address % 16 for address in range(64)]
+    schedule, waves = bench(words, [5, 10], [1], wrong=None)
+    schedule.compared = [0, 1]
+    # bench() drives DOUT from FIRST_READ on, so give the two cycles their words here
+    time = waves.time
+    for bit in range(4):
+        edges = [((schedule.rise_ns(cycle) + 3.0) * 1e-9, VDD * (schedule.expected(cycle) >> bit & 1)) for cycle in (0, 1)]
+        waves.signals[f"dout{bit}"] = steps(time, edges)
+    assert measure.held_read_errors(waves, schedule, VDD) == 0
+    schedule.words = [word ^ 2 for word in words]
+    assert measure.held_read_errors(waves, schedule, VDD) == 2
+
+
+def calibration_run(code, ready_ns=140.3, stop_ns=142.5):
+    from rom256.schedule import drift_calibration_schedule
+    schedule = drift_calibration_schedule("none", [0] * 64)
+    time = grid(stop_ns)
+    signals = {"ready": steps(time, [(ready_ns * 1e-9, VDD)])}
+    for bit in range(5):
+        # the trial code ends one below the landed code, which is set at READY
+        trial = code - 1 if code else 0
+        signals[f"xrom.trim{bit}"] = steps(time, [(120e-9, VDD * (trial >> bit & 1)), (ready_ns * 1e-9, VDD * (code >> bit & 1))])
+    return schedule, Waves(time, signals)
+
+
+def test_drift_calibration_reads_the_code_after_ready():
+    schedule, waves = calibration_run(22)
+    assert measure.drift_calibration(waves, schedule, VDD) == (12, 22)
+
+
+def test_drift_calibration_fails_without_ready_or_time():
+    schedule, waves = calibration_run(22, ready_ns=300.0)
+    with pytest.raises(MeasureError, match="READY never rose"):
+        measure.drift_calibration(waves, schedule, VDD)
+    schedule, waves = calibration_run(22, ready_ns=142.0)
+    with pytest.raises(MeasureError, match="too soon"):
+        measure.drift_calibration(waves, schedule, VDD)

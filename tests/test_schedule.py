@@ -67,3 +67,20 @@ def test_crosstalk_sequence_compares_64_words():
         assert all(cycle - 1 in schedule.reads for cycle in schedule.timed)
         reads += len(schedule.reads)
     assert reads == 64
+
+
+def test_drift_schedules():
+    from rom256.patterns import margin_image
+    from rom256.schedule import SEARCH, drift_calibration_schedule, drift_read_schedule
+    words, (row, select) = margin_image()
+    calibration = drift_calibration_schedule("x", words)
+    assert calibration.cycles == RELEASE + SEARCH and calibration.resets == [(0, RELEASE)]
+    read = drift_read_schedule("x", words, row, select)
+    assert read.addresses[read.timed[0]] == row * 4 + select
+    assert read.reads == [0, 1] and read.expected(0) != read.expected(1)
+
+
+def test_calibration_read_follows_the_search():
+    from rom256.schedule import SEARCH
+    schedule = schedule_for("calibration", "x", read_image("tests/cases/function.hex"))
+    assert schedule.timed == [schedule.notes["release"] + SEARCH] and schedule.cycles == schedule.timed[0] + 1
