@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -49,18 +50,26 @@ def macro_deck(bench, folder, header, stop_ns):
 
 
 def run_ngspice(deck, minutes):
+    """Run one deck in its folder; its log text and the CPU seconds of the ngspice process."""
     log = deck.with_suffix(".log")
     with open(log, "w") as stream:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
-                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{deck}: ngspice ran past {minutes} minutes") from None
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT)
+        deadline = time.monotonic() + minutes * 60
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                process.wait()
+                raise SimulationError(f"{deck}: ngspice ran past {minutes} minutes")
+            time.sleep(0.2)
+    code = process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    if done.returncode or (found := FAILURE.search(text)):
-        reason = f"exit code {done.returncode}" if done.returncode else found.group(0).strip()
+    if code or (found := FAILURE.search(text)):
+        reason = f"exit code {code}" if code else found.group(0).strip()
         raise SimulationError(f"{deck}: ngspice failed ({reason}); see {log}")
-    return text
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def run_bench(bench, folder, header, minutes):

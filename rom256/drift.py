@@ -1,0 +1,115 @@
+"""Command bench drift: the trim landed at one supply and temperature extreme, read at the opposite one."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .generate import array_netlist, top_netlist
+from .image import read_image
+from .measure import MeasureError, drift_calibration, drift_read, drift_worst
+from .patterns import margin_image
+from .schedule import drift_calibration_schedule, drift_read_schedule, stimulus
+from .simulate import ROOT, SimulationError, run_ngspice
+from .waves import WaveError, read_wrdata
+
+IMAGE = ROOT / "tests" / "cases" / "margin.hex"
+CONDITIONS = {"low_cold": (1.08, -40), "high_hot": (1.32, 125), "low_hot": (1.08, 125), "high_cold": (1.32, -40)}
+CASES = [("low_cold", "high_hot"), ("high_hot", "low_cold"), ("low_hot", "high_cold"), ("high_cold", "low_hot")]
+CALIBRATION_SAVED = ["v(clk)", "v(rst_n)", "v(ready)", "v(xrom.trim0)", "v(xrom.trim1)", "v(xrom.trim2)",
+                     "v(xrom.trim3)", "v(xrom.trim4)"]
+READ_SAVED = ["v(clk)", "v(dout0)", "v(dout1)", "v(dout2)", "v(dout3)", "v(xrom.sae)", "v(xrom.xcore.saed)",
+              "v(xrom.dl0)", "v(xrom.dl1)", "v(xrom.dl2)", "v(xrom.dl3)", "v(xrom.ref0)", "v(xrom.ref1)",
+              "v(xrom.ref2)", "v(xrom.ref3)", "v(xrom.blr)", "v(xrom.pre_r_n)"]
+MINUTES = 20
+
+
+def label(condition):
+    vdd, temp = CONDITIONS[condition]
+    return f"{vdd:g} V, {temp:g} C"
+
+
+def write_deck(folder, title, header, condition, saved, stop_ns):
+    """The deck of one run. The supply and temperature follow the header, so they replace the corner's own;
+    the models and options stay the corner's."""
+    vdd, temp = CONDITIONS[condition]
+    lines = [f"ROM256 drift, {title} at {label(condition)}", *header,
+             f".param vdd={vdd:g}", f".temp {temp:g}",
+             f".include {ROOT}/sp/rom_core.sp", ".include rom_array.sp", ".include rom256.sp", ".include stimulus.sp",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(saved),
+             f"tran 0.1n {stop_ns:g}n",
+             "wrdata waves.txt " + " ".join(saved),
+             ".endc", ".end"]
+    deck = folder / "run.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def calibrate(folder, header, condition, words):
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "rom_cal.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build" / "rom_cal.vvp")
+    schedule = drift_calibration_schedule(str(IMAGE), words)
+    (folder / "rom_array.sp").write_text(array_netlist(words, IMAGE.name))
+    (folder / "rom256.sp").write_text(top_netlist(IMAGE.name, "./rom_cal.vvp"))
+    (folder / "stimulus.sp").write_text(stimulus(schedule, folder))
+    stop = (schedule.cycles + 0.25) * schedule.period_ns
+    _, cpu = run_ngspice(write_deck(folder, "calibration", header, condition, CALIBRATION_SAVED, stop), MINUTES)
+    cycles, code = drift_calibration(read_wrdata(folder / "waves.txt"), schedule, CONDITIONS[condition][0])
+    return code, cycles, cpu
+
+
+def read(folder, header, condition, words, code):
+    folder.mkdir(parents=True, exist_ok=True)
+    _, (row, select) = margin_image()
+    schedule = drift_read_schedule(str(IMAGE), words, row, select)
+    (folder / "rom_array.sp").write_text(array_netlist(words, IMAGE.name))
+    (folder / "rom256.sp").write_text(top_netlist(IMAGE.name, None, held=code))
+    (folder / "stimulus.sp").write_text(stimulus(schedule, folder))
+    stop = (schedule.cycles + 0.5) * schedule.period_ns
+    saved = READ_SAVED + [f"v(xrom.wl{row})"]
+    _, cpu = run_ngspice(write_deck(folder, f"read at code {code}", header, condition, saved, stop), MINUTES)
+    return drift_read(read_wrdata(folder / "waves.txt"), schedule, CONDITIONS[condition][0]), cpu
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+        words = read_image(IMAGE)
+
+        # calibrations first, then the reads; two processes at a time as in xt64
+        with ThreadPoolExecutor(2) as pool:
+            landed = {name: pool.submit(calibrate, folder / f"calibrate_{name}", header, name, words)
+                      for name in dict.fromkeys(start for start, _ in CASES)}
+            landed = {name: run.result() for name, run in landed.items()}
+            reads = [pool.submit(read, folder / f"read_{end}_from_{start}", header, end, words, landed[start][0])
+                     for start, end in CASES]
+            reads = [run.result() for run in reads]
+
+        cases = []
+        for (start, end), (found, cpu) in zip(CASES, reads):
+            code, cycles, calibration_cpu = landed[start]
+            print(f"{label(start)} to {label(end)}: code {code} after {cycles} cycles, replica swing "
+                  f"{found['replica_swing_mv']:.1f} mV ({found['replica_at_sense_mv']:.1f} at sense), read-1 "
+                  f"{found['read1_mv']:.1f} mV, read-0 {found['read0_mv']:.1f} mV, errors {found['errors']}; "
+                  f"CPU {calibration_cpu:.1f} s calibrating, {cpu:.1f} s reading")
+            cases.append(found)
+        worst = drift_worst(cases)
+    except (KeyError, SimulationError, MeasureError, WaveError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name in landed:
+        print(f"land_code_{name} = {landed[name][0]}")
+    for swing in worst["replica_swing_mv"]:
+        print(f"replica_swing_mv = {swing:.6g}")
+    for name in ("read1_mv", "read0_mv", "errors"):
+        print(f"{name} = {worst[name]:.6g}" if isinstance(worst[name], float) else f"{name} = {worst[name]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
