@@ -13,22 +13,26 @@ XLAT GO CLK CKD VDD VSS sg13g2_dlhq_1
 
 * WLEN = GO and not DONE
 XGN GON GO VDD VSS sg13g2_inv_1
-XEP1 EMID GON VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XEP2 WLEN DONE EMID VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XEN1 WLEN GON VSS VSS sg13_lv_nmos w=1u l=0.13u
-XEN2 WLEN DONE VSS VSS sg13_lv_nmos w=3u l=0.13u
+XEP1 EMID GON VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ series pair, twice the width for a quick WLEN rise into the predecoders
+XEP2 WLEN DONE EMID VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ as XEP1
+XEN1 WLEN GON VSS VSS sg13_lv_nmos w=1u l=0.13u $ holds WLEN low after CLK falls, no timing on it
+XEN2 WLEN DONE VSS VSS sg13_lv_nmos w=3u l=0.13u $ ends the pulse, so its fall is kept short against the starved delay
 
 * starved stage
-* X is discharged through three bitcell-sized devices while WLEN is high, so T_WL follows
+* X is discharged through three devices of the cell's W/L while WLEN is high, so T_WL follows
 * the cell current. WLEN lets go of X at the end of the pulse, so the keeper must hold it
 * low until GO falls.
-XSP X GO VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XSE X WLEN SRC VSS sg13_lv_nmos w=3u l=0.13u
-XSC SRC VDD VSS VSS sg13_lv_nmos w=0.15u l=0.3u m=3
-XDP DONE X VDD VDD sg13_lv_pmos w=4u l=0.13u
-XDN DONE X VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XK1 X DONE KEEP VSS sg13_lv_nmos w=1u l=0.13u
-XK2 KEEP GO VSS VSS sg13_lv_nmos w=1u l=0.13u
+* The starve devices are twice the cell's length. At the cell's own 0.3 um the pulse stretched
+* too little at 125 C, because DONE rises after a shorter fall of X when hot, and a code landed
+* at 1.08 V and 125 C swung about 20% more at 1.32 V and -40 C. The longer device loses more
+* current when hot and takes most of that back.
+XSP X GO VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ precharge with the whole low phase to work in, small to keep X light
+XSE X WLEN SRC VSS sg13_lv_nmos w=3u l=0.13u $ wide switch, so the starve devices alone set the current
+XSC SRC VDD VSS VSS sg13_lv_nmos w=0.3u l=0.6u m=3 $ the cell's W/L at twice its length
+XDP DONE X VDD VDD sg13_lv_pmos w=4u l=0.13u $ strong against XDN, so DONE rises early in the fall of X and drives XEP2, XEN2 and XK1
+XDN DONE X VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ only holds DONE low while X is high
+XK1 X DONE KEEP VSS sg13_lv_nmos w=1u l=0.13u $ keeper stack, only has to beat the leakage of XSP
+XK2 KEEP GO VSS VSS sg13_lv_nmos w=1u l=0.13u $ as XK1
 
 * trim load on X
 * Each leg is an NMOS gate on X whose channel is tied to TNk: at VSS it adds its full oxide
@@ -40,14 +44,16 @@ XTI1 TN1 T1 VDD VSS sg13g2_inv_1
 XTI2 TN2 T2 VDD VSS sg13g2_inv_2
 XTI3 TN3 T3 VDD VSS sg13g2_inv_4
 XTI4 TN4 T4 VDD VSS sg13g2_inv_8
-XC0 TN0 X TN0 VSS sg13_lv_nmos w=0.15u l=1u
-XC1 TN1 X TN1 VSS sg13_lv_nmos w=0.15u l=1u m=2
-XC2 TN2 X TN2 VSS sg13_lv_nmos w=0.15u l=1u m=4
-XC3 TN3 X TN3 VSS sg13_lv_nmos w=0.15u l=1u m=8
-XC4 TN4 X TN4 VSS sg13_lv_nmos w=0.15u l=1u m=16
-* Fixed load of ten units: the macro's replica line is heavier than the block bench's, and
-* without it the search ran out of codes at ss_hot.
-XCB VSS X VSS VSS sg13_lv_nmos w=0.15u l=1u m=10
+XC0 TN0 X TN0 VSS sg13_lv_nmos w=0.15u l=1.15u
+XC1 TN1 X TN1 VSS sg13_lv_nmos w=0.15u l=1.15u m=2
+XC2 TN2 X TN2 VSS sg13_lv_nmos w=0.15u l=1.15u m=4
+XC3 TN3 X TN3 VSS sg13_lv_nmos w=0.15u l=1.15u m=8
+XC4 TN4 X TN4 VSS sg13_lv_nmos w=0.15u l=1.15u m=16
+* Fixed load of five units: the macro's replica line is heavier than the block bench's, and
+* without it the search ran out of codes at ss_hot. With the longer starve devices, ten units
+* of 1 um landed ff_hot on code 0 and seven put ss_cold on code 29, so the unit is now 1.15 um
+* long, which spreads the corners over fewer codes.
+XCB VSS X VSS VSS sg13_lv_nmos w=0.15u l=1.15u m=5
 
 * wordline replica, same gates and sizes as one rom_rowdec path
 XRN1 WRAN WLEN RM1 VSS sg13_lv_nmos w=1.5u l=0.13u
