@@ -127,3 +127,367 @@ is MOS-gate capacitance that changes with the corner. Every corner lands inside 
 the step is 7 to 13 mV of swing, well under the 60 mV limit. In the macro the landing code is 24
 at tt (calibration bench), higher than the block bench's 12 because the replica column is heavier
 than the bench's stand-in line.
+
+Replica swing figure
+--------------------
+
+The row replica_swing now judges the replica line's whole fall in the calibration bench's read,
+from its level at the wordline's rise to its lowest point. The level at SAE, which the row used
+before, lies on the slope where the data line shares charge back into the bitline, so it read
+low by 4 to 10 mV. The bench prints it beside the whole fall as replica_at_sense_mv.
+
+The lowest point is taken up to the later of SAE and the wordline's return below 10% of VDD.
+Past both, the line only leaks through the off cells of its 128 rows until the clamp returns at
+CLK fall. At ff_hot that leakage takes it about 140 mV further down, so a window up to the
+clamp's return would measure the clock's high time, not the pulse. The returning clamp's falling
+gate also pulls the line down by 7 to 30 mV through its overlap before the channel forms. The
+bench prints the lowest point up to the clamp's return as replica_to_clamp_mv, for reference
+only. The table gives the first cut's design (VCAL 350 mV below VDD) measured this way, from
+one calibration bench run at every corner with the read one cycle after READY.
+
+.. list-table:: Replica figures of the first cut's design, calibration bench, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Whole fall (mV)
+     - At SAE (mV)
+     - To the clamp's return (mV)
+     - Level at the wordline's rise above VDD (mV)
+   * - tt
+     - 13
+     - 385.3
+     - 376.4
+     - 396.2
+     - 11.9
+   * - ss_cold
+     - 21
+     - 397.6
+     - 388.5
+     - 404.8
+     - 17.0
+   * - ss_hot
+     - 25
+     - 389.3
+     - 382.4
+     - 397.6
+     - 14.1
+   * - ff_hot
+     - 7
+     - 352.2
+     - 347.8
+     - 494.4
+     - -18.4
+   * - fs_hot
+     - 7
+     - 381.5
+     - 373.5
+     - 440.3
+     - 1.0
+   * - ff_hot at -40 C
+     - 5
+     - 377.7
+     - 368.0
+     - 390.0
+     - 6.9
+
+Landing in the middle of the window
+-----------------------------------
+
+The search ends on the largest code whose replica data line stays above VCAL when the replica
+amplifier fires. The whole fall therefore lands at the depth of VCAL below VDD, plus the level
+the replica line starts at above VDD, plus the lag of the data line behind its bitline, plus the
+replica amplifier's offset, less up to one trim step. With VCAL 350 mV below VDD that gave 352
+to 398 mV, against a window of 250 to 400 mV.
+
+The depth of VCAL is one setting, CALIBRATION_DROP in rom256/schedule.py, which writes the bench
+source behind the 1 kohm feed. We moved it from 350 to 290 mV. The landing follows it about one
+for one, because the comparison alone sets the landing and the pulse generator only decides
+which code gets there. With the final design at tt the calibration bench gave:
+
+.. list-table:: Landing against the depth of VCAL, calibration bench at tt, schematic
+   :header-rows: 1
+
+   * - VCAL below VDD (mV)
+     - Whole fall at 27 C, mV (code)
+     - Whole fall at -40 C, mV (code)
+   * - 260
+     - 290.0 (8)
+     - 298.7 (10)
+   * - 290
+     - 323.0 (12)
+     - 323.4 (13)
+   * - 320
+     - 353.6 (16)
+     - 354.8 (17)
+
+That is 0.94 to 1.06 mV of landing for each mV of VCAL, the rest being the quantisation of one
+trim step (8 to 11 mV at tt).
+
+The spread between corners comes from two terms that VCAL cannot remove. The replica line starts
+18 mV below VDD at ff_hot, mostly because it leaks for the 0.5 ns between the clamp's release
+and the wordline, and 17 mV above it at ss_cold, where the clamp's release step dominates. The data line
+also lags its bitline by 12 mV at ff_hot and 40 mV at ss_cold, where the pulse is longest and
+the pass gate weakest. Both terms add at ss_cold and subtract at ff_hot. The next change to the
+sense timing (pass gates off at WLEN's fall, an earlier sense) will change the lag, so the
+landing must then be re-tuned. The recipe is to run the calibration bench at every corner with
+``--samples 0``, take the middle of the lowest and highest replica_swing_mv, and deepen
+CALIBRATION_DROP by that middle less 325 mV. The trim codes must then stay clear of 0 and 31, and
+the fixed load XCB in rom_pulsegen moves them all by about one code a unit.
+
+.. list-table:: Landing attempts, calibration bench, schematic, whole fall in mV (code)
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - fs_hot
+     - ff_hot at -40 C
+   * - 1. First cut's design, VCAL 350 mV below VDD
+     - 385.3 (13)
+     - 397.6 (21)
+     - 389.3 (25)
+     - 352.2 (7)
+     - 381.5 (7)
+     - 377.7 (5)
+   * - 2. VCAL 290 mV, starve devices 0.6 um long, ten 1 um fixed units
+     - 322.0 (9)
+     - 332.3 (25)
+     - not run
+     - 291.1 (0, RANGE high)
+     - not run
+     - 318.0 (3)
+   * - 3. As 2 with seven fixed units
+     - not run
+     - code 29 in the drift bench at 1.08 V, -40 C
+     - not run
+     - not run
+     - not run
+     - not run
+   * - 4. As 2 with 1.15 um trim units and five fixed units
+     - 323.0 (12)
+     - 335.6 (26)
+     - 329.9 (22)
+     - 289.8 (4)
+     - 329.2 (6)
+     - 321.4 (7)
+
+Attempt 4 is the design. Its landing sits at 289.8 to 335.6 mV, so ff_hot is 0.2 mV short of 40 mV
+above the window's floor. A deeper VCAL would lift ff_hot but push the drift case at ss (next
+section) past 400 mV, so we kept 290 mV. A 20-sample mismatch run of the calibration bench at tt
+(row replica_swing_mismatch) landed at 308.7 to 343.5 mV with a sigma of 8.3 mV, on codes 9 to 18.
+The read-0 margin (margin bench, every corner) fell with the swing from 262 to 273 mV to 203.2 to
+207.9 mV, and the read-1 margin is 68.9 mV (ff_hot) to 109.5 mV (ss_cold).
+
+Supply and temperature drift
+----------------------------
+
+The trim is set once at start-up, so the swing must hold when the supply and temperature move
+afterwards. The command bench drift (rom256/drift.py) calibrates the macro at each corner of
+1.08 to 1.32 V and -40 to 125 C, at the process of the signoff corner, and reads the margin image
+at the opposite corner with the landed code held. One ngspice process holds one Icarus engine,
+so every read runs in a process of its own on a top that the generator writes with kit tie cells
+on the TRIM nets and on READY, and without rom_cal. Each deck includes the signoff header and then
+sets its own supply (``.param vdd``) and temperature (``.temp``) after it, which replace the
+header's, while the models and options stay the corner's. The four cases are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calibrated at
+     - Read at
+   * - 1.08 V, -40 C
+     - 1.32 V, 125 C
+   * - 1.32 V, 125 C
+     - 1.08 V, -40 C
+   * - 1.08 V, 125 C
+     - 1.32 V, -40 C
+   * - 1.32 V, -40 C
+     - 1.08 V, 125 C
+
+A calibration run stops once READY has risen (14 cycles), and a read run is two cycles: the word
+nearest the complement of the timed word, then the timed word. The bench prints one line a case
+and then, for the rows, the lowest and highest replica swing, the smaller read-1 and read-0
+margins and the read errors of all four cases.
+
+The first cut's pulse generator starved its delay through three devices of the cell's own size,
+so the pulse followed the cell's current, but not its temperature: DONE rises after a shorter
+fall of X when hot, so the pulse stretched less than the cell slowed. benches/pulse_trim.sp at tt
+showed it: the code that reached 443 mV on its line at 1.08 V and 125 C gave 549 mV at 1.32 V and
+-40 C, 24% more, and the reverse case lost 19%. The other diagonal stayed within 4%, because there
+the supply and the temperature move the swing in opposite directions. (That bench's line has a
+bare clamp and starts about 100 mV above VDD, so its swings run higher than the macro's.)
+
+We compared variants of rom_pulsegen on a copy of benches/pulse_trim.sp with the trim held at
+code 0 and at code 31, its line given the rom_prechg clamp with its dummy and a rom_blload of 16
+zeros, and the swing taken down to the wordline's end (this deck is not in the repository). The
+table gives the largest change of swing from one extreme to the opposite one, over both codes and
+the processes run, as a fraction of the swing at the calibration extreme. Diagonal 1 runs from
+1.08 V, -40 C to 1.32 V, 125 C, and diagonal 2 from 1.08 V, 125 C to 1.32 V, -40 C.
+
+.. list-table:: Pulse generator variants, tracking deck, schematic
+   :header-rows: 1
+
+   * - Variant
+     - Processes
+     - Diagonal 1
+     - Diagonal 2
+   * - First cut, starve devices 0.15/0.3 um
+     - tt ss ff
+     - -5.2%
+     - +27.8%
+   * - Starve devices 0.3/0.6 um (the design)
+     - tt ss ff fs
+     - +15.5%
+     - +13.4%
+   * - Starve devices 0.5/1 um
+     - tt ss ff fs
+     - +21.5%
+     - +7.5%
+   * - Starve devices 0.75/1.5 um
+     - tt ss ff fs
+     - +22.3%
+     - +6.2%
+   * - Starve devices 1/2 um
+     - tt ss ff
+     - +19.6%
+     - +10.3%
+   * - XDN 0.15/1 um, first cut's starve devices (code 8 only)
+     - tt ss
+     - -11.9%
+     - +27.3%
+   * - XDN gate on VDD, 0.15/1 um, first cut's starve devices
+     - tt ss
+     - -13.5%
+     - +30.5%
+   * - XDN gate on VDD, starve devices 1/2 um
+     - tt ss
+     - +13.8%
+     - +9.7%
+   * - Detector on a light node and two inverters, starve devices 0.3/0.6 um
+     - tt ss ff fs
+     - +4.2%
+     - +17.1%
+   * - As above, starve devices 0.75/1.5 um
+     - tt ss ff fs
+     - -6.8%
+     - +15.0%
+   * - As above, starve devices 1/2 um
+     - tt ss ff fs
+     - -13.3%
+     - +18.5%
+   * - Starve devices 0.4/0.8 um
+     - tt ss ff fs
+     - +19.4%
+     - +9.4%
+   * - XDP 2 um
+     - tt ss ff fs
+     - +19.9%
+     - +13.2%
+   * - XDN 0.6 um
+     - tt ss ff fs
+     - +16.1%
+     - +12.1%
+   * - XDP 8 um
+     - tt ss ff fs
+     - +11.2%
+     - +13.7%
+   * - XDP 16 um
+     - tt ss ff fs
+     - +7.7%
+     - +15.8%
+   * - XDP 8 um, starve devices 0.4/0.8 um
+     - tt ss ff fs
+     - +14.2%
+     - +10.1%
+   * - XDP 16 um, starve devices 0.4/0.8 um
+     - tt ss ff fs
+     - +10.9%
+     - +12.2%
+
+A longer starve device loses more current when hot, which takes back the temperature error, but
+its current also grows faster with the supply, and at ss it overshoots, so diagonal 1 grows as
+diagonal 2 shrinks. The supply term comes from X falling further before DONE rises at a higher
+supply. A detector on a light node cuts that term but brings the temperature error of the PMOS
+threshold back. A stronger XDP does the same more gently. The last seven rows were run with the
+design's 1.15 um trim unit, the ones above them with the first cut's 1 um unit.
+
+We took 0.3/0.6 um, which needs one device changed and halves the worst case. XDP at 16 um with
+0.4/0.8 um starve devices does better (12% at worst), but its gate adds about nine trim units to
+X, which squeezes ff_hot and ss_cold onto codes 6 and 30, so the trim unit and the fixed load
+would have to be sized again with it. What is left in every variant is a temperature error of
+opposite sign at ss and at ff, so a detector whose threshold neither the supply nor the
+temperature moves is the open item for the next attempt.
+
+The drift bench with the design gave the figures below (schematic, each signoff corner's
+process and parasitic corner). ss_cold and ss_hot run the same four cases, because the bench
+sets its own supply and temperature, and their figures are equal.
+
+.. list-table:: Drift cases, whole replica fall in mV (landed code), command bench drift
+   :header-rows: 1
+
+   * - Process (corner)
+     - 1.08 V, -40 C to 1.32 V, 125 C
+     - 1.32 V, 125 C to 1.08 V, -40 C
+     - 1.08 V, 125 C to 1.32 V, -40 C
+     - 1.32 V, -40 C to 1.08 V, 125 C
+     - Smallest read-1 / read-0 margin (mV)
+   * - tt
+     - 355.4 (15)
+     - 297.3 (11)
+     - 359.8 (16)
+     - 298.7 (12)
+     - 94.4 / 174.2
+   * - ss (ss_cold, ss_hot)
+     - 389.7 (26)
+     - 280.9 (17)
+     - 339.5 (21)
+     - 323.6 (20)
+     - 99.6 / 154.8
+   * - ff (ff_hot)
+     - 336.6 (9)
+     - 274.3 (4)
+     - 323.2 (7)
+     - 288.6 (7)
+     - 62.9 / 154.7
+   * - fs (fs_hot)
+     - 359.7 (9)
+     - 299.5 (5)
+     - 346.8 (8)
+     - 315.2 (7)
+     - 92.5 / 163.0
+
+Every case read both words right. The rows drift_replica_swing (250 to 400 mV), both margins
+(at least 60 mV) and drift_errors hold at every corner, but the swing leaves the 290 to 360 mV
+band at ss (389.7 and 280.9 mV) and at ff (274.3 and 288.6 mV). The tracking deck gave +15% for
+the ss case from 1.08 V, -40 C to 1.32 V, 125 C, and the macro shows +16% (landed at 335.6 mV at
+ss_cold, read at 389.7 mV), so the deck predicts the macro well. The thinnest margin is read-1 at
+ff, calibrated at 1.32 V and -40 C and read at 1.08 V and 125 C (62.9 mV), a hot read at the low
+supply, where the off cells leak longest before SAE.
+
+CPU of one run, one thread, schematic (ngspice alone, measured with time on the run's own deck):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt (s)
+     - ss_cold (s)
+   * - calibration bench, 22 cycles
+     - 89.3
+     - 86.2
+   * - margin bench, 20 cycles
+     - 81.6
+     - 80.1
+   * - drift, one calibration (14.25 cycles)
+     - 55.6 to 64.1
+     - 56.3 to 64.7
+   * - drift, one read (2.5 cycles)
+     - 11.6 to 13.0
+     - 10.8 to 12.5
+
+A drift corner is four calibrations and four reads, about 285 s, and the mismatch row adds 20
+calibration runs at tt, about 1,800 s. The calibration bench's read now follows READY at once
+(22 cycles in place of 26), which saves about 15 s a run.

@@ -97,12 +97,14 @@ D1 and D2 at the end. Where a row names a bench, its figures are in the README's
        proportional to VDD: calibrated at 1.32 V to 275 mV, read at 1.08 V, the swing is 225 mV
        and read-0 margin about 69 mV before any temperature mistracking.
      - serious
-     - The pulse delay is starved by cell-like devices so that it tracks the cell current, and
-       rows are planned that apply the trim landed at one extreme to reads at the opposite one.
-       A first look with benches/pulse_trim.sp at tt: the code landed at 1.32 V (11) swings
-       317 mV at 1.08 V, and the code landed at 1.08 V (14) swings 375 mV at 1.32 V, so supply
-       drift alone stays inside 250 to 400 mV. Temperature drift was not run.
-     - not built yet: listed in signoff/pending (drift_rows).
+     - The pulse delay is starved by devices of the cell's W/L so that it tracks the cell current,
+       at twice the cell's length so that it also tracks it over temperature (the first cut's
+       pulse gave 24% more swing from 1.08 V, 125 C to 1.32 V, -40 C). The landing sits in the
+       middle of the window (VCAL 290 mV below VDD), so drift has room on both sides.
+     - command bench drift (rom256.drift) at every corner: calibrated at each of the four supply
+       and temperature extremes and read at the opposite one with the code held by tie cells,
+       rows drift_replica_swing, drift_read1_margin, drift_read0_margin and drift_errors.
+       tests/test_measure.py and tests/test_generate.py cover its figures and its held top.
    * - D2
      - Crosstalk and clock-to-data never run on the extracted core, and droop is split between
        the schematic macro and a core-alone bench, so a layout coupling adds to the budgeted

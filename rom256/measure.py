@@ -144,7 +144,7 @@ def replica_fall(waves, schedule, vdd, cycle, row):
     enable, and its lowest point before the clamp returns.
 
     The whole fall stops at the later of those two edges, because after them the line only leaks, and at
-    ff_hot its off cells take it about 120 mV further down before the clamp returns at CLK fall."""
+    ff_hot its off cells take it about 140 mV further down before the clamp returns at CLK fall."""
     rise = schedule.rise_ns(cycle) * 1e-9
     start = waves.cross(f"xrom.wl{row}", 0.1 * vdd, True, rise, rise + schedule.period_ns * 1e-9)
     if start is None:

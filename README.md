@@ -7,7 +7,7 @@ is placed and 1 where it is not. The bitlines use the dynamic virtual guardian s
 and odd bitlines have their own precharge-clamp control, and while the selected parity floats and
 is sensed, the other parity stays clamped at VDD and shields it. At start-up a successive-
 approximation search in SystemVerilog trims the wordline pulse on a replica column of 0-cells, so
-the bitline swing lands near 350 mV at every corner.
+the bitline swing lands near 320 mV at every corner.
 
 Everything here is transistor-level SPICE on the kit's models, with the calibration logic
 co-simulated through ngspice's d_cosim and Icarus. The macro is not drawn yet.
@@ -42,7 +42,7 @@ co-simulated through ngspice's d_cosim and Icarus. The macro is not drawn yet.
 | READY | out | High once the pulse width is set. Reads before it are invalid, and DOUT holds. |
 | RANGE | out | High with READY when the search ended on code 0 or 31. |
 | VREF | in | Data reference, 100 mV below VDD, fed through 1 kohm. |
-| VCAL | in | Calibration reference, 350 mV below VDD, fed through 1 kohm. |
+| VCAL | in | Calibration reference, 290 mV below VDD, fed through 1 kohm. |
 | VDD, VSS | supply | 1.08 to 1.32 V, -40 to 125 C. |
 
 ## Results
