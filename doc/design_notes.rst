@@ -203,7 +203,7 @@ to 398 mV, against a window of 250 to 400 mV.
 The depth of VCAL is one setting, CALIBRATION_DROP in rom256/schedule.py, which writes the bench
 source behind the 1 kohm feed. We moved it from 350 to 290 mV. The landing follows it about one
 for one, because the comparison alone sets the landing and the pulse generator only decides
-which code gets there. With the final design at tt the calibration bench gave:
+which code gets there. With attempt 4's design (below) at tt the calibration bench gave:
 
 .. list-table:: Landing against the depth of VCAL, calibration bench at tt, schematic
    :header-rows: 1
@@ -273,13 +273,22 @@ the fixed load XCB in rom_pulsegen moves them all by about one code a unit.
      - 289.8 (4)
      - 329.2 (6)
      - 321.4 (7)
+   * - 5. XDP 16 um, starve devices 0.35/0.7 um, 1.24 um trim units, four fixed units
+     - 335.1 (15)
+     - 337.4 (26)
+     - 329.5 (24)
+     - 297.7 (7)
+     - 322.9 (7)
+     - 322.8 (9)
 
-Attempt 4 is the design. Its landing sits at 289.8 to 335.6 mV, so ff_hot is 0.2 mV short of 40 mV
-above the window's floor. A deeper VCAL would lift ff_hot but push the drift case at ss (next
-section) past 400 mV, so we kept 290 mV. A 20-sample mismatch run of the calibration bench at tt
-(row replica_swing_mismatch) landed at 308.7 to 343.5 mV with a sigma of 8.3 mV, on codes 9 to 18.
-The read-0 margin (margin bench, every corner) fell with the swing from 262 to 273 mV to 203.2 to
-207.9 mV, and the read-1 margin is 68.9 mV (ff_hot) to 109.5 mV (ss_cold).
+Attempts 4 and 5 differ in the pulse generator only (next section), and 5 is the design. Its landing
+sits at 297.7 to 337.4 mV, inside 290 to 360 mV at every corner. Attempt 4 had left ff_hot 0.2 mV
+short of it. A 20-sample mismatch run of the calibration bench at tt (row replica_swing_mismatch)
+landed at 308.3 to 339.2 mV with a sigma of 8.0 mV, on codes 9 to 21. The read-0 margin (margin
+bench, every corner) fell with the swing from 262 to 273 mV in the first cut to 205.7 (ss_cold) to
+212.0 mV (tt), and the read-1 margin is 68.6 mV (ff_hot) to 109.5 mV (ss_cold). With attempt 4 the
+mismatch run gave 308.7 to 343.5 mV (sigma 8.3 mV, codes 9 to 18), read-0 203.2 to 207.9 mV and
+read-1 68.9 to 109.5 mV.
 
 Supply and temperature drift
 ----------------------------
@@ -338,7 +347,7 @@ the processes run, as a fraction of the swing at the calibration extreme. Diagon
      - tt ss ff
      - -5.2%
      - +27.8%
-   * - Starve devices 0.3/0.6 um (the design)
+   * - Starve devices 0.3/0.6 um (attempt 4)
      - tt ss ff fs
      - +15.5%
      - +13.4%
@@ -406,26 +415,82 @@ the processes run, as a fraction of the swing at the calibration extreme. Diagon
      - tt ss ff fs
      - +10.9%
      - +12.2%
+   * - XDP 16 um, starve devices 0.35/0.7 um (the design, with 1.15 um units here)
+     - tt ss ff fs
+     - +9.3%
+     - +13.4%
+   * - XDP 24 um, starve devices 0.4/0.8 um
+     - tt ss ff fs
+     - +8.7%
+     - +12.8%
+   * - XDP 16 um, starve devices 0.5/1 um
+     - tt ss ff fs
+     - +11.7%
+     - +9.5%
 
 A longer starve device loses more current when hot, which takes back the temperature error, but
 its current also grows faster with the supply, and at ss it overshoots, so diagonal 1 grows as
 diagonal 2 shrinks. The supply term comes from X falling further before DONE rises at a higher
 supply. A detector on a light node cuts that term but brings the temperature error of the PMOS
-threshold back. A stronger XDP does the same more gently. The last seven rows were run with the
-design's 1.15 um trim unit, the ones above them with the first cut's 1 um unit.
+threshold back. A wider XDP does the same more gently. The last ten rows were run with a 1.15 um
+trim unit, the ones above them with the first cut's 1 um unit.
 
-We took 0.3/0.6 um, which needs one device changed and halves the worst case. XDP at 16 um with
-0.4/0.8 um starve devices does better (12% at worst), but its gate adds about nine trim units to
-X, which squeezes ff_hot and ss_cold onto codes 6 and 30, so the trim unit and the fixed load
-would have to be sized again with it. What is left in every variant is a temperature error of
-opposite sign at ss and at ff, so a detector whose threshold neither the supply nor the
-temperature moves is the open item for the next attempt.
+Attempt 4 took 0.3/0.6 um, which needs one device changed and halves the worst case. Attempt 5
+added XDP at 16 um with 0.35/0.7 um starve devices. The worst figures of the table come from
+codes the macro does not use there (ss lands on codes 20 to 26 and ff on 7 to 11), and at the
+codes in use this variant stays within about 10%. Its gate adds about nine trim units to X, so
+the trim unit went from 1.15 to 1.24 um and the fixed load from five units to four, which keeps
+ff_hot on code 7 and ss_cold on 26. What is left is a temperature error of opposite sign at ss
+and at ff, so a detector whose threshold neither the supply nor the temperature moves is the
+open item for the next attempt.
 
-The drift bench with the design gave the figures below (schematic, each signoff corner's
-process and parasitic corner). ss_cold and ss_hot run the same four cases, because the bench
-sets its own supply and temperature, and their figures are equal.
+The drift bench gave the figures below (schematic, each signoff corner's process and parasitic
+corner). ss_cold and ss_hot run the same four cases, because the bench sets its own supply and
+temperature, and their figures are equal.
 
-.. list-table:: Drift cases, whole replica fall in mV (landed code), command bench drift
+.. list-table:: Drift cases with the design (attempt 5), whole replica fall in mV (landed code), command bench drift
+   :header-rows: 1
+
+   * - Process (corner)
+     - 1.08 V, -40 C to 1.32 V, 125 C
+     - 1.32 V, 125 C to 1.08 V, -40 C
+     - 1.08 V, 125 C to 1.32 V, -40 C
+     - 1.32 V, -40 C to 1.08 V, 125 C
+     - Smallest read-1 / read-0 margin (mV)
+   * - tt
+     - 338.7 (16)
+     - 312.0 (14)
+     - 341.8 (16)
+     - 301.8 (14)
+     - 94.5 / 187.7
+   * - ss (ss_cold, ss_hot)
+     - 368.8 (26)
+     - 299.7 (20)
+     - 340.6 (24)
+     - 326.9 (22)
+     - 99.8 / 173.1
+   * - ff (ff_hot)
+     - 328.8 (11)
+     - 298.6 (7)
+     - 317.1 (8)
+     - 290.7 (9)
+     - 62.9 / 178.1
+   * - fs (fs_hot)
+     - 349.0 (10)
+     - 314.1 (7)
+     - 340.1 (9)
+     - 312.4 (8)
+     - 92.5 / 178.7
+
+Every case read both words right, and the drift rows hold at every corner. The swing stays
+inside 290 to 360 mV except at ss, calibrated at 1.08 V and -40 C and read at 1.32 V and 125 C,
+where it reaches 368.8 mV, 9% above its landing of 337.4 mV. That case and the ff case read at
+1.08 V and 125 C (290.7 mV) bound VCAL from both sides, so no depth of VCAL puts every figure
+inside the band. The
+thinnest margin is read-1 at ff, calibrated at 1.32 V and -40 C and read at 1.08 V and 125 C
+(62.9 mV), a hot read at the low supply, where the off cells leak longest before SAE.
+
+.. list-table:: Drift cases with attempt 4, whole replica fall in mV (landed code), command bench drift
    :header-rows: 1
 
    * - Process (corner)
@@ -459,15 +524,13 @@ sets its own supply and temperature, and their figures are equal.
      - 315.2 (7)
      - 92.5 / 163.0
 
-Every case read both words right. The rows drift_replica_swing (250 to 400 mV), both margins
-(at least 60 mV) and drift_errors hold at every corner, but the swing leaves the 290 to 360 mV
-band at ss (389.7 and 280.9 mV) and at ff (274.3 and 288.6 mV). The tracking deck gave +15% for
-the ss case from 1.08 V, -40 C to 1.32 V, 125 C, and the macro shows +16% (landed at 335.6 mV at
-ss_cold, read at 389.7 mV), so the deck predicts the macro well. The thinnest margin is read-1 at
-ff, calibrated at 1.32 V and -40 C and read at 1.08 V and 125 C (62.9 mV), a hot read at the low
-supply, where the off cells leak longest before SAE.
+With attempt 4 every row held too, but the swing left the band at ss (389.7 and 280.9 mV) and at
+ff (274.3 and 288.6 mV). The tracking deck had given +15% for that ss case, and the macro showed
++16% (landed at 335.6 mV at ss_cold, read at 389.7 mV), so the deck predicts the macro well.
 
-CPU of one run, one thread, schematic (ngspice alone, measured with time on the run's own deck):
+CPU of one run, one thread, schematic (ngspice alone, measured with time on the run's own deck
+for the calibration and margin benches with attempt 4, and printed by the drift bench with
+attempt 5):
 
 .. list-table::
    :header-rows: 1
@@ -482,12 +545,15 @@ CPU of one run, one thread, schematic (ngspice alone, measured with time on the 
      - 81.6
      - 80.1
    * - drift, one calibration (14.25 cycles)
-     - 55.6 to 64.1
-     - 56.3 to 64.7
+     - 56.8 to 65.3
+     - 55.1 to 64.7
    * - drift, one read (2.5 cycles)
-     - 11.6 to 13.0
-     - 10.8 to 12.5
+     - 11.3 to 12.4
+     - 11.6 to 13.4
 
-A drift corner is four calibrations and four reads, about 285 s, and the mismatch row adds 20
+benches/pulse_trim.sp with the design gives a trim step of 6.2 to 11.1 mV at every corner (row
+trim_step, at most 60 mV), rising with every code.
+
+A drift corner is four calibrations and four reads, about 290 s, and the mismatch row adds 20
 calibration runs at tt, about 1,800 s. The calibration bench's read now follows READY at once
 (22 cycles in place of 26), which saves about 15 s a run.

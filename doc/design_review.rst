@@ -98,9 +98,10 @@ D1 and D2 at the end. Where a row names a bench, its figures are in the README's
        and read-0 margin about 69 mV before any temperature mistracking.
      - serious
      - The pulse delay is starved by devices of the cell's W/L so that it tracks the cell current,
-       at twice the cell's length so that it also tracks it over temperature (the first cut's
-       pulse gave 24% more swing from 1.08 V, 125 C to 1.32 V, -40 C). The landing sits in the
-       middle of the window (VCAL 290 mV below VDD), so drift has room on both sides.
+       at 0.7 um, over twice the cell's length, so that it also tracks it over temperature, and a
+       wide detecting PMOS keeps the supply out of the pulse's end (the first cut's pulse gave 24%
+       more swing from 1.08 V, 125 C to 1.32 V, -40 C). The landing sits in the middle of the
+       window (VCAL 290 mV below VDD), so drift has room on both sides.
      - command bench drift (rom256.drift) at every corner: calibrated at each of the four supply
        and temperature extremes and read at the opposite one with the code held by tie cells,
        rows drift_replica_swing, drift_read1_margin, drift_read0_margin and drift_errors.

@@ -22,14 +22,15 @@ XEN2 WLEN DONE VSS VSS sg13_lv_nmos w=3u l=0.13u $ ends the pulse, so its fall i
 * X is discharged through three devices of the cell's W/L while WLEN is high, so T_WL follows
 * the cell current. WLEN lets go of X at the end of the pulse, so the keeper must hold it
 * low until GO falls.
-* The starve devices are twice the cell's length. At the cell's own 0.3 um the pulse stretched
+* The starve devices have the cell's W/L at 0.7 um. At the cell's own 0.3 um the pulse stretched
 * too little at 125 C, because DONE rises after a shorter fall of X when hot, and a code landed
 * at 1.08 V and 125 C swung about 20% more at 1.32 V and -40 C. The longer device loses more
-* current when hot and takes most of that back.
+* current when hot and takes most of that back. A wide XDP lets DONE rise soon after X falls a
+* PMOS threshold below VDD, so the fall of X that ends the pulse hardly grows with the supply.
 XSP X GO VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ precharge with the whole low phase to work in, small to keep X light
 XSE X WLEN SRC VSS sg13_lv_nmos w=3u l=0.13u $ wide switch, so the starve devices alone set the current
-XSC SRC VDD VSS VSS sg13_lv_nmos w=0.3u l=0.6u m=3 $ the cell's W/L at twice its length
-XDP DONE X VDD VDD sg13_lv_pmos w=4u l=0.13u $ strong against XDN, so DONE rises early in the fall of X and drives XEP2, XEN2 and XK1
+XSC SRC VDD VSS VSS sg13_lv_nmos w=0.35u l=0.7u m=3 $ the cell's W/L, longer for its temperature coefficient
+XDP DONE X VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ wide, so DONE trips near VDD - |Vtp| on X and drives XEP2, XEN2 and XK1
 XDN DONE X VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ only holds DONE low while X is high
 XK1 X DONE KEEP VSS sg13_lv_nmos w=1u l=0.13u $ keeper stack, only has to beat the leakage of XSP
 XK2 KEEP GO VSS VSS sg13_lv_nmos w=1u l=0.13u $ as XK1
@@ -44,16 +45,15 @@ XTI1 TN1 T1 VDD VSS sg13g2_inv_1
 XTI2 TN2 T2 VDD VSS sg13g2_inv_2
 XTI3 TN3 T3 VDD VSS sg13g2_inv_4
 XTI4 TN4 T4 VDD VSS sg13g2_inv_8
-XC0 TN0 X TN0 VSS sg13_lv_nmos w=0.15u l=1.15u
-XC1 TN1 X TN1 VSS sg13_lv_nmos w=0.15u l=1.15u m=2
-XC2 TN2 X TN2 VSS sg13_lv_nmos w=0.15u l=1.15u m=4
-XC3 TN3 X TN3 VSS sg13_lv_nmos w=0.15u l=1.15u m=8
-XC4 TN4 X TN4 VSS sg13_lv_nmos w=0.15u l=1.15u m=16
-* Fixed load of five units: the macro's replica line is heavier than the block bench's, and
-* without it the search ran out of codes at ss_hot. With the longer starve devices, ten units
-* of 1 um landed ff_hot on code 0 and seven put ss_cold on code 29, so the unit is now 1.15 um
-* long, which spreads the corners over fewer codes.
-XCB VSS X VSS VSS sg13_lv_nmos w=0.15u l=1.15u m=5
+XC0 TN0 X TN0 VSS sg13_lv_nmos w=0.15u l=1.24u
+XC1 TN1 X TN1 VSS sg13_lv_nmos w=0.15u l=1.24u m=2
+XC2 TN2 X TN2 VSS sg13_lv_nmos w=0.15u l=1.24u m=4
+XC3 TN3 X TN3 VSS sg13_lv_nmos w=0.15u l=1.24u m=8
+XC4 TN4 X TN4 VSS sg13_lv_nmos w=0.15u l=1.24u m=16
+* Fixed load of four units: the macro's replica line is heavier than the block bench's, and
+* without it the search ran out of codes at ss_hot. The wide XDP adds about nine units of its
+* own to X, so the unit is 1.24 um long to keep ff_hot and ss_cold on codes 7 and 26.
+XCB VSS X VSS VSS sg13_lv_nmos w=0.15u l=1.24u m=4
 
 * wordline replica, same gates and sizes as one rom_rowdec path
 XRN1 WRAN WLEN RM1 VSS sg13_lv_nmos w=1.5u l=0.13u
