@@ -37,7 +37,7 @@ XK2 KEEP GO VSS VSS sg13_lv_nmos w=1u l=0.13u $ as XK1
 
 * trim load on X
 * Each leg is an NMOS gate on X whose channel is tied to TNk: at VSS it adds its full oxide
-* cap, at VDD only overlap and depletion. Legs are copies of one short unit so they scale
+* cap, at VDD only overlap and depletion. Legs are copies of one unit so they scale
 * exactly, and each TNk driver grows with its leg because the channel current of a large
 * leg lifts a weak driver and made the MSB step negative at ff_hot.
 XTI0 TN0 T0 VDD VSS sg13g2_inv_1
