@@ -552,7 +552,11 @@ attempt 5):
      - 11.6 to 13.4
 
 benches/pulse_trim.sp with the design gives a trim step of 6.2 to 11.1 mV at every corner (row
-trim_step, at most 60 mV), rising with every code.
+trim_step, at most 60 mV), rising with every code. The other macro benches were run once with the
+design at every corner: the function bench read all 64 words right (mux_clamp_gap 2.04 ns at
+least), xt64 read its 64 words right with a clock-to-data time of 1.85 to 3.86 ns (ss_hot), the
+droop bench gave 4.4 to 7.2 mV of droop and a release step of -5.8 to 11.2 mV, and the supply
+current at tt is 201.2 uA.
 
 A drift corner is four calibrations and four reads, about 290 s, and the mismatch row adds 20
 calibration runs at tt, about 1,800 s. The calibration bench's read now follows READY at once
