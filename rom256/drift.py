@@ -35,7 +35,7 @@ def write_deck(folder, title, header, condition, saved, stop_ns):
     vdd, temp = CONDITIONS[condition]
     lines = [f"ROM256 drift, {title} at {label(condition)}", *header,
              f".param vdd={vdd:g}", f".temp {temp:g}",
-             f".include {ROOT}/sp/rom_core.sp", ".include rom_array.sp", ".include rom256.sp", ".include stimulus.sp",
+             ".include rom_array.sp", ".include rom256.sp", ".include stimulus.sp",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(saved),
              f"tran 0.1n {stop_ns:g}n",
