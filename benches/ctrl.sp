@@ -1,28 +1,27 @@
-rom_ctrl clamp release, column select and sense-enable timing
+rom_ctrl clamp release, column select and sense-enable timing on rom_core
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../sp/rom_ctrl.sp
-.include ../sp/rom_prechg.sp
-.include ../sp/rom_colmux.sp
-.include ../sp/rom_refline.sp
-.include ../sp/rom_wires.sp
 .param vdd=1.2
 
 vdd VDD 0 {vdd}
 
-* Clock and sense enable
-* SAE rises 2 ns after CLK and falls just after CLK falls, as rom_pulsegen
-* drives it. In cycle 6 it falls 0.2 ns before CLK to check that no select
-* comes back in the rest of the high phase.
+* Clock, wordline enable and sense enable
+* WLEN rises 0.6 ns after CLK and falls 2.5 ns after it, and SAEP rises 0.3 ns after that and
+* falls just after CLK falls, as rom_pulsegen drives them. In cycle 7 SAEP rises 0.3 ns before
+* WLEN falls, so SAE must wait for the selects; in cycle 6 SAEP falls 0.2 ns before CLK, to check
+* that no select comes back in the rest of the high phase.
 vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 xclk CLK clk_src VDD 0 sg13g2_buf_4
-vsae sae_src 0 pwl(0 0
-+ 4n 0 4.1n {vdd} 7.15n {vdd} 7.25n 0 14n 0 14.1n {vdd} 17.15n {vdd} 17.25n 0
-+ 24n 0 24.1n {vdd} 27.15n {vdd} 27.25n 0 34n 0 34.1n {vdd} 37.15n {vdd} 37.25n 0
-+ 44n 0 44.1n {vdd} 47.15n {vdd} 47.25n 0 54n 0 54.1n {vdd} 57.15n {vdd} 57.25n 0
-+ 64n 0 64.1n {vdd} 66.75n {vdd} 66.85n 0 74n 0 74.1n {vdd} 77.15n {vdd} 77.25n 0)
-xsae SAE sae_src VDD 0 sg13g2_buf_4
+vwlen wlen_src 0 pulse(0 {vdd} 2.6n 100p 100p 1.8n 10n)
+xwlen WLEN wlen_src VDD 0 sg13g2_buf_4
+vsaep saep_src 0 pwl(0 0
++ 4.8n 0 4.9n {vdd} 7.15n {vdd} 7.25n 0 14.8n 0 14.9n {vdd} 17.15n {vdd} 17.25n 0
++ 24.8n 0 24.9n {vdd} 27.15n {vdd} 27.25n 0 34.8n 0 34.9n {vdd} 37.15n {vdd} 37.25n 0
++ 44.8n 0 44.9n {vdd} 47.15n {vdd} 47.25n 0 54.8n 0 54.9n {vdd} 57.15n {vdd} 57.25n 0
++ 64.8n 0 64.9n {vdd} 66.75n {vdd} 66.85n 0 74.2n 0 74.3n {vdd} 77.15n {vdd} 77.25n 0)
+xsaep SAEP saep_src VDD 0 sg13g2_buf_4
 
 * Addresses
 * The inverters invert, so each source holds the complement. The sequence is
@@ -41,42 +40,18 @@ xa3 A3 a3_src VDD 0 sg13g2_inv_1
 xa4 A4 a4_src VDD 0 sg13g2_inv_1
 xa5 A5 a5_src VDD 0 sg13g2_inv_1
 
-xdut CLK A0 A1 A2 A3 A4 A5 SAE CLKI RA2 RA3 RA4 RA5 PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R
+xdut CLK A0 A1 A2 A3 A4 A5 WLEN SAEP SAE CLKI RA2 RA3 RA4 RA5 PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R
 + Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N VDD 0 rom_ctrl
 
 * Next stages
-* The clamp, mux and reference blocks of rom_core on lines held at VDD, and the estimated wire of
-* every control line from rom_wires.
-xpre0 VDD PRE_E_N PRE_E VDD rom_prechg
-xpre1 VDD PRE_O_N PRE_O VDD rom_prechg
-xpre2 VDD PRE_E_N PRE_E VDD rom_prechg
-xpre3 VDD PRE_O_N PRE_O VDD rom_prechg
-xpre4 VDD PRE_E_N PRE_E VDD rom_prechg
-xpre5 VDD PRE_O_N PRE_O VDD rom_prechg
-xpre6 VDD PRE_E_N PRE_E VDD rom_prechg
-xpre7 VDD PRE_O_N PRE_O VDD rom_prechg
-xpre8 VDD PRE_E_N PRE_E VDD rom_prechg
-xpre9 VDD PRE_O_N PRE_O VDD rom_prechg
-xpre10 VDD PRE_E_N PRE_E VDD rom_prechg
-xpre11 VDD PRE_O_N PRE_O VDD rom_prechg
-xpre12 VDD PRE_E_N PRE_E VDD rom_prechg
-xpre13 VDD PRE_O_N PRE_O VDD rom_prechg
-xpre14 VDD PRE_E_N PRE_E VDD rom_prechg
-xpre15 VDD PRE_O_N PRE_O VDD rom_prechg
-xprer VDD PRE_R_N PRE_R VDD rom_prechg
-xmux0 VDD VDD VDD VDD Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 DL0 PCD_N VDD 0 rom_colmux
-xmux1 VDD VDD VDD VDD Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 DL1 PCD_N VDD 0 rom_colmux
-xmux2 VDD VDD VDD VDD Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 DL2 PCD_N VDD 0 rom_colmux
-xmux3 VDD VDD VDD VDD Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 DL3 PCD_N VDD 0 rom_colmux
-xref0 VDD YS YSB PCD_N REF0 VDD 0 rom_refline
-xref1 VDD YS YSB PCD_N REF1 VDD 0 rom_refline
-xref2 VDD YS YSB PCD_N REF2 VDD 0 rom_refline
-xref3 VDD YS YSB PCD_N REF3 VDD 0 rom_refline
-xrefc VDD YS YSB PCD_N REFC VDD 0 rom_refline
-xpassr VDD YS YSB PCD_N DLR VDD 0 rom_refline
-xwires VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 DL0 DL1 DL2 DL3 DLR REF0 REF1 REF2 REF3 REFC
-+ PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N VDD 0 rom_wires
+* rom_core itself, its bitlines held at VDD: the clamps, muxes, reference lines and the two
+* sense-enable gates, with the wire of every control line as the configuration gives the core
+* (extracted where it is drawn).
+vvref VREF 0 {vdd-0.1}
+vvcal VCAL 0 {vdd-0.29}
+xcore VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N SAE VDD VREF VCAL
++ DOUT0 DOUT1 DOUT2 DOUT3 CAL_CMP DL0 DL1 DL2 DL3 DLR REF0 REF1 REF2 REF3 REFC VDD 0 rom_core
 
 * row address and clock, to the decoder and pulse generator
 xwire_ra2 RA2 0 cparasitic c=5f
@@ -89,7 +64,7 @@ xwire_clki CLKI 0 cparasitic c=10f
 
 .control
 set num_threads=1
-save CLK SAE VDD PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N RA2 RA3 RA4 RA5
+save CLK WLEN SAEP SAE VDD PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N RA2 RA3 RA4 RA5
 tran 10p 82n 0 20p
 
 define larger(x, y) (x gt y)*x + (x le y)*y
@@ -103,7 +78,8 @@ compose row values 0 1 10 15 12 4 3 8
 let release_margin = 1
 let dummy_margin = 1
 let mux_to_clamp = 1
-let y_after_sae = 0
+let y_after_wlen = 0
+let off_to_sae = 1
 let select_skew = 0
 
 * Timing per cycle
@@ -111,6 +87,7 @@ let k = 0
 while k lt 8
   let edge = k + 1
   meas tran t_clk when v(CLK)=$&mid rise=$&edge
+  meas tran t_wlen when v(WLEN)=$&mid fall=$&edge
   meas tran t_sae when v(SAE)=$&mid rise=$&edge
   let col = column[k]
   let odd = col - 2*floor(col/2)
@@ -127,31 +104,34 @@ while k lt 8
   let release_margin = smaller(release_margin, 0.8n - larger(t_release, t_release_r) + t_clk)
   let dummy_margin = smaller(dummy_margin, 0.8n - t_dummy + t_clk)
 
-  meas tran t_y when v(y{$sel})=$&mid fall=1 td=$&t_sae
-  meas tran t_ys when v(YS)=$&mid fall=1 td=$&t_sae
-  let y_after_sae = larger(y_after_sae, larger(t_y, t_ys) - t_sae)
+  meas tran t_y when v(y{$sel})=$&mid fall=1 td=$&t_wlen
+  meas tran t_ys when v(YS)=$&mid fall=1 td=$&t_wlen
+  let y_after_wlen = larger(y_after_wlen, larger(t_y, t_ys) - t_wlen)
   let select_skew = larger(select_skew, abs(t_y - t_ys))
 
-  meas tran t_y_off when v(y{$sel})=$&low fall=1 td=$&t_sae
-  meas tran t_yb_off when v(yb{$sel})=$&high rise=1 td=$&t_sae
-  meas tran t_ys_off when v(YS)=$&low fall=1 td=$&t_sae
-  meas tran t_ysb_off when v(YSB)=$&high rise=1 td=$&t_sae
+  meas tran t_y_off when v(y{$sel})=$&low fall=1 td=$&t_wlen
+  meas tran t_yb_off when v(yb{$sel})=$&high rise=1 td=$&t_wlen
+  meas tran t_ys_off when v(YS)=$&low fall=1 td=$&t_wlen
+  meas tran t_ysb_off when v(YSB)=$&high rise=1 td=$&t_wlen
   meas tran t_clamp when v(pre_{$parity}_n)=$&high fall=1 td=$&t_release
   meas tran t_clamp_r when v(PRE_R_N)=$&high fall=1 td=$&t_release_r
   let mux_off = larger(larger(t_y_off, t_yb_off), larger(t_ys_off, t_ysb_off))
   let mux_to_clamp = smaller(mux_to_clamp, smaller(t_clamp, t_clamp_r) - mux_off)
+  let off_to_sae = smaller(off_to_sae, t_sae - mux_off)
   let k = k + 1
 end
 
 let release_margin_ns = release_margin*1e9
 let dummy_margin_ns = dummy_margin*1e9
 let mux_to_clamp_ns = mux_to_clamp*1e9
-let y_after_sae_ps = y_after_sae*1e12
+let y_after_wlen_ps = y_after_wlen*1e12
+let off_to_sae_ps = off_to_sae*1e12
 let select_skew_ps = select_skew*1e12
 echo "release_margin_ns = $&release_margin_ns"
 echo "dummy_margin_ns = $&dummy_margin_ns"
 echo "mux_to_clamp_ns = $&mux_to_clamp_ns"
-echo "y_after_sae_ps = $&y_after_sae_ps"
+echo "y_after_wlen_ps = $&y_after_wlen_ps"
+echo "off_to_sae_ps = $&off_to_sae_ps"
 echo "select_skew_ps = $&select_skew_ps"
 
 set supply_volts = "$&supply"
@@ -159,7 +139,7 @@ set supply_volts = "$&supply"
 * Logic levels per cycle
 * linearize puts the waveforms on a 10 ps grid in a new plot, so a level at
 * time t is the sample at t/10p.
-linearize v(Y0) v(Y1) v(Y2) v(Y3) v(YS) v(YB0) v(YB1) v(YB2) v(YB3) v(YSB) v(PRE_E_N) v(PRE_E) v(PRE_O_N) v(PRE_O) v(PRE_R_N) v(PRE_R) v(PCD_N) v(RA2) v(RA3) v(RA4) v(RA5)
+linearize v(Y0) v(Y1) v(Y2) v(Y3) v(YS) v(YB0) v(YB1) v(YB2) v(YB3) v(YSB) v(PRE_E_N) v(PRE_E) v(PRE_O_N) v(PRE_O) v(PRE_R_N) v(PRE_R) v(PCD_N) v(RA2) v(RA3) v(RA4) v(RA5) v(SAE)
 let supply = $supply_volts
 let mid = supply/2
 compose column values 0 1 2 3 3 0 2 1
@@ -173,7 +153,7 @@ while k lt 8
   let ra = row[k]
   let t_rise = 2.05n + k*10n
 
-* Selected, before SAE
+* Selected, while WLEN is high
   let i = floor((t_rise + 1.5n)/10p)
   let y_index = (v(Y0)[i] gt mid) + 2*(v(Y1)[i] gt mid) + 4*(v(Y2)[i] gt mid) + 8*(v(Y3)[i] gt mid)
   let yb_index = (v(YB0)[i] lt mid) + 2*(v(YB1)[i] lt mid) + 4*(v(YB2)[i] lt mid) + 8*(v(YB3)[i] lt mid)
@@ -184,8 +164,12 @@ while k lt 8
   let errors = errors + ((v(PRE_O)[i] gt mid) eq odd) + ((v(PRE_E)[i] gt mid) ne odd)
   let errors = errors + (v(PRE_R_N)[i] lt mid) + (v(PRE_R)[i] gt mid)
 
-* Every select off from SAE to the next CLK rise
-  let from = floor((t_rise + 2.8n)/10p)
+* SAE still low just before WLEN falls, also in cycle 7 where SAEP is already high
+  let i = floor((t_rise + 2.4n)/10p)
+  let errors = errors + (v(SAE)[i] gt mid)
+
+* Every select off from just after WLEN's fall to the next CLK rise
+  let from = floor((t_rise + 3.2n)/10p)
   let to = floor((t_rise + 9.9n)/10p)
   let any_y = v(Y0)[from,to] + v(Y1)[from,to] + v(Y2)[from,to] + v(Y3)[from,to] + v(YS)[from,to]
   let any_yb = v(YB0)[from,to] + v(YB1)[from,to] + v(YB2)[from,to] + v(YB3)[from,to] + v(YSB)[from,to]

@@ -13,20 +13,23 @@ rom_sa trip point with a data line on INP and a reference line on INN
 * supplies
 Vdd vdd 0 {vdd}
 
-* clock and sense enable, 100 MHz, SAE 3 ns after CLK rise
+* clock, select enable and sense enable, 100 MHz
+* The selects open with CLK and close 2.6 ns after it, as WLEN's fall closes them in rom_ctrl;
+* SAE rises 0.3 ns later, after the selects are off, as rom_ctrl's gate lets it.
 Vclk clk_src 0 PULSE(0 {vdd} 1n 80p 80p 4.92n 10n)
-Vsae sae_src 0 PULSE(0 {vdd} 4n 80p 80p 1.92n 10n)
+Vyen yen_src 0 PULSE(0 {vdd} 1n 80p 80p 2.52n 10n)
+Vsae sae_src 0 PULSE(0 {vdd} 3.9n 80p 80p 2.02n 10n)
 Xclk1 clk_n clk_src vdd 0 sg13g2_inv_1
 Xclk2 pcd_n clk_n vdd 0 sg13g2_inv_1
+Xyen yen_n yen_src vdd 0 sg13g2_inv_1
 Xsae1 sae_n sae_src vdd 0 sg13g2_inv_1
 Xsae2 sae sae_n vdd 0 sg13g2_inv_4
 XCsae sae 0 cparasitic c=40f
 
-* column and reference selects
-* Y and YS fall one gate after SAE rises, so the mux and reference switches open together.
-Xysel y clk_n sae vdd 0 sg13g2_nor2_1
+* column and reference selects, both from the same enable
+Xysel y clk_n yen_n vdd 0 sg13g2_nor2_1
 Xyb yb y vdd 0 sg13g2_inv_1
-Xyssel ys clk_n sae vdd 0 sg13g2_nor2_1
+Xyssel ys clk_n yen_n vdd 0 sg13g2_nor2_1
 Xysb ysb ys vdd 0 sg13g2_inv_1
 XCy y 0 cparasitic c=6f
 XCyb yb 0 cparasitic c=6f
@@ -40,7 +43,7 @@ XCref vref 0 cap_cmim w=25.8u l=25.8u
 
 * selected bitline at VREF + delta, one delta per read
 * Delta steps 1 ns after CLK falls. The 5 kOhm source keeps the line near 50 fF on the
-* time scale of the SAE kick while it still settles within 3 ns of Y rising.
+* time scale of the selects' closing while it still settles within 2.5 ns of Y rising.
 Vbase bl_base 0 {vdd-refdrop}
 Vdelta bl_src bl_base PWL(
 + 0n -60m  7n -60m  7.05n -30m  17n -30m

@@ -53,10 +53,10 @@ ROW_APART = 1.0
 
 # Sense amplifier (rom_sa)
 SA_WIDTH = 4 * COLUMN_PITCH
-SA_PAIR_W, SA_PAIR_L, SA_PAIR_FINGERS = 4, 0.8, 2
+SA_PAIR_W, SA_PAIR_L, SA_PAIR_FINGERS = 8, 0.8, 4
 SA_TAIL_W, SA_TAIL_L = 2, 0.13
-SA_LATCH_N_W, SA_LATCH_N_L = 2, 0.2
-SA_LATCH_P_W, SA_LATCH_P_L = 1, 0.2
+SA_LATCH_N_W, SA_LATCH_N_L = 4, 0.4
+SA_LATCH_P_W, SA_LATCH_P_L = 2, 0.4
 SA_RESET_W = 0.5
 SA_DELAY = {"XD1": ("pmos", 0.3, 0.13), "XD2": ("nmos", 0.15, 0.6), "XD3": ("pmos", 0.5, 0.13), "XD4": ("nmos", 0.5, 0.13)}
 
@@ -575,7 +575,7 @@ def sense_amplifier(drawing, pins):
     top = bottom - 1.6
     m5 = put(drawing, cell, p_latch, x_lp, top)
     m6 = put(drawing, cell, p_latch, x_ln, top, anchor=1)
-    x_gl, x_gr = snap(x_lp - 0.55), snap(x_ln + 0.55)
+    x_gl, x_gr = snap(x_lp - 0.45), snap(x_ln + 0.45)
     y_gl, y_gr = bottom - 0.5, bottom - 1.1
     for upper, lower, x, y in ((m3, m5, x_gl, y_gl), (m4, m6, x_gr, y_gr)):
         a, b = upper.gates[0], lower.gates[0]
@@ -610,7 +610,7 @@ def sense_amplifier(drawing, pins):
     drawing.box(cell, "poly", centre - 0.15, y_fire - 0.15, centre + 0.15, y_fire + 0.15)
     contact(drawing, cell, centre, y_fire)
     via(drawing, cell, centre, y_fire, "m1", "m2")
-    well_tap(drawing, cell, width - 0.45, rail_a - RAIL / 2, rows=1)
+    well_tap(drawing, cell, width - 0.4, rail_a - RAIL / 2, rows=1)
 
     # firing delay: SAE inverted on the left, fire driven on the centre line
     rail_b2 = y_fire - 0.15 - 0.25

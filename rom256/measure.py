@@ -75,6 +75,30 @@ def mux_to_clamp(waves, schedule, vdd):
     return min(gaps) * 1e9
 
 
+SELECTS = ["xrom.y0", "xrom.y1", "xrom.y2", "xrom.y3", "xrom.ys"]
+SELECTS_B = ["xrom.yb0", "xrom.yb1", "xrom.yb2", "xrom.yb3", "xrom.ysb"]
+FIRES = ["xrom.xcore.xsa0_fire", "xrom.xcore.xsa3_fire", "xrom.xcore.xsar_fire"]
+
+
+def sense_gap(waves, schedule, vdd):
+    """The shortest time, over every timed read, from the last pass gate off (its NMOS gate below 10%
+    of VDD and its PMOS gate above 90%) to the first sense-amplifier tail gate rising through 25%."""
+    gaps = []
+    for cycle in schedule.timed:
+        rise = schedule.rise_ns(cycle) * 1e-9
+        stop = rise + schedule.period_ns * 1e-9
+        fired = [waves.cross(name, 0.25 * vdd, True, rise, stop) for name in FIRES]
+        if None in fired:
+            raise MeasureError(f"cycle {cycle}: a sense amplifier tail never fired")
+        off = [waves.cross(name, 0.1 * vdd, False, rise, stop) for name in SELECTS]
+        off += [waves.cross(name, 0.9 * vdd, True, rise, stop) for name in SELECTS_B]
+        off = [t for t in off if t is not None]
+        if len(off) < 4:
+            raise MeasureError(f"cycle {cycle}: the selected pass gates never turned off")
+        gaps.append(min(fired) - max(off))
+    return min(gaps) * 1e12
+
+
 def clock_to_data(waves, schedule, vdd):
     """Clock rise to the last toggling output bit, worst timed read. Each timed read must toggle a bit."""
     worst = 0.0
@@ -212,6 +236,7 @@ def figures(bench, waves, schedule, vdd):
     if bench == "function":
         found["errors"], found["reads"] = read_errors(waves, schedule, vdd)
         found["mux_to_clamp_ns"] = mux_to_clamp(waves, schedule, vdd)
+        found["sense_gap_ps"] = sense_gap(waves, schedule, vdd)
         found["held_changes"] = held_changes(waves, schedule, vdd)
     elif bench == "droop":
         found["victim_droop_mv"], found["victim_at_sense_mv"], found["release_step_mv"] = line_droop(

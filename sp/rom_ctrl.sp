@@ -1,5 +1,5 @@
-* rom_ctrl: address registers, clock buffer, clamp and column-select drivers
-.subckt rom_ctrl CLK A0 A1 A2 A3 A4 A5 SAE CLKI RA2 RA3 RA4 RA5 PRE_E_N PRE_E PRE_O_N PRE_O
+* rom_ctrl: address registers, clock buffer, clamp and column-select drivers, sense-enable gate
+.subckt rom_ctrl CLK A0 A1 A2 A3 A4 A5 WLEN SAEP SAE CLKI RA2 RA3 RA4 RA5 PRE_E_N PRE_E PRE_O_N PRE_O
 + PRE_R_N PRE_R Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N VDD VSS
 
 * Clock
@@ -41,15 +41,18 @@ xpre_rd PRE_R PRE_R_N VDD VSS sg13g2_inv_4 $ a strong dummy edge keeps the repli
 xpcd PCD_N clk_b VDD VSS sg13g2_inv_4
 
 * Select enable
-* sae_seen is set by SAE and held until CLK falls, so the selects cannot come
-* back when SAE falls at the end of the cycle, whichever of CLK and SAE
-* falls first.
-xsae sae_seen sae_seen CLKI SAE VDD VSS sg13g2_a21o_1
-xyen y_en sae_seen SAE clk_b VDD VSS sg13g2_nor3_2 $ five NAND3 inputs, first stage after SAE
+* The selects open on CLK's rise and close on WLEN's fall, when the pulse ends, so the off cells
+* stop leaking into the data lines as soon as the wordline is let go. wlen_seen is set by WLEN and
+* held until CLK falls, so the selects stay closed for the rest of the high phase. It passes two
+* stages against wlen_b's one, so wlen_b has fallen before wlen_seen rises and the selects do not
+* blink when WLEN rises.
+xwlb wlen_b WLEN VDD VSS sg13g2_inv_1
+xwseen wlen_seen wlen_seen CLKI WLEN VDD VSS sg13g2_a21o_1
+xyen y_en wlen_seen wlen_b clk_b VDD VSS sg13g2_a21oi_2 $ five NAND3 inputs
 
 * Column and reference selects
 * YS goes through the same NAND3 and inverter as Y0..Y3, so every pass gate
-* opens on the same edge.
+* opens and closes on the same edge.
 xy0 YB0 y_en col1_b col0_b VDD VSS sg13g2_nand3_1
 xy1 YB1 y_en col1_b col0 VDD VSS sg13g2_nand3_1
 xy2 YB2 y_en col1 col0_b VDD VSS sg13g2_nand3_1
@@ -60,4 +63,16 @@ xy1d Y1 YB1 VDD VSS sg13g2_inv_2
 xy2d Y2 YB2 VDD VSS sg13g2_inv_2
 xy3d Y3 YB3 VDD VSS sg13g2_inv_2
 xysd YS YSB VDD VSS sg13g2_inv_2
+
+* Sense enable, only once every pass gate is off (F2)
+* The gate reads every select line, each NMOS gate low and each PMOS gate high, so the tails
+* cannot fire onto a bitline or VREF whatever the delays of the select drivers and rom_pulsegen.
+* A select that sticks on holds SAE low, and the read fails loudly instead of sharing the kick.
+xoffn1 ylo1 Y0 Y1 Y2 VDD VSS sg13g2_nor3_1
+xoffn2 ylo2 Y3 YS VDD VSS sg13g2_nor2_1
+xoffp1 ybhi1_b YB0 YB1 YB2 VDD VSS sg13g2_nand3_1
+xoffp2 ybhi2_b YB3 YSB VDD VSS sg13g2_nand2_1
+xoffy ylo_b ylo1 ylo2 VDD VSS sg13g2_nand2_1
+xoff all_off ylo_b ybhi1_b ybhi2_b VDD VSS sg13g2_nor3_1
+xsaeg SAE SAEP all_off VDD VSS sg13g2_and2_2 $ drives the two enable gates of rom_core and its wire
 .ends rom_ctrl
