@@ -140,6 +140,67 @@ def margins(waves, schedule, vdd):
     return min(ones) * 1e3, -max(zeros) * 1e3
 
 
+def read1_terms(waves, schedule, vdd):
+    """The worst read-1 of the timed read split into its terms, in mV: the selected bitline's level
+    above VDD at the wordline's rise (release step), its fall from there to the select's closing
+    (leakage and coupling), the data line's change from the bitline at closing to sense enable
+    (mux share and injection) and the reference line's drop below VDD at sense enable. They add up
+    to the margin."""
+    cycle = schedule.timed[0]
+    row, select = schedule.notes["row"], schedule.notes["select"]
+    rise = schedule.rise_ns(cycle) * 1e-9
+    sense = sense_time(waves, schedule, cycle, vdd)
+    wordline = waves.cross(f"xrom.wl{row}", vdd / 2, True, rise, sense)
+    closed = waves.cross(f"xrom.y{select}", 0.1 * vdd, False, rise, sense)
+    if wordline is None or closed is None:
+        raise MeasureError(f"cycle {cycle}: no wordline rise or select closing before sense enable")
+    word = schedule.expected(cycle)
+    worst = None
+    for bit in (bit for bit in range(4) if word >> bit & 1):
+        line = f"xrom.bl{4 * bit + select}"
+        terms = {"step": waves.at(line, wordline) - vdd,
+                 "fall": waves.at(line, closed) - waves.at(line, wordline),
+                 "share": waves.at(f"xrom.dl{bit}", sense) - waves.at(line, closed),
+                 "reference": vdd - waves.at(f"xrom.ref{bit}", sense)}
+        if worst is None or sum(terms.values()) < sum(worst[1].values()):
+            worst = (bit, terms)
+    if worst is None:
+        raise MeasureError(f"the timed word {word:X} holds no 1")
+    return worst[0], {name: value * 1e3 for name, value in worst[1].items()}
+
+
+def access_terms(waves, schedule, vdd):
+    """Clock to data of the slowest toggling bit of the timed read, split in ns: clock to wordline
+    rise, wordline high, wordline fall to sense enable, sense enable to the amplifier's output
+    latch (Q) and Q to DOUT."""
+    cycle = schedule.timed[0]
+    row = schedule.notes["row"]
+    rise = schedule.rise_ns(cycle) * 1e-9
+    stop = rise + schedule.period_ns * 1e-9
+    clock = waves.cross("clk", vdd / 2, True, rise - 1e-9, stop)
+    wordline = waves.cross(f"xrom.wl{row}", vdd / 2, True, rise - 1e-9, stop)
+    released = waves.cross(f"xrom.wl{row}", vdd / 2, False, wordline or rise, stop)
+    sense = waves.cross("xrom.xcore.saed", vdd / 2, True, rise, stop)
+    if None in (clock, wordline, released, sense):
+        raise MeasureError(f"cycle {cycle}: no clock, wordline or sense enable edge")
+    before, now = schedule.expected(cycle - 1), schedule.expected(cycle)
+    slowest = None
+    for bit in (bit for bit in range(4) if (before ^ now) >> bit & 1):
+        rising = bool(now >> bit & 1)
+        latched = waves.cross(f"xrom.xcore.q{bit}", vdd / 2, rising, sense, stop)
+        out = waves.cross(DOUT[bit], vdd / 2, rising, sense, stop)
+        if latched is None or out is None:
+            raise MeasureError(f"cycle {cycle}: bit {bit} never reached DOUT")
+        if slowest is None or out > slowest[1]:
+            slowest = (latched, out)
+    if slowest is None:
+        raise MeasureError(f"cycle {cycle}: the timed read toggles no output bit")
+    latched, out = slowest
+    times = [clock, wordline, released, sense, latched, out]
+    names = ["address", "pulse", "to_sense", "latch", "output"]
+    return {name: (times[n + 1] - times[n]) * 1e9 for n, name in enumerate(names)}
+
+
 def line_droop(waves, schedule, vdd, line, row):
     """Largest fall of a line below its level at the wordline's rise, up to sense enable, its fall
     at sense enable, and its level at the wordline's rise above the supply (the release step)."""
@@ -244,6 +305,9 @@ def figures(bench, waves, schedule, vdd):
         found["errors"], _ = read_errors(waves, schedule, vdd)
     elif bench == "margin":
         found["read1_mv"], found["read0_mv"] = margins(waves, schedule, vdd)
+        found["read1_bit"], terms = read1_terms(waves, schedule, vdd)
+        found.update({f"read1_{name}_mv": value for name, value in terms.items()})
+        found.update({f"access_{name}_ns": value for name, value in access_terms(waves, schedule, vdd).items()})
     elif bench == "calibration":
         cycle = schedule.timed[0]
         if ready_time(waves, schedule, vdd)[1] > schedule.rise_ns(cycle) * 1e-9:

@@ -112,6 +112,37 @@ def test_margin_sign_and_missing_class():
         measure.margins(waves, schedule, VDD)
 
 
+def terms_waves():
+    """Bit 0 reads 1 from bitline 2 and bit 1 from bitline 6: each line steps 10 mV above VDD at
+    release, then falls steadily from just after the wordline rises (20 and 60 mV by the select's
+    closing), and the data lines sit 5 mV below their bitlines at sense enable. The references are 100 mV down."""
+    schedule, waves = margin_waves([0] * 4, [VDD - 0.1] * 4, 0b0011)
+    schedule.notes = {"row": 3, "select": 2}
+    rise = schedule.rise_ns(FIRST_READ + 1)
+    time = waves.time
+    waves.signals["xrom.wl3"] = steps(time, [((rise + 0.5) * 1e-9, VDD), ((rise + 1.5) * 1e-9, 0)])
+    waves.signals["xrom.y2"] = steps(time, [(rise * 1e-9, VDD), ((rise + 1.7) * 1e-9, 0)])
+    sense = (rise + 2) * 1e-9
+    for bit, line, fall in ((0, 2, 0.02), (1, 6, 0.06)):
+        start, closing = (rise + 0.6) * 1e-9, (rise + 1.745) * 1e-9
+        level = lambda t: VDD + 0.01 - fall * min(max(t - start, 0), closing - start) / (closing - start)
+        waves.signals[f"xrom.bl{line}"] = [level(t) for t in time]
+        waves.signals[f"xrom.dl{bit}"] = [level(t) - 0.005 for t in time]
+    return schedule, waves
+
+
+def test_read1_terms_add_up_to_the_margin():
+    schedule, waves = terms_waves()
+    bit, terms = measure.read1_terms(waves, schedule, VDD)
+    assert bit == 1
+    assert terms["step"] == pytest.approx(10, abs=0.5)
+    assert terms["fall"] == pytest.approx(-60, abs=1)
+    assert terms["share"] == pytest.approx(-5, abs=0.5)
+    assert terms["reference"] == pytest.approx(100, abs=0.5)
+    read1, _ = measure.margins(waves, schedule, VDD)
+    assert sum(terms.values()) == pytest.approx(read1, abs=0.01)
+
+
 def gap_waves(open_ns, clamp_ns):
     schedule = Schedule("gap", "none", [0] * 64, calibration_addresses() + [0], timed=[FIRST_READ])
     time = grid(schedule.cycles * 10 + 5)
