@@ -55,7 +55,7 @@ ROW_APART = 1.0
 SA_WIDTH = 4 * COLUMN_PITCH
 SA_PAIR_W, SA_PAIR_L, SA_PAIR_FINGERS = 8, 0.8, 4
 SA_TAIL_W, SA_TAIL_L = 2, 0.13
-SA_LATCH_N_W, SA_LATCH_N_L = 4, 0.4
+SA_LATCH_N_W, SA_LATCH_N_L, SA_LATCH_N_FINGERS = 4, 0.4, 2
 SA_LATCH_P_W, SA_LATCH_P_L = 2, 0.4
 SA_RESET_W = 0.5
 SA_DELAY = {"XD1": ("pmos", 0.3, 0.13), "XD2": ("nmos", 0.15, 0.6), "XD3": ("pmos", 0.5, 0.13), "XD4": ("nmos", 0.5, 0.13)}
@@ -558,16 +558,23 @@ def sense_amplifier(drawing, pins):
     line(drawing, cell, "m3", centre - 0.15, x_fire + 0.15, jog, 0.24)
 
     # latch, NMOS
-    n_latch = drawing.device("nmos", SA_LATCH_N_W, SA_LATCH_N_L)
+    # The latch node takes the shared middle diffusion, because its smaller junction lowers the
+    # offset. The outer diffusions join on a Metal1 bar above the device.
+    n_latch = drawing.device("nmos", SA_LATCH_N_W, SA_LATCH_N_L, SA_LATCH_N_FINGERS)
     n_pitch = drawing.turned(n_latch).pads[1].cx - drawing.turned(n_latch).pads[0].cx
     x_lp, x_ln = x_dp - n_pitch, x_dn + n_pitch
     top = jog - 0.45
-    m3 = put(drawing, cell, n_latch, x_lp, top)
-    m4 = put(drawing, cell, n_latch, x_dn, top)
-    for x, pad in ((x_dp, m3.pads[1]), (x_dn, m4.pads[0]), (x_lp, m3.pads[0]), (x_ln, m4.pads[1])):
+    m3 = put(drawing, cell, n_latch, x_lp, top, anchor=1)
+    m4 = put(drawing, cell, n_latch, x_ln, top, anchor=1)
+    for x, pad in ((x_dp, m3.pads[2]), (x_dn, m4.pads[0]), (x_lp, m3.pads[1]), (x_ln, m4.pads[1])):
         via(drawing, cell, x, pad.cy, "m1", "m2", wires=["m2"])
-    for x, pad in ((x_dp, m3.pads[1]), (x_dn, m4.pads[0])):
+    for x, pad in ((x_dp, m3.pads[2]), (x_dn, m4.pads[0])):
         drawing.box(cell, "m2", x - 0.1, pad.cy - 0.15, x + 0.1, pair_top + 0.15)
+    for placed in (m3, m4):
+        outer = placed.pads[0::2]
+        for pad in outer:
+            drawing.box(cell, "m1", pad.x1, pad.y2 - 0.02, pad.x2, top + 0.4)
+        drawing.box(cell, "m1", outer[0].x1, top + 0.2, outer[-1].x2, top + 0.4)
     bottom = diffusion(m3)[1]
 
     # cross-coupled gates, contacted out at the sides between the NMOS and PMOS
@@ -578,8 +585,9 @@ def sense_amplifier(drawing, pins):
     x_gl, x_gr = snap(x_lp - 0.45), snap(x_ln + 0.45)
     y_gl, y_gr = bottom - 0.5, bottom - 1.1
     for upper, lower, x, y in ((m3, m5, x_gl, y_gl), (m4, m6, x_gr, y_gr)):
+        gates = upper.gates + lower.gates
         a, b = upper.gates[0], lower.gates[0]
-        drawing.box(cell, "poly", min(a.x1, b.x1), b.y2 - 0.02, max(a.x2, b.x2), a.y1 + 0.02)
+        drawing.box(cell, "poly", min(gate.x1 for gate in gates), b.y2 - 0.02, max(gate.x2 for gate in gates), a.y1 + 0.02)
         drawing.box(cell, "poly", min(x - 0.15, a.x1), y - 0.15, max(x + 0.15, a.x2), y + 0.15)
         contact(drawing, cell, x, y)
         via(drawing, cell, x, y, "m1", "m3", wires=["m2", "m3"])
@@ -669,7 +677,7 @@ def sense_amplifier(drawing, pins):
     # latch nodes down to the B inputs, the outputs crossing over on Metal3
     for x, pin in ((x_lp, left.pin("B")), (x_ln, right.pin("B"))):
         x_pin = snap(pin.cx)
-        drawing.box(cell, "m2", x - 0.1, y_cells + 0.2, x + 0.1, m3.pads[0].cy + 0.15)
+        drawing.box(cell, "m2", x - 0.1, y_cells + 0.2, x + 0.1, m3.pads[1].cy + 0.15)
         drawing.box(cell, "m2", min(x, x_pin) - 0.1, y_cells + 0.2, max(x, x_pin) + 0.1, y_cells + 0.4)
         drawing.box(cell, "m2", x_pin - 0.1, snap(pin.cy) - 0.15, x_pin + 0.1, y_cells + 0.4)
         via(drawing, cell, x_pin, pin.cy, "m1", "m2", wires=["m1", "m2"])
