@@ -561,3 +561,84 @@ current at tt is 201.2 uA.
 A drift corner is four calibrations and four reads, about 290 s, and the mismatch row adds 20
 calibration runs at tt, about 1,800 s. The calibration bench's read now follows READY at once
 (22 cycles in place of 26), which saves about 15 s a run.
+
+Sense timing after the review
+-----------------------------
+
+The first cut fired the tails 0.2 ns after SAE while SAE also closed the pass gates, which left
+the isolation to a delay race. The selects now close on WLEN's fall (an a21oi from WLEN and a
+wlen_seen latch in rom_ctrl), and rom_ctrl passes rom_pulsegen's enable (SAEP) on as SAE only
+when a small gate tree reads every select line off. The amplifier's long-channel fire delay was
+then taken out. Closing at WLEN's fall also stops the off cells leaking into the data lines
+earlier. On the extracted core the function bench at ff_hot gives 295 ps from the last pass gate
+off to the first tail firing (row sense_gap, at least 100 ps), and the ctrl bench at tt gives
+253 ps from the last select off to SAE.
+
+Sense amplifier offset, attempts 2 and 3
+----------------------------------------
+
+With the new sequence the first sizing gave 3 sigma of 27 mV (benches/sa_trip.sp, tt, 20
+samples, schematic). Attempt 2 doubled the input pair (8 um by 0.8 um) and took the latch NMOS to
+4 um by 0.4 um and the PMOS to 2 um by 0.4 um. Drawn as single devices it gave 17 to 19 mV over
+three runs with different tail and finger choices. Attempt 3 kept those sizes with the latch NMOS
+in two fingers, the latch node on the shared middle diffusion, and gave 13.6 to 14.0 mV in two
+runs, within the 15 mV limit. A larger variant (10 um pair, 8 um latch NMOS) gave 12.5 mV but
+did not fit the 5.2 um amplifier pitch without a new floor plan. The trip point at the seed is
+-3 to +5 mV over the five corners.
+
+Landing on the extracted core
+-----------------------------
+
+The extracted bitline carries about 23 fF a line where the estimate had 7 fF, so the search ran
+out of codes (code 31 with RANGE high at tt). The trim unit of rom_pulsegen grew from 1.24 um to
+2.06 um and its fixed load from four to eight units, which keeps the codes' share of the load.
+Because the mux now closes while the wordline is still falling, the replica bitline falls about
+75 mV further after the data line is isolated, so VCAL moved from 290 to 245 mV below VDD to put
+the whole fall near the window's middle. Calibration bench, extracted core:
+
+========== ========== =========
+Corner     Code       Swing
+========== ========== =========
+tt         14         327.5 mV
+ff_hot     11         318.6 mV
+ss_cold    24         350.0 mV
+ss_hot     24         340.3 mV
+fs_hot     9          332.0 mV
+========== ========== =========
+
+The ff_hot, ss_cold, ss_hot and fs_hot lines are from the run at 255 mV, one step before the
+final 245 mV, and sit about 10 mV high against it. The 20-sample mismatch run at tt with 245 mV
+gave 314 to 348 mV. The drift bench at 245 mV gave 282 to 373 mV, so the 40 mV margin to both
+ends is not yet met at ff_hot and fs_hot, although the rows (250 to 400 mV) are. It also gave
+three wrong words at ss with the read at 1.08 V, where DOUT settled 5.0 to 5.2 ns after CLK,
+past the sampling point at 4.8 ns. The amplifier's fire delay was removed after that run.
+
+Read-1 margin and access time in terms
+--------------------------------------
+
+The margin bench prints the worst read-1 split into the selected bitline's level above VDD at the
+wordline's rise (release step), its fall up to the select's closing (leakage and coupling), the
+data line's change from there to sense enable (mux share and injection) and the reference's drop
+below VDD. Extracted core, after the fire delay was removed:
+
+========== ======= ======= ======= ========= ========
+Corner     Step    Fall    Share   Reference Margin
+========== ======= ======= ======= ========= ========
+ff_hot     -5.9    2.3     7.2     86.6      90.2 mV
+ss_hot     15.7    11.9    7.4     87.4      122.4 mV
+========== ======= ======= ======= ========= ========
+
+The reference term is below 100 mV because the YSB edge that closes the reference line injects
+charge onto it. The access time of the same read at ss_hot is 1.75 ns from CLK to the wordline,
+1.20 ns of wordline, 1.01 ns from its fall to sense enable, 0.93 ns to the amplifier's latch and
+0.21 ns to DOUT, 5.10 ns in all, above the 5 ns limit of clock_to_data (listed in
+signoff/pending). At ff_hot the terms are 0.94, 0.38, 0.44, 0.47 and 0.09 ns.
+
+Kit traps met in the layout
+---------------------------
+
+The kit's ntap1 PCell brings a buried layer that makes a notch against the one the rule deck
+derives, so the well taps are drawn by hand. Standard cells must sit on the 0.48 um site grid to
+share rails, via centres on a 10 nm grid, and an isolated cut landing needs the least metal area.
+Magic's extraction of the edge row gives no coupling between second neighbours (Cc2 is zero), so
+rom_wires carries none.

@@ -113,4 +113,50 @@ D1 and D2 at the end. Where a row names a bench, its figures are in the README's
      - moderate
      - Once rom_core is drawn, xt64 and droop run with its extracted netlist together with
        rom_array, rom_blload and rom_wires, and the core's own bench carries the same array load.
-     - not built yet: the layout and its configuration are listed in signoff/pending.
+     - rom_core has its layout key in signoff/rom256.toml, so every macro bench runs on its
+       extracted netlist, and signoff/rom_core.toml runs core_droop with the same array load.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed against the specification after its first whole run. These are its
+findings and where they stand. The sense timing and calibration changes below have not yet been
+given to a helper outside them for a second review (signoff/pending, sense_timing_review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 28 28
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - replica_swing was read at SAE, on the slope where the data line shares charge back, not as
+       the line's whole fall.
+     - The figure is the replica bitline's fall from its level at the wordline's rise to its
+       lowest point before the later of SAE and the wordline's fall. The level at SAE and the
+       fall up to the clamp's return are printed beside it.
+     - calibration bench (rows replica_swing, replica_swing_fast_cold, replica_swing_mismatch),
+       drift bench (drift_replica_swing), measure unit tests.
+   * - F2
+     - The tail fired 0.2 ns after SAE while SAE itself closed the pass gates, a delay race.
+     - The selects close on WLEN's fall, and rom_ctrl raises SAE only when every select line reads
+       off (each NMOS gate low, each PMOS gate high). The amplifier's own delay was removed.
+     - function bench row sense_gap (last pass gate off to first tail firing, at least 100 ps,
+       extracted core); ctrl bench cycle 7, where SAEP comes before WLEN's fall and SAE must wait.
+   * - F3
+     - Clamp, dummy and select lines had no wire load, and the clamp dummy was balanced without it.
+     - The lines are drawn in rom_core and extracted, and rom_wires holds only the bitline and
+       wordline figures written from the extracted edge row by `make wires`.
+     - droop bench row clamp_release_step on the extracted core; ctrl bench on rom_core.
+   * - F4
+     - The landing sat near the top of the 250 to 400 mV window.
+     - VCAL moved to 245 mV below VDD and the pulse generator's trim load was rescaled for the
+       extracted replica line.
+     - calibration and drift rows at every corner and the 20-sample mismatch run.
+   * - F5
+     - The worst read-1 margin (70.1 mV at ff_hot) and clock_to_data (4.0 ns at ss_hot) had no
+       breakdown into their terms.
+     - The margin bench prints both breakdowns at every corner (read1_* and access_* figures).
+     - margin bench; the figures are in the design notes.

@@ -58,7 +58,7 @@ SA_TAIL_W, SA_TAIL_L = 2, 0.13
 SA_LATCH_N_W, SA_LATCH_N_L, SA_LATCH_N_FINGERS = 4, 0.4, 2
 SA_LATCH_P_W, SA_LATCH_P_L = 2, 0.4
 SA_RESET_W = 0.5
-SA_DELAY = {"XD1": ("pmos", 0.3, 0.13), "XD2": ("nmos", 0.15, 0.6), "XD3": ("pmos", 0.5, 0.13), "XD4": ("nmos", 0.5, 0.13)}
+SA_DELAY = {"XD1": ("pmos", 0.3, 0.13), "XD2": ("nmos", 0.15, 0.13), "XD3": ("pmos", 0.5, 0.13), "XD4": ("nmos", 0.5, 0.13)}
 
 # MIM capacitors on VREF and VCAL (1 pF each)
 CAP_SIDE = 25.8

@@ -2,11 +2,10 @@
 .subckt rom_sa INP INN SAE OUT OUTB VDD VSS
 
 * fire buffer
-* rom_ctrl raises SAE only once every pass gate is off, so the inputs are isolated lines when the
-* tail fires. The long XD2 slows the firing edge by about 0.2 ns, which adds to that gap, and
-* leaves the reset on SAE's fall quick.
+* rom_ctrl raises SAE only once every pass gate is off, so the inputs are isolated lines when
+* the tail fires and the buffer needs no delay of its own.
 XD1 fire_n SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XD2 fire_n SAE VSS VSS sg13_lv_nmos w=0.15u l=0.6u
+XD2 fire_n SAE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XD3 fire fire_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XD4 fire fire_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 

@@ -42,20 +42,22 @@ co-simulated through ngspice's d_cosim and Icarus. The macro is not drawn yet.
 | READY | out | High once the pulse width is set. Reads before it are invalid, and DOUT holds. |
 | RANGE | out | High with READY when the search ended on code 0 or 31. |
 | VREF | in | Data reference, 100 mV below VDD, fed through 1 kohm. |
-| VCAL | in | Calibration reference, 290 mV below VDD, fed through 1 kohm. |
+| VCAL | in | Calibration reference, 245 mV below VDD, fed through 1 kohm. |
 | VDD, VSS | supply | 1.08 to 1.32 V, -40 to 125 C. |
 
 ## Results
 
-Every figure below comes from one run, the CI run of `bash .ci/run` on a clean clone
-(`signoff run signoff/rom256.toml`), on transistor-level schematic netlists with the kit's models,
-junction areas and the wire estimates of rom_wires. None is from an extracted layout or from a
-model, because neither exists yet. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C),
-ss_hot (1.08 V, 125 C), ff_hot (1.32 V, 125 C) and fs_hot (1.32 V, 125 C), and Result gives the
-range over the corners named. The rows after flow_derate are the project's own, for the design
-review's findings and the block benches. The model, logic and flow rows are not measured because
-those parts are not built, and sa_offset_mismatch is missed (3 sigma of the trip point is about
-24 mV against 15).
+The table below is from the previous CI run on a clean clone (`signoff run
+signoff/rom256.toml`), on transistor-level schematic netlists with the wire estimates of the time,
+before rom_core was drawn. Since then every macro bench runs on the extracted rom_core (with the
+schematic rom_array and rom_blload and rom_wires written from the extracted edge row), the sense
+timing and amplifier changed, and VCAL moved to 245 mV below VDD. The table has not been rerun
+since those changes. The figures of this session's runs on the extracted core (calibration,
+drift, margin with its breakdown, function's sense gap, sa_trip offset) are in
+doc/design_notes.rst with the run behind each. Only the line SIGNOFF PASS from `signoff` is a
+sign-off. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C),
+ff_hot (1.32 V, 125 C) and fs_hot (1.32 V, 125 C). The model, logic and flow rows are not
+measured because those parts are not built.
 
 | Row | Limit | Result | Where | Bench | Status in the run |
 |---|---|---|---|---|---|
