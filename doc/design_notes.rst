@@ -634,6 +634,35 @@ charge onto it. The access time of the same read at ss_hot is 1.75 ns from CLK t
 0.21 ns to DOUT, 5.10 ns in all, above the 5 ns limit of clock_to_data (listed in
 signoff/pending). At ff_hot the terms are 0.94, 0.38, 0.44, 0.47 and 0.09 ns.
 
+Access time at ss_hot
+---------------------
+
+The first run on the extracted core read the timed word at ss_hot in 5.10 ns, and the function
+and crosstalk benches saw DOUT after their sampling point at 4.8 ns. Saved node edges of the
+margin bench at ss_hot showed where it went. The row address was settled 0.49 ns after CLK, but
+rom_pulsegen's address replica (two 0.8 um inverters delaying the gate of a kit latch) raised WLEN
+only at 1.45 ns. In the sense path the last select fell 0.5 ns after WLEN, and the off-detect
+(NOR3, NAND2, NOR3 and an AND2 with SAEP) took another 0.42 ns to SAE.
+
+The address replica is now a kit flop of the address registers' own kind that toggles on every
+CLK rise, with an XOR against its previous value held in a latch that is open while CLK is low.
+GO rises one clock-to-Q after CLK, as the row address does, and WLEN follows at 0.89 ns. The
+off-detect takes the select lines in two-input gates and ends in a NAND3 and a NOR3 that drives
+SAE itself, and YS, which carries six pass gates, got a driver twice the size. Margin bench at
+ss_hot, extracted core, before and after:
+
+========== ======= ======= ========= ======= ======= =======
+Run        Address Pulse   To sense  Latch   Output  Total
+========== ======= ======= ========= ======= ======= =======
+before     1.75    1.20    1.01      0.93    0.21    5.10 ns
+after      1.20    1.21    0.84      0.92    0.21    4.37 ns
+========== ======= ======= ========= ======= ======= =======
+
+The read-1 margin there moved from 122.4 to 119.5 mV and the read-0 margin from 144.5 to
+150.0 mV. The ctrl bench at ss_hot gives 287 ps from the last select off to SAE (354 ps before).
+The amplifier itself (fire buffer and regeneration, 0.92 ns) is left as drawn, because a wider
+tail does not fit the drawn amplifier without moving the VDD strap.
+
 Kit traps met in the layout
 ---------------------------
 

@@ -172,7 +172,7 @@ def read1_terms(waves, schedule, vdd):
 def access_terms(waves, schedule, vdd):
     """Clock to data of the slowest toggling bit of the timed read, split in ns: clock to wordline
     rise, wordline high, wordline fall to sense enable, sense enable to the amplifier's output
-    latch (Q) and Q to DOUT."""
+    latch (Q) and Q to DOUT. The last two are left out when a toggling bit never reaches DOUT."""
     cycle = schedule.timed[0]
     row = schedule.notes["row"]
     rise = schedule.rise_ns(cycle) * 1e-9
@@ -184,21 +184,26 @@ def access_terms(waves, schedule, vdd):
     if None in (clock, wordline, released, sense):
         raise MeasureError(f"cycle {cycle}: no clock, wordline or sense enable edge")
     before, now = schedule.expected(cycle - 1), schedule.expected(cycle)
-    slowest = None
-    for bit in (bit for bit in range(4) if (before ^ now) >> bit & 1):
+    toggling = [bit for bit in range(4) if (before ^ now) >> bit & 1]
+    if not toggling:
+        raise MeasureError(f"cycle {cycle}: the timed read toggles no output bit")
+    times = [clock, wordline, released, sense]
+    terms = {name: (times[n + 1] - times[n]) * 1e9 for n, name in enumerate(["address", "pulse", "to_sense"])}
+    slowest, missed = None, 0
+    for bit in toggling:
         rising = bool(now >> bit & 1)
         latched = waves.cross(f"xrom.xcore.q{bit}", vdd / 2, rising, sense, stop)
         out = waves.cross(DOUT[bit], vdd / 2, rising, sense, stop)
         if latched is None or out is None:
-            raise MeasureError(f"cycle {cycle}: bit {bit} never reached DOUT")
-        if slowest is None or out > slowest[1]:
+            missed += 1
+        elif slowest is None or out > slowest[1]:
             slowest = (latched, out)
-    if slowest is None:
-        raise MeasureError(f"cycle {cycle}: the timed read toggles no output bit")
-    latched, out = slowest
-    times = [clock, wordline, released, sense, latched, out]
-    names = ["address", "pulse", "to_sense", "latch", "output"]
-    return {name: (times[n + 1] - times[n]) * 1e9 for n, name in enumerate(names)}
+    # A wrong bit leaves no latch or output edge to time. We count it, and the margins still print.
+    terms["missed_bits"] = missed
+    if slowest is not None and not missed:
+        terms["latch"] = (slowest[0] - sense) * 1e9
+        terms["output"] = (slowest[1] - slowest[0]) * 1e9
+    return terms
 
 
 def line_droop(waves, schedule, vdd, line, row):
@@ -307,7 +312,8 @@ def figures(bench, waves, schedule, vdd):
         found["read1_mv"], found["read0_mv"] = margins(waves, schedule, vdd)
         found["read1_bit"], terms = read1_terms(waves, schedule, vdd)
         found.update({f"read1_{name}_mv": value for name, value in terms.items()})
-        found.update({f"access_{name}_ns": value for name, value in access_terms(waves, schedule, vdd).items()})
+        for name, value in access_terms(waves, schedule, vdd).items():
+            found[f"access_{name}" if name == "missed_bits" else f"access_{name}_ns"] = value
     elif bench == "calibration":
         cycle = schedule.timed[0]
         if ready_time(waves, schedule, vdd)[1] > schedule.rise_ns(cycle) * 1e-9:

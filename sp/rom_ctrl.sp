@@ -51,28 +51,29 @@ xwseen wlen_seen wlen_seen CLKI WLEN VDD VSS sg13g2_a21o_1
 xyen y_en wlen_seen wlen_b clk_b VDD VSS sg13g2_a21oi_2 $ five NAND3 inputs
 
 * Column and reference selects
-* YS goes through the same NAND3 and inverter as Y0..Y3, so every pass gate
-* opens and closes on the same edge.
 xy0 YB0 y_en col1_b col0_b VDD VSS sg13g2_nand3_1
 xy1 YB1 y_en col1_b col0 VDD VSS sg13g2_nand3_1
 xy2 YB2 y_en col1 col0_b VDD VSS sg13g2_nand3_1
 xy3 YB3 y_en col1 col0 VDD VSS sg13g2_nand3_1
-xys YSB y_en high high VDD VSS sg13g2_nand3_1
+xys YSB y_en high VDD VSS sg13g2_nand2_2 $ six pass gates against four
 xy0d Y0 YB0 VDD VSS sg13g2_inv_2
 xy1d Y1 YB1 VDD VSS sg13g2_inv_2
 xy2d Y2 YB2 VDD VSS sg13g2_inv_2
 xy3d Y3 YB3 VDD VSS sg13g2_inv_2
-xysd YS YSB VDD VSS sg13g2_inv_2
+xysd YS YSB VDD VSS sg13g2_inv_4 $ as xys
 
 * Sense enable, only once every pass gate is off (F2)
 * The gate reads every select line, each NMOS gate low and each PMOS gate high, so the tails
 * cannot fire onto a bitline or VREF whatever the delays of the select drivers and rom_pulsegen.
 * A select that sticks on holds SAE low, and the read fails loudly instead of sharing the kick.
-xoffn1 ylo1 Y0 Y1 Y2 VDD VSS sg13g2_nor3_1
-xoffn2 ylo2 Y3 YS VDD VSS sg13g2_nor2_1
-xoffp1 ybhi1_b YB0 YB1 YB2 VDD VSS sg13g2_nand3_1
-xoffp2 ybhi2_b YB3 YSB VDD VSS sg13g2_nand2_1
-xoffy ylo_b ylo1 ylo2 VDD VSS sg13g2_nand2_1
-xoff all_off ylo_b ybhi1_b ybhi2_b VDD VSS sg13g2_nor3_1
-xsaeg SAE SAEP all_off VDD VSS sg13g2_and2_2 $ drives the two enable gates of rom_core and its wire
+* The NMOS-gate side reaches SAE in three stages from the last select to fall. SAEP joins the
+* PMOS-gate side, which settles one inverter ahead of it.
+xoffy01 ylo01 Y0 Y1 VDD VSS sg13g2_nor2_2
+xoffy23 ylo23 Y2 Y3 VDD VSS sg13g2_nor2_2
+xoffsb ysb_b YSB VDD VSS sg13g2_inv_1
+xoffs yslo YS ysb_b VDD VSS sg13g2_nor2_2
+xoffy ylo_b ylo01 ylo23 yslo VDD VSS sg13g2_nand3_1
+xoffb01 ybhi01_sae_b YB0 YB1 SAEP VDD VSS sg13g2_nand3_1
+xoffb23 ybhi23_b YB2 YB3 VDD VSS sg13g2_nand2_1
+xsaeg SAE ylo_b ybhi01_sae_b ybhi23_b VDD VSS sg13g2_nor3_2 $ two enable gates of rom_core and 3 fF of wire
 .ends rom_ctrl

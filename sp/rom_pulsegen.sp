@@ -2,14 +2,15 @@
 .subckt rom_pulsegen CLK T0 T1 T2 T3 T4 WLEN SAE VDD VSS
 
 * address-path replica
-* The latch gate lags D by two long-channel inverters, so GO rises through the gate path
-* (as a flop's clock-to-Q does) and falls through the D path soon after CLK falls.
-* The gate lag also keeps D ahead of the closing gate, so GO can never be latched high.
-XCP1 CKN CLK VDD VDD sg13_lv_pmos w=0.6u l=0.8u
-XCN1 CKN CLK VSS VSS sg13_lv_nmos w=0.3u l=0.8u
-XCP2 CKD CKN VDD VDD sg13_lv_pmos w=0.6u l=0.8u
-XCN2 CKD CKN VSS VSS sg13_lv_nmos w=0.3u l=0.8u
-XLAT GO CLK CKD VDD VSS sg13g2_dlhq_1
+* A toggle flop of the address registers' own kind changes on every CLK rise, and GO is its
+* output against its value of the cycle before, held by a latch that is transparent while CLK is
+* low. GO therefore rises one clock-to-Q after CLK, as the row address does, and falls once CLK
+* has fallen and the latch has caught up.
+XTH HIGH VDD VSS sg13g2_tiehi
+XTF TOG CLK TOGN HIGH VDD VSS sg13g2_dfrbpq_1
+XTN TOGN TOG VDD VSS sg13g2_inv_1
+XTL OLD TOG CLK HIGH VDD VSS sg13g2_dllrq_1
+XGO GO TOG OLD VDD VSS sg13g2_xor2_1
 
 * WLEN = GO and not DONE
 XGN GON GO VDD VSS sg13g2_inv_1

@@ -333,3 +333,38 @@ def test_drift_calibration_fails_without_ready_or_time():
     schedule, waves = calibration_run(22, ready_ns=142.0)
     with pytest.raises(MeasureError, match="too soon"):
         measure.drift_calibration(waves, schedule, VDD)
+
+
+def access_waves(reach_bit1=True):
+    """Word 0 then word 3: bits 0 and 1 rise. Wordline 0.8 to 2.0 ns after the clock, sense enable
+    at 2.9 ns, Q at 3.5 ns and DOUT at 3.7 ns."""
+    words = [address % 16 for address in range(64)]
+    schedule = Schedule("access", "none", words, calibration_addresses() + [0, 3], timed=[FIRST_READ + 1])
+    schedule.notes = {"row": 3, "select": 2}
+    time = grid(schedule.cycles * 10 + 5)
+    rise = schedule.rise_ns(FIRST_READ + 1)
+    at = lambda ns: (rise + ns) * 1e-9
+    signals = {"clk": steps(time, [(at(-0.025), VDD), (at(5), 0)]),
+               "xrom.wl3": steps(time, [(at(0.775), VDD), (at(1.975), 0)]),
+               "xrom.xcore.saed": steps(time, [(at(2.875), VDD), (at(5), 0)])}
+    for bit in range(4):
+        rises = bit == 0 or (bit == 1 and reach_bit1)
+        signals[f"xrom.xcore.q{bit}"] = steps(time, [(at(3.475), VDD)] if rises else [])
+        signals[f"dout{bit}"] = steps(time, [(at(3.675), VDD)] if rises else [])
+    return schedule, Waves(time, signals)
+
+
+def test_access_terms_add_up():
+    schedule, waves = access_waves()
+    terms = measure.access_terms(waves, schedule, VDD)
+    assert terms["missed_bits"] == 0
+    for name, value in (("address", 0.8), ("pulse", 1.2), ("to_sense", 0.9), ("latch", 0.6), ("output", 0.2)):
+        assert terms[name] == pytest.approx(value, abs=0.03)
+
+
+def test_access_terms_count_a_bit_that_never_arrives():
+    schedule, waves = access_waves(reach_bit1=False)
+    terms = measure.access_terms(waves, schedule, VDD)
+    assert terms["missed_bits"] == 1
+    assert "latch" not in terms and "output" not in terms
+    assert terms["to_sense"] == pytest.approx(0.9, abs=0.03)
