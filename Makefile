@@ -4,7 +4,7 @@ BENCHES := function droop margin calibration power xt_a xt_b
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard rom256/*.py) $(wildcard tests/cases/*.hex)
 
-.PHONY: all netlists cases read test unit signoff clean layout plot wires
+.PHONY: all netlists cases read test unit signoff clean layout plot wires crossings
 
 all: build/rom_cal.vvp netlists
 
@@ -46,6 +46,31 @@ unit:
 
 signoff: all layout build/wires/rom_wires.sp
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Crossing corners, run once by hand and never from CI. Every run goes to its own folder and
+# log under build/signoff, and the sub-make keeps going past a failed run but ends non-zero.
+CROSS_CORNERS := ff_low_hot ss_high_cold ss_cold_bcs ff_hot_wcs
+CROSS_BENCHES := function core_droop prechg_step blload_check sa_trip rowdec pulse_trim ctrl cal_cosim
+CROSS_RUNS := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),crossing/$(bench)/$(corner)))
+CROSS_JOBS ?= 3
+
+cross_bench = $(word 2,$(subst /, ,$@))
+cross_corner = $(word 3,$(subst /, ,$@))
+cross_config = sweeps/$(if $(filter core_droop,$(cross_bench)),crossings_core,crossings).toml
+cross_out = build/signoff/cross_$(cross_bench)_$(cross_corner)
+
+.PHONY: $(CROSS_RUNS)
+
+crossings: all layout
+	mkdir -p build/signoff
+	$(MAKE) -k -j$(CROSS_JOBS) $(CROSS_RUNS)
+
+# A missed row in the log fails the run as well as a non-zero exit.
+$(CROSS_RUNS):
+	@signoff sim $(cross_config) $(cross_bench) --corner $(cross_corner) --samples 0 -j 1 \
+		--out $(cross_out) > $(cross_out).log 2>&1; status=$$?; \
+	echo "== $(cross_bench) at $(cross_corner), exit $$status"; cat $(cross_out).log; \
+	[ $$status -eq 0 ] && ! grep -q '^row .*, missed' $(cross_out).log
 
 test: unit signoff
 

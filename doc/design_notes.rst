@@ -663,6 +663,185 @@ The read-1 margin there moved from 122.4 to 119.5 mV and the read-0 margin from 
 The amplifier itself (fire buffer and regeneration, 0.92 ns) is left as drawn, because a wider
 tail does not fit the drawn amplifier without moving the VDD strap.
 
+Crossing corners
+----------------
+
+The signoff corners pair the slow process with the low supply and the fast process with the high
+one, and each MOS corner with the MIM, resistor and HBT corner of the same sense. We ran each
+block's shortest bench and one macro read (the function bench, which calibrates and then reads
+all 64 words) once at four crossings, with the command below. It is not part of CI.
+
+.. code-block:: sh
+
+   make crossings
+
+The target builds the netlists and the layout, then runs `signoff sim` on sweeps/crossings.toml
+(the benches of signoff/rom256.toml) and on sweeps/crossings_core.toml (core_droop of
+signoff/rom_core.toml) at each corner with `--samples 0 -j 1`, three runs at a time. Every run
+has its own folder and log under build/signoff (for example build/signoff/cross_sa_trip_ff_low_hot
+and its .log), and a run that fails or misses a row makes the target end non-zero after the
+others have finished. The crossing files only add corners and take every limit from the files
+they include.
+
+============ ======= ======= ======= =============
+Corner       Process VDD     Temp    Res, cap, HBT
+============ ======= ======= ======= =============
+ff_low_hot   ff      1.08 V  125 C   bcs
+ss_high_cold ss      1.32 V  -40 C   wcs
+ss_cold_bcs  ss      1.08 V  -40 C   bcs
+ff_hot_wcs   ff      1.32 V  125 C   wcs
+============ ======= ======= ======= =============
+
+The function and core_droop runs use rom_core as extracted by Magic, with the schematics of the
+other blocks. signoff calls the function rows met "on the schematic" because of those blocks. The
+block benches are schematic. The whole set took about 25 minutes on three cores, and the function bench 9 to 12
+minutes a run.
+
+Every project row that these benches feed was met at every crossing:
+
+.. list-table:: Project rows at the crossing corners, command make crossings
+   :header-rows: 1
+
+   * - Bench
+     - Row (limit)
+     - ff_low_hot
+     - ss_high_cold
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - function
+     - function, wrong words (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - function
+     - function_reads (at least 64)
+     - 64
+     - 64
+     - 64
+     - 64
+   * - function
+     - mux_clamp_gap (at least 0 ns)
+     - 3.53 ns
+     - 3.59 ns
+     - 2.66 ns
+     - 3.92 ns
+   * - function
+     - sense_gap (at least 100 ps)
+     - 361.4 ps
+     - 356.7 ps
+     - 618.5 ps
+     - 258.5 ps
+   * - function
+     - dout_held (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - core_droop
+     - core_victim_droop (at most 15 mV)
+     - 3.78 mV
+     - 3.06 mV
+     - 1.83 mV
+     - 4.96 mV
+   * - sa_trip
+     - sa_trip_residual (-15 to 15 mV)
+     - 3 mV
+     - -1 mV
+     - -1 mV
+     - 5 mV
+   * - rowdec
+     - rowdec_decode (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - pulse_trim
+     - trim_step (at most 60 mV)
+     - 13.96 mV
+     - 12.10 mV
+     - 13.97 mV
+     - 12.55 mV
+   * - ctrl
+     - clamp_release_before_wordline (at least 0 ns)
+     - 0.537 ns
+     - 0.563 ns
+     - 0.421 ns
+     - 0.604 ns
+   * - ctrl
+     - ctrl_selects (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cal_cosim
+     - cal_sequences (0)
+     - 0
+     - 0
+     - 0
+     - 0
+
+Because `--corner` replaces each row's own corners, signoff also judged function_typical in the
+function runs, with the same 0 wrong words. The function bench's calibration ended after 12 cycles
+at every crossing.
+
+The slowest timing is at ss_cold_bcs, where the low supply meets the cold MOS and the ctrl bench gives
+303 ps from the last select off to SAE (176 ps at ff_low_hot). That corner also has the smallest
+clamp margin, 0.421 ns. The sense gap is smallest at ff_hot_wcs (258.5 ps), still 2.5 times the
+100 ps limit. The droop on the extracted core stays below 5 mV everywhere. Its release step, which
+no rom_core row judges, reaches 14.6 mV at ss_cold_bcs (8.8 to 12.0 mV at the other crossings),
+close to the 15 mV of clamp_release_step that the macro's droop bench is judged by.
+
+rom_prechg and rom_blload have no project row, so their benches give characterisation figures
+only:
+
+.. list-table:: Block figures without a row at the crossing corners, command make crossings
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ff_low_hot
+     - ss_high_cold
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - prechg_step
+     - clamp_droop_mv
+     - 8.69
+     - 9.34
+     - 7.74
+     - 10.31
+   * - prechg_step
+     - step_light_mv
+     - 5.26
+     - 36.90
+     - 44.44
+     - 4.45
+   * - blload_check
+     - cap_one_ff (error)
+     - 12.31 (0%)
+     - 12.09 (0%)
+     - 12.47 (0%)
+     - 11.91 (0%)
+   * - blload_check
+     - leak_one_na (error)
+     - 1351 (0%)
+     - 0.0047 (-3.0%)
+     - 0.0021 (-5.5%)
+     - 1440 (0%)
+
+At the five signoff corners the prechg_step bench gives a clamp droop of 7.5 to 12.4 mV and a
+light-line step of 3.8 to 41.3 mV, so the crossings lie inside the known spread, apart from the
+step at ss_cold_bcs. As noted under the clamp release step, the block bench lacks the mux, data
+line and neighbour coupling, and the row is judged in the macro. At -40 C the one-device load
+leaks 3 to 5.5% less than the 112 cells it stands for, but that is a few pA on a line that reads
+against hundreds of mV, so the load model holds.
+
+The first crossing run of prechg_step stopped in ngspice at all four corners with "Too few
+parameters for subcircuit type "rom_ctrl" (instance: xxctrl)". The deck's rom_ctrl instance had
+not been given the SAEP and SAE ports added with the sense-enable gate, and because the bench
+feeds no row, no signoff run had tried it since. The instance now ties SAEP low and leaves SAE
+open, and the figures above are from the mended deck. No circuit was changed for these runs.
+
 Kit traps met in the layout
 ---------------------------
 
