@@ -40,7 +40,7 @@ xa3 A3 a3_src VDD 0 sg13g2_inv_1
 xa4 A4 a4_src VDD 0 sg13g2_inv_1
 xa5 A5 a5_src VDD 0 sg13g2_inv_1
 
-xdut CLK A0 A1 A2 A3 A4 A5 WLEN SAEP SAE CLKI RA2 RA3 RA4 RA5 PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R
+xdut CLK A0 A1 A2 A3 A4 A5 WLEN SAEP VDD SAE READ_EN CLKI RA2 RA3 RA4 RA5 PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R
 + Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N VDD 0 rom_ctrl
 
 * Next stages

@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 * clock with 100 ps edges through a kit buffer, even parity selected, no sense enable
 vclk clks 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)
 xclk clk clks vdd 0 sg13g2_buf_4
-xctrl clk 0 0 0 0 0 0 0 0 sae clki ra2 ra3 ra4 ra5 pre_e_n pre_e pre_o_n pre_o pre_r_n pre_r
+xctrl clk 0 0 0 0 0 0 0 0 0 sae read_en clki ra2 ra3 ra4 ra5 pre_e_n pre_e pre_o_n pre_o pre_r_n pre_r
 + y0 y1 y2 y3 yb0 yb1 yb2 yb3 ys ysb pcd_n vdd 0 rom_ctrl
 
 * light floating line: no 0-cell, its own junction on the edge row only

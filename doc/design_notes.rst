@@ -570,9 +570,10 @@ the isolation to a delay race. The selects now close on WLEN's fall (an a21oi fr
 wlen_seen latch in rom_ctrl), and rom_ctrl passes rom_pulsegen's enable (SAEP) on as SAE only
 when a small gate tree reads every select line off. The amplifier's long-channel fire delay was
 then taken out. Closing at WLEN's fall also stops the off cells leaking into the data lines
-earlier. On the extracted core the function bench at ff_hot gives 295 ps from the last pass gate
-off to the first tail firing (row sense_gap, at least 100 ps), and the ctrl bench at tt gives
-253 ps from the last select off to SAE.
+earlier. On the extracted core the function bench at ff_hot gave 295 ps from the last pass gate
+off to the first tail firing (row sense_gap, at least 100 ps), and the ctrl bench at tt gave
+253 ps from the last select off to SAE. The faster off-detect described under the access time
+below brings the ff_hot gap to 258 ps.
 
 Sense amplifier offset, attempts 2 and 3
 ----------------------------------------
@@ -662,6 +663,87 @@ The read-1 margin there moved from 122.4 to 119.5 mV and the read-0 margin from 
 150.0 mV. The ctrl bench at ss_hot gives 287 ps from the last select off to SAE (354 ps before).
 The amplifier itself (fire buffer and regeneration, 0.92 ns) is left as drawn, because a wider
 tail does not fit the drawn amplifier without moving the VDD strap.
+
+With these changes the xt64 bench at ss_hot reads all 64 words with clock_to_data 4.34 ns, the
+function bench reads every word at ss_hot and ff_hot with sense_gap 611 and 258 ps, and the drift
+bench at ss_cold gives no wrong word (codes 19 to 23, swing 304.6 to 346.6 mV). The 20-sample
+calibration run at tt, where sample 19 had stopped on 'Timestep too small' before, now finishes
+every sample, at 317.3 to 336.4 mV (sigma 5.9 mV). The swapped-parity fault now gives a read-0
+margin of -89.7 mV at tt, because the margin bench counts the bits that never reach DOUT
+(access_missed_bits) in place of stopping. All of these are on the extracted core.
+
+The drift bench after the change, extracted core:
+
+========== ============ ================= ======= =======
+Corner     Codes        Replica swing     Read-1  Read-0
+========== ============ ================= ======= =======
+tt         14 to 17     297.9 to 354.9    108.1   130.2 mV
+ss_cold    19 to 23     304.6 to 346.6    114.3   126.3 mV
+ff_hot     9 to 12      284.3 to 351.5    89.1    126.2 mV
+fs_hot     8 to 14      313.1 to 391.8    105.4   116.6 mV
+========== ============ ================= ======= =======
+
+Every drift row holds with no wrong word, but ff_hot and fs_hot keep less than 40 mV to an end of
+the window. The worst case is calibrating at 1.08 V and 125 C and reading at 1.32 V and -40 C,
+where fs_hot lands code 14 and swings 391.8 mV. The fs_hot spread of 79 mV is wider than the
+70 mV between the two 40 mV margins, so no VCAL can center it, and the item stays open in
+signoff/pending (drift_landing_margin) with the pulse generator's tracking as its cause.
+
+The wordline now rises sooner after the clamp's release, so the release step, read at the
+wordline's rise, has had less time to leak back. Droop bench, extracted core:
+
+========== ============ ===========
+Corner     Before       After
+========== ============ ===========
+tt         at most 6.8  12.8 mV
+ss_cold    at most 6.8  14.5 mV
+ss_hot     15.9         14.8 mV
+ff_hot     at most 6.8  8.0 mV
+fs_hot     at most 6.8  13.4 mV
+========== ============ ===========
+
+The column before is the clean-clone CI run of commit 55adea7, which printed 15.9 mV at ss_hot
+and at most 6.8 mV at the other corners.
+
+Every corner is inside the 15 mV limit of clamp_release_step, with little to spare at ss_hot
+and ss_cold. The line jumps about 26 mV at the release at ss_hot and leaks back from there, so
+the clamp dummy cancels only part of the clamp's channel charge at the slow corners.
+
+Reset in a read
+---------------
+
+rom_cal clears TRIM and READY at once when RST_N falls, and READY gated the data amplifiers'
+enable directly. A reset inside a read therefore did two things. A trim leg switched while X was
+still high lifted X through its channel, so that read's wordline pulse stretched (WLEN stayed at
+mid-rail for about 0.4 ns in one case). And READY could cut SAED in mid-regeneration, which left a
+word on DOUT that was neither the old nor the new one when the cut came at the right moment
+(ss_hot, RST_N falling 3.41 ns after CLK). READY's rise after calibration also overlapped the end
+of SAE by about 70 ps at ff_hot, which only the gate's inertia kept from firing the amplifiers.
+
+rom_pulsegen now passes TRIM through kit latches that are open only while CLK is low, and rom_ctrl
+samples READY on CLK's rise into READ_EN, which rom_core takes in its place. The read under way
+then finishes on its own code, and the enable changes only while SAE is low. The bench reset_read
+(margin image) calibrates, reads, lets RST_N fall 1.5 ns into the next read, calibrates again and
+reads once more. Extracted core:
+
+========== ====================== ============ ================= ===============
+Run        Corner                 Wrong words  DOUT edges held   Pulse stretch
+========== ====================== ============ ================= ===============
+before     ss_hot                 1            0                 32.3 %
+before     ff_hot                 0            0                 0.2 %
+after      ss_hot                 0            0                 -0.3 %
+after      ff_hot                 0            0                 0.2 %
+========== ====================== ============ ================= ===============
+
+At ss_hot the reset fell mid-pulse, so the old circuit dropped the read (DOUT kept the word before)
+and stretched the pulse. At ff_hot READY only fell after the amplifiers had decided, so that
+case showed nothing.
+The rows reset_read_words, reset_read_held and reset_read_pulse keep the case at every corner.
+
+The five latches and the flop load CLKI, and the wordline and SAE now come about 20 ps later after
+CLK at tt. The calibration bench at tt then lands code 13 at 318.4 mV, where it landed code 15 at
+329.4 mV before. At code 14 the replica data line sits within 3 mV of its reference at SAE in both
+runs, so the search's decision there turns on a few millivolts.
 
 Crossing corners
 ----------------

@@ -101,7 +101,7 @@ D1 and D2 at the end. Where a row names a bench, its figures are in the README's
        at 0.7 um, over twice the cell's length, so that it also tracks it over temperature, and a
        wide detecting PMOS keeps the supply out of the pulse's end (the first cut's pulse gave 24%
        more swing from 1.08 V, 125 C to 1.32 V, -40 C). The landing sits in the middle of the
-       window (VCAL 290 mV below VDD), so drift has room on both sides.
+       window (VCAL 245 mV below VDD on the extracted core), so drift has room on both sides.
      - command bench drift (rom256.drift) at every corner: calibrated at each of the four supply
        and temperature extremes and read at the opposite one with the code held by tie cells,
        rows drift_replica_swing, drift_read1_margin, drift_read0_margin and drift_errors.
@@ -120,8 +120,8 @@ Review of the first cut
 -----------------------
 
 The first cut was reviewed against the specification after its first whole run. These are its
-findings and where they stand. The sense timing and calibration changes below have not yet been
-given to a helper outside them for a second review (signoff/pending, sense_timing_review).
+findings and where they stand. The sense timing and calibration changes were then given to a
+helper that had no part in them, whose findings follow in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -160,3 +160,56 @@ given to a helper outside them for a second review (signoff/pending, sense_timin
        breakdown into their terms.
      - The margin bench prints both breakdowns at every corner (read1_* and access_* figures).
      - margin bench; the figures are in the design notes.
+
+Review of the sense timing and calibration
+------------------------------------------
+
+The new sense timing, the address replica and the calibration landing were given, with the
+specification and the plan, to a helper that had no part in them, with the cases ss_hot and
+ff_hot on the extracted core, both drift diagonals and a reset during a read. Every read in its
+runs was correct, and every sense-gap and margin row held. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 28 28
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - Drift at fs_hot, calibrated at 1.08 V and 125 C and read at 1.32 V and -40 C, swings
+       391.8 mV, 8 mV inside the 400 mV end, and ff_hot reaches down to 284.3 mV. The 40 mV aim
+       is missed at both, and the fs_hot spread (79 mV) is wider than the 70 mV it allows.
+     - Not fixed. The pulse generator's tracking at fs and ff must improve before VCAL is
+       centred again (signoff/pending, drift_landing_margin).
+     - drift bench rows at every corner (250 to 400 mV); the 40 mV aim is only in the pending
+       list.
+   * - R2
+     - A reset during the sense window (ss_hot, RST_N 3.41 ns after CLK) left a word on DOUT that
+       was neither the old nor the new one, held through the new search. READY cleared at once
+       and cut SAED in mid-regeneration.
+     - rom_ctrl samples READY on CLK's rise into READ_EN, which gates the data amplifiers, so a
+       read under way finishes.
+     - bench reset_read at every corner, rows reset_read_words and reset_read_held.
+   * - R3
+     - The same reset stretched the read's wordline pulse by 32% (ss_hot, RST_N 1.5 ns into the
+       read), and in one case held WLEN at mid-rail for 0.4 ns, because TRIM changed while X was
+       high. rom_cal's comment said the opposite.
+     - rom_pulsegen latches TRIM while CLK is low only, and the comment in rom_cal was corrected.
+     - bench reset_read, row reset_read_pulse (within 5% of the read before).
+   * - R4
+     - READY's rise after calibration overlapped SAE's fall by about 70 ps at ff_hot (SAED bumped
+       to 53 mV).
+     - Fixed with R2, because READ_EN changes only at CLK's rise, while SAE is low.
+     - function bench row dout_held and the reads that follow READY in every macro bench.
+   * - R5
+     - sense_gap read only three of the five tails and took each select's first crossing, so a
+       blink could stand in for the real closing. No live error (611 and 258 ps recomputed).
+     - All five tails, and each select's last crossing in the cycle.
+     - function bench row sense_gap; tests/test_measure.py (a blink before the closing).
+   * - R6
+     - Stale documents: the sense gap at ff_hot (295 ps against 258 ps now), the drift range, the
+       README's block table and VCAL in finding D1.
+     - Updated with this review's runs.
+     - none (documents)

@@ -7,12 +7,12 @@ from .generate import generate
 from .image import ImageError
 from .patterns import crosstalk_images, droop_image, margin_image
 from .schedule import (calibration_schedule, crosstalk_schedule, function_schedule, power_schedule,
-                       single_read_schedule, stimulus)
+                       reset_read_schedule, single_read_schedule, stimulus)
 
 CASES = Path("tests/cases")
-BENCHES = ["function", "droop", "margin", "calibration", "power", "xt_a", "xt_b"]
+BENCHES = ["function", "droop", "margin", "calibration", "power", "reset_read", "xt_a", "xt_b"]
 IMAGES = {"function": "function", "droop": "droop", "margin": "margin", "calibration": "function",
-          "power": "allzero", "xt_a": "xt_a", "xt_b": "xt_b"}
+          "power": "allzero", "reset_read": "margin", "xt_a": "xt_a", "xt_b": "xt_b"}
 
 
 def schedule_for(bench, image, words):
@@ -26,6 +26,9 @@ def schedule_for(bench, image, words):
     if bench == "margin":
         _, (row, select) = margin_image()
         return single_read_schedule("margin", image, words, row, select)
+    if bench == "reset_read":
+        _, (row, select) = margin_image()
+        return reset_read_schedule(image, words, row, select)
     if bench == "calibration":
         return calibration_schedule(image, words)
     if bench == "power":

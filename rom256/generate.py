@@ -79,7 +79,7 @@ def top_netlist(source, vvp, held=None):
              ".subckt rom256 " + " ".join(TOP_PORTS),
              "",
              "* control, decode and timing",
-             "XCTRL CLK A0 A1 A2 A3 A4 A5 WLEN SAEP SAE CLKI RA2 RA3 RA4 RA5 " + " ".join(CONTROLS) + " VDD VSS rom_ctrl",
+             "XCTRL CLK A0 A1 A2 A3 A4 A5 WLEN SAEP READY SAE READ_EN CLKI RA2 RA3 RA4 RA5 " + " ".join(CONTROLS) + " VDD VSS rom_ctrl",
              "XDEC RA2 RA3 RA4 RA5 WLEN " + " ".join(WORDLINES) + " VDD VSS rom_rowdec",
              "XPULSE CLKI " + " ".join(TRIM) + " WLEN SAEP VDD VSS rom_pulsegen",
              "",
@@ -88,7 +88,7 @@ def top_netlist(source, vvp, held=None):
              "XWIRES " + " ".join(BITLINES + ["BLR"] + WORDLINES) + " VDD VSS rom_wires",
              "",
              "* periphery",
-             "XCORE " + " ".join(BITLINES + ["BLR"] + CONTROLS) + " SAE READY VREF VCAL DOUT0 DOUT1 DOUT2 DOUT3 CAL_CMP "
+             "XCORE " + " ".join(BITLINES + ["BLR"] + CONTROLS) + " SAE READ_EN VREF VCAL DOUT0 DOUT1 DOUT2 DOUT3 CAL_CMP "
              + " ".join(SENSE_LINES) + " VDD VSS rom_core",
              ""]
     lines += calibration_logic(vvp) if held is None else held_logic(held)

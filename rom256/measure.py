@@ -49,15 +49,46 @@ def read_errors(waves, schedule, vdd):
 def held_changes(waves, schedule, vdd):
     """DOUT edges between the reset release and READY: the outputs must hold while calibrating."""
     release, ready = ready_time(waves, schedule, vdd)
-    start = release * schedule.period_ns * 1e-9
+    return dout_edges(waves, vdd, release * schedule.period_ns * 1e-9, ready)
+
+
+def dout_edges(waves, vdd, start, stop):
     changes = 0
     for name in DOUT:
         for rising in (True, False):
             time = start
-            while (time := waves.cross(name, vdd / 2, rising, time, ready)) is not None:
+            while (time := waves.cross(name, vdd / 2, rising, time, stop)) is not None:
                 changes += 1
                 time += 1e-12
     return changes
+
+
+def wlen_width(waves, schedule, cycle, vdd):
+    rise = schedule.rise_ns(cycle) * 1e-9
+    up = waves.cross("xrom.wlen", vdd / 2, True, rise, rise + schedule.period_ns * 1e-9)
+    down = None if up is None else waves.cross("xrom.wlen", vdd / 2, False, up, rise + schedule.period_ns * 1e-9)
+    if down is None:
+        raise MeasureError(f"cycle {cycle}: no whole WLEN pulse")
+    return down - up
+
+
+def reset_in_read(waves, schedule, vdd):
+    """A reset that falls inside a read: wrong words among that read and the first read after the new
+    search, DOUT edges from the first read's sampling point to the second's clock, and the first
+    read's WLEN pulse against the read before it, as a stretch in %."""
+    cycle, final = schedule.reads
+    period = schedule.period_ns * 1e-9
+    fall = (schedule.rise_ns(cycle) + schedule.notes["reset_ns"]) * 1e-9
+    if waves.cross("ready", vdd / 2, False, fall, schedule.notes["restart"] * period) is None:
+        raise MeasureError(f"cycle {cycle}: READY did not fall on the reset")
+    ready = waves.cross("ready", vdd / 2, True, fall)
+    if ready is None or ready > schedule.rise_ns(final) * 1e-9:
+        raise MeasureError(f"cycle {final}: READY had not risen again")
+    errors = sum(word_read(waves, schedule, read, vdd) != schedule.expected(read) for read in (cycle, final))
+    sampled = (schedule.rise_ns(cycle) + 0.48 * schedule.period_ns) * 1e-9
+    edges = dout_edges(waves, vdd, sampled, schedule.rise_ns(final) * 1e-9)
+    stretch = (wlen_width(waves, schedule, cycle, vdd) / wlen_width(waves, schedule, cycle - 1, vdd) - 1) * 100
+    return errors, edges, stretch
 
 
 def mux_to_clamp(waves, schedule, vdd):
@@ -77,12 +108,20 @@ def mux_to_clamp(waves, schedule, vdd):
 
 SELECTS = ["xrom.y0", "xrom.y1", "xrom.y2", "xrom.y3", "xrom.ys"]
 SELECTS_B = ["xrom.yb0", "xrom.yb1", "xrom.yb2", "xrom.yb3", "xrom.ysb"]
-FIRES = ["xrom.xcore.xsa0_fire", "xrom.xcore.xsa3_fire", "xrom.xcore.xsar_fire"]
+FIRES = [f"xrom.xcore.xsa{amplifier}_fire" for amplifier in ("0", "1", "2", "3", "r")]
+
+
+def last_cross(waves, name, level, rising, start, stop):
+    found = None
+    while (time := waves.cross(name, level, rising, start, stop)) is not None:
+        found, start = time, time + 1e-12
+    return found
 
 
 def sense_gap(waves, schedule, vdd):
     """The shortest time, over every timed read, from the last pass gate off (its NMOS gate below 10%
-    of VDD and its PMOS gate above 90%) to the first sense-amplifier tail gate rising through 25%."""
+    of VDD and its PMOS gate above 90%) to the first sense-amplifier tail gate rising through 25%.
+    Each select's last crossing in the cycle counts, so a blink cannot stand in for its closing."""
     gaps = []
     for cycle in schedule.timed:
         rise = schedule.rise_ns(cycle) * 1e-9
@@ -90,8 +129,8 @@ def sense_gap(waves, schedule, vdd):
         fired = [waves.cross(name, 0.25 * vdd, True, rise, stop) for name in FIRES]
         if None in fired:
             raise MeasureError(f"cycle {cycle}: a sense amplifier tail never fired")
-        off = [waves.cross(name, 0.1 * vdd, False, rise, stop) for name in SELECTS]
-        off += [waves.cross(name, 0.9 * vdd, True, rise, stop) for name in SELECTS_B]
+        off = [last_cross(waves, name, 0.1 * vdd, False, rise, stop) for name in SELECTS]
+        off += [last_cross(waves, name, 0.9 * vdd, True, rise, stop) for name in SELECTS_B]
         off = [t for t in off if t is not None]
         if len(off) < 4:
             raise MeasureError(f"cycle {cycle}: the selected pass gates never turned off")
@@ -321,6 +360,8 @@ def figures(bench, waves, schedule, vdd):
         found["replica_swing_mv"], found["replica_at_sense_mv"], found["replica_to_clamp_mv"] = replica_fall(waves, schedule, vdd, cycle, schedule.notes["row"])
         found["land_code"] = trim_code(waves, sense_time(waves, schedule, cycle, vdd, "xrom.sae"), vdd)
         found["range_flag"] = int(waves.at("range", waves.end) > vdd / 2)
+    elif bench == "reset_read":
+        found["errors"], found["held_changes"], found["pulse_stretch_pct"] = reset_in_read(waves, schedule, vdd)
     elif bench == "power":
         found["supply_ua"] = supply_current(waves, schedule)
         found["errors"], found["reads"] = read_errors(waves, schedule, vdd)

@@ -17,6 +17,7 @@ CALIBRATION_DROP = 0.245
 RELEASE = 2
 FIRST_READ = RELEASE + 16
 SEARCH = 12
+RESET_IN_READ_NS = 1.5
 
 
 @dataclass
@@ -109,6 +110,19 @@ def drift_read_schedule(image, words, row, select):
                     notes={"row": row, "select": select})
 
 
+def reset_read_schedule(image, words, row, select):
+    """Calibration, a read of the word nearest the complement, then the timed read with RST_N falling
+    RESET_IN_READ_NS after its CLK rise (mid-pulse at ss_hot, at sense enable at ff_hot). RST_N rises
+    again at the end of the next cycle, and after the new search the complement word is read once more."""
+    address = row * 4 + select
+    first = timed_sequence(words, [address])
+    restart = FIRST_READ + 3
+    addresses = calibration_addresses() + first + [address] + [cycle % 2 for cycle in range(SEARCH)] + [first[0]]
+    return Schedule("reset_read", image, words, addresses, timed=[FIRST_READ + 1], compared=[FIRST_READ + 1, restart + SEARCH],
+                    resets=[(0, RELEASE), (FIRST_READ + 2, restart)],
+                    notes={"row": row, "select": select, "reset_ns": RESET_IN_READ_NS, "restart": restart})
+
+
 def power_schedule(image, words, reads=8):
     addresses = calibration_addresses() + [(3 * n) % 64 for n in range(reads)]
     return Schedule("power", image, words, addresses, timed=list(range(FIRST_READ, FIRST_READ + reads)))
@@ -152,6 +166,21 @@ def clock_wave(cycles, period, edge):
     return pwl(points)
 
 
+def reset_wave(schedule, period, edge):
+    """RST_N from the resets, each low from the start of its first cycle. With notes["reset_ns"], the
+    last reset falls that long after the CLK rise of the cycle before its first one, inside a read."""
+    if "reset_ns" not in schedule.notes:
+        return level_wave(reset_levels(schedule), period, edge)
+    fall = schedule.rise_ns(schedule.resets[-1][0] - 1) + schedule.notes["reset_ns"]
+    points = [(0.0, "0")]
+    for low, release in schedule.resets:
+        start = fall if (low, release) == schedule.resets[-1] else low * period
+        if low > 0:
+            points += [(start, "{vdd}"), (start + edge, "0")]
+        points += [(release * period, "0"), (release * period + edge, "{vdd}")]
+    return pwl(points)
+
+
 def reset_levels(schedule):
     levels = [1] * schedule.cycles
     for low, release in schedule.resets or [(0, RELEASE)]:
@@ -176,7 +205,7 @@ def stimulus(schedule, netlist_folder):
              "",
              "* clock, reset and address, 100 ps edges through kit buffers",
              f"VCLK CLKS 0 {clock_wave(schedule.cycles, period, edge)}",
-             f"VRST RSTS 0 {level_wave(reset_levels(schedule), period, edge)}"]
+             f"VRST RSTS 0 {reset_wave(schedule, period, edge)}"]
     for bit in range(6):
         levels = [(address >> bit) & 1 for address in schedule.addresses]
         lines.append(f"VA{bit} AS{bit} 0 {level_wave(levels, period, edge)}")

@@ -54,8 +54,9 @@ module rom_cal (
         end
 
     // Outputs, falling edge
-    // TRIM resets to 0, the shortest pulse, so a reset that lands inside a
-    // read can only end that wordline pulse early.
+    // A reset clears TRIM and READY at once. rom_pulsegen latches TRIM only
+    // while CLK is low and rom_ctrl samples READY on CLK's rise, so a read
+    // under way when RST_N falls still finishes on its own code.
     always_ff @(negedge CLK or negedge run_n)
         if (!run_n) begin
             TRIM  <= 5'd0;

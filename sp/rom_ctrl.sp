@@ -1,5 +1,5 @@
 * rom_ctrl: address registers, clock buffer, clamp and column-select drivers, sense-enable gate
-.subckt rom_ctrl CLK A0 A1 A2 A3 A4 A5 WLEN SAEP SAE CLKI RA2 RA3 RA4 RA5 PRE_E_N PRE_E PRE_O_N PRE_O
+.subckt rom_ctrl CLK A0 A1 A2 A3 A4 A5 WLEN SAEP READY SAE READ_EN CLKI RA2 RA3 RA4 RA5 PRE_E_N PRE_E PRE_O_N PRE_O
 + PRE_R_N PRE_R Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N VDD VSS
 
 * Clock
@@ -12,6 +12,12 @@ xra2 RA2 CLKI A2 high VDD VSS sg13g2_dfrbpq_1
 xra3 RA3 CLKI A3 high VDD VSS sg13g2_dfrbpq_1
 xra4 RA4 CLKI A4 high VDD VSS sg13g2_dfrbpq_1
 xra5 RA5 CLKI A5 high VDD VSS sg13g2_dfrbpq_1
+
+* Read enable
+* READY is sampled on CLK's rise, so the data amplifiers' enable only changes while SAE is low. A
+* reset in mid-read then lets that read finish, and READY's rise after calibration cannot meet the
+* tail of an SAE pulse.
+xrden READ_EN CLKI READY high VDD VSS sg13g2_dfrbpq_1
 
 * Column address latches
 * A0 and A1 go through latches that are open while CLK is low and close on

@@ -36,16 +36,25 @@ XDN DONE X VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ only holds DONE low while X is 
 XK1 X DONE KEEP VSS sg13_lv_nmos w=1u l=0.13u $ keeper stack, only has to beat the leakage of XSP
 XK2 KEEP GO VSS VSS sg13_lv_nmos w=1u l=0.13u $ as XK1
 
+* trim latches
+* The code reaches the load only while CLK is low. rom_cal clears TRIM at once on a reset, and a
+* leg switched while X is still high lifts X through its channel and stretches the pulse.
+XTQ0 TQ0 T0 CLK HIGH VDD VSS sg13g2_dllrq_1
+XTQ1 TQ1 T1 CLK HIGH VDD VSS sg13g2_dllrq_1
+XTQ2 TQ2 T2 CLK HIGH VDD VSS sg13g2_dllrq_1
+XTQ3 TQ3 T3 CLK HIGH VDD VSS sg13g2_dllrq_1
+XTQ4 TQ4 T4 CLK HIGH VDD VSS sg13g2_dllrq_1
+
 * trim load on X
 * Each leg is an NMOS gate on X whose channel is tied to TNk: at VSS it adds its full oxide
 * cap, at VDD only overlap and depletion. Legs are copies of one unit so they scale
 * exactly, and each TNk driver grows with its leg because the channel current of a large
 * leg lifts a weak driver and made the MSB step negative at ff_hot.
-XTI0 TN0 T0 VDD VSS sg13g2_inv_1
-XTI1 TN1 T1 VDD VSS sg13g2_inv_1
-XTI2 TN2 T2 VDD VSS sg13g2_inv_2
-XTI3 TN3 T3 VDD VSS sg13g2_inv_4
-XTI4 TN4 T4 VDD VSS sg13g2_inv_8
+XTI0 TN0 TQ0 VDD VSS sg13g2_inv_1
+XTI1 TN1 TQ1 VDD VSS sg13g2_inv_1
+XTI2 TN2 TQ2 VDD VSS sg13g2_inv_2
+XTI3 TN3 TQ3 VDD VSS sg13g2_inv_4
+XTI4 TN4 TQ4 VDD VSS sg13g2_inv_8
 XC0 TN0 X TN0 VSS sg13_lv_nmos w=0.15u l=2.06u
 XC1 TN1 X TN1 VSS sg13_lv_nmos w=0.15u l=2.06u m=2
 XC2 TN2 X TN2 VSS sg13_lv_nmos w=0.15u l=2.06u m=4

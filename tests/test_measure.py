@@ -162,16 +162,20 @@ def test_mux_to_clamp_gap_and_its_sign():
     assert measure.mux_to_clamp(waves, schedule, VDD) == pytest.approx(-1.0, abs=0.03)
 
 
-def sense_gap_waves(off_ns, fire_ns, fire_at=(True, True, True)):
+def sense_gap_waves(off_ns, fire_ns, fire_at=(True,) * 5, blink_ns=None):
     """Selected Y0 and YS fall (their complements rise) at off_ns after the clock edge, and the
-    three tails fire at fire_ns; the other selects stay off."""
+    five tails fire at fire_ns; the other selects stay off. Y0 may blink off for 0.2 ns first."""
     schedule = Schedule("sense", "none", [0] * 64, calibration_addresses() + [0], timed=[FIRST_READ])
     time = grid(schedule.cycles * 10 + 5)
     rise = schedule.rise_ns(FIRST_READ)
     on_until = lambda ns: steps(time, [(rise * 1e-9, VDD), ((rise + ns) * 1e-9, 0)])
     off_until = lambda ns: steps(time, [(rise * 1e-9, 0), ((rise + ns) * 1e-9, VDD)], start=VDD)
     low, high = [0.0] * len(time), [VDD] * len(time)
-    signals = {"xrom.y0": on_until(off_ns), "xrom.y1": low, "xrom.y2": low, "xrom.y3": low,
+    y0 = on_until(off_ns)
+    if blink_ns is not None:
+        y0 = steps(time, [(rise * 1e-9, VDD), ((rise + blink_ns) * 1e-9, 0), ((rise + blink_ns + 0.2) * 1e-9, VDD),
+                          ((rise + off_ns) * 1e-9, 0)])
+    signals = {"xrom.y0": y0, "xrom.y1": low, "xrom.y2": low, "xrom.y3": low,
                "xrom.ys": on_until(off_ns - 0.1), "xrom.yb0": off_until(off_ns - 0.05),
                "xrom.yb1": high, "xrom.yb2": high, "xrom.yb3": high, "xrom.ysb": off_until(off_ns - 0.1)}
     for name, fires in zip(measure.FIRES, fire_at):
@@ -187,8 +191,15 @@ def test_sense_gap_from_the_last_gate_off_to_the_first_tail():
     assert measure.sense_gap(waves, schedule, VDD) < 0
 
 
+def test_sense_gap_takes_the_closing_after_a_blink():
+    schedule, waves = sense_gap_waves(2.0, 2.5, blink_ns=0.8)
+    assert measure.sense_gap(waves, schedule, VDD) == pytest.approx(467.5, abs=2)
+    schedule, waves = sense_gap_waves(2.6, 2.5, blink_ns=0.8)
+    assert measure.sense_gap(waves, schedule, VDD) < 0
+
+
 def test_sense_gap_needs_every_tail():
-    schedule, waves = sense_gap_waves(2.0, 2.5, fire_at=(True, False, True))
+    schedule, waves = sense_gap_waves(2.0, 2.5, fire_at=(True, True, False, True, True))
     with pytest.raises(MeasureError, match="never fired"):
         measure.sense_gap(waves, schedule, VDD)
 

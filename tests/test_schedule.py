@@ -84,3 +84,15 @@ def test_calibration_read_follows_the_search():
     from rom256.schedule import SEARCH
     schedule = schedule_for("calibration", "x", read_image("tests/cases/function.hex"))
     assert schedule.timed == [schedule.notes["release"] + SEARCH] and schedule.cycles == schedule.timed[0] + 1
+
+
+def test_reset_falls_inside_the_timed_read():
+    from rom256.schedule import EDGE_NS, SEARCH, reset_wave
+    schedule = schedule_for("reset_read", "x", read_image("tests/cases/margin.hex"))
+    cycle, final = schedule.reads
+    assert cycle == schedule.timed[0] and final == schedule.notes["restart"] + SEARCH == schedule.cycles - 1
+    assert schedule.expected(cycle) != schedule.expected(cycle - 1) and schedule.expected(final) != schedule.expected(cycle)
+    fall = schedule.rise_ns(cycle) + schedule.notes["reset_ns"]
+    release = schedule.notes["restart"] * schedule.period_ns
+    wave = reset_wave(schedule, schedule.period_ns, EDGE_NS)
+    assert f"{fall:.4g}n {{vdd}} {fall + EDGE_NS:.4g}n 0 {release:.4g}n 0 {release + EDGE_NS:.4g}n {{vdd}})" in wave

@@ -10,7 +10,10 @@ approximation search in SystemVerilog trims the wordline pulse on a replica colu
 the bitline swing lands near 320 mV at every corner.
 
 Everything here is transistor-level SPICE on the kit's models, with the calibration logic
-co-simulated through ngspice's d_cosim and Icarus. The macro is not drawn yet.
+co-simulated through ngspice's d_cosim and Icarus. rom_core (clamps, edge row, column mux,
+reference lines, sense amplifiers and output buffers) is drawn by layout/rom_core.py, and every
+macro bench reads through its extraction. The array, the decoder, the pulse generator and the
+control are schematic netlists.
 
 ## Block diagram
 
@@ -21,7 +24,7 @@ co-simulated through ngspice's d_cosim and Icarus. The macro is not drawn yet.
       | rom_ctrl         |<--------------| rom_cal (SystemVerilog, d_cosim)  READY RANGE |
       | address regs,    |   CAL_CMP --->|                                            |
       | clamp controls,  |               +-----------|-----|--------------------------+
-      | column selects   |---> rom_pulsegen (address replica, starved delay) -> WLEN, SAE
+      | column selects   |---> rom_pulsegen (address replica, starved delay) -> WLEN, SAEP
       +---+----------+---+                           |     |
           |          |                               |     |
    +------v-----+  +-v-------------------------------v-----v---------------------+
@@ -36,10 +39,10 @@ co-simulated through ngspice's d_cosim and Icarus. The macro is not drawn yet.
 | Port | Direction | Description |
 |---|---|---|
 | CLK | in | Read clock. A read starts on the rising edge, and CLK must stay high at least 4 ns. |
-| RST_N | in | Low holds the calibration logic in reset. The search starts after it rises. |
+| RST_N | in | Low holds the calibration logic in reset, and READY falls at once. A read already started when it falls finishes, and DOUT then holds that word until the first read after the new search. |
 | A[5:0] | in | Address, set up before CLK rises. A[5:2] is the row and A[1:0] the column within each group of four bitlines. |
 | DOUT[3:0] | out | Read data, held from one read's sense enable to the next. |
-| READY | out | High once the pulse width is set. Reads before it are invalid, and DOUT holds. |
+| READY | out | High once the pulse width is set. Reads whose CLK rise comes before it are not performed, and DOUT holds. |
 | RANGE | out | High with READY when the search ended on code 0 or 31. |
 | VREF | in | Data reference, 100 mV below VDD, fed through 1 kohm. |
 | VCAL | in | Calibration reference, 245 mV below VDD, fed through 1 kohm. |
@@ -142,10 +145,11 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| function | reset, calibration, all 64 addresses | errors, reads, mux_to_clamp_ns, held_changes, cycles |
+| function | reset, calibration, all 64 addresses | errors, reads, mux_to_clamp_ns, sense_gap_ps, held_changes, cycles |
 | xt64 | command bench: one ngspice process for each crosstalk image, the two side by side, each calibrating and reading 32 words with a read of the nearest complement before each of its 16 timed reads | errors, reads, clock_to_data_ns |
 | droop | calibration, one read of the droop image | victim_droop_mv, release_step_mv |
-| margin | calibration, one read of the margin image | read1_mv, read0_mv |
+| margin | calibration, one read of the margin image | read1_mv, read0_mv, read1_* and access_* terms |
+| reset_read | calibration, a read, RST_N falling 1.5 ns into the next read, calibration, a read | errors, held_changes, pulse_stretch_pct |
 | calibration | a reset in mid-search, a whole search with reads on both parities, one read | cycles, replica_swing_mv, land_code, range_flag |
 | power | calibration, 8 reads of the all-0 image at 100 MHz | supply_ua |
 | sa_trip | rom_sa trip point with a real data line on INP and its reference line on INN | trip_mv, decide_ns |
@@ -161,21 +165,24 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 |---|---|---|
 | rom_cell0, rom_cell1 | BL WL VSS | one sg13_lv_nmos, W 0.15 um, L 0.3 um (50 uA at tt), cell1 with its drain left open |
 | rom_blload | BL VSS, parameter zeros | one off kit device per column with m = 7 x zeros |
-| rom_wires | bitlines, wordlines, data and reference lines | the estimated wire load of 128 rows, kit wire capacitors |
+| rom_wires | bitlines, wordlines | the wire load of 128 rows, scaled from the extracted edge row by `make wires` |
 | rom_rowdec | RA2..RA5 WLEN WL0..WL15 | 2+2 predecode with WLEN, NAND and driver per row |
 | rom_prechg | BL PRE_N PRE VDD | 10 um clamp and a 1.5 um dummy in antiphase |
 | rom_colmux | BL0..BL3 Y0..Y3 YB0..YB3 DL PCD_N | four transmission gates and the data-line precharge |
 | rom_refline | VREF Y YB PCD_N REF | a copy of one mux path and data line |
-| rom_sa | INP INN SAE OUT OUTB | StrongARM latch that fires 0.2 ns after SAE, NAND output latch |
-| rom_pulsegen | CLK T0..T4 WLEN SAE | address-path replica, cell-starved delay with binary trim load, SAE from a replica wordline |
-| rom_ctrl | CLK A0..A5 SAE, clock, address and select outputs | kit flops and latches, clamp drivers, column selects that fall on SAE |
-| rom_core | bitlines, controls, references, DOUT, CAL_CMP, data and reference line taps | clamps, edge row, mux, reference lines, sense amplifiers, 1 pF MIM capacitors on VREF and VCAL |
+| rom_sa | INP INN SAE OUT OUTB | StrongARM latch (8 um by 0.8 um input pair, 4 um by 0.4 um latch NMOS), NAND output latch |
+| rom_pulsegen | CLK T0..T4 WLEN SAE | toggle-flop address replica, trim latches open while CLK is low, cell-starved delay with binary trim load, sense enable (SAEP at the macro) from a replica wordline |
+| rom_ctrl | CLK A0..A5 WLEN SAEP READY, SAE READ_EN, clock, address and select outputs | kit flops and latches, clamp drivers, column selects that close on WLEN's fall, SAE only once every select reads off, READY sampled on CLK's rise as READ_EN |
+| rom_core | bitlines, controls, references, DOUT, CAL_CMP, data and reference line taps | clamps, edge row, mux, reference lines, sense amplifiers, 1 pF MIM capacitors on VREF and VCAL, drawn and extracted |
 | rom_cal | CLK RST_N CAL_CMP TRIM[4:0] READY RANGE | rtl/rom_cal.sv, synchronised reset, two cycles a bit |
 
 Three port lists grew during the first cut, for reasons given in doc/design_notes.rst: rom_prechg
 has the antiphase input PRE for its dummy, rom_ctrl drives PRE_E, PRE_O and PRE_R for the dummies
-and the reference select YS and YSB, and rom_core brings out its data and reference lines so that
-rom_wires can load them.
+and the reference select YS and YSB, and rom_core brings out its data and reference lines, which
+the first cut loaded with wire estimates and the drawn core now carries in its own extraction. After
+the review of the first cut rom_ctrl also takes WLEN and rom_pulsegen's enable SAEP, and gives SAE
+to rom_core once every select line reads off. It also takes READY and gives rom_core READ_EN, READY
+sampled on CLK's rise, so a reset during a read lets that read finish.
 
 ## Simulation time
 
