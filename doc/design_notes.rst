@@ -740,10 +740,26 @@ and stretched the pulse. At ff_hot READY only fell after the amplifiers had deci
 case showed nothing.
 The rows reset_read_words, reset_read_held and reset_read_pulse keep the case at every corner.
 
-The five latches and the flop load CLKI, and the wordline and SAE now come about 20 ps later after
-CLK at tt. The calibration bench at tt then lands code 13 at 318.4 mV, where it landed code 15 at
-329.4 mV before. At code 14 the replica data line sits within 3 mV of its reference at SAE in both
-runs, so the search's decision there turns on a few millivolts.
+With the five latches' gates on CLKI, CLKI rose 15 ps later and the data-line precharge (PCD_N,
+timed from CLKI) let go 40 ps later. The clean-clone CI run of that state (commit d8c4e8e) then
+gave a clamp release step of 17.7 mV at ss_cold and 16.2 mV at ss_hot, above the 15 mV of
+clamp_release_step, where 2d06e29 had given 14.5 and 14.8 mV. The same shift moved the tt
+landing from code 15 (329.4 mV) to code 13 (318.4 mV), because at code 14 the replica data line
+sits within 3 mV of its reference at SAE. We tried three ways back, each with the droop bench at
+ss_cold and ss_hot on the extracted core:
+
+========================================================== ========= =========
+Attempt                                                    ss_cold   ss_hot
+========================================================== ========= =========
+PCD_N from CLK ahead of the clock buffer                   16.9 mV   17.1 mV
+clamp dummies' edge two inverters later                    15.8 mV   15.2 mV
+trim latches on a buffer of their own, CLKI as at 2d06e29  14.3 mV   14.4 mV
+the last two together                                      15.2 mV   14.9 mV
+========================================================== ========= =========
+
+The third is kept. It meets the row with well under 1 mV to spare at ss, so the step is the
+first thing to watch when anything near the clock changes again. A larger clamp dummy in the
+drawn core is the lasting fix and has not been tried.
 
 Crossing corners
 ----------------

@@ -38,12 +38,15 @@ XK2 KEEP GO VSS VSS sg13_lv_nmos w=1u l=0.13u $ as XK1
 
 * trim latches
 * The code reaches the load only while CLK is low. rom_cal clears TRIM at once on a reset, and a
-* leg switched while X is still high lifts X through its channel and stretches the pulse.
-XTQ0 TQ0 T0 CLK HIGH VDD VSS sg13g2_dllrq_1
-XTQ1 TQ1 T1 CLK HIGH VDD VSS sg13g2_dllrq_1
-XTQ2 TQ2 T2 CLK HIGH VDD VSS sg13g2_dllrq_1
-XTQ3 TQ3 T3 CLK HIGH VDD VSS sg13g2_dllrq_1
-XTQ4 TQ4 T4 CLK HIGH VDD VSS sg13g2_dllrq_1
+* leg switched while X is still high lifts X through its channel and stretches the pulse. The
+* latches hang on a buffer of their own, because their five gates on CLKI delayed the data-line
+* precharge's release by 40 ps and raised the clamp release step at ss by 3 mV.
+XCKT CLKT CLK VDD VSS sg13g2_buf_1
+XTQ0 TQ0 T0 CLKT HIGH VDD VSS sg13g2_dllrq_1
+XTQ1 TQ1 T1 CLKT HIGH VDD VSS sg13g2_dllrq_1
+XTQ2 TQ2 T2 CLKT HIGH VDD VSS sg13g2_dllrq_1
+XTQ3 TQ3 T3 CLKT HIGH VDD VSS sg13g2_dllrq_1
+XTQ4 TQ4 T4 CLKT HIGH VDD VSS sg13g2_dllrq_1
 
 * trim load on X
 * Each leg is an NMOS gate on X whose channel is tied to TNk: at VSS it adds its full oxide
