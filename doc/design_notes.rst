@@ -724,7 +724,8 @@ rom_pulsegen now passes TRIM through kit latches that are open only while CLK is
 samples READY on CLK's rise into READ_EN, which rom_core takes in its place. The read under way
 then finishes on its own code, and the enable changes only while SAE is low. The bench reset_read
 (margin image) calibrates, reads, lets RST_N fall 1.5 ns into the next read, calibrates again and
-reads once more. Extracted core:
+reads once more. Single runs of that bench on the extracted core, before with the circuits of
+commit 2d06e29 and after with those of d8c4e8e:
 
 ========== ====================== ============ ================= ===============
 Run        Corner                 Wrong words  DOUT edges held   Pulse stretch
@@ -757,9 +758,42 @@ trim latches on a buffer of their own, CLKI as at 2d06e29  14.3 mV   14.4 mV
 the last two together                                      15.2 mV   14.9 mV
 ========================================================== ========= =========
 
-The third is kept. It meets the row with well under 1 mV to spare at ss, so the step is the
-first thing to watch when anything near the clock changes again. A larger clamp dummy in the
-drawn core is the lasting fix and has not been tried.
+The third is kept. The clean-clone CI run of commit 0e8b8c7 gives 13.0 (tt), 14.3 (ss_cold),
+14.4 (ss_hot), 9.1 (ff_hot) and 13.4 mV (fs_hot), which meets the row with well under 1 mV to
+spare at ss, so the step is the first thing to watch when anything near the clock changes again.
+A larger clamp dummy in the drawn core is the lasting fix and has not been tried.
+
+The same CI run gives the drift bench 290.7 to 354.9 mV at tt, 303.4 to 346.9 mV at ss_cold and
+ss_hot, 288.3 to 350.2 mV at ff_hot and 312.7 to 373.7 mV at fs_hot. Every drift row holds, but
+ff_hot keeps only 38.3 mV to the low end and fs_hot only 26.3 mV to the high end, so VCAL would
+have to move both ways at once (signoff/pending, drift_landing_margin). The reset_read
+rows hold at all five corners (no wrong word, no DOUT edge, pulse within -0.5 to +0.7%).
+
+CI time
+-------
+
+The clean-clone CI run of commit 0e8b8c7 took 52 minutes on 8 cores, 47 of them in the rom256
+spec check, against an aim of 30 minutes. Summing the wall time of each run folder of the
+previous CI run (commit d8c4e8e, the same benches) gives where it goes:
+
+============ ====== ===============
+Bench        Runs   Minutes, summed
+============ ====== ===============
+function     5      70.9
+calibration  26     69.3
+margin       25     56.1
+xt64         6      49.0 (two ngspice processes a run)
+drift        5      32.5 (eight ngspice processes a run)
+reset_read   5      18.6
+droop        5      14.1
+others       46     33.2
+============ ====== ===============
+
+A function run took about 6 minutes alone and about 14 minutes in CI, with eight runs side by
+side. The mismatch
+rows (20 calibrations and 20 margin reads at tt) and the five 82-cycle function runs are the bulk.
+The saved vectors are already few. No cut was made in this session, so the 30-minute aim is not
+met.
 
 Crossing corners
 ----------------

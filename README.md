@@ -50,62 +50,72 @@ control are schematic netlists.
 
 ## Results
 
-The table below is from the previous CI run on a clean clone (`signoff run
-signoff/rom256.toml`), on transistor-level schematic netlists with the wire estimates of the time,
-before rom_core was drawn. Since then every macro bench runs on the extracted rom_core (with the
-schematic rom_array and rom_blload and rom_wires written from the extracted edge row), the sense
-timing and amplifier changed, and VCAL moved to 245 mV below VDD. The table has not been rerun
-since those changes. The figures of this session's runs on the extracted core (calibration,
-drift, margin with its breakdown, function's sense gap, sa_trip offset) are in
-doc/design_notes.rst with the run behind each. Only the line SIGNOFF PASS from `signoff` is a
-sign-off. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C),
-ff_hot (1.32 V, 125 C) and fs_hot (1.32 V, 125 C). The model, logic and flow rows are not
-measured because those parts are not built.
+The table is from the clean-clone CI run of commit 0e8b8c7 (`bash .ci/run`, which runs
+`signoff run signoff/rom256.toml` and then `signoff run signoff/rom_core.toml`). The macro benches
+simulate the extracted rom_core with the schematic array, rom_blload, rom_wires (written from the
+extracted edge row), decoder, pulse generator and control, and the block benches simulate their
+block's schematic. signoff labels every macro run "met on the schematic" because the other blocks
+are not drawn. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C),
+ff_hot (1.32 V, 125 C) and fs_hot (1.32 V, 125 C). The model, logic and flow rows are not measured
+because those parts are not built. Only the line SIGNOFF PASS from `signoff` is a sign-off.
 
-| Row | Limit | Result | Where | Bench | Status in the run |
-|---|---|---|---|---|---|
-| function_typical | at most 0 | 0 | tt | function | met on the schematic |
-| function | at most 0 | 0 | all five corners | function | met on the schematic |
-| function_reads | at least 64 | 64 | all five corners | function | met on the schematic |
-| xt_patterns | at most 0 | 0 | all five corners | xt64 | met on the schematic |
-| xt_reads | at least 64 | 64 | all five corners | xt64 | met on the schematic |
-| xt_patterns_model | at most 0 | not measured |  | model | not measured |
-| xt_patterns_model_count | at least 10 | not measured |  | model | not measured |
-| xt_patterns_low_vdd | at most 0 | 0 | tt vdd=0.95 | xt64 | met on the schematic (stretch) |
-| clock_to_data | at most 5 ns | 1.894 to 4.005 ns | all five corners | xt64 | met on the schematic |
-| victim_droop | at most 15 mV | 4.82 to 7.939 mV | all five corners | droop | met on the schematic |
-| read1_margin | at least 60 mV | 70.13 to 109.9 mV | all five corners | margin | met on the schematic |
-| read0_margin | at least 60 mV | 261.8 to 273.1 mV | all five corners | margin | met on the schematic |
-| read1_margin_mismatch | at least 60 mV | 97.35 to 102.7 mV | tt, 20 mismatch samples | margin | met on the schematic |
-| read0_margin_mismatch | at least 60 mV | 242.2 to 320.9 mV | tt, 20 mismatch samples | margin | met on the schematic |
-| calibration_cycles | at most 16 | 12 | all five corners | calibration | met on the schematic |
-| replica_swing | at least 250 and at most 400 mV | 356.5 to 399.1 mV | all five corners | calibration | met on the schematic |
-| replica_swing_fast_cold | at least 250 and at most 400 mV | 384.5 mV | ff_hot temp=-40 | calibration | met on the schematic |
-| supply_current | at most 300 uA | 195.6 uA | tt | power | met on the schematic |
-| model_agreement | at most 15 mV | not measured |  | model | not measured |
-| logic_bench | at most 0 | not measured |  | logic | not measured |
-| logic_reset | at most 0 | not measured |  | logic | not measured |
-| flow_route_drc | at most 0 | not measured |  | flow | not measured |
-| flow_antenna | at most 0 | not measured |  | flow | not measured |
-| flow_setup_slow | at least 0 ns | not measured |  | flow | not measured |
-| flow_hold_slow | at least 0 ns | not measured |  | flow | not measured |
-| flow_setup_fast | at least 0 ns | not measured |  | flow | not measured |
-| flow_hold_fast | at least 0 ns | not measured |  | flow | not measured |
-| flow_derate | at least 5 % | not measured |  | flow | not measured |
-| mux_clamp_gap | at least 0 ns | 2.002 to 3.615 ns | all five corners | function | met on the schematic |
-| dout_held | at most 0 | 0 | all five corners | function | met on the schematic |
-| clamp_release_step | at least -15 and at most 15 mV | -1.145 to 11.78 mV | all five corners | droop | met on the schematic |
-| sa_trip_residual | at least -15 and at most 15 mV | -3 to 1 mV | all five corners | sa_trip | met on the schematic |
-| sa_offset_mismatch | at least -15 and at most 15 mV | -24.45 to 24.25 mV | tt, 3sigma of 20 samples, 20 mismatch samples | sa_trip | missed on the schematic |
-| rowdec_decode | at most 0 | 0 | all five corners | rowdec | met on the schematic |
-| trim_step | at most 60 mV | 7.597 to 10.93 mV | all five corners | pulse_trim | met on the schematic |
-| calibration_in_range | at most 0 | 0 | all five corners | calibration | met on the schematic |
-| clamp_release_before_wordline | at least 0 ns | 0.3075 to 0.5504 ns | all five corners | ctrl | met on the schematic |
-| ctrl_selects | at most 0 | 0 | all five corners | ctrl | met on the schematic |
-| cal_sequences | at most 0 | 0 | all five corners | cal_cosim | met on the schematic |
+| Row | Limit | Result | Where | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_typical | at most 0 | 0 | tt | function | extracted rom_core | met |
+| function | at most 0 | 0 | all five corners | function | extracted rom_core | met |
+| function_reads | at least 64 | 64 | all five corners | function | extracted rom_core | met |
+| xt_patterns | at most 0 | 0 | all five corners | xt64 | extracted rom_core | met |
+| xt_reads | at least 64 | 64 | all five corners | xt64 | extracted rom_core | met |
+| xt_patterns_model | at most 0 | not measured | | model | | not built (signoff/pending) |
+| xt_patterns_model_count | at least 10 | not measured | | model | | not built (signoff/pending) |
+| xt_patterns_low_vdd | at most 0 | 0 | tt, 0.95 V | xt64 | extracted rom_core | met (stretch row, gates nothing) |
+| clock_to_data | at most 5 ns | 1.887 to 4.366 ns | all five corners, worst ss_hot | xt64 | extracted rom_core | met |
+| victim_droop | at most 15 mV | 1.8906 to 5.4825 mV | all five corners, worst ff_hot | droop | extracted rom_core | met |
+| read1_margin | at least 60 mV | 92.107 to 119.52 mV | all five corners, worst ff_hot | margin | extracted rom_core | met |
+| read0_margin | at least 60 mV | 138.37 to 152.6 mV | all five corners, worst fs_hot | margin | extracted rom_core | met |
+| read1_margin_mismatch | at least 60 mV | 110.21 to 112.65 mV | tt, 20 mismatch samples | margin | extracted rom_core | met |
+| read0_margin_mismatch | at least 60 mV | 121.05 to 187.21 mV | tt, 20 mismatch samples | margin | extracted rom_core | met |
+| calibration_cycles | at most 16 | 12 | all five corners | calibration | extracted rom_core | met |
+| replica_swing | 250 to 400 mV | 295.7 to 332.63 mV | all five corners, worst ff_hot | calibration | extracted rom_core | met |
+| replica_swing_fast_cold | 250 to 400 mV | 317.276 mV | ff_hot temp=-40 | calibration | extracted rom_core | met |
+| supply_current | at most 300 uA | 276.607 uA | tt | power | extracted rom_core | met |
+| model_agreement | at most 15 mV | not measured | | model | | not built (signoff/pending) |
+| logic_bench | at most 0 | not measured | | logic | | not built (signoff/pending) |
+| logic_reset | at most 0 | not measured | | logic | | not built (signoff/pending) |
+| flow_route_drc | at most 0 | not measured | | flow | | not built (signoff/pending) |
+| flow_antenna | at most 0 | not measured | | flow | | not built (signoff/pending) |
+| flow_setup_slow | at least 0 ns | not measured | | flow | | not built (signoff/pending) |
+| flow_hold_slow | at least 0 ns | not measured | | flow | | not built (signoff/pending) |
+| flow_setup_fast | at least 0 ns | not measured | | flow | | not built (signoff/pending) |
+| flow_hold_fast | at least 0 ns | not measured | | flow | | not built (signoff/pending) |
+| flow_derate | at least 5 % | not measured | | flow | | not built (signoff/pending) |
+| mux_clamp_gap | at least 0 ns | 2.4098 to 3.9648 ns | all five corners, worst ss_hot | function | extracted rom_core | met |
+| sense_gap | at least 100 ps | 258.69 to 618.18 ps | all five corners, worst ff_hot | function | extracted rom_core | met |
+| dout_held | at most 0 | 0 | all five corners | function | extracted rom_core | met |
+| reset_read_words | at most 0 | 0 | all five corners | reset_read | extracted rom_core | met |
+| reset_read_held | at most 0 | 0 | all five corners | reset_read | extracted rom_core | met |
+| reset_read_pulse | -5 to 5 % | -0.5003 to 0.71578 % | all five corners, worst ss_cold | reset_read | extracted rom_core | met |
+| clamp_release_step | -15 to 15 mV | 9.1481 to 14.446 mV | all five corners, worst ss_hot | droop | extracted rom_core | met |
+| sa_trip_residual | -15 to 15 mV | -3 to 5 mV | all five corners, worst ff_hot | sa_trip | schematic | met |
+| sa_offset_mismatch | -15 to 15 mV | -11.097 to 14.097 mV | tt, 3 sigma of 20 mismatch samples | sa_trip | schematic | met |
+| rowdec_decode | at most 0 | 0 | all five corners | rowdec | schematic | met |
+| trim_step | at most 60 mV | 11.651 to 16.898 mV | all five corners, worst fs_hot | pulse_trim | schematic | met |
+| calibration_in_range | at most 0 | 0 | all five corners | calibration | extracted rom_core | met |
+| replica_swing_mismatch | 250 to 400 mV | 308.29 to 338.78 mV | tt, 20 mismatch samples | calibration | extracted rom_core | met |
+| drift_replica_swing | 250 to 400 mV | 288.34 to 373.74 mV | all five corners, worst fs_hot | drift | extracted rom_core | met |
+| drift_read1_margin | at least 60 mV | 88.542 to 114.85 mV | all five corners, worst ff_hot | drift | extracted rom_core | met |
+| drift_read0_margin | at least 60 mV | 116.42 to 130.36 mV | all five corners, worst fs_hot | drift | extracted rom_core | met |
+| drift_errors | at most 0 | 0 | all five corners | drift | extracted rom_core | met |
+| clamp_release_before_wordline | at least 0 ns | 0.40838 to 0.60396 ns | all five corners, worst ss_hot | ctrl | schematic, extracted rom_core as load | met |
+| ctrl_selects | at most 0 | 0 | all five corners | ctrl | schematic, extracted rom_core as load | met |
+| cal_sequences | at most 0 | 0 | all five corners | cal_cosim | schematic | met |
 
-The rows that are not met, and every part not built yet, are listed with their reasons in
-signoff/pending. The verdict of a whole run is therefore SIGNOFF OPEN.
+The rom_core configuration in the same run gave no DRC violation, an LVS match (284 devices and
+55 ports), a capacitance-only extraction (493.2 fF of wiring), core_victim_droop of 1.89 to
+5.11 mV against 15 mV over the five corners, and caught its layout fault open_precharge_drain in
+LVS: SIGNOFF PASS for rom_core. The rom256 run caught swapped_clamp_parity. The
+rom256 run ends SIGNOFF OPEN, because the rows that are not built stand in signoff/pending with
+their reasons, together with the parts not built yet and the drift landing's 40 mV aim.
 
 ## Getting started
 
@@ -186,7 +196,7 @@ sampled on CLK's rise, so a reset during a read lets that read finish.
 
 ## Simulation time
 
-The whole macro takes 5.7 s of CPU for each simulated 10 ns cycle at tt, one thread: `make read` used 473.6 s for the 82.5 cycles of the function bench, with gear integration, reltol 1e-3 and xtrtol 7, before the benches moved to the KLU solver. The budget is 5 s. KLU took a 60 ns droop run at tt from 31 s to 28 s and at ss_cold from 118 s to 26 s (doc/design_notes.rst). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 23 minutes 5 s.
+The whole macro takes 5.7 s of CPU for each simulated 10 ns cycle at tt, one thread: `make read` used 473.6 s for the 82.5 cycles of the function bench, with gear integration, reltol 1e-3 and xtrtol 7, before the benches moved to the KLU solver. The budget is 5 s. KLU took a 60 ns droop run at tt from 31 s to 28 s and at ss_cold from 118 s to 26 s (doc/design_notes.rst). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 52 minutes for commit 0e8b8c7, against an aim of 30 minutes; doc/design_notes.rst says where the time goes.
 
 ## Documents
 
