@@ -25,16 +25,20 @@ MINUTES = 20
 
 
 def label(condition):
+    if condition is None:
+        return "the corner's own supply and temperature"
     vdd, temp = CONDITIONS[condition]
     return f"{vdd:g} V, {temp:g} C"
 
 
 def write_deck(folder, title, header, condition, saved, stop_ns):
     """The deck of one run. The supply and temperature follow the header, so they replace the corner's own;
-    the models and options stay the corner's."""
-    vdd, temp = CONDITIONS[condition]
-    lines = [f"ROM256 drift, {title} at {label(condition)}", *header,
-             f".param vdd={vdd:g}", f".temp {temp:g}",
+    the models and options stay the corner's. With no condition the header's own hold."""
+    levels = []
+    if condition is not None:
+        vdd, temp = CONDITIONS[condition]
+        levels = [f".param vdd={vdd:g}", f".temp {temp:g}"]
+    lines = [f"ROM256 drift, {title} at {label(condition)}", *header, *levels,
              ".include rom_array.sp", ".include rom256.sp", ".include stimulus.sp",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(saved),
@@ -61,7 +65,7 @@ def calibrate(folder, header, condition, words):
     return code, cycles, cpu
 
 
-def read(folder, header, condition, words, code):
+def read(folder, header, condition, words, code, vdd=None):
     folder.mkdir(parents=True, exist_ok=True)
     _, (row, select) = margin_image()
     schedule = drift_read_schedule(str(IMAGE), words, row, select)
@@ -71,7 +75,8 @@ def read(folder, header, condition, words, code):
     stop = (schedule.cycles + 0.5) * schedule.period_ns
     saved = READ_SAVED + [f"v(xrom.wl{row})"]
     _, cpu = run_ngspice(write_deck(folder, f"read at code {code}", header, condition, saved, stop), MINUTES)
-    return drift_read(read_wrdata(folder / "waves.txt"), schedule, CONDITIONS[condition][0]), cpu
+    supply = vdd if condition is None else CONDITIONS[condition][0]
+    return drift_read(read_wrdata(folder / "waves.txt"), schedule, supply), cpu
 
 
 def main():

@@ -1,0 +1,481 @@
+"""Block simulations that give the read model its parameters at one corner, each in a run folder of its own."""
+
+import math
+import os
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .generate import array_netlist
+from .schedule import CALIBRATION_DROP, REFERENCE_DROP
+from .simulate import ROOT, SimulationError, run_ngspice
+
+MINUTES = 15
+SENSE_COPIES = 10
+LOAD_PROBE_MV = 150
+CODES = 32
+ZEROS_PER_ROW = 8        # one drain in the array and seven in rom_blload for each 0-cell of a column
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I | re.M)
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+# decks
+
+CELL = """\
+* cell on current at the top and bottom of the read swing, and off leakage
+vd bl 0 {vdd}
+vdl bll 0 {vdd-0.3}
+vw wl 0 {vdd}
+vo blo 0 {vdd}
+x0 bl wl 0 rom_cell0
+x1 bll wl 0 rom_cell0
+xoff blo 0 0 rom_cell0
+.control
+op
+let i_on_a = -i(vd)
+let i_on_low_a = -i(vdl)
+let i_off_a = -i(vo)
+echo "i_on_a = $&i_on_a"
+echo "i_on_low_a = $&i_on_low_a"
+echo "i_off_a = $&i_off_a"
+.endc
+"""
+
+CLAMP = """\
+* a clamped line whose own cell conducts, with the heaviest 128-row load
+vp pre_n 0 0
+vpd pre 0 {vdd}
+vw wl 0 {vdd}
+xpre bl pre_n pre vdd rom_prechg
+vsense bl blc 0
+xcell blc wl 0 rom_cell0
+xload bl 0 rom_blload zeros=16
+vdd vdd 0 {vdd}
+.control
+op
+let clamp_drop_v = v(vdd) - v(bl)
+let clamp_current_a = i(vsense)
+echo "clamp_drop_v = $&clamp_drop_v"
+echo "clamp_current_a = $&clamp_current_a"
+.endc
+"""
+
+def release_deck(folder):
+    """Bitline steps when the even clamps release for a read of row 15, select 0, with the load image:
+    the control, decoder and pulse generator drive the drawn core, and the trim is tied at code 16.
+    No cell of row 15 conducts, so every line holds its step until the wordline rises."""
+    (folder / "rom_array.sp").write_text(array_netlist(load_image(), "the load image of rom256.characterise"))
+    bitlines = " ".join([f"BL{n}" for n in range(16)] + ["BLR"])
+    wordlines = " ".join(f"WL{n}" for n in range(16))
+    controls = "PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N"
+    ties = "\n".join(f"xtie{bit} TRIM{bit} vdd 0 {'sg13g2_tiehi' if bit == 4 else 'sg13g2_tielo'}" for bit in range(5))
+    steps = "\n".join(f'meas tran level{n} find v(bl{n}) at=$&rise\nlet step{n} = level{n} - v(vdd)[0]\necho "line {n} step_v $&step{n}"'
+                       for n in range(0, 16, 2))
+    return f"""\
+* clamp release step of the even lines ahead of the wordline
+.include rom_array.sp
+vdd vdd 0 {{vdd}}
+vref VREF 0 {{vdd-{REFERENCE_DROP:g}}}
+vcal VCAL 0 {{vdd-{CALIBRATION_DROP:g}}}
+vclk clks 0 pwl(0 0 1n 0 1.1n {{vdd}} 6n {{vdd}} 6.1n 0)
+xclk CLK clks vdd 0 sg13g2_buf_4
+vhigh AH 0 {{vdd}}
+{ties}
+xready READY vdd 0 sg13g2_tiehi
+xctrl CLK 0 0 AH AH AH AH WLEN SAEP READY SAE READ_EN CLKI RA2 RA3 RA4 RA5 {controls} vdd 0 rom_ctrl
+xdec RA2 RA3 RA4 RA5 WLEN {wordlines} vdd 0 rom_rowdec
+xpulse CLKI TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 WLEN SAEP vdd 0 rom_pulsegen
+xarray {bitlines} {wordlines} 0 rom_array
+xwires {bitlines} {wordlines} vdd 0 rom_wires
+xcore {bitlines} {controls} SAE READ_EN VREF VCAL DOUT0 DOUT1 DOUT2 DOUT3 CAL_CMP DL0 DL1 DL2 DL3 DLR REF0 REF1 REF2 REF3 REFC vdd 0 rom_core
+.control
+set num_threads=1
+tran 5p 4n
+let tenth = 0.1*v(vdd)[0]
+meas tran rise when v(wl15)=$&tenth rise=1
+{steps}
+.endc
+"""
+
+
+SWITCH = """\
+* on resistance of a column-mux path and of the replica pass gate, 10 mV across each, 0.25 V below VDD
+vdd vdd 0 {vdd}
+vy y 0 {vdd}
+vyb yb 0 0
+vpcd pcd_n 0 {vdd}
+vbl bl0 0 {vdd-0.25}
+vdl dl 0 {vdd-0.24}
+xmux bl0 vdd vdd vdd y 0 0 0 yb vdd vdd vdd dl pcd_n vdd 0 rom_colmux
+vblr blr 0 {vdd-0.25}
+vdlr dlr 0 {vdd-0.24}
+xpass blr y yb pcd_n dlr vdd 0 rom_refline
+.control
+op
+let mux_ohm = 0.01/(-i(vdl))
+let pass_ohm = 0.01/(-i(vdlr))
+echo "mux_ohm = $&mux_ohm"
+echo "pass_ohm = $&pass_ohm"
+.endc
+"""
+
+
+def pulse_deck():
+    """Wordline pulse and sense enable against every trim code, row 15 addressed with its 17 cells. The
+    last cell's drain is held 0.15 V below VDD, the middle of a read swing, and the charge it draws in
+    each pulse is what the model divides by a line's capacitance."""
+    sources = []
+    for bit in range(5):
+        start = 6 + 10 * (2 ** bit - 1)
+        sources.append(f"vt{bit} s{bit} 0 pulse({{vdd}} 0 {start}n 80p 80p {10 * 2 ** bit - 0.08:g}n {20 * 2 ** bit}n)")
+        sources.append(f"xt{bit} t{bit} s{bit} vdd 0 sg13g2_inv_1")
+    cells = "\n".join(f"x{column} vdd wl 0 rom_cell0" for column in range(16))
+    return f"""\
+* rom_pulsegen and rom_rowdec over all 32 trim codes, one read a code
+vdd vdd 0 {{vdd}}
+vck cks 0 pulse(0 {{vdd}} 1n 80p 80p 4.92n 10n)
+xck clki cks vdd 0 sg13g2_buf_4
+{chr(10).join(sources)}
+xdut clki t0 t1 t2 t3 t4 wlen sae vdd 0 rom_pulsegen
+xcsae sae 0 cparasitic c=50f
+xrd vdd vdd vdd vdd wlen w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 wl vdd 0 rom_rowdec
+{cells}
+vprobe probe 0 {{vdd-0.15}}
+xprobe probe wl 0 rom_cell0
+xcw wl 0 cparasitic c=4f
+.control
+set num_threads=1
+tran 10p 321n 0 20p
+let half = v(vdd)[0]/2
+let k = 0
+while k < 32
+  let t1 = k*10e-9 + 0.5e-9
+  let t2 = t1 + 9e-9
+  let twr = -1
+  let twf = -1
+  let tsr = -1
+  meas tran twr when v(wl)=$&half rise=1 from=$&t1 to=$&t2
+  meas tran twf when v(wl)=$&half fall=1 from=$&t1 to=$&t2
+  meas tran tsr when v(sae)=$&half rise=1 from=$&t1 to=$&t2
+  meas tran charge integ i(vprobe) from=$&t1 to=$&t2
+  let width = twf - twr
+  let after = tsr - twf
+  let drawn = -charge
+  echo "code $&k wordline_s $&width sense_after_s $&after rise_s $&twr charge_c $&drawn"
+  let k = k + 1
+end
+.endc
+"""
+
+
+def sense_deck(copies):
+    """rom_sa's trip point with its data line and reference line, one copy for each mismatch sample."""
+    # 3 mV steps where a working amplifier trips, and a few wide ones that still bound a broken one
+    deltas = [-100, -75, -50, -36] + [-24 + 3 * k for k in range(17)] + [36, 50, 75, 100]
+    steps = ["0n -60m", f"7n -60m"]
+    for k, delta in enumerate(deltas, 1):
+        steps.append(f"{10 * k - 2.95:g}n {delta:g}m")
+        steps.append(f"{10 * k + 7:g}n {delta:g}m")
+    body = "\n".join(f"+ {step}" for step in steps)
+    instances = "\n".join(f"xc{n} clk_src yen_src sae_src bl_src vref vdd out{n} sense_copy" for n in range(copies))
+    saved = " ".join(f"v(out{n})" for n in range(copies))
+    levels = "\n".join(f'  meas tran level find v(out{n}) at=$&t\n  echo "copy {n} read $&k level $&level"' for n in range(copies))
+    return f"""\
+* rom_sa trip point, data line on INP and its reference line on INN, {copies} copies
+.subckt sense_copy clk_src yen_src sae_src bl_src vref vdd out
+xclk1 clk_n clk_src vdd 0 sg13g2_inv_1
+xclk2 pcd_n clk_n vdd 0 sg13g2_inv_1
+xyen yen_n yen_src vdd 0 sg13g2_inv_1
+xsae1 sae_n sae_src vdd 0 sg13g2_inv_1
+xsae2 sae sae_n vdd 0 sg13g2_inv_4
+xcsae sae 0 cparasitic c=40f
+xysel y clk_n yen_n vdd 0 sg13g2_nor2_1
+xyb yb y vdd 0 sg13g2_inv_1
+xyssel ys clk_n yen_n vdd 0 sg13g2_nor2_1
+xysb ysb ys vdd 0 sg13g2_inv_1
+xcy y 0 cparasitic c=6f
+xcyb yb 0 cparasitic c=6f
+xcys ys 0 cparasitic c=10f
+xcysb ysb 0 cparasitic c=10f
+rbl bl_src bl0 5k
+xcbl0 bl0 0 cparasitic c=50f
+rbl1 vdd bl1 250
+rbl2 vdd bl2 250
+rbl3 vdd bl3 250
+xcbl1 bl1 0 cparasitic c=50f
+xcbl2 bl2 0 cparasitic c=50f
+xcbl3 bl3 0 cparasitic c=50f
+xmux bl0 bl1 bl2 bl3 y 0 0 0 yb vdd vdd vdd dl pcd_n vdd 0 rom_colmux
+xrefline vref ys ysb pcd_n ref vdd 0 rom_refline
+xcdl dl 0 cparasitic c=10f
+xcrl ref 0 cparasitic c=10f
+xsa dl ref sae q qb vdd 0 rom_sa
+xbout out q vdd 0 sg13g2_buf_2
+xboutb outb qb vdd 0 sg13g2_buf_2
+xcout out 0 cparasitic c=20f
+xcoutb outb 0 cparasitic c=20f
+.ends sense_copy
+
+vdd vdd 0 {{vdd}}
+vclk clk_src 0 pulse(0 {{vdd}} 1n 80p 80p 4.92n 10n)
+vyen yen_src 0 pulse(0 {{vdd}} 1n 80p 80p 2.52n 10n)
+vsae sae_src 0 pulse(0 {{vdd}} 3.9n 80p 80p 2.02n 10n)
+vrefs vref_src 0 {{vdd-{REFERENCE_DROP:g}}}
+rref vref_src vref 1k
+xcref vref 0 cap_cmim w=25.8u l=25.8u
+vbase bl_base 0 {{vdd-{REFERENCE_DROP:g}}}
+vdelta bl_src bl_base pwl(
+{body}
++ )
+{instances}
+.control
+set num_threads=1
+save {saved} v(vdd)
+tran 5p {10 * (len(deltas) + 1):g}n 0 20p
+let vdd_v = v(vdd)[0]
+echo "vdd_v = $&vdd_v"
+let k = 1
+while k < {len(deltas) + 1}
+  let t = k*10e-9 + 5.5e-9
+{levels}
+  let k = k + 1
+end
+.endc
+""", deltas
+
+
+def load_deck(folder, vdd):
+    """Small-signal capacitance of every bitline as the cell sees it in a read of select 0: column c
+    holds c 0-cells, even lines float, odd lines are clamped, line 0, 4, 8 and 12 reach their data
+    lines and the replica reaches its own."""
+    words = load_image()
+    (folder / "rom_array.sp").write_text(array_netlist(words, "the load image of rom256.characterise"))
+    probe = LOAD_PROBE_MV / 1000
+    sources = [f"vbl{n} BL{n} 0 dc {{vdd-{probe:g}}} ac 1" for n in range(16)] + [f"vblr BLR 0 dc {{vdd-{probe:g}}} ac 1"]
+    controls = {"PRE_E_N": "{vdd}", "PRE_E": "0", "PRE_O_N": "0", "PRE_O": "{vdd}", "PRE_R_N": "{vdd}", "PRE_R": "0",
+                "Y0": "{vdd}", "Y1": "0", "Y2": "0", "Y3": "0", "YB0": "0", "YB1": "{vdd}", "YB2": "{vdd}", "YB3": "{vdd}",
+                "YS": "{vdd}", "YSB": "0", "PCD_N": "{vdd}", "SAE": "0", "READ_EN": "{vdd}", "WL": "0"}
+    drive = [f"vc{name.lower()} {name} 0 {value}" for name, value in controls.items()]
+    bitlines = " ".join([f"BL{n}" for n in range(16)] + ["BLR"])
+    wordlines = " ".join(["WL"] * 16)
+    core = ("xcore " + bitlines + " PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N"
+            " SAE READ_EN VREF VCAL DOUT0 DOUT1 DOUT2 DOUT3 CAL_CMP DL0 DL1 DL2 DL3 DLR REF0 REF1 REF2 REF3 REFC vdd 0 rom_core")
+    prints = "\n".join(f'let c{n} = -imag(i(vbl{n}))/(2*pi*1e6)\necho "line {n} c_f $&c{n}"' for n in range(16))
+    return f"""\
+* bitline capacitance in a read, small signal at {LOAD_PROBE_MV} mV below VDD
+.include rom_array.sp
+vdd vdd 0 {{vdd}}
+vref VREF 0 {{vdd-{REFERENCE_DROP:g}}}
+vcal VCAL 0 {{vdd-{CALIBRATION_DROP:g}}}
+{chr(10).join(sources)}
+{chr(10).join(drive)}
+xarray {bitlines} {wordlines} 0 rom_array
+xwires {bitlines} {wordlines} vdd 0 rom_wires
+{core}
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+{prints}
+let cr = -imag(i(vblr))/(2*pi*1e6)
+echo "line replica c_f $&cr"
+alter vcys dc=0
+alter vcysb dc={vdd:g}
+ac lin 1 1meg 1meg
+let ca = -imag(i(vblr))/(2*pi*1e6)
+echo "line replica_alone c_f $&ca"
+.endc
+"""
+
+
+def load_image():
+    """64 words in which column c holds c 0-cells, on rows 0 to c - 1."""
+    words = []
+    for row in range(16):
+        for select in range(4):
+            word = 0
+            for bit in range(4):
+                column = 4 * bit + select
+                if row >= column:
+                    word |= 1 << bit
+            words.append(word)
+    return words
+
+
+# runs
+
+def write_deck(folder, title, header, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text("\n".join([title, *header, body, ".end"]) + "\n")
+    return deck
+
+
+def run(folder, title, header, body):
+    deck = write_deck(folder, title, header, body)
+    text, _ = run_ngspice(deck, MINUTES)
+    return text
+
+
+def figures(text, names, where):
+    found = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise CharacterisationError(f"{where}: {name} = {value} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CharacterisationError(f"{where}: no {', '.join(missing)} in the log")
+    return {name: found[name] for name in names}
+
+
+def parse_pulse(text, where):
+    rows = re.findall(r"^code (\d+) wordline_s (\S+) sense_after_s (\S+) rise_s (\S+) charge_c (\S+)$", text, re.M)
+    if len(rows) != CODES:
+        raise CharacterisationError(f"{where}: {len(rows)} trim codes in the log, {CODES} expected")
+    wordline, sense, charge = [], [], []
+    for code, (number, width, after, rise, drawn) in enumerate(rows):
+        values = [float(width), float(after), float(rise)]
+        if int(number) != code or values[2] < 0 or min(values[:2]) <= 0:
+            raise CharacterisationError(f"{where}: code {number} lost an edge (width {width}, sense {after})")
+        wordline.append(values[0])
+        sense.append(values[1])
+        charge.append(float(drawn))
+    return wordline, sense, charge
+
+
+def parse_sense(text, deltas, copies, where):
+    levels = {}
+    for copy, read, level in re.findall(r"^copy (\d+) read (\d+) level (\S+)$", text, re.M):
+        levels[int(copy), int(read)] = float(level)
+    supply = figures(text, ["vdd_v"], where)["vdd_v"]
+    trips = []
+    for copy in range(copies):
+        states = []
+        for read in range(1, len(deltas) + 1):
+            if (copy, read) not in levels:
+                raise CharacterisationError(f"{where}: no level for copy {copy}, read {read}")
+            states.append(levels[copy, read] > supply / 2)
+        if states[0] or not states[-1]:
+            raise CharacterisationError(f"{where}: copy {copy} does not go from 0 to 1 inside "
+                                        f"{deltas[0]:g} to {deltas[-1]:g} mV")
+        low = max(delta for delta, state in zip(deltas, states) if not state)
+        high = min(delta for delta, state in zip(deltas, states) if state)
+        trips.append((low + high) / 2)
+    return trips
+
+
+def parse_release(text, where):
+    steps = dict(re.findall(r"^line (\d+) step_v (\S+)$", text, re.M))
+    missing = [str(n) for n in range(0, 16, 2) if str(n) not in steps]
+    if missing:
+        raise CharacterisationError(f"{where}: no release step for line {', '.join(missing)}")
+    return {int(n): float(value) for n, value in steps.items()}
+
+
+def parse_load(text, where):
+    lines = dict(re.findall(r"^line (\w+) c_f (\S+)$", text, re.M))
+    names = [str(n) for n in range(16)] + ["replica", "replica_alone"]
+    missing = [name for name in names if name not in lines]
+    if missing:
+        raise CharacterisationError(f"{where}: no capacitance for line {', '.join(missing)}")
+    return {name: float(lines[name]) for name in names}
+
+
+def wire_couplings(netlist):
+    """Bitline-to-bitline capacitors of rom_wires, read from the netlist: {(a, b): farad} with a < b."""
+    text = Path(netlist).read_text()
+    block = re.search(r"^\.subckt rom_wires\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not block:
+        raise CharacterisationError(f"{netlist}: no rom_wires subcircuit")
+    pairs = {}
+    for a, b, value in re.findall(r"^x\S+\s+BL(\d+)\s+BL(\d+)\s+cparasitic\s+c=(\S+)", block.group(0), re.M | re.I):
+        a, b = sorted((int(a), int(b)))
+        pairs[a, b] = pairs.get((a, b), 0.0) + spice_number(value)
+    if not pairs:
+        raise CharacterisationError(f"{netlist}: rom_wires holds no bitline coupling")
+    return pairs
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.strip())
+    if not match:
+        raise CharacterisationError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * scale.get(match.group(2).lower(), 1.0)
+
+
+def mismatch_header(header_file):
+    """The corner's header with the MOS models' mismatch sections, so every device instance draws its own."""
+    text = Path(header_file).read_text()
+    changed = re.sub(r"^(\.lib\s+\S+cornerMOS(?:lv|hv)\.lib\s+mos_\w+?)(?:_mismatch)?\s*$", r"\1_mismatch", text, flags=re.M)
+    if changed.count("_mismatch") < 2:
+        raise CharacterisationError(f"{header_file}: no MOS model sections to switch to mismatch")
+    return changed
+
+
+def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3):
+    """Every block parameter of the read model at the corner of header_file, as a dict for
+    rom256.model.Parameters."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = [f".include {header_file}", f".include {netlist}"]
+    (folder / "mismatch.spice").write_text(mismatch_header(header_file))
+    sense_header = [".include ../mismatch.spice", f".include {netlist}"] if copies > 1 else header
+    sense_body, deltas = sense_deck(copies)
+    (folder / "load").mkdir(parents=True, exist_ok=True)
+    (folder / "release").mkdir(parents=True, exist_ok=True)
+    runs = {
+        "cell": ("ROM256 model: cell current", CELL, header),
+        "clamp": ("ROM256 model: clamp resistance", CLAMP, header),
+        "release": ("ROM256 model: clamp release step", release_deck(folder / "release"), header),
+        "load": ("ROM256 model: bitline capacitance", load_deck(folder / "load", vdd), header),
+        "pulse": ("ROM256 model: wordline pulse per trim code", pulse_deck(), header),
+        "switch": ("ROM256 model: select switch resistance", SWITCH, header),
+        "sense": ("ROM256 model: sense amplifier trip point", sense_body, sense_header),
+    }
+    with ThreadPoolExecutor(jobs) as pool:
+        logs = {name: pool.submit(run, folder / name, title, lines, body) for name, (title, body, lines) in runs.items()}
+        logs = {name: future.result() for name, future in logs.items()}
+
+    cell = figures(logs["cell"], ["i_on_a", "i_on_low_a", "i_off_a"], folder / "cell")
+    clamp = figures(logs["clamp"], ["clamp_drop_v", "clamp_current_a"], folder / "clamp")
+    release = parse_release(logs["release"], folder / "release")
+    lines = parse_load(logs["load"], folder / "load")
+    wordline, sense_after, charge = parse_pulse(logs["pulse"], folder / "pulse")
+    trips = parse_sense(logs["sense"], deltas, copies, folder / "sense")
+    switch = figures(logs["switch"], ["mux_ohm", "pass_ohm"], folder / "switch")
+    couplings = wire_couplings(netlist)
+    if clamp["clamp_current_a"] <= 0:
+        raise CharacterisationError(f"{folder / 'clamp'}: the clamped cell carries {clamp['clamp_current_a']:g} A")
+    mean = sum(trips) / len(trips)
+    sigma = math.sqrt(sum((trip - mean) ** 2 for trip in trips) / (len(trips) - 1)) if len(trips) > 1 else 0.0
+    return {"vdd": vdd, "cell_on_a": cell["i_on_a"], "cell_on_low_a": cell["i_on_low_a"], "cell_off_a": cell["i_off_a"],
+            "clamp_ohm": clamp["clamp_drop_v"] / clamp["clamp_current_a"], "release_step_v": release,
+            "line_f": [lines[str(n)] for n in range(16)], "replica_f": lines["replica"],
+            "replica_alone_f": lines["replica_alone"], "mux_ohm": switch["mux_ohm"], "pass_ohm": switch["pass_ohm"],
+            "coupling_f": {f"{a},{b}": value for (a, b), value in sorted(couplings.items())},
+            "wordline_s": wordline, "sense_after_s": sense_after, "pulse_charge_c": charge,
+            "trip_mean_v": mean / 1000, "trip_sigma_v": sigma / 1000, "trip_samples_mv": trips,
+            "reference_v": REFERENCE_DROP, "calibration_v": CALIBRATION_DROP}
+
+
+def corner_header(corner, kit=None):
+    """Header lines for a corner of the limits file, for runs outside a signoff bench (the logic bench's tables)."""
+    kit = Path(kit or os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    process = corner["process"]
+    sections = {"cornerMOSlv.lib": f"mos_{process}", "cornerMOShv.lib": f"mos_{process}",
+                "cornerRES.lib": f"res_{corner.get('res', 'typ')}", "cornerCAP.lib": f"cap_{corner.get('cap', 'typ')}",
+                "cornerHBT.lib": f"hbt_{corner.get('hbt', 'typ')}", "cornerDIO.lib": "dio_tt"}
+    lines = [f"* {corner['name']}"] + [f".lib {kit}/{name} {section}" for name, section in sections.items()]
+    lines += [".option seed=1 method=gear reltol=1e-3 xtrtol=7 klu", f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def corners(limits=ROOT / "signoff" / "rom256.limits.toml"):
+    with open(limits, "rb") as stream:
+        return tomllib.load(stream)["corner"]

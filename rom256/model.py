@@ -1,0 +1,288 @@
+"""Read model of ROM256: bitline swing, crosstalk, release step, leakage and sense offset, from block
+parameters measured at one corner. Every voltage is in volts, every capacitance in farads."""
+
+import math
+from dataclasses import dataclass, field
+
+from .image import COLUMNS, ROWS, cell_bits
+
+CODES = 32
+DRAINS_PER_ZERO = 8       # rom_blload repeats each 0-cell of the 16-row array seven times
+OFFSET_SIGMAS = 3         # the read decision takes the sense offset at its mean plus 3 sigma
+PATTERNS = {  # name: (aggressor zeros, victim zeros), scaled from the DVG paper's Table II
+    "CP0": (0, 0), "CP1": (16, 0), "CP2": (16, 8), "CP3": (16, 15), "CP4": (8, 0),
+    "CP5": (8, 8), "CP6": (8, 15), "CP7": (1, 0), "CP8": (1, 8), "CP9": (1, 15),
+}
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass
+class Parameters:
+    vdd: float
+    cell_on_a: float                 # cell current with its bitline at VDD
+    cell_on_low_a: float             # and 0.3 V below
+    cell_off_a: float                # one off cell at VDD
+    clamp_ohm: float                 # rom_prechg holding a line against its own cell
+    release_step_v: dict             # even line: level above VDD at the wordline's rise, load image, select 0
+    line_f: list                     # each bitline in a read of select 0, load image (column c holds c zeros)
+    replica_f: float                 # replica line with its pass gate on and data line DLR
+    replica_alone_f: float           # and with the pass gate off
+    mux_ohm: float                   # rom_colmux path, bitline to data line
+    pass_ohm: float                  # replica pass gate (a rom_refline), BLR to DLR
+    coupling_f: dict                 # "a,b": bitline-to-bitline capacitance of rom_wires
+    wordline_s: list                 # wordline width at half VDD for each trim code
+    pulse_charge_c: list             # charge a cell draws in one pulse, drain 0.15 V below VDD
+    sense_after_s: list              # wordline fall to sense enable
+    trip_mean_v: float               # rom_sa input difference (data minus reference) where OUT turns to 1
+    trip_sigma_v: float
+    reference_v: float = 0.1         # VREF below VDD
+    calibration_v: float = 0.245     # VCAL below VDD
+    trip_samples_mv: list = field(default_factory=list)
+
+    def __post_init__(self):
+        positive = {"vdd": self.vdd, "cell_on_a": self.cell_on_a, "cell_on_low_a": self.cell_on_low_a,
+                    "clamp_ohm": self.clamp_ohm, "replica_f": self.replica_f, "replica_alone_f": self.replica_alone_f,
+                    "mux_ohm": self.mux_ohm, "pass_ohm": self.pass_ohm,
+                    "reference_v": self.reference_v, "calibration_v": self.calibration_v}
+        positive.update({f"line_f[{n}]": value for n, value in enumerate(self.line_f)})
+        positive.update({f"wordline_s[{n}]": value for n, value in enumerate(self.wordline_s)})
+        positive.update({f"sense_after_s[{n}]": value for n, value in enumerate(self.sense_after_s)})
+        positive.update({f"pulse_charge_c[{n}]": value for n, value in enumerate(self.pulse_charge_c)})
+        self.release_step_v = {int(line): value for line, value in self.release_step_v.items()}
+        for name, value in positive.items():
+            check(name, value, above=0.0)
+        check("cell_off_a", self.cell_off_a, above=0.0, equal=True)
+        check("trip_sigma_v", self.trip_sigma_v, above=0.0, equal=True)
+        check("trip_mean_v", self.trip_mean_v)
+
+        for pair, value in self.coupling_f.items():
+            check(f"coupling_f[{pair}]", value, above=0.0, equal=True)
+        for line, value in self.release_step_v.items():
+            check(f"release_step_v[{line}]", value)
+        if len(self.line_f) != COLUMNS:
+            raise ModelError(f"line_f holds {len(self.line_f)} lines, {COLUMNS} expected")
+        for name in ("wordline_s", "sense_after_s", "pulse_charge_c"):
+            if len(getattr(self, name)) != CODES:
+                raise ModelError(f"{name} holds {len(getattr(self, name))} codes, {CODES} expected")
+        if self.replica_alone_f >= self.replica_f:
+            raise ModelError(f"replica_alone_f {self.replica_alone_f:g} F is not below replica_f {self.replica_f:g} F")
+        if self.cell_off_a >= self.cell_on_a:
+            raise ModelError(f"cell_off_a {self.cell_off_a:g} A is not below cell_on_a {self.cell_on_a:g} A")
+
+
+def check(name, value, above=None, equal=False):
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"parameter {name} is {value!r}, not a finite number")
+    if above is not None and (value < above or (value == above and not equal)):
+        raise ModelError(f"parameter {name} = {value:g} is outside its physical range (must be {'at least' if equal else 'above'} {above:g})")
+
+
+# capacitance
+
+def line_fit(p):
+    """Bitline capacitance against 0-cells, from the unselected even lines of the load run (c = c0 + z cz),
+    and the data line that a selected line adds."""
+    points = [(column, p.line_f[column]) for column in (2, 6, 10, 14)]
+    mean_z = sum(z for z, _ in points) / len(points)
+    mean_c = sum(c for _, c in points) / len(points)
+    slope = sum((z - mean_z) * (c - mean_c) for z, c in points) / sum((z - mean_z) ** 2 for z, _ in points)
+    base = mean_c - slope * mean_z
+    data = sum(p.line_f[column] - (base + slope * column) for column in (4, 8, 12)) / 3
+    if slope <= 0 or base <= 0 or data <= 0:
+        raise ModelError(f"the load run gives no physical fit (c0 {base:g} F, per zero {slope:g} F, data line {data:g} F)")
+    return base, slope, data
+
+
+def coupling(p, a, b):
+    a, b = sorted((a, b))
+    return p.coupling_f.get(f"{a},{b}", 0.0)
+
+
+# bitline terms
+
+def swing(p, capacitance, code):
+    """Own discharge of a floating line through its conducting cell, I_cell T_WL / C_BL (DVG paper,
+    eq. 1), with I_cell T_WL taken as the charge that a cell draws in one pulse of that code."""
+    return p.pulse_charge_c[code] / capacitance
+
+
+def clamp_drop(p):
+    """A clamped line whose own cell conducts sits I_cell R_clamp below VDD."""
+    return p.cell_on_a * p.clamp_ohm
+
+
+def leakage_drop(p, off_cells, capacitance, code):
+    """Off cells on the line discharge it from the wordline's rise to sense enable."""
+    return off_cells * p.cell_off_a * (p.wordline_s[code] + p.sense_after_s[code]) / capacitance
+
+
+def data_fall(p, drop, total, data, ohm, code):
+    """Fall of a data line that its bitline pulls through the select switch. At the slope
+    S = drop / T_WL the data line trails by R C_DL S, settling with tau = R C_BL C_DL / (C_BL + C_DL).
+    The select opens as the cell current dies in the wordline's falling edge, so the data line keeps
+    that lag."""
+    width = p.wordline_s[code]
+    tau = ohm * (total - data) * data / total
+    return drop - ohm * data * drop / width * (1 - math.exp(-width / tau))
+
+
+def release_step(p, selected):
+    """Level above VDD when the clamp has released: the mean of the matching lines of the release run
+    (selected lines carry their data line and its precharge, unselected ones float alone)."""
+    lines = [line for line in p.release_step_v if (line % 4 == 0) == selected]
+    if not lines:
+        raise ModelError(f"the release run has no {'selected' if selected else 'unselected'} line")
+    return sum(p.release_step_v[line] for line in lines) / len(lines)
+
+
+def coupled_drops(own, clamped, capacitance, couplings):
+    """Drop of every line below its released level. Floating lines follow their own discharge plus
+    each neighbour's drop through Cc / C_BL (DVG paper, eq. 2, with the chain effect of eq. 1);
+    clamped lines are held at their own drop. Solved by Gauss-Seidel sweeps over the row."""
+    drops = list(own)
+    for _ in range(200):
+        change = 0.0
+        for line in range(len(own)):
+            if clamped[line]:
+                continue
+            value = own[line] + sum(couplings[line, other] / capacitance[line] * drops[other]
+                                    for other in range(len(own)) if (line, other) in couplings)
+            change = max(change, abs(value - drops[line]))
+            drops[line] = value
+        if change < 1e-9:
+            return drops
+    raise ModelError("the crosstalk sweep did not settle in 200 passes")
+
+
+# reads
+
+def read(p, bits, row, select, code, scheme="dvg2"):
+    """Sense-amplifier input difference (data line minus reference line) of each selected line of a
+    read. DVG2 releases only the selected parity and clamps the other; a conventional ROM releases
+    every line."""
+    base, per_zero, data = line_fit(p)
+    zeros = [sum(1 - bits[r][column] for r in range(ROWS)) for column in range(COLUMNS)]
+    selected = [column % 4 == select for column in range(COLUMNS)]
+    if scheme == "dvg2":
+        clamped = [column % 2 != select % 2 for column in range(COLUMNS)]
+    elif scheme == "conventional":
+        clamped = [False] * COLUMNS
+    else:
+        raise ModelError(f"no scheme {scheme}")
+    capacitance = [base + zeros[column] * per_zero + (data if selected[column] else 0.0) for column in range(COLUMNS)]
+    conducting = [bits[row][column] == 0 for column in range(COLUMNS)]
+    own = [(clamp_drop(p) if clamped[c] else swing(p, capacitance[c], code)) if conducting[c] else 0.0
+           for c in range(COLUMNS)]
+    couplings = {}
+    for a in range(COLUMNS):
+        for b in range(COLUMNS):
+            if a != b and coupling(p, a, b) > 0:
+                couplings[a, b] = coupling(p, a, b)
+    drops = coupled_drops(own, clamped, capacitance, couplings)
+    result = {}
+    for bit in range(4):
+        column = 4 * bit + select
+        off = DRAINS_PER_ZERO * zeros[column] - (1 if conducting[column] else 0)
+        fall = drops[column] + leakage_drop(p, off, capacitance[column], code)
+        level = release_step(p, True) - data_fall(p, fall, capacitance[column], data, p.mux_ohm, code)
+        result[bit] = {"column": column, "stored": bits[row][column], "difference": level + p.reference_v}
+    return result
+
+
+def decided_wrong(p, difference, stored):
+    """The read decision with the sense offset at its mean and OFFSET_SIGMAS sigma against the stored value."""
+    if stored:
+        return difference <= p.trip_mean_v + OFFSET_SIGMAS * p.trip_sigma_v
+    return difference >= p.trip_mean_v - OFFSET_SIGMAS * p.trip_sigma_v
+
+
+def margins(p, bits, row, select, code, scheme="dvg2"):
+    """Worst read-1 and read-0 margins of one read, sense offset excluded, and its wrong bits."""
+    ones, zeros, wrong = [], [], 0
+    for found in read(p, bits, row, select, code, scheme).values():
+        (ones if found["stored"] else zeros).append(found["difference"] if found["stored"] else -found["difference"])
+        wrong += decided_wrong(p, found["difference"], found["stored"])
+    return (min(ones) if ones else None), (min(zeros) if zeros else None), wrong
+
+
+# calibration
+
+def replica_swing(p, code):
+    """Replica line fall from its released level to sense enable: its own discharge and the leakage
+    of its 127 off cells."""
+    capacitance = p.replica_f
+    return swing(p, capacitance, code) + leakage_drop(p, DRAINS_PER_ZERO * ROWS - 1, capacitance, code)
+
+
+def comparator(p, code):
+    """CAL_CMP of a calibration read at code: 1 when the replica data line ends below the VCAL line by
+    more than the amplifier's mean trip point."""
+    fall = data_fall(p, replica_swing(p, code), p.replica_f, p.replica_f - p.replica_alone_f, p.pass_ohm, code)
+    difference = release_step(p, True) - fall + p.calibration_v
+    return int(difference < p.trip_mean_v)
+
+
+def search(p):
+    """rom_cal's search: MSB first, each trial bit cleared when CAL_CMP is 1."""
+    code = 0
+    for bit in reversed(range(5)):
+        trial = code | 1 << bit
+        code = trial if not comparator(p, trial) else code
+    return code
+
+
+def swing_table(p):
+    return [(code, replica_swing(p, code), comparator(p, code)) for code in range(CODES)]
+
+
+# crosstalk patterns over the whole array
+
+def victim_column(zeros, rows=ROWS):
+    """Victim 0-cells on the first rows, so it reads 1 on the rest."""
+    return [0 if row < zeros else 1 for row in range(rows)]
+
+
+def aggressor_column(zeros, victim, rows=ROWS):
+    """Aggressor 0-cells first on the rows where the victim reads 1, then on the others."""
+    order = [row for row in range(rows) if victim[row]] + [row for row in range(rows) if not victim[row]]
+    chosen = set(order[:zeros])
+    return [0 if row in chosen else 1 for row in range(rows)]
+
+
+def pattern_bits(name, parity):
+    """One CP pattern over the whole array: victims on every fourth column (2, 6, 10, 14 for the even
+    parity, 3, 7, 11, 15 for the odd), aggressors on all the others."""
+    aggressors, victims = PATTERNS[name]
+    first = 2 if parity == "even" else 3
+    victim = victim_column(victims)
+    aggressor = aggressor_column(aggressors, victim)
+    columns = [victim if column % 4 == first else aggressor for column in range(COLUMNS)]
+    return [[columns[column][row] for column in range(COLUMNS)] for row in range(ROWS)]
+
+
+def judge_patterns(p, code, scheme="dvg2"):
+    """Every read (16 rows, 4 selects) of every pattern in both parities: wrong words and the worst
+    read-1 margin of each pattern."""
+    found = {}
+    for name in PATTERNS:
+        wrong_words, worst = 0, math.inf
+        for parity in ("even", "odd"):
+            bits = pattern_bits(name, parity)
+            for row in range(ROWS):
+                for select in range(4):
+                    one, _, wrong = margins(p, bits, row, select, code, scheme)
+                    wrong_words += wrong > 0
+                    if one is not None:
+                        worst = min(worst, one)
+        found[name] = {"wrong_words": wrong_words, "read1_v": worst}
+    return found
+
+
+def image_margins(p, words, row, select, code):
+    one, zero, wrong = margins(p, cell_bits(words), row, select, code)
+    if one is None or zero is None:
+        raise ModelError(f"the read of row {row}, select {select} does not hold both a 1 and a 0")
+    return one, zero, wrong

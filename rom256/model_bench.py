@@ -1,0 +1,104 @@
+"""Command bench model: block runs at the corner, the model's calibration and whole-array crosstalk
+judgement, and one macro read of the margin image for comparison."""
+
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import drift
+from .characterise import CharacterisationError, characterise, corner_header, corners
+from .image import read_image
+from .measure import MeasureError
+from .model import (PATTERNS, ModelError, Parameters, image_margins, judge_patterns, replica_swing, search,
+                    swing_table)
+from .patterns import margin_image
+from .simulate import ROOT, SimulationError
+from .waves import WaveError
+
+FAILURES = (KeyError, OSError, ValueError, CharacterisationError, SimulationError, MeasureError, ModelError, WaveError)
+
+
+def parameters(folder, header_file, netlist, vdd, copies):
+    found = characterise(folder, header_file, netlist, vdd, copies=copies)
+    (folder / "parameters.json").write_text(json.dumps(found, indent=1) + "\n")
+    return Parameters(**found)
+
+
+def write_table(path, p):
+    lines = ["code,swing_mv,cal_cmp"] + [f"{code},{swing * 1e3:.3f},{compare}" for code, swing, compare in swing_table(p)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_swing_tables(folder):
+    """The replica swing against trim code that the model gives at each corner of the limits file, one
+    CSV a corner (code, swing_mv, cal_cmp), for the logic bench. The block runs take the nominal sense
+    amplifier (one copy), since the table needs only its mean trip point."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    def one(corner):
+        place = folder / corner["name"]
+        place.mkdir(parents=True, exist_ok=True)
+        header = place / "header.spice"
+        header.write_text(corner_header(corner))
+        p = parameters(place, header, netlist, corner["vdd"], copies=1)
+        return corner["name"], write_table(folder / f"{corner['name']}.csv", p)
+
+    with ThreadPoolExecutor(3) as pool:
+        return dict(pool.map(one, corners()))
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        header_file, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        p = parameters(folder / "blocks", header_file, netlist, vdd, copies=10)
+
+        # calibration the model predicts
+        code = search(p)
+        write_table(folder / "swing.csv", p)
+
+        # whole array, DVG2 and conventional
+        dvg2 = judge_patterns(p, code, "dvg2")
+        conventional = judge_patterns(p, code, "conventional")
+
+        # margin image: model and one macro read at the model's code
+        words = read_image(drift.IMAGE)
+        _, (row, select) = margin_image()
+        model_one, model_zero, model_wrong = image_margins(p, words, row, select, code)
+        header = [f".include {header_file}", f".include {netlist}"]
+        found, cpu = drift.read(folder / "macro_read", header, None, words, code, vdd=vdd)
+    except FAILURES as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"model at {os.environ.get('SIGNOFF_CORNER', 'this corner')}: cell {p.cell_on_a * 1e6:.2f} uA on, "
+          f"{p.cell_off_a * 1e12:.3g} pA off, clamp {p.clamp_ohm:.0f} ohm, replica line {p.replica_f * 1e15:.1f} fF, "
+          f"sense trip {p.trip_mean_v * 1e3:.2f} mV mean, {p.trip_sigma_v * 1e3:.2f} mV sigma")
+    print(f"model calibration: code {code}, replica swing {replica_swing(p, code) * 1e3:.1f} mV")
+    print("pattern  aggressor zeros  victim zeros  DVG2 wrong words  DVG2 worst read-1 mV  "
+          "conventional wrong words  conventional worst read-1 mV")
+    for name, (aggressors, victims) in PATTERNS.items():
+        print(f"{name:7s}  {aggressors:15d}  {victims:12d}  {dvg2[name]['wrong_words']:16d}  "
+              f"{dvg2[name]['read1_v'] * 1e3:20.1f}  {conventional[name]['wrong_words']:24d}  "
+              f"{conventional[name]['read1_v'] * 1e3:28.1f}")
+    print(f"margin image, model: read-1 {model_one * 1e3:.1f} mV, read-0 {model_zero * 1e3:.1f} mV, wrong bits {model_wrong}")
+    print(f"margin image, transistors at code {code}: read-1 {found['read1_mv']:.1f} mV, read-0 {found['read0_mv']:.1f} mV, "
+          f"wrong words {found['errors']}, CPU {cpu:.0f} s")
+    print(f"xt_errors = {sum(found['wrong_words'] for found in dvg2.values())}")
+    print(f"patterns = {len(dvg2)}")
+    print(f"conventional_patterns_failed = {sum(found['wrong_words'] > 0 for found in conventional.values())}")
+    print(f"land_code = {code}")
+    print(f"model_read1_mv = {model_one * 1e3:.6g}")
+    print(f"transistor_read1_mv = {found['read1_mv']:.6g}")
+    print(f"agreement_mv = {abs(model_one * 1e3 - found['read1_mv']):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

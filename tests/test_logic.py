@@ -1,0 +1,116 @@
+import subprocess
+import sys
+import types
+
+import pytest
+
+from rom256 import logic
+from rom256.logic import LogicError
+
+
+def write_table(path, cmps, header="code,swing_mv,cal_cmp"):
+    rows = [header] + [f"{code},{180 + 9.5 * code:.2f},{cmp}" for code, cmp in enumerate(cmps)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def fake_model(monkeypatch, tables):
+    """Stand in for rom256.model_bench with a table writer; tables maps a corner to its cal_cmp list or file text."""
+    def write_swing_tables(folder):
+        written = {}
+        for corner, content in tables.items():
+            path = folder / f"{corner}.csv"
+            if isinstance(content, str):
+                path.write_text(content)
+            else:
+                write_table(path, content)
+            written[corner] = path
+        return written
+
+    model = types.ModuleType("rom256.model_bench")
+    model.write_swing_tables = write_swing_tables
+    monkeypatch.setitem(sys.modules, "rom256.model_bench", model)
+
+
+@pytest.fixture
+def run_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bench")
+    return logic.compile_bench(logic.BENCH, folder), folder
+
+
+def test_monotonic_table_lands_below_first_compare(bench):
+    compiled, folder = bench
+    table = write_table(folder / "target_17.csv", [0] * 18 + [1] * 14)
+    failures, notes = logic.run_table(compiled, "target_17", table, folder)
+    assert failures == 0
+    assert any("first search: code 17, RANGE 0" in line for line in notes)
+    assert any("mid-search reset: code 17, RANGE 0" in line for line in notes)
+
+
+def test_saturating_tables_give_range(run_folder, monkeypatch, capsys):
+    fake_model(monkeypatch, {"tt": [0] * 18 + [1] * 14})
+    assert logic.main() == 0
+    out = capsys.readouterr().out
+    assert "tt_every_cmp_1: first search: code 0, RANGE 1" in out
+    assert "tt_every_cmp_0: first search: code 31, RANGE 1" in out
+    assert out.rstrip().splitlines()[-2:] == ["failures = 0", "reset_unknowns = 0"]
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("code,swing,cal_cmp\n" + "".join(f"{code},300,0\n" for code in range(32)), "first line"),
+    ("code,swing_mv,cal_cmp\n" + "".join(f"{code},300,0\n" for code in range(31)), "31 rows"),
+    ("code,swing_mv,cal_cmp\n" + "".join(f"{code},{'high' if code == 9 else 300},0\n" for code in range(32)),
+     "9,high,0"),
+], ids=["header", "31_rows", "not_a_number"])
+def test_garbled_table_fails(run_folder, monkeypatch, capsys, text, reason):
+    fake_model(monkeypatch, {"tt": [0] * 18 + [1] * 14, "garbled": text})
+    assert logic.main() == 1
+    captured = capsys.readouterr()
+    assert "vvp failed" in captured.err and reason in captured.err
+    assert "failures =" not in captured.out
+
+
+def test_compile_error_fails(run_folder, monkeypatch, capsys):
+    broken = run_folder / "rom_cal.sv"
+    broken.write_text("module rom_cal (input logic CLK;\nendmodule\n")
+    monkeypatch.setattr(logic, "SOURCE", broken)
+    fake_model(monkeypatch, {"tt": [0] * 18 + [1] * 14})
+    assert logic.main() == 1
+    assert "iverilog failed" in capsys.readouterr().err
+
+
+def test_missing_model_fails(run_folder, monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "rom256.model_bench", None)
+    assert logic.main() == 1
+    assert "no swing tables" in capsys.readouterr().err
+
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert logic.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_figure_parse():
+    assert logic.figure("first search: code 3\nfailures = 2\n", "failures") == 2
+    with pytest.raises(LogicError, match="found 0"):
+        logic.figure("first search: code 3\n", "failures")
+    with pytest.raises(LogicError, match="found 2"):
+        logic.figure("failures = 0\nfailures = 0\n", "failures")
+    with pytest.raises(LogicError, match="cannot read"):
+        logic.figure("failures = x\n", "failures")
+
+
+def test_time_limit_gives_no_figure(tmp_path):
+    compiled = tmp_path / "short_limit.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "rom_cal_tb", "-P", "rom_cal_tb.LIMIT_NS=300", "-o", str(compiled),
+                    str(logic.SOURCE), str(logic.BENCH)], check=True)
+    table = write_table(tmp_path / "target_17.csv", [0] * 18 + [1] * 14)
+    with pytest.raises(LogicError, match="time limit"):
+        logic.run_table(compiled, "short_limit", table, tmp_path)

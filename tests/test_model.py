@@ -1,0 +1,146 @@
+import math
+
+import pytest
+
+from rom256 import characterise, model
+from rom256.characterise import CharacterisationError
+from rom256.model import ModelError, Parameters
+
+
+def parameters(**changes):
+    values = dict(
+        vdd=1.2, cell_on_a=50e-6, cell_on_low_a=48e-6, cell_off_a=20e-12, clamp_ohm=200.0,
+        release_step_v={0: 0.012, 4: 0.012, 8: 0.012, 12: 0.012, 2: 0.025, 6: 0.025, 10: 0.025, 14: 0.025},
+        line_f=[(37 + column + (22 if column % 4 == 0 else 0)) * 1e-15 for column in range(16)],
+        replica_f=80e-15, replica_alone_f=58e-15, mux_ohm=5000.0, pass_ohm=5000.0,
+        coupling_f={f"{n},{n + 1}": 4.5e-15 for n in range(15)},
+        wordline_s=[(0.4 + 0.0125 * code) * 1e-9 for code in range(32)],
+        pulse_charge_c=[(18 + 0.5 * code) * 1e-15 for code in range(32)],
+        sense_after_s=[0.15e-9] * 32, trip_mean_v=0.002, trip_sigma_v=0.004)
+    values.update(changes)
+    return Parameters(**values)
+
+
+def test_swing_is_charge_over_capacitance():
+    p = parameters()
+    assert model.swing(p, 60e-15, 4) == pytest.approx(20e-15 / 60e-15)
+    assert model.swing(p, 30e-15, 4) == pytest.approx(2 * model.swing(p, 60e-15, 4))
+
+
+def test_line_fit_recovers_the_load_run():
+    base, per_zero, data = model.line_fit(parameters())
+    assert base == pytest.approx(37e-15)
+    assert per_zero == pytest.approx(1e-15)
+    assert data == pytest.approx(22e-15)
+
+
+def test_coupling_follows_equation_two():
+    # a floating victim between two clamped neighbours that each sit 10 mV low
+    own = [0.010, 0.0, 0.010]
+    drops = model.coupled_drops(own, [True, False, True], [50e-15] * 3, {(1, 0): 5e-15, (1, 2): 5e-15})
+    assert drops[1] == pytest.approx(2 * 0.010 * 5 / 50)
+    assert drops[0] == 0.010
+
+
+def test_chain_effect_raises_the_victim_drop():
+    capacitance = [50e-15] * 3
+    couplings = {(0, 1): 5e-15, (1, 0): 5e-15, (1, 2): 5e-15, (2, 1): 5e-15}
+    alone = model.coupled_drops([0.3, 0.0, 0.0], [False, False, True], capacitance, couplings)[1]
+    chained = model.coupled_drops([0.3, 0.0, 0.0], [False, False, False], capacitance, couplings)[1]
+    assert alone == pytest.approx(0.3 * 0.1 / (1 - 0.1 * 0.1))
+    assert chained > alone
+
+
+def test_read1_margin_of_a_quiet_line():
+    p = parameters(cell_off_a=0.0)
+    bits = [[1] * 16 for _ in range(16)]
+    found = model.read(p, bits, 3, 2, 10)
+    assert found[1]["difference"] == pytest.approx(0.1 + 0.012)
+
+
+def test_read0_falls_by_swing_less_lag():
+    p = parameters(cell_off_a=0.0, coupling_f={})
+    bits = [[1] * 16 for _ in range(16)]
+    bits[3][6] = 0
+    found = model.read(p, bits, 3, 2, 10)
+    capacitance = 37e-15 + 1e-15 + 22e-15
+    drop = p.pulse_charge_c[10] / capacitance
+    width = p.wordline_s[10]
+    tau = 5000 * (capacitance - 22e-15) * 22e-15 / capacitance
+    lag = 5000 * 22e-15 * drop / width * (1 - math.exp(-width / tau))
+    assert found[1]["difference"] == pytest.approx(0.1 + 0.012 - drop + lag)
+    assert found[1]["difference"] < -0.05
+
+
+def test_clamps_rescue_a_light_victim():
+    p = parameters()
+    bits = model.pattern_bits("CP7", "even")
+    dvg2 = model.margins(p, bits, 0, 2, 20, "dvg2")[0]
+    conventional = model.margins(p, bits, 0, 2, 20, "conventional")[0]
+    assert conventional < dvg2 - 0.02
+
+
+def test_patterns_hold_their_zero_counts():
+    for name, (aggressors, victims) in model.PATTERNS.items():
+        bits = model.pattern_bits(name, "odd")
+        zeros = [sum(1 - bits[row][column] for row in range(16)) for column in range(16)]
+        assert zeros[7] == victims, name
+        assert zeros[5] == aggressors and zeros[8] == aggressors, name
+
+
+def test_search_lands_on_the_last_code_under_the_reference():
+    p = parameters()
+    table = model.swing_table(p)
+    assert [compare for _, _, compare in table] == sorted(compare for _, _, compare in table)
+    code = model.search(p)
+    assert table[code][2] == 0
+    assert code == 31 or table[code + 1][2] == 1
+
+
+def test_worst_offset_turns_a_thin_read_wrong():
+    p = parameters(trip_mean_v=0.002, trip_sigma_v=0.004)
+    assert model.decided_wrong(p, 0.013, 1)
+    assert not model.decided_wrong(p, 0.015, 1)
+    assert model.decided_wrong(p, -0.009, 0)
+    assert not model.decided_wrong(p, -0.011, 0)
+
+
+@pytest.mark.parametrize("name, value", [("cell_on_a", -1e-6), ("replica_f", 0.0), ("clamp_ohm", float("nan")),
+                                         ("cell_off_a", -1e-12), ("trip_sigma_v", -0.001)])
+def test_parameter_outside_its_range_stops_the_model(name, value):
+    with pytest.raises(ModelError, match=name):
+        parameters(**{name: value})
+
+
+def test_short_code_list_stops_the_model():
+    with pytest.raises(ModelError, match="wordline_s"):
+        parameters(wordline_s=[1e-9] * 31)
+
+
+def test_garbled_block_result_stops_the_model():
+    with pytest.raises(CharacterisationError, match="i_off_a"):
+        characterise.figures("i_on_a = 5e-05\ni_on_low_a = 4.8e-05\n", ["i_on_a", "i_on_low_a", "i_off_a"], "cell")
+    with pytest.raises(CharacterisationError, match="not a number"):
+        characterise.figures("i_on_a = nonsense\n", ["i_on_a"], "cell")
+    with pytest.raises(CharacterisationError, match="31 trim codes"):
+        characterise.parse_pulse("".join(f"code {k} wordline_s 4e-10 sense_after_s 1e-10 rise_s 1e-9 charge_c 2e-14\n"
+                                         for k in range(31)), "pulse")
+
+
+def test_sense_trip_is_taken_midway():
+    deltas = [-5.0, -2.5, 0.0, 2.5, 5.0]
+    log = "vdd_v = 1.2\n" + "".join(f"copy 0 read {read} level {1.2 if read >= 4 else 0.0}\n" for read in range(1, 6))
+    assert characterise.parse_sense(log, deltas, 1, "sense") == [1.25]
+    with pytest.raises(CharacterisationError, match="copy 0"):
+        characterise.parse_sense("vdd_v = 1.2\n" + "".join(f"copy 0 read {read} level 0\n" for read in range(1, 6)),
+                                 deltas, 1, "sense")
+
+
+def test_wire_couplings_are_read_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt rom_wires BL0 BL1 BL2 VDD VSS\nXG BL0 VSS cparasitic c=20f\n"
+                       "XC1 BL1 BL0 cparasitic c=4.5f\nXC2 BL1 BL2 cparasitic c=0.0045p\n.ends\n")
+    assert characterise.wire_couplings(netlist) == {(0, 1): pytest.approx(4.5e-15), (1, 2): pytest.approx(4.5e-15)}
+    netlist.write_text(".subckt other A B\n.ends\n")
+    with pytest.raises(CharacterisationError, match="no rom_wires"):
+        characterise.wire_couplings(netlist)
