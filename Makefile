@@ -4,7 +4,7 @@ BENCHES := function droop margin calibration power reset_read xt_a xt_b
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard rom256/*.py) $(wildcard tests/cases/*.hex)
 
-.PHONY: all netlists cases read test unit signoff clean layout plot wires crossings
+.PHONY: all netlists cases read test unit signoff clean layout plot wires crossings datasheet-plots
 
 all: build/rom_cal.vvp netlists
 
@@ -76,3 +76,8 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# Datasheet plots from the last `make signoff` run; the PNGs are committed with doc/plots.py.
+datasheet-plots:
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plots.py build/signoff/rom256 build doc --tables build/signoff/rom256/spec/model

@@ -982,3 +982,74 @@ derives, so the well taps are drawn by hand. Standard cells must sit on the 0.48
 share rails, via centres on a 10 nm grid, and an isolated cut landing needs the least metal area.
 Magic's extraction of the edge row gives no coupling between second neighbours (Cc2 is zero), so
 rom_wires carries none.
+
+Read model against the transistors
+----------------------------------
+
+The model (rom256/model.py) takes every parameter from block runs at the corner
+(rom256/characterise.py). Four of its first terms were wrong against one macro read of the margin
+image at tt, and each was mended from a block run rather than by a fitted constant.
+
+The release step was first taken as the charge that a clamp injects into a line held at VDD, over
+the line's capacitance. The held line took 4.9 fC, which gives about 120 mV on a 40 fF line,
+against 12 to 14 mV in the macro. A floating line lets most of the channel charge flow back through
+the still-conducting clamp, and two floating lines of 34 and 45 fF on the estimated clamp wires
+both stepped 25.4 mV, so the step does not scale as a charge over a capacitance. The release run now
+drives the drawn core with rom_ctrl, rom_rowdec and rom_pulsegen at a tied code and reads every even
+line when row 15's wordline rises, with no cell conducting. At tt the selected lines, which carry a
+data line, step 9.6 to 13.9 mV and the unselected floating ones 26.4 to 28.5 mV, and the model takes
+the mean of each group.
+
+The swing was first I_cell T_WL / C_BL with I_cell the mean of the on current at the top and bottom
+of the swing and T_WL the wordline's width at half VDD. That came out about 10% high, because the
+cell draws little current on the wordline's edges. The pulse run now holds one cell's drain 0.15 V
+below VDD and integrates the charge it draws in each code's pulse, and the swing is that charge over
+the line's capacitance. The model's replica swing at code 15, tt, is then 341.7 mV against 325 mV
+in the calibration bench.
+
+With only those terms the model landed the calibration at code 1 at tt, where the transistors land
+at 15. The search compares the replica data line DLR, not BLR, and at tt DLR trails BLR by 63 to
+77 mV at sense enable in the calibration bench, for every code from 0 to 16. The data line follows
+its bitline through the select switch, so at the slope S of the discharge it trails by R C_DL S.
+The switch run measures the mux path and the replica pass gate (4.78 kohm each at tt), and the
+load run gives the data line's capacitance (21.9 fF for a data line, 22.5 fF for DLR). The model
+then lands at code 11 at tt. A first version let the lag decay because the select opens 110 ps
+after the wordline's fall at half VDD. That landed at code 5, so it was dropped, since the cell is
+still conducting in the wordline's falling edge.
+
+The sense run first swept the data line from -20 to +20 mV about the reference. At ff_hot one of
+its ten mismatch copies never turned to 1, so the run stopped. The sweep now has 3 mV steps from
+-24 to +24 mV and wide steps out to 100 mV. A copy that does not flip inside 100 mV still stops the
+model.
+
+What is left (model bench, CI runs of the five corners): the model lands 2 to 6 codes below the
+transistors (tt 11 against 15, ss_cold 20 against 23, ss_hot 17 against 23, ff_hot and fs_hot 6
+against 8), because its data-line lag is 20% to 40% below the transistors' (61 against 75 mV on
+DLR at tt, code 15). Its read-0 margin of the margin image is therefore optimistic (170 against
+125 mV at tt, both at the model's code 11). The read-1 margin, which is the compared figure, agrees
+within 8 mV at every corner.
+
+Clock gate in rom_cal
+---------------------
+
+The first run of rom_cal through the stock flow reported 122.5 uA at the typical library and
+100 MHz, 77% of it the clock pins of the 21 registers and 22% the clock tree. The clock runs on
+after READY, so with the 276.6 uA of the transistor power bench the macro would have drawn about
+399 uA against the specification's 300 uA. Every register now runs on a copy of CLK gated by a
+latch that is open while CLK is low, and the gate closes in the low phase after done rises. The
+flow then reports 21 uA, most of it the latch and the clock tree up to the gate, for 297.6 uA in
+all. A first version kept the reset synchroniser on the free clock and left 35.8 uA. Its enable,
+taken from READY on the falling edge, reached the latch while it was open, so the latch borrowed
+time and the flow reported a setup slack of exactly 0 ns at both corners. The enable is now done,
+launched on the rising edge, and the slow corner's setup slack is 2.9 ns. A power report with the
+gate held closed by case analysis would show the idle current directly, but OpenROAD's report_power
+stopped with a segmentation fault under case analysis on the gate's latch or its load pin.
+
+Planted model fault
+-------------------
+
+The planted model fault draws the column-mux PMOS at l=1.3u where 0.13u was meant. It first made
+the sense run stop, because with the slow switch the data line stays far above its bitline and
+every copy read 1 from -36 to +36 mV. With the wider sweep the sense run gives trip points of -62.5
+to -87.5 mV (mean -77.5 mV) and the switch run 37.3 kohm, and the model at tt counts 588 wrong words
+over the ten patterns (model bench, tt, on a patched copy).

@@ -213,3 +213,73 @@ runs was correct, and every sense-gap and margin row held. Its findings:
        README's block table and VCAL in finding D1.
      - Updated with this review's runs.
      - none (documents)
+
+Review of the model, the logic benches and the clock gate
+---------------------------------------------------------
+
+The read model, the logic testbench and reset test, and the clock gate that rom_cal gained for its
+supply current were given, with the specification and the plan, to a helper that had no part in
+them. It ran both Icarus benches, a differential bench of the gated RTL against the ungated one
+(5 seeds of 400 random RST_N pulses, no output mismatch), four hand-made clock-gate slips, the
+cal_cosim deck through d_cosim, the tt load run in ngspice with two lines driven, and the model's
+functions on the five corners' parameters. It read the flow reports and found no flow fault. Its
+findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 28 28
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - The load run drives every bitline at once, so no coupling capacitor carries current and
+       each line's capacitance lacked its couplings (line 6 at tt: 42.4 fF as run, 53.4 fF with
+       two lines driven). The model divided by C_BL alone where the DVG paper's equations (1) and
+       (2) divide by C_BL + Cc[n-1] + Cc[n], and it read the couplings of rom_wires only, missing
+       the extracted core's own. The conventional-ROM failures came from this error.
+     - Each line's capacitance is the load run's figure plus every coupling of rom_wires and of
+       the extracted rom_core, and the replica line joins the crosstalk solve as a line that falls
+       in every read.
+     - tests/test_model.py (couplings join the capacitance); model bench at every corner.
+   * - M2
+     - The data-line fall took the whole switch lag off the common fall. Charge sharing leaves
+       C_BL / C_total of it on the data line and puts C_DL / C_total on the bitline (tt replica at
+       code 11: DLR 16.7 mV short).
+     - data_fall and bitline_fall in rom256/model.py.
+     - tests/test_model.py (read-0 against the worked answer).
+   * - M3
+     - The comparator used the mean trip point of ten mismatch copies, 4.5 to 6.3 mV above the
+       nominal amplifier that the macro has, and the logic bench's one-copy tables used another
+       mean.
+     - The mean is the nominal amplifier's, from its own run, and the copies give only sigma.
+     - model and logic benches.
+   * - M4
+     - The read-1 agreement came from two errors that cancelled. The model put the reference line
+       at VREF and the data line at its bitline's release step, where the macro read has REF 11 to
+       13 mV above VREF and DL 10 to 20 mV above the model.
+     - The release run reads the quiet data lines and the reference lines when the sense amplifiers fire, and
+       the model carries both shifts, and the VCAL line's for the comparator.
+     - model bench row model_agreement.
+   * - M5
+     - The recorded model figures came from an earlier sense sweep, and model.patterns counted
+       the patterns listed, not those judged.
+     - The five corners rerun in CI, and patterns counts the patterns with a judged read-1.
+     - model bench row xt_patterns_model_count.
+   * - L1
+     - Both logic benches passed a latch open while CLK is high and a gate with no latch. With no
+       latch, TRIM and READY changed at a CLK rise, where rom_pulsegen and rom_ctrl sample them.
+     - Both benches fail on any change of TRIM, READY or RANGE while CLK and RST_N are high.
+     - tests/test_logic.py (each slip on a copy).
+   * - L2
+     - The reset test gave RST_N a falling edge at time 0, which d_cosim never does, and never
+       checked that READY rises again after each release (a gate locked shut passed it).
+     - The reset test runs both starts side by side, samples every output change and edge, and
+       fails unless READY rises once after each release. With no edge the outputs are unknown
+       until the first CLK rise (5 ns), before any read.
+     - logic bench rows logic_bench and logic_reset.
+   * - L3
+     - The planted logic fault no longer applied without fuzz after the clock gate.
+     - Regenerated against the gated RTL.
+     - the fault inverted_cal_cmp in signoff/rom256.toml.

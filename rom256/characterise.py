@@ -15,6 +15,7 @@ MINUTES = 15
 SENSE_COPIES = 10
 LOAD_PROBE_MV = 150
 CODES = 32
+REPLICA = 16             # the replica line's index among the bitlines
 ZEROS_PER_ROW = 8        # one drain in the array and seven in rom_blload for each 0-cell of a column
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I | re.M)
 
@@ -75,12 +76,21 @@ def release_deck(folder):
     ties = "\n".join(f"xtie{bit} TRIM{bit} vdd 0 {'sg13g2_tiehi' if bit == 4 else 'sg13g2_tielo'}" for bit in range(5))
     steps = "\n".join(f'meas tran level{n} find v(bl{n}) at=$&rise\nlet step{n} = level{n} - v(vdd)[0]\necho "line {n} step_v $&step{n}"'
                        for n in range(0, 16, 2))
+    shifts = "\n".join(
+        [f'meas tran dl{k} find v(dl{k}) at=$&sense\nlet shift{k} = dl{k} - level{4 * k}\necho "data {k} shift_v $&shift{k}"'
+         for k in range(4)]
+        + [f'meas tran ref{k} find v(ref{k}) at=$&sense\nlet rshift{k} = ref{k} - v(vref_source)[0]\necho "reference {k} shift_v $&rshift{k}"'
+           for k in range(4)]
+        + ['meas tran refc find v(refc) at=$&sense\nlet cshift = refc - v(vcal_source)[0]\necho "calibration_shift_v = $&cshift"'])
     return f"""\
-* clamp release step of the even lines ahead of the wordline
+* clamp release step of the even lines ahead of the wordline, and the shift of the quiet data and
+* reference lines from there to sense enable, with the references fed through 1 kohm as in the benches
 .include rom_array.sp
 vdd vdd 0 {{vdd}}
-vref VREF 0 {{vdd-{REFERENCE_DROP:g}}}
-vcal VCAL 0 {{vdd-{CALIBRATION_DROP:g}}}
+vrefs vref_source 0 {{vdd-{REFERENCE_DROP:g}}}
+rref vref_source VREF 1k
+vcals vcal_source 0 {{vdd-{CALIBRATION_DROP:g}}}
+rcal vcal_source VCAL 1k
 vclk clks 0 pwl(0 0 1n 0 1.1n {{vdd}} 6n {{vdd}} 6.1n 0)
 xclk CLK clks vdd 0 sg13g2_buf_4
 vhigh AH 0 {{vdd}}
@@ -94,10 +104,13 @@ xwires {bitlines} {wordlines} vdd 0 rom_wires
 xcore {bitlines} {controls} SAE READ_EN VREF VCAL DOUT0 DOUT1 DOUT2 DOUT3 CAL_CMP DL0 DL1 DL2 DL3 DLR REF0 REF1 REF2 REF3 REFC vdd 0 rom_core
 .control
 set num_threads=1
-tran 5p 4n
+tran 5p 5.9n
 let tenth = 0.1*v(vdd)[0]
 meas tran rise when v(wl15)=$&tenth rise=1
+let half = 0.5*v(vdd)[0]
+meas tran sense when v(xcore.saed)=$&half rise=1
 {steps}
+{shifts}
 .endc
 """
 
@@ -377,6 +390,19 @@ def parse_release(text, where):
     return {int(n): float(value) for n, value in steps.items()}
 
 
+def parse_shifts(text, where):
+    """Data line at sense enable less its bitline at the wordline's rise, and reference line at sense
+    enable less its source, for the quiet lines of the release run."""
+    found = {}
+    for kind in ("data", "reference"):
+        values = dict(re.findall(rf"^{kind} (\d) shift_v (\S+)$", text, re.M))
+        if sorted(values) != ["0", "1", "2", "3"]:
+            raise CharacterisationError(f"{where}: no {kind} line shift for every bit")
+        found[kind] = sum(float(value) for value in values.values()) / 4
+    found["calibration"] = figures(text, ["calibration_shift_v"], where)["calibration_shift_v"]
+    return found
+
+
 def parse_load(text, where):
     lines = dict(re.findall(r"^line (\w+) c_f (\S+)$", text, re.M))
     names = [str(n) for n in range(16)] + ["replica", "replica_alone"]
@@ -386,18 +412,26 @@ def parse_load(text, where):
     return {name: float(lines[name]) for name in names}
 
 
+def line_index(name):
+    return REPLICA if name.upper() == "R" else int(name)
+
+
 def wire_couplings(netlist):
-    """Bitline-to-bitline capacitors of rom_wires, read from the netlist: {(a, b): farad} with a < b."""
+    """Bitline-to-bitline capacitors of rom_wires and of the extracted rom_core, read from the
+    netlist: {(a, b): farad} with a < b, the replica line as index REPLICA."""
     text = Path(netlist).read_text()
-    block = re.search(r"^\.subckt rom_wires\b.*?^\.ends", text, re.M | re.S | re.I)
-    if not block:
-        raise CharacterisationError(f"{netlist}: no rom_wires subcircuit")
     pairs = {}
-    for a, b, value in re.findall(r"^x\S+\s+BL(\d+)\s+BL(\d+)\s+cparasitic\s+c=(\S+)", block.group(0), re.M | re.I):
-        a, b = sorted((int(a), int(b)))
-        pairs[a, b] = pairs.get((a, b), 0.0) + spice_number(value)
+    sources = {"rom_wires": r"^x\S+\s+BL(\d+|R)\s+BL(\d+|R)\s+cparasitic\s+c=(\S+)",
+               "rom_core": r"^c\S*\s+BL(\d+|R)\s+BL(\d+|R)\s+(\S+)\s*$"}
+    for cell, pattern in sources.items():
+        block = re.search(rf"^\.subckt {cell}\b.*?^\.ends", text, re.M | re.S | re.I)
+        if not block:
+            raise CharacterisationError(f"{netlist}: no {cell} subcircuit")
+        for a, b, value in re.findall(pattern, block.group(0), re.M | re.I):
+            a, b = sorted((line_index(a), line_index(b)))
+            pairs[a, b] = pairs.get((a, b), 0.0) + spice_number(value)
     if not pairs:
-        raise CharacterisationError(f"{netlist}: rom_wires holds no bitline coupling")
+        raise CharacterisationError(f"{netlist}: no bitline coupling in rom_wires or rom_core")
     return pairs
 
 
@@ -425,8 +459,8 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3)
     folder.mkdir(parents=True, exist_ok=True)
     header = [f".include {header_file}", f".include {netlist}"]
     (folder / "mismatch.spice").write_text(mismatch_header(header_file))
-    sense_header = [".include ../mismatch.spice", f".include {netlist}"] if copies > 1 else header
-    sense_body, deltas = sense_deck(copies)
+    nominal_body, deltas = sense_deck(1)
+    mismatch_body, _ = sense_deck(copies)
     (folder / "load").mkdir(parents=True, exist_ok=True)
     (folder / "release").mkdir(parents=True, exist_ok=True)
     runs = {
@@ -436,8 +470,11 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3)
         "load": ("ROM256 model: bitline capacitance", load_deck(folder / "load", vdd), header),
         "pulse": ("ROM256 model: wordline pulse per trim code", pulse_deck(), header),
         "switch": ("ROM256 model: select switch resistance", SWITCH, header),
-        "sense": ("ROM256 model: sense amplifier trip point", sense_body, sense_header),
+        "sense": ("ROM256 model: sense amplifier trip point", nominal_body, header),
     }
+    if copies > 1:
+        runs["sense_mismatch"] = ("ROM256 model: sense amplifier trip point, mismatch copies", mismatch_body,
+                                  [".include ../mismatch.spice", f".include {netlist}"])
     with ThreadPoolExecutor(jobs) as pool:
         logs = {name: pool.submit(run, folder / name, title, lines, body) for name, (title, body, lines) in runs.items()}
         logs = {name: future.result() for name, future in logs.items()}
@@ -447,15 +484,20 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3)
     release = parse_release(logs["release"], folder / "release")
     lines = parse_load(logs["load"], folder / "load")
     wordline, sense_after, charge = parse_pulse(logs["pulse"], folder / "pulse")
-    trips = parse_sense(logs["sense"], deltas, copies, folder / "sense")
+    mean = parse_sense(logs["sense"], deltas, 1, folder / "sense")[0]
+    trips = parse_sense(logs["sense_mismatch"], deltas, copies, folder / "sense_mismatch") if copies > 1 else []
+    shifts = parse_shifts(logs["release"], folder / "release")
     switch = figures(logs["switch"], ["mux_ohm", "pass_ohm"], folder / "switch")
     couplings = wire_couplings(netlist)
     if clamp["clamp_current_a"] <= 0:
         raise CharacterisationError(f"{folder / 'clamp'}: the clamped cell carries {clamp['clamp_current_a']:g} A")
-    mean = sum(trips) / len(trips)
-    sigma = math.sqrt(sum((trip - mean) ** 2 for trip in trips) / (len(trips) - 1)) if len(trips) > 1 else 0.0
+    # The macro is compared with its nominal amplifier, so the mean is the nominal trip point and the
+    # copies give only the spread about their own mean.
+    middle = sum(trips) / len(trips) if trips else mean
+    sigma = math.sqrt(sum((trip - middle) ** 2 for trip in trips) / (len(trips) - 1)) if len(trips) > 1 else 0.0
     return {"vdd": vdd, "cell_on_a": cell["i_on_a"], "cell_on_low_a": cell["i_on_low_a"], "cell_off_a": cell["i_off_a"],
-            "clamp_ohm": clamp["clamp_drop_v"] / clamp["clamp_current_a"], "release_step_v": release,
+            "clamp_ohm": clamp["clamp_drop_v"] / clamp["clamp_current_a"], "release_step_v": release, "data_shift_v": shifts["data"], "reference_shift_v": shifts["reference"],
+            "calibration_shift_v": shifts["calibration"],
             "line_f": [lines[str(n)] for n in range(16)], "replica_f": lines["replica"],
             "replica_alone_f": lines["replica_alone"], "mux_ohm": switch["mux_ohm"], "pass_ohm": switch["pass_ohm"],
             "coupling_f": {f"{a},{b}": value for (a, b), value in sorted(couplings.items())},

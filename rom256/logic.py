@@ -41,10 +41,10 @@ def run(command, log):
     return result.stdout
 
 
-def compile_bench(bench, folder):
-    """Compile rom_cal from rtl/ with one bench, so a patched source is always the one simulated."""
+def compile_bench(bench, folder, source=None):
+    """Compile rom_cal from rtl/ (or source) with one bench, so a patched source is always the one simulated."""
     output = folder / f"{bench.stem}.vvp"
-    run(["iverilog", "-g2012", "-s", bench.stem, "-o", str(output), str(SOURCE), str(bench)],
+    run(["iverilog", "-g2012", "-s", bench.stem, "-o", str(output), str(source or SOURCE), str(bench)],
         folder / f"{bench.stem}_compile.log")
     return output
 
@@ -66,6 +66,16 @@ def run_table(compiled, name, table, folder):
     failures = figure(text, "failures")
     notes = [line for line in text.splitlines() if line.strip() and not line.startswith("failures")]
     return failures, notes
+
+
+def run_reset(compiled, folder):
+    """One run of the reset test; its failure count, its unknown output bits and the lines it printed."""
+    text = run(["vvp", "-n", str(compiled)], folder / "logic_reset.log")
+    failures = figure(text, "failures")
+    unknowns = figure(text, "reset_unknowns")
+    notes = [line for line in text.splitlines()
+             if line.strip() and not re.match(r"(failures|reset_unknowns)\b", line)]
+    return failures, unknowns, notes
 
 
 def swing_tables(folder):
@@ -125,11 +135,13 @@ def main():
             print(f"{name}: {count} failed checks")
             failures += count
 
-        text = run(["vvp", "-n", str(reset_bench)], folder / "logic_reset.log")
-        unknowns = figure(text, "reset_unknowns")
-        for line in text.splitlines():
-            if line.strip() and not line.startswith("reset_unknowns"):
-                print(f"reset test: {line}")
+        # Reset test
+        # Its failed checks are added to failures, because reset_unknowns counts only unknown bits.
+        count, unknowns, notes = run_reset(reset_bench, folder)
+        for line in notes:
+            print(f"reset test: {line}")
+        print(f"reset test: {count} failed checks")
+        failures += count
     except LogicError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -7,6 +7,8 @@ from dataclasses import dataclass, field
 from .image import COLUMNS, ROWS, cell_bits
 
 CODES = 32
+REPLICA = COLUMNS         # the replica line's index, next to bitline 15
+LINES = COLUMNS + 1
 DRAINS_PER_ZERO = 8       # rom_blload repeats each 0-cell of the 16-row array seven times
 OFFSET_SIGMAS = 3         # the read decision takes the sense offset at its mean plus 3 sigma
 PATTERNS = {  # name: (aggressor zeros, victim zeros), scaled from the DVG paper's Table II
@@ -27,8 +29,11 @@ class Parameters:
     cell_off_a: float                # one off cell at VDD
     clamp_ohm: float                 # rom_prechg holding a line against its own cell
     release_step_v: dict             # even line: level above VDD at the wordline's rise, load image, select 0
-    line_f: list                     # each bitline in a read of select 0, load image (column c holds c zeros)
-    replica_f: float                 # replica line with its pass gate on and data line DLR
+    data_shift_v: float              # quiet data line at sense enable less its bitline at the wordline's rise
+    reference_shift_v: float         # reference line at sense enable less VREF
+    calibration_shift_v: float       # VCAL reference line at sense enable less VCAL
+    line_f: list                     # each bitline to ground in a read of select 0, load image (column c holds c zeros)
+    replica_f: float                 # replica line with its pass gate on and data line DLR, to ground
     replica_alone_f: float           # and with the pass gate off
     mux_ohm: float                   # rom_colmux path, bitline to data line
     pass_ohm: float                  # replica pass gate (a rom_refline), BLR to DLR
@@ -57,6 +62,8 @@ class Parameters:
         check("cell_off_a", self.cell_off_a, above=0.0, equal=True)
         check("trip_sigma_v", self.trip_sigma_v, above=0.0, equal=True)
         check("trip_mean_v", self.trip_mean_v)
+        for name in ("data_shift_v", "reference_shift_v", "calibration_shift_v"):
+            check(name, getattr(self, name))
 
         for pair, value in self.coupling_f.items():
             check(f"coupling_f[{pair}]", value, above=0.0, equal=True)
@@ -101,6 +108,15 @@ def coupling(p, a, b):
     return p.coupling_f.get(f"{a},{b}", 0.0)
 
 
+def coupled_sum(p, line):
+    return sum(coupling(p, line, other) for other in range(LINES) if other != line)
+
+
+def replica_capacitance(p):
+    """The replica line as its cell sees it, with its data line: to ground and to its neighbours."""
+    return p.replica_f + coupled_sum(p, REPLICA), p.replica_f - p.replica_alone_f
+
+
 # bitline terms
 
 def swing(p, capacitance, code):
@@ -119,14 +135,23 @@ def leakage_drop(p, off_cells, capacitance, code):
     return off_cells * p.cell_off_a * (p.wordline_s[code] + p.sense_after_s[code]) / capacitance
 
 
-def data_fall(p, drop, total, data, ohm, code):
-    """Fall of a data line that its bitline pulls through the select switch. At the slope
-    S = drop / T_WL the data line trails by R C_DL S, settling with tau = R C_BL C_DL / (C_BL + C_DL).
-    The select opens as the cell current dies in the wordline's falling edge, so the data line keeps
-    that lag."""
+def switch_lag(p, drop, total, data, ohm, code):
+    """The data line trails its bitline through the select switch while the cell pulls both: at the
+    slope S = drop / T_WL the gap settles to R C_DL S, with tau = R C_BL C_DL / (C_BL + C_DL). The
+    select opens as the cell current dies in the wordline's falling edge, so the gap is kept."""
     width = p.wordline_s[code]
     tau = ohm * (total - data) * data / total
-    return drop - ohm * data * drop / width * (1 - math.exp(-width / tau))
+    return ohm * data * drop / width * (1 - math.exp(-width / tau))
+
+
+def data_fall(p, drop, total, data, ohm, code):
+    """Fall of the data line when the pair falls by drop in all: the charge is shared, so the data
+    line keeps C_BL / C_total of the gap behind the common fall and the bitline runs C_DL / C_total ahead."""
+    return drop - (total - data) / total * switch_lag(p, drop, total, data, ohm, code)
+
+
+def bitline_fall(p, drop, total, data, ohm, code):
+    return drop + data / total * switch_lag(p, drop, total, data, ohm, code)
 
 
 def release_step(p, selected):
@@ -172,23 +197,24 @@ def read(p, bits, row, select, code, scheme="dvg2"):
         clamped = [False] * COLUMNS
     else:
         raise ModelError(f"no scheme {scheme}")
-    capacitance = [base + zeros[column] * per_zero + (data if selected[column] else 0.0) for column in range(COLUMNS)]
-    conducting = [bits[row][column] == 0 for column in range(COLUMNS)]
+    # the replica line floats in every read and its own cell always conducts
+    capacitance = [base + zeros[column] * per_zero + (data if selected[column] else 0.0) + coupled_sum(p, column)
+                   for column in range(COLUMNS)] + [replica_capacitance(p)[0]]
+    clamped = clamped + [False]
+    conducting = [bits[row][column] == 0 for column in range(COLUMNS)] + [True]
     own = [(clamp_drop(p) if clamped[c] else swing(p, capacitance[c], code)) if conducting[c] else 0.0
-           for c in range(COLUMNS)]
-    couplings = {}
-    for a in range(COLUMNS):
-        for b in range(COLUMNS):
-            if a != b and coupling(p, a, b) > 0:
-                couplings[a, b] = coupling(p, a, b)
+           for c in range(LINES)]
+    couplings = {(a, b): coupling(p, a, b) for a in range(LINES) for b in range(LINES)
+                 if a != b and coupling(p, a, b) > 0}
     drops = coupled_drops(own, clamped, capacitance, couplings)
     result = {}
     for bit in range(4):
         column = 4 * bit + select
         off = DRAINS_PER_ZERO * zeros[column] - (1 if conducting[column] else 0)
         fall = drops[column] + leakage_drop(p, off, capacitance[column], code)
-        level = release_step(p, True) - data_fall(p, fall, capacitance[column], data, p.mux_ohm, code)
-        result[bit] = {"column": column, "stored": bits[row][column], "difference": level + p.reference_v}
+        data_line = release_step(p, True) + p.data_shift_v - data_fall(p, fall, capacitance[column], data, p.mux_ohm, code)
+        reference_line = -p.reference_v + p.reference_shift_v
+        result[bit] = {"column": column, "stored": bits[row][column], "difference": data_line - reference_line}
     return result
 
 
@@ -210,19 +236,25 @@ def margins(p, bits, row, select, code, scheme="dvg2"):
 
 # calibration
 
+def replica_drop(p, code):
+    """Common fall of the replica line and DLR: its own discharge and the leakage of its 127 off cells."""
+    total, _ = replica_capacitance(p)
+    return swing(p, total, code) + leakage_drop(p, DRAINS_PER_ZERO * ROWS - 1, total, code)
+
+
 def replica_swing(p, code):
-    """Replica line fall from its released level to sense enable: its own discharge and the leakage
-    of its 127 off cells."""
-    capacitance = p.replica_f
-    return swing(p, capacitance, code) + leakage_drop(p, DRAINS_PER_ZERO * ROWS - 1, capacitance, code)
+    """Replica bitline fall from its released level to sense enable, as the calibration bench measures it."""
+    total, data = replica_capacitance(p)
+    return bitline_fall(p, replica_drop(p, code), total, data, p.pass_ohm, code)
 
 
 def comparator(p, code):
     """CAL_CMP of a calibration read at code: 1 when the replica data line ends below the VCAL line by
     more than the amplifier's mean trip point."""
-    fall = data_fall(p, replica_swing(p, code), p.replica_f, p.replica_f - p.replica_alone_f, p.pass_ohm, code)
-    difference = release_step(p, True) - fall + p.calibration_v
-    return int(difference < p.trip_mean_v)
+    total, data = replica_capacitance(p)
+    data_line = release_step(p, True) + p.data_shift_v - data_fall(p, replica_drop(p, code), total, data, p.pass_ohm, code)
+    reference_line = -p.calibration_v + p.calibration_shift_v
+    return int(data_line - reference_line < p.trip_mean_v)
 
 
 def search(p):

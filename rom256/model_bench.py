@@ -2,6 +2,7 @@
 judgement, and one macro read of the margin image for comparison."""
 
 import json
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -80,7 +81,9 @@ def main():
     print(f"model at {os.environ.get('SIGNOFF_CORNER', 'this corner')}: cell {p.cell_on_a * 1e6:.2f} uA on, "
           f"{p.cell_off_a * 1e12:.3g} pA off, clamp {p.clamp_ohm:.0f} ohm, replica line {p.replica_f * 1e15:.1f} fF, "
           f"sense trip {p.trip_mean_v * 1e3:.2f} mV mean, {p.trip_sigma_v * 1e3:.2f} mV sigma")
-    print(f"model calibration: code {code}, replica swing {replica_swing(p, code) * 1e3:.1f} mV")
+    print(f"model calibration: code {code}, replica swing {replica_swing(p, code) * 1e3:.1f} mV; data line shift "
+          f"{p.data_shift_v * 1e3:.1f} mV, reference shift {p.reference_shift_v * 1e3:.1f} mV, VCAL line shift "
+          f"{p.calibration_shift_v * 1e3:.1f} mV")
     print("pattern  aggressor zeros  victim zeros  DVG2 wrong words  DVG2 worst read-1 mV  "
           "conventional wrong words  conventional worst read-1 mV")
     for name, (aggressors, victims) in PATTERNS.items():
@@ -91,7 +94,7 @@ def main():
     print(f"margin image, transistors at code {code}: read-1 {found['read1_mv']:.1f} mV, read-0 {found['read0_mv']:.1f} mV, "
           f"wrong words {found['errors']}, CPU {cpu:.0f} s")
     print(f"xt_errors = {sum(found['wrong_words'] for found in dvg2.values())}")
-    print(f"patterns = {len(dvg2)}")
+    print(f"patterns = {sum(math.isfinite(found['read1_v']) for found in dvg2.values())}")
     print(f"conventional_patterns_failed = {sum(found['wrong_words'] > 0 for found in conventional.values())}")
     print(f"land_code = {code}")
     print(f"model_read1_mv = {model_one * 1e3:.6g}")

@@ -35,6 +35,13 @@ module rom_cal_tb;
     always @(posedge CLK) rises++;
     always @(posedge READY) ready_rises++;
 
+    // Outputs quiet while CLK is high
+    // rom_pulsegen closes its TRIM latch and rom_ctrl samples READY on CLK's rise, so the outputs
+    // may move only in the low phase. The clear while RST_N is low is the one exception.
+    always @(TRIM or READY or RANGE)
+        if (CLK === 1'b1 && RST_N === 1'b1)
+            check(0, $sformatf("TRIM %0d, READY %b, RANGE %b changed while CLK was high", TRIM, READY, RANGE));
+
     // Comparator
     // The decision is taken from the code at the read's CLK rise and then held until the next
     // decision, as the sense amplifier's output latch holds it.

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 import types
@@ -42,6 +43,42 @@ def run_folder(monkeypatch, tmp_path):
 def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("bench")
     return logic.compile_bench(logic.BENCH, folder), folder
+
+
+# Clock-gate and reset slips, each one edit of rom_cal.sv
+SLIPS = {
+    "S1_latch_open_high": ("        if (!CLK)\n            gate_open = !done;",
+                           "        if (CLK)\n            gate_open = !done;"),
+    "S3_no_latch": ("    assign gated_clock = CLK & gate_open;",
+                    "    assign gated_clock = CLK & !done;"),
+    "S4_gate_held_in_reset": ("        if (!CLK)\n            gate_open = !done;",
+                              "        if (!CLK && run_n)\n            gate_open = !done;"),
+    "outputs_without_clear": ("    always_ff @(negedge gated_clock or negedge run_n)",
+                              "    always_ff @(negedge gated_clock)"),
+}
+
+
+def slipped_source(folder, slip):
+    old, new = SLIPS[slip]
+    text = logic.SOURCE.read_text()
+    assert text.count(old) == 1, f"{slip} no longer matches rom_cal.sv"
+    source = folder / "rom_cal.sv"
+    source.write_text(text.replace(old, new))
+    return source
+
+
+def reset_run(folder, source=None):
+    compiled = logic.compile_bench(logic.RESET_BENCH, folder, source)
+    return logic.run_reset(compiled, folder)
+
+
+def start_lines(notes):
+    starts = {}
+    for line in notes:
+        found = re.match(r"(.+?): (\d+) unknown output bits, (\d+) failed checks", line)
+        if found:
+            starts[found.group(1)] = (int(found.group(2)), int(found.group(3)))
+    return starts
 
 
 def test_monotonic_table_lands_below_first_compare(bench):
@@ -114,3 +151,48 @@ def test_time_limit_gives_no_figure(tmp_path):
     table = write_table(tmp_path / "target_17.csv", [0] * 18 + [1] * 14)
     with pytest.raises(LogicError, match="time limit"):
         logic.run_table(compiled, "short_limit", table, tmp_path)
+
+
+def test_reset_test_clean_from_both_starts(tmp_path):
+    failures, unknowns, notes = reset_run(tmp_path)
+    assert (failures, unknowns) == (0, 0)
+    assert start_lines(notes) == {"start without an edge": (0, 0), "start with a falling edge": (0, 0)}
+    assert sum("READY rises after each release: 1 1 0 1" in line for line in notes) == 2
+
+
+@pytest.mark.parametrize("slip", ["S1_latch_open_high", "S3_no_latch"])
+def test_outputs_moving_in_high_phase_fail(tmp_path, slip):
+    source = slipped_source(tmp_path, slip)
+    compiled = logic.compile_bench(logic.BENCH, tmp_path, source)
+    table = write_table(tmp_path / "target_17.csv", [0] * 18 + [1] * 14)
+    failures, notes = logic.run_table(compiled, "target_17", table, tmp_path)
+    assert failures > 0
+    assert any("changed while CLK was high" in line for line in notes)
+
+    failures, unknowns, notes = reset_run(tmp_path, source)
+    assert failures > 0 and unknowns == 0
+    assert [checks > 0 for _, checks in start_lines(notes).values()] == [True, True]
+
+
+def test_gate_held_shut_in_reset_fails(tmp_path):
+    failures, _, notes = reset_run(tmp_path, slipped_source(tmp_path, "S4_gate_held_in_reset"))
+    assert failures > 0
+    assert any("READY rose 0 times after the first release after READY" in line for line in notes)
+
+
+def test_reset_failures_reach_the_total(run_folder, monkeypatch, capsys):
+    monkeypatch.setattr(logic, "SOURCE", slipped_source(run_folder, "S4_gate_held_in_reset"))
+    fake_model(monkeypatch, {"tt": [0] * 18 + [1] * 14})
+    assert logic.main() == 0
+    lines = capsys.readouterr().out.rstrip().splitlines()
+    reset_checks = int(re.fullmatch(r"reset test: (\d+) failed checks", lines[-3]).group(1))
+    assert reset_checks > 0
+    assert logic.figure("\n".join(lines), "failures") >= reset_checks
+
+
+def test_unknowns_counted_after_first_clock_edge(tmp_path):
+    _, unknowns, notes = reset_run(tmp_path, slipped_source(tmp_path, "outputs_without_clear"))
+    starts = start_lines(notes)
+    assert set(starts) == {"start without an edge", "start with a falling edge"}
+    assert all(count > 0 for count, _ in starts.values())
+    assert unknowns == sum(count for count, _ in starts.values())

@@ -16,9 +16,19 @@ def parameters(**changes):
         coupling_f={f"{n},{n + 1}": 4.5e-15 for n in range(15)},
         wordline_s=[(0.4 + 0.0125 * code) * 1e-9 for code in range(32)],
         pulse_charge_c=[(18 + 0.5 * code) * 1e-15 for code in range(32)],
-        sense_after_s=[0.15e-9] * 32, trip_mean_v=0.002, trip_sigma_v=0.004)
+        sense_after_s=[0.15e-9] * 32, trip_mean_v=0.002, trip_sigma_v=0.004,
+        data_shift_v=0.010, reference_shift_v=0.012, calibration_shift_v=0.011)
     values.update(changes)
     return Parameters(**values)
+
+
+def test_couplings_join_the_line_capacitance():
+    p = parameters(cell_off_a=0.0)
+    bits = [[1] * 16 for _ in range(16)]
+    bits[3][6] = 0
+    with_couplings = model.read(p, bits, 3, 2, 10)[1]["difference"]
+    without = model.read(parameters(cell_off_a=0.0, coupling_f={}), bits, 3, 2, 10)[1]["difference"]
+    assert with_couplings > without + 0.02
 
 
 def test_swing_is_charge_over_capacitance():
@@ -55,7 +65,7 @@ def test_read1_margin_of_a_quiet_line():
     p = parameters(cell_off_a=0.0)
     bits = [[1] * 16 for _ in range(16)]
     found = model.read(p, bits, 3, 2, 10)
-    assert found[1]["difference"] == pytest.approx(0.1 + 0.012)
+    assert found[1]["difference"] == pytest.approx(0.1 + 0.012 + 0.010 - 0.012)
 
 
 def test_read0_falls_by_swing_less_lag():
@@ -68,7 +78,8 @@ def test_read0_falls_by_swing_less_lag():
     width = p.wordline_s[10]
     tau = 5000 * (capacitance - 22e-15) * 22e-15 / capacitance
     lag = 5000 * 22e-15 * drop / width * (1 - math.exp(-width / tau))
-    assert found[1]["difference"] == pytest.approx(0.1 + 0.012 - drop + lag)
+    fall = drop - (capacitance - 22e-15) / capacitance * lag
+    assert found[1]["difference"] == pytest.approx(0.1 + 0.012 + 0.010 - 0.012 - fall)
     assert found[1]["difference"] < -0.05
 
 
@@ -138,9 +149,11 @@ def test_sense_trip_is_taken_midway():
 
 def test_wire_couplings_are_read_from_the_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt rom_wires BL0 BL1 BL2 VDD VSS\nXG BL0 VSS cparasitic c=20f\n"
-                       "XC1 BL1 BL0 cparasitic c=4.5f\nXC2 BL1 BL2 cparasitic c=0.0045p\n.ends\n")
-    assert characterise.wire_couplings(netlist) == {(0, 1): pytest.approx(4.5e-15), (1, 2): pytest.approx(4.5e-15)}
-    netlist.write_text(".subckt other A B\n.ends\n")
-    with pytest.raises(CharacterisationError, match="no rom_wires"):
+    netlist.write_text(".subckt rom_wires BL0 BL1 BL2 BLR VDD VSS\nXG BL0 VSS cparasitic c=20f\n"
+                       "XC1 BL1 BL0 cparasitic c=4.5f\nXC2 BL1 BL2 cparasitic c=0.0045p\n.ends\n"
+                       ".subckt rom_core BL0 BL1 BL2 BLR VDD VSS\nCw0 BL0 BL1 7.5e-16\nCw1 BL2 BLR 1e-16\nCw2 BL0 VSS 3f\n.ends\n")
+    assert characterise.wire_couplings(netlist) == {(0, 1): pytest.approx(5.25e-15), (1, 2): pytest.approx(4.5e-15),
+                                                    (2, 16): pytest.approx(1e-16)}
+    netlist.write_text(".subckt rom_wires A B\n.ends\n")
+    with pytest.raises(CharacterisationError, match="no rom_core"):
         characterise.wire_couplings(netlist)
