@@ -795,6 +795,12 @@ rows (20 calibrations and 20 margin reads at tt) and the five 82-cycle function 
 The saved vectors are already few. No cut was made in this session, so the 30-minute aim is not
 met.
 
+The clean-clone CI run of commit 60e3a6a, with the model, logic and flow benches, took 68 minutes,
+54 of them in the rom256 spec check and 9 in its faults. Each model run took 4 to 4.6 minutes in
+CI (block runs on three threads, then one macro read), the logic bench 4.6 minutes (the model's
+block runs at five corners for its tables) and the flow 1.8 minutes. The model fault reruns the
+model at every corner. No cut has been made.
+
 Crossing corners
 ----------------
 
@@ -1019,15 +1025,21 @@ still conducting in the wordline's falling edge.
 
 The sense run first swept the data line from -20 to +20 mV about the reference. At ff_hot one of
 its ten mismatch copies never turned to 1, so the run stopped. The sweep now has 3 mV steps from
--24 to +24 mV and wide steps out to 100 mV. A copy that does not flip inside 100 mV still stops the
-model.
+-24 to +24 mV and wide steps out to 300 mV, and a copy that does not flip inside 300 mV still
+stops the model.
 
-What is left (model bench, CI runs of the five corners): the model lands 2 to 6 codes below the
-transistors (tt 11 against 15, ss_cold 20 against 23, ss_hot 17 against 23, ff_hot and fs_hot 6
-against 8), because its data-line lag is 20% to 40% below the transistors' (61 against 75 mV on
-DLR at tt, code 15). Its read-0 margin of the margin image is therefore optimistic (170 against
-125 mV at tt, both at the model's code 11). The read-1 margin, which is the compared figure, agrees
-within 8 mV at every corner.
+A design review of the model (doc/design_review.rst, M1 to M5) found that each line's capacitance
+lacked its couplings, that the switch lag was taken whole off the data line where charge sharing
+leaves C_BL / C_total of it, that the comparator used the mean of the mismatch copies, and that
+the read-1 agreement came from two errors that cancelled. After those fixes the model carries the
+data and reference lines' shifts at sense from the release run. In the clean-clone CI run of
+commit 60e3a6a (model bench, every corner) the read-1 margin agrees within 1.4 to 9.4 mV (worst
+ss_hot), and the model lands 4 to 7 codes below the transistors (tt 9 against 15, ss_cold 18
+against 23, ss_hot 16 against 23, ff_hot and fs_hot 4 against 8). Its replica line falls about
+10% faster than the transistors' at the same code, 5% from the charge per pulse over the line's
+capacitance and 5% from the data line's share of the lag. The release run's reference lines sit
+3 to 6 mV above VREF when the amplifiers fire, against 11 to 13 mV in the macro read, and its data
+lines rise less too. These are open and stated in the datasheet's known limits.
 
 Clock gate in rom_cal
 ---------------------
@@ -1050,6 +1062,10 @@ Planted model fault
 
 The planted model fault draws the column-mux PMOS at l=1.3u where 0.13u was meant. It first made
 the sense run stop, because with the slow switch the data line stays far above its bitline and
-every copy read 1 from -36 to +36 mV. With the wider sweep the sense run gives trip points of -62.5
-to -87.5 mV (mean -77.5 mV) and the switch run 37.3 kohm, and the model at tt counts 588 wrong words
-over the ten patterns (model bench, tt, on a patched copy).
+every copy read 1 from -36 to +36 mV. With the sweep out to 100 mV the sense run gave trip points
+of -62.5 to -87.5 mV at tt, the switch run 37.3 kohm, and the model 588 wrong words over the ten
+patterns. In the clean-clone CI run of commit 60e3a6a the fault was still not caught. The model
+counted 588 wrong words at tt and 378 at ss_cold, but at ff_hot, ss_hot and fs_hot no copy flipped
+inside 100 mV and the bench stopped, and signoff did not count the row as caught. With the sweep out to 300 mV the patched copy gives trip points
+of -87.5 to -125 mV at ff_hot and 588 wrong words at both ff_hot and ss_hot (model bench on a
+patched copy).

@@ -1,6 +1,8 @@
-"""Results table of a signoff run, for the README (markdown) and the datasheet (rst).
+"""Results table of a signoff run, for the README (markdown) and the datasheet (rst), and the
+model's DVG2 against conventional table for the datasheet.
 
     python3 doc/results.py build/signoff/rom256/report.json [--rst]
+    python3 doc/results.py --patterns build/signoff/rom256
 """
 
 import json
@@ -35,17 +37,23 @@ def limit(spec):
     return f"at most {spec['max']:g}{unit}"
 
 
+STRETCH = re.compile(r"stretch row (\S+), (met|missed)[^:]*: (\S+) (\S*) ?\((.*?)\) at (.*)$")
+
+
 def rows(report):
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    stretch = {match.group(1): match for match in map(STRETCH.match, report["checks"]["spec"].get("notes", [])) if match}
     for name, spec in specs().items():
         bench = spec["figure"].split(".")[0]
         unit = f" {spec['unit']}" if spec.get("unit") else ""
         netlist = "extracted rom_core" if bench in MACRO else KIND.get(bench, "schematic")
         item = items.get(name)
         if item is None:
-            if not spec.get("stretch"):
+            if name not in stretch:
                 raise SystemExit(f"error: row {name} is not in the report")
-            yield [name, limit(spec), "not judged", "tt, 0.95 V", bench, netlist, "stretch row, gates nothing"]
+            match = stretch[name]
+            yield [name, limit(spec), f"{match.group(3)}{unit}", match.group(6), bench, netlist,
+                   f"{match.group(2)} (stretch row, gates nothing)"]
             continue
         text = item["text"]
         if text.startswith("there is no"):
@@ -70,7 +78,47 @@ def rows(report):
         yield [name, limit(spec), result, where, bench, netlist, status]
 
 
+# The DVG paper's Table II, CNV-FE and DVG2-FE at VREF = 1.45 V. Its CP9 row is not legible in
+# the copy we hold, and Section IV-A says that DVG2-FE passed all ten patterns.
+PAPER = {"CP0": ("pass", "pass"), "CP1": ("fail", "pass"), "CP2": ("pass", "pass"), "CP3": ("pass", "pass"),
+         "CP4": ("fail", "pass"), "CP5": ("pass", "pass"), "CP6": ("pass", "pass"), "CP7": ("fail", "pass"),
+         "CP8": ("fail", "pass"), "CP9": ("not legible", "pass")}
+PATTERN_LINE = re.compile(r"^(CP\d)\s+(\d+)\s+(\d+)\s+(\d+)\s+(\S+)\s+(\d+)\s+(\S+)\s*$")
+
+
+def patterns(run):
+    """Worst read-1 margin and wrong words of each pattern over the corners of the model bench."""
+    found = {}
+    logs = sorted(Path(run, "spec", "model").glob("*/command.log"))
+    if not logs:
+        raise SystemExit(f"error: no model bench logs under {run}/spec/model")
+    for log in logs:
+        corner = log.parent.name
+        lines = [match for match in map(PATTERN_LINE.match, log.read_text().splitlines()) if match]
+        if len(lines) != len(PAPER):
+            raise SystemExit(f"error: {log}: {len(lines)} pattern lines, {len(PAPER)} expected")
+        for match in lines:
+            name = match.group(1)
+            entry = found.setdefault(name, {"zeros": (match.group(2), match.group(3)), "dvg2": [], "conventional": []})
+            entry["dvg2"].append((float(match.group(5)), int(match.group(4)), corner))
+            entry["conventional"].append((float(match.group(7)), int(match.group(6)), corner))
+    header = ["Pattern", "Aggressor and victim 0-cells", "Paper, conventional", "Paper, DVG2",
+              "Model, conventional: worst read-1, wrong words", "Model, DVG2: worst read-1, wrong words"]
+    print(".. list-table::\n   :header-rows: 1\n")
+    print("   * - " + "\n     - ".join(header))
+    for name, entry in found.items():
+        cells = [name, " and ".join(entry["zeros"]), *PAPER[name]]
+        for scheme in ("conventional", "dvg2"):
+            worst = min(entry[scheme])
+            wrong = sum(count for _, count, _ in entry[scheme])
+            cells.append(f"{worst[0]:.1f} mV at {worst[2]}, {wrong}")
+        print("   * - " + "\n     - ".join(cells))
+    return 0
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--patterns":
+        return patterns(argv[2])
     if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] != "--rst"):
         print(__doc__, file=sys.stderr)
         return 2

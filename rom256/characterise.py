@@ -188,7 +188,7 @@ end
 def sense_deck(copies):
     """rom_sa's trip point with its data line and reference line, one copy for each mismatch sample."""
     # 3 mV steps where a working amplifier trips, and a few wide ones that still bound a broken one
-    deltas = [-100, -75, -50, -36] + [-24 + 3 * k for k in range(17)] + [36, 50, 75, 100]
+    deltas = [-300, -200, -150, -100, -75, -50, -36] + [-24 + 3 * k for k in range(17)] + [36, 50, 75, 100, 150, 200, 300]
     steps = ["0n -60m", f"7n -60m"]
     for k, delta in enumerate(deltas, 1):
         steps.append(f"{10 * k - 2.95:g}n {delta:g}m")

@@ -1,0 +1,712 @@
+ROM256 datasheet
+================
+
+ROM256 is a 256-bit via-programmed NOR ROM macro for IHP SG13G2, organised as 64 words of 4 bits
+and read once per clock at 100 MHz. Each cell is one sg13_lv NMOS, and a cell reads 0 where its
+drain via is placed. The bitlines use the dynamic virtual guardian scheme DVG2 ("A Full
+Code-Patterns Coverage High-Speed Embedded ROM Using Dynamic Virtual Guardian Technique",
+Section III): even and odd bitlines have their own precharge clamps, and while the selected parity
+floats and is sensed, the other parity stays clamped at VDD and shields it from the lines beyond.
+A successive-approximation search in rom_cal trims the wordline pulse at start-up on a replica
+column of 0-cells, so the bitline swing is set near 320 mV at every corner.
+
+Every figure below names the bench, the corner and whether it comes from the model, the schematic
+or the extracted layout. Macro benches simulate the extracted rom_core with the schematic array,
+decoder, pulse generator and control. The figures are from the clean-clone CI run of commit 60e3a6a (`bash .ci/run`, `signoff run signoff/rom256.toml`), whose spec check passed all 47 rows.
+
+Block diagram
+-------------
+
+::
+
+        A[5:0] CLK RST_N                           VREF  VCAL (references, 1 kohm)
+          |     |    |                               |     |
+      +---v-----v----v---+   TRIM[4:0]   +-----------|-----|-----------------+
+      | rom_ctrl         |<--------------| rom_cal (SystemVerilog)  READY RANGE
+      | address regs,    |   CAL_CMP --->|                                   |
+      | clamp controls,  |               +-----------|-----|-----------------+
+      | column selects   |---> rom_pulsegen (address replica, starved delay) -> WLEN, SAEP
+      +---+----------+---+                           |     |
+          |          |                               |     |
+   +------v-----+  +-v-------------------------------v-----v------------------+
+   | rom_rowdec |  | rom_core: clamps x17, edge row, column mux x4,           |
+   | predecode, |->|   reference lines x6, StrongARM sense amplifiers x5      |
+   | WL drivers |  | array 16 x 16 + replica column, 128-row bitline load     |
+   +------------+  +-----------------------------------> DOUT[3:0], CAL_CMP --+
+
+A read starts on CLK's rise. The address registers and a toggle-flop replica of them start the
+wordline pulse, whose width the trim code sets, and the selected parity's clamps release just
+ahead of it. When the pulse ends, the column selects open and the sense amplifiers compare each
+data line with its reference line, a copy of one mux path that follows VREF (100 mV below VDD)
+until then. DOUT is latched and held until the next read's sense enable. The clamps and data lines
+precharge again on CLK's fall.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Port
+     - Direction
+     - Description
+   * - CLK
+     - in
+     - Read clock. A read starts on the rising edge.
+   * - RST_N
+     - in
+     - Low holds the calibration logic in reset and clears READY at once. A read already started
+       finishes, and DOUT holds that word until the first read after the new search.
+   * - A[5:0]
+     - in
+     - Address. A[5:2] is the row and A[1:0] the column within each group of four bitlines.
+   * - DOUT[3:0]
+     - out
+     - Read data, held from one read's sense enable to the next.
+   * - READY
+     - out
+     - High once the pulse width is set. Reads whose CLK rise comes before it are not performed,
+       and DOUT holds.
+   * - RANGE
+     - out
+     - High with READY when the search ended on code 0 or 31.
+   * - VREF
+     - in
+     - Data reference, 100 mV below VDD, fed through 1 kohm onto 1 pF inside the macro.
+   * - VCAL
+     - in
+     - Calibration reference, 245 mV below VDD, fed through 1 kohm onto 1 pF inside the macro.
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 40
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply VDD
+     - 1.08 to 1.32 V
+     - 1.2 V typical
+   * - Temperature
+     - -40 to 125 C
+     -
+   * - Clock
+     - 100 MHz, 50% duty
+     - every bench runs at 100 MHz with 100 ps edges through a kit buffer
+   * - Output load
+     - 20 fF and one kit inverter
+     - on each DOUT, READY and RANGE
+   * - Corners run
+     - tt, ss_cold, ss_hot, ff_hot, fs_hot
+     - tt 1.2 V 27 C; ss_cold 1.08 V -40 C; ss_hot 1.08 V 125 C; ff_hot and fs_hot 1.32 V 125 C
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 12 12 38
+
+   * - Parameter
+     - Symbol
+     - Min
+     - Max
+     - Worst corner and run
+   * - Clock period
+     - tCYC
+     - 10 ns
+     -
+     - every bench runs at 100 MHz; shorter periods were not run
+   * - Clock high
+     - tCH
+     - 5 ns
+     -
+     - as run; CLK's fall returns the precharge, so it must come after the data (clock to data
+       4.366 ns at ss_hot)
+   * - Clock low
+     - tCL
+     - 5 ns
+     -
+     - as run; the clamps and data lines precharge while CLK is low
+   * - Address setup to CLK rise
+     - tAS
+     - 5 ns
+     -
+     - as run, every bench changes A on CLK's fall. The address registers and column latches are
+       kit cells (dfrbpq_1, dllrq_1) whose Liberty setup at the slow corner is at most 0.77 ns over
+       its slew range (an estimate from the Liberty, not simulated)
+   * - Address hold after CLK rise
+     - tAH
+     - 5 ns
+     -
+     - as run; the same cells' Liberty hold at the slow corner is at most 0.21 ns at their clock pin
+       (estimate, not simulated)
+   * - Clock to data
+     - tCD
+     -
+     - 4.366 ns
+     - ss_hot, xt64 bench, worst of the crosstalk sequence, extracted rom_core (1.887 ns at ff_hot)
+   * - Calibration time, RST_N release to READY
+     - tCAL
+     -
+     - 12 cycles (120 ns)
+     - every corner, calibration bench, extracted rom_core; the search takes two cycles a bit and
+       two to start and finish
+
+
+The read and the calibration as they run in the function and calibration benches at tt (extracted
+rom_core):
+
+.. image:: read_timing.png
+
+.. image:: calibration_timing.png
+
+Read margins and waveforms
+--------------------------
+
+The worst read-1 and read-0 of the margin image at their worst corners (margin bench, extracted
+rom_core). The read-1 victim is the line with fifteen 0-cells reading its only 1, whose off cells
+leak for the whole pulse; the read-0 is the heaviest line, all sixteen rows 0-cells.
+
+.. image:: read_waves.png
+
+Margins and clock to data at each corner:
+
+.. image:: corners.png
+
+The replica swing landed by calibration at each corner (calibration bench, extracted rom_core) and
+the model's swing against trim code:
+
+.. image:: landing.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors: code, replica swing
+     - Model: code, replica swing
+   * - tt
+     - 15, 330.1 mV
+     - 9, 309.8 mV
+   * - ss_cold
+     - 23, 332.6 mV
+     - 18, 325.4 mV
+   * - ff_hot
+     - 8, 295.7 mV
+     - 4, 291.2 mV
+   * - ss_hot
+     - 23, 322.4 mV
+     - 16, 310.7 mV
+   * - fs_hot
+     - 8, 320.1 mV
+     - 4, 313.6 mV
+
+The transistor figures are the calibration bench's (extracted rom_core) and the model's are the
+model bench's prediction at the same corner. The model lands lower, as Known limits explains, and
+the logic bench drives rom_cal from the model's tables.
+
+Results
+-------
+
+Every row of the specification and every project row, from the clean-clone CI run of commit 60e3a6a (`bash .ci/run`, `signoff run signoff/rom256.toml`), whose spec check passed all 47 rows. The model, logic and flow rows come from the model, the RTL and the stock flow as the Netlist or model column says.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Where
+     - Bench
+     - Netlist or model
+     - Status
+   * - function_typical
+     - at most 0
+     - 0
+     - tt
+     - function
+     - extracted rom_core
+     - met
+   * - function
+     - at most 0
+     - 0
+     - all five corners
+     - function
+     - extracted rom_core
+     - met
+   * - function_reads
+     - at least 64
+     - 64
+     - all five corners
+     - function
+     - extracted rom_core
+     - met
+   * - xt_patterns
+     - at most 0
+     - 0
+     - all five corners
+     - xt64
+     - extracted rom_core
+     - met
+   * - xt_reads
+     - at least 64
+     - 64
+     - all five corners
+     - xt64
+     - extracted rom_core
+     - met
+   * - xt_patterns_model
+     - at most 0
+     - 0
+     - all five corners
+     - model
+     - model (block runs at the corner), against one macro read on the extracted rom_core
+     - met
+   * - xt_patterns_model_count
+     - at least 10
+     - 10
+     - all five corners
+     - model
+     - model (block runs at the corner), against one macro read on the extracted rom_core
+     - met
+   * - xt_patterns_low_vdd
+     - at most 0
+     - 0
+     - tt vdd=0.95
+     - xt64
+     - extracted rom_core
+     - met (stretch row, gates nothing)
+   * - clock_to_data
+     - at most 5 ns
+     - 1.887 to 4.366 ns
+     - all five corners, worst ss_hot
+     - xt64
+     - extracted rom_core
+     - met
+   * - victim_droop
+     - at most 15 mV
+     - 1.8906 to 5.4825 mV
+     - all five corners, worst ff_hot
+     - droop
+     - extracted rom_core
+     - met
+   * - read1_margin
+     - at least 60 mV
+     - 92.107 to 119.52 mV
+     - all five corners, worst ff_hot
+     - margin
+     - extracted rom_core
+     - met
+   * - read0_margin
+     - at least 60 mV
+     - 138.37 to 152.6 mV
+     - all five corners, worst fs_hot
+     - margin
+     - extracted rom_core
+     - met
+   * - read1_margin_mismatch
+     - at least 60 mV
+     - 110.21 to 112.65 mV
+     - tt, 20 mismatch samples
+     - margin
+     - extracted rom_core
+     - met
+   * - read0_margin_mismatch
+     - at least 60 mV
+     - 121.05 to 187.21 mV
+     - tt, 20 mismatch samples
+     - margin
+     - extracted rom_core
+     - met
+   * - calibration_cycles
+     - at most 16
+     - 12
+     - all five corners
+     - calibration
+     - extracted rom_core
+     - met
+   * - replica_swing
+     - 250 to 400 mV
+     - 295.7 to 332.63 mV
+     - all five corners, worst ff_hot
+     - calibration
+     - extracted rom_core
+     - met
+   * - replica_swing_fast_cold
+     - 250 to 400 mV
+     - 317.276 mV
+     - ff_hot temp=-40
+     - calibration
+     - extracted rom_core
+     - met
+   * - supply_current
+     - at most 300 uA
+     - 276.607 uA
+     - tt
+     - power
+     - extracted rom_core
+     - met
+   * - model_agreement
+     - at most 15 mV
+     - 1.364 to 9.4256 mV
+     - all five corners, worst ss_hot
+     - model
+     - model (block runs at the corner), against one macro read on the extracted rom_core
+     - met
+   * - logic_bench
+     - at most 0
+     - 0
+     - tt
+     - logic
+     - RTL in Icarus, on the model's swing tables
+     - met
+   * - logic_reset
+     - at most 0
+     - 0
+     - tt
+     - logic
+     - RTL in Icarus, on the model's swing tables
+     - met
+   * - flow_route_drc
+     - at most 0
+     - 0
+     - tt
+     - flow
+     - stock OpenROAD flow, routed rom_cal
+     - met
+   * - flow_antenna
+     - at most 0
+     - 0
+     - tt
+     - flow
+     - stock OpenROAD flow, routed rom_cal
+     - met
+   * - flow_setup_slow
+     - at least 0 ns
+     - 2.9216 ns
+     - tt
+     - flow
+     - stock OpenROAD flow, routed rom_cal
+     - met
+   * - flow_hold_slow
+     - at least 0 ns
+     - 0.2859 ns
+     - tt
+     - flow
+     - stock OpenROAD flow, routed rom_cal
+     - met
+   * - flow_setup_fast
+     - at least 0 ns
+     - 3.5567 ns
+     - tt
+     - flow
+     - stock OpenROAD flow, routed rom_cal
+     - met
+   * - flow_hold_fast
+     - at least 0 ns
+     - 0.121 ns
+     - tt
+     - flow
+     - stock OpenROAD flow, routed rom_cal
+     - met
+   * - flow_derate
+     - at least 5 %
+     - 5 %
+     - tt
+     - flow
+     - stock OpenROAD flow, routed rom_cal
+     - met
+   * - mux_clamp_gap
+     - at least 0 ns
+     - 2.4098 to 3.9648 ns
+     - all five corners, worst ss_hot
+     - function
+     - extracted rom_core
+     - met
+   * - sense_gap
+     - at least 100 ps
+     - 258.69 to 618.18 ps
+     - all five corners, worst ff_hot
+     - function
+     - extracted rom_core
+     - met
+   * - dout_held
+     - at most 0
+     - 0
+     - all five corners
+     - function
+     - extracted rom_core
+     - met
+   * - reset_read_words
+     - at most 0
+     - 0
+     - all five corners
+     - reset_read
+     - extracted rom_core
+     - met
+   * - reset_read_held
+     - at most 0
+     - 0
+     - all five corners
+     - reset_read
+     - extracted rom_core
+     - met
+   * - reset_read_pulse
+     - -5 to 5 %
+     - -0.5003 to 0.71578 %
+     - all five corners, worst ss_cold
+     - reset_read
+     - extracted rom_core
+     - met
+   * - clamp_release_step
+     - -15 to 15 mV
+     - 9.1481 to 14.446 mV
+     - all five corners, worst ss_hot
+     - droop
+     - extracted rom_core
+     - met
+   * - sa_trip_residual
+     - -15 to 15 mV
+     - -3 to 5 mV
+     - all five corners, worst ff_hot
+     - sa_trip
+     - schematic
+     - met
+   * - sa_offset_mismatch
+     - -15 to 15 mV
+     - -11.097 to 14.097 mV
+     - tt, 3 sigma of 20 mismatch samples
+     - sa_trip
+     - schematic
+     - met
+   * - rowdec_decode
+     - at most 0
+     - 0
+     - all five corners
+     - rowdec
+     - schematic
+     - met
+   * - trim_step
+     - at most 60 mV
+     - 11.651 to 16.898 mV
+     - all five corners, worst fs_hot
+     - pulse_trim
+     - schematic
+     - met
+   * - calibration_in_range
+     - at most 0
+     - 0
+     - all five corners
+     - calibration
+     - extracted rom_core
+     - met
+   * - replica_swing_mismatch
+     - 250 to 400 mV
+     - 308.29 to 338.78 mV
+     - tt, 20 mismatch samples
+     - calibration
+     - extracted rom_core
+     - met
+   * - drift_replica_swing
+     - 250 to 400 mV
+     - 288.34 to 373.74 mV
+     - all five corners, worst fs_hot
+     - drift
+     - extracted rom_core
+     - met
+   * - drift_read1_margin
+     - at least 60 mV
+     - 88.542 to 114.85 mV
+     - all five corners, worst ff_hot
+     - drift
+     - extracted rom_core
+     - met
+   * - drift_read0_margin
+     - at least 60 mV
+     - 116.42 to 130.36 mV
+     - all five corners, worst fs_hot
+     - drift
+     - extracted rom_core
+     - met
+   * - drift_errors
+     - at most 0
+     - 0
+     - all five corners
+     - drift
+     - extracted rom_core
+     - met
+   * - clamp_release_before_wordline
+     - at least 0 ns
+     - 0.40838 to 0.60396 ns
+     - all five corners, worst ss_hot
+     - ctrl
+     - schematic, extracted rom_core as load
+     - met
+   * - ctrl_selects
+     - at most 0
+     - 0
+     - all five corners
+     - ctrl
+     - schematic, extracted rom_core as load
+     - met
+   * - cal_sequences
+     - at most 0
+     - 0
+     - all five corners
+     - cal_cosim
+     - schematic
+     - met
+
+
+Supply current
+--------------
+
+The transistor figure is the power bench's: 276.6 uA reading the all-0 image at 100 MHz, 1.2 V,
+27 C, tt, after calibration (extracted rom_core). The calibration logic is simulated as RTL in those
+runs, so its share comes from the stock flow's power report of the routed rom_cal at the typical
+library (1.2 V, 25 C) and the flow's default activity: 21 uA (flow bench). rom_cal runs every
+register on a clock that it gates off once READY is out, and in that report the gated registers
+draw almost nothing, so the 21 uA is the latch, the gate and the clock tree up to it. The macro
+then draws about 297.6 uA against the specification's 300 uA. Before the clock gate the flow
+reported 122.5 uA for the logic (doc/design_notes.rst, Clock gate in rom_cal).
+
+DVG2 against a conventional ROM
+-------------------------------
+
+The model judges every read of the 16-row array for each of CP0 to CP9, both parities, once as
+DVG2 and once as a conventional ROM that releases every bitline on every read, with the same
+reference. The patterns are those of "A Full Code-Patterns Coverage High-Speed Embedded ROM Using
+Dynamic Virtual Guardian Technique", Section IV-A, scaled from 512 rows to 16. A read counts as
+wrong when its difference is inside the sense amplifier's offset (nominal trip point and 3 sigma of
+ten mismatch copies). The paper's columns are its Table II at VREF = 1.45 V, measured on its
+fabricated ROMs. The model's columns are the worst over the five corners of the model bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pattern
+     - Aggressor and victim 0-cells
+     - Paper, conventional
+     - Paper, DVG2
+     - Model, conventional: worst read-1, wrong words
+     - Model, DVG2: worst read-1, wrong words
+   * - CP0
+     - 0 and 0
+     - pass
+     - pass
+     - 98.8 mV at ff_hot, 0
+     - 98.8 mV at ff_hot, 0
+   * - CP1
+     - 16 and 0
+     - fail
+     - pass
+     - 47.4 mV at ff_hot, 0
+     - 97.2 mV at ff_hot, 0
+   * - CP2
+     - 16 and 8
+     - pass
+     - pass
+     - 48.3 mV at ff_hot, 0
+     - 93.3 mV at ff_hot, 0
+   * - CP3
+     - 16 and 15
+     - pass
+     - pass
+     - 49.0 mV at ff_hot, 0
+     - 90.4 mV at ff_hot, 0
+   * - CP4
+     - 8 and 0
+     - fail
+     - pass
+     - 39.5 mV at ff_hot, 0
+     - 94.4 mV at ff_hot, 0
+   * - CP5
+     - 8 and 8
+     - pass
+     - pass
+     - 41.2 mV at ff_hot, 0
+     - 93.2 mV at ff_hot, 0
+   * - CP6
+     - 8 and 15
+     - pass
+     - pass
+     - 42.5 mV at ff_hot, 0
+     - 90.3 mV at ff_hot, 0
+   * - CP7
+     - 1 and 0
+     - fail
+     - pass
+     - 30.3 mV at ff_hot, 0
+     - 97.1 mV at ff_hot, 0
+   * - CP8
+     - 1 and 8
+     - fail
+     - pass
+     - 33.0 mV at ff_hot, 0
+     - 93.2 mV at ff_hot, 0
+   * - CP9
+     - 1 and 15
+     - not legible
+     - pass
+     - 34.9 mV at ff_hot, 0
+     - 90.3 mV at ff_hot, 0
+
+In this 16-row array no conventional read goes wrong, because the offset is small against what is
+left, but the conventional worst read-1 margin falls to 30.3 mV (CP7 at ff_hot), under the 60 mV
+that the specification asks, in every pattern with aggressors. DVG2 keeps at least 90.3 mV. The
+paper's conventional ROM failed CP1, CP4, CP7 and CP8 at this reference. In the model the lightest
+aggressors (CP7 to CP9) give the weakest conventional reads and CP4 to CP6 follow, because a light
+aggressor swings furthest.
+
+Layout
+------
+
+rom_core holds the seventeen clamps, the edge row, the column mux, the six reference lines, the
+five sense amplifiers and the output buffers. It is drawn by layout/rom_core.py, passes DRC and LVS
+in its own configuration (signoff/rom_core.toml) and is extracted with capacitance only for every
+macro bench.
+
+.. image:: rom_core.png
+
+Stability and start-up
+----------------------
+
+The macro holds no feedback amplifier and no self-biased block, so no stability or start-up row
+applies. The sense amplifiers are StrongARM latches, regenerative comparators that are reset on
+every clock and have no closed loop to compensate. The pulse generator's starve devices take their
+gates from VDD and the trim legs from kit inverters, so no bias loop can settle in a wrong state.
+VREF and VCAL come from outside the macro. The only state at start-up is the calibration logic's,
+and its reset test and the reset_read bench cover it.
+
+Known limits
+------------
+
+- The model lands the calibration below the transistors at every corner (tt 9 against 15, ss_cold 18 against 23, ss_hot 16 against 23, ff_hot and fs_hot 4 against 8), because its
+  replica line falls about 10% faster than the transistors' at the same code: its charge per pulse
+  over the line's capacitance is about 5% high, and the data line's share of the switch lag adds
+  about 5%. Its read-0 margin of the margin image is optimistic for the same reason. The read-1
+  margin, the compared figure, agrees within the 15 mV of the specification.
+- The reference lines in the macro read sit 11 to 13 mV above VREF when the amplifiers fire, more
+  than the model's release run shows (3 to 6 mV). The data line of a read-1 rises by a similar
+  amount, so the read-1 difference is hardly moved, but the model does not yet reproduce either.
+- Under drift the replica swing stays inside 250 to 400 mV at every corner, but not 40 mV inside
+  both ends at ff_hot and fs_hot (drift bench, extracted rom_core).
+- Address setup and hold have been run at 5 ns each only.
+- The logic's supply current is the stock flow's estimate at its default activity, not a
+  simulation.
+
+Open items
+----------
+
+signoff/pending lists every open item with its reason. At the run named above it holds:
+
+- drift_landing_margin: the 40 mV margin of the drifted replica swing to both ends of 250 to
+  400 mV is missed at ff_hot (low) and fs_hot (high).
+- ci_time: the clean-clone CI run takes about 70 minutes on 8 cores against an aim of 30.

@@ -50,25 +50,27 @@ control are schematic netlists.
 
 ## Results
 
-The table is from the clean-clone CI run of commit 0e8b8c7 (`bash .ci/run`, which runs
-`signoff run signoff/rom256.toml` and then `signoff run signoff/rom_core.toml`). The macro benches
-simulate the extracted rom_core with the schematic array, rom_blload, rom_wires (written from the
-extracted edge row), decoder, pulse generator and control, and the block benches simulate their
-block's schematic. signoff labels every macro run "met on the schematic" because the other blocks
-are not drawn. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C),
-ff_hot (1.32 V, 125 C) and fs_hot (1.32 V, 125 C). The model, logic and flow rows are not measured
-because those parts are not built. Only the line SIGNOFF PASS from `signoff` is a sign-off.
+The table is from the clean-clone CI run of commit 60e3a6a (`bash .ci/run`, which runs
+`signoff run signoff/rom256.toml` and then `signoff run signoff/rom_core.toml`), whose spec check
+passed all 47 rows. The macro benches simulate the extracted rom_core with the schematic array,
+rom_blload, rom_wires (written from the extracted edge row), decoder, pulse generator and control,
+and the block benches simulate their block's schematic. signoff labels every macro run "met on the
+schematic" because the other blocks are not drawn. The model rows come from the read model with
+its block runs at the corner, the logic rows from rom_cal's RTL in Icarus, and the flow rows from
+the routed rom_cal. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
+125 C), ff_hot (1.32 V, 125 C) and fs_hot (1.32 V, 125 C). Only the line SIGNOFF PASS from
+`signoff` is a sign-off.
 
-| Row | Limit | Result | Where | Bench | Netlist | Status |
+| Row | Limit | Result | Where | Bench | Netlist or model | Status |
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 | 0 | tt | function | extracted rom_core | met |
 | function | at most 0 | 0 | all five corners | function | extracted rom_core | met |
 | function_reads | at least 64 | 64 | all five corners | function | extracted rom_core | met |
 | xt_patterns | at most 0 | 0 | all five corners | xt64 | extracted rom_core | met |
 | xt_reads | at least 64 | 64 | all five corners | xt64 | extracted rom_core | met |
-| xt_patterns_model | at most 0 | not measured | | model | | not built (signoff/pending) |
-| xt_patterns_model_count | at least 10 | not measured | | model | | not built (signoff/pending) |
-| xt_patterns_low_vdd | at most 0 | 0 | tt, 0.95 V | xt64 | extracted rom_core | met (stretch row, gates nothing) |
+| xt_patterns_model | at most 0 | 0 | all five corners | model | model (block runs at the corner), against one macro read on the extracted rom_core | met |
+| xt_patterns_model_count | at least 10 | 10 | all five corners | model | model (block runs at the corner), against one macro read on the extracted rom_core | met |
+| xt_patterns_low_vdd | at most 0 | not judged | tt, 0.95 V | xt64 | extracted rom_core | stretch row, gates nothing |
 | clock_to_data | at most 5 ns | 1.887 to 4.366 ns | all five corners, worst ss_hot | xt64 | extracted rom_core | met |
 | victim_droop | at most 15 mV | 1.8906 to 5.4825 mV | all five corners, worst ff_hot | droop | extracted rom_core | met |
 | read1_margin | at least 60 mV | 92.107 to 119.52 mV | all five corners, worst ff_hot | margin | extracted rom_core | met |
@@ -79,16 +81,16 @@ because those parts are not built. Only the line SIGNOFF PASS from `signoff` is 
 | replica_swing | 250 to 400 mV | 295.7 to 332.63 mV | all five corners, worst ff_hot | calibration | extracted rom_core | met |
 | replica_swing_fast_cold | 250 to 400 mV | 317.276 mV | ff_hot temp=-40 | calibration | extracted rom_core | met |
 | supply_current | at most 300 uA | 276.607 uA | tt | power | extracted rom_core | met |
-| model_agreement | at most 15 mV | not measured | | model | | not built (signoff/pending) |
-| logic_bench | at most 0 | not measured | | logic | | not built (signoff/pending) |
-| logic_reset | at most 0 | not measured | | logic | | not built (signoff/pending) |
-| flow_route_drc | at most 0 | not measured | | flow | | not built (signoff/pending) |
-| flow_antenna | at most 0 | not measured | | flow | | not built (signoff/pending) |
-| flow_setup_slow | at least 0 ns | not measured | | flow | | not built (signoff/pending) |
-| flow_hold_slow | at least 0 ns | not measured | | flow | | not built (signoff/pending) |
-| flow_setup_fast | at least 0 ns | not measured | | flow | | not built (signoff/pending) |
-| flow_hold_fast | at least 0 ns | not measured | | flow | | not built (signoff/pending) |
-| flow_derate | at least 5 % | not measured | | flow | | not built (signoff/pending) |
+| model_agreement | at most 15 mV | 1.364 to 9.4256 mV | all five corners, worst ss_hot | model | model (block runs at the corner), against one macro read on the extracted rom_core | met |
+| logic_bench | at most 0 | 0 | tt | logic | RTL in Icarus, on the model's swing tables | met |
+| logic_reset | at most 0 | 0 | tt | logic | RTL in Icarus, on the model's swing tables | met |
+| flow_route_drc | at most 0 | 0 | tt | flow | stock OpenROAD flow, routed rom_cal | met |
+| flow_antenna | at most 0 | 0 | tt | flow | stock OpenROAD flow, routed rom_cal | met |
+| flow_setup_slow | at least 0 ns | 2.9216 ns | tt | flow | stock OpenROAD flow, routed rom_cal | met |
+| flow_hold_slow | at least 0 ns | 0.2859 ns | tt | flow | stock OpenROAD flow, routed rom_cal | met |
+| flow_setup_fast | at least 0 ns | 3.5567 ns | tt | flow | stock OpenROAD flow, routed rom_cal | met |
+| flow_hold_fast | at least 0 ns | 0.121 ns | tt | flow | stock OpenROAD flow, routed rom_cal | met |
+| flow_derate | at least 5 % | 5 % | tt | flow | stock OpenROAD flow, routed rom_cal | met |
 | mux_clamp_gap | at least 0 ns | 2.4098 to 3.9648 ns | all five corners, worst ss_hot | function | extracted rom_core | met |
 | sense_gap | at least 100 ps | 258.69 to 618.18 ps | all five corners, worst ff_hot | function | extracted rom_core | met |
 | dout_held | at most 0 | 0 | all five corners | function | extracted rom_core | met |
@@ -110,18 +112,24 @@ because those parts are not built. Only the line SIGNOFF PASS from `signoff` is 
 | ctrl_selects | at most 0 | 0 | all five corners | ctrl | schematic, extracted rom_core as load | met |
 | cal_sequences | at most 0 | 0 | all five corners | cal_cosim | schematic | met |
 
-The rom_core configuration in the same run gave no DRC violation, an LVS match (284 devices and
-55 ports), a capacitance-only extraction (493.2 fF of wiring), core_victim_droop of 1.89 to
-5.11 mV against 15 mV over the five corners, and caught its layout fault open_precharge_drain in
-LVS: SIGNOFF PASS for rom_core. The rom256 run caught swapped_clamp_parity. The
-rom256 run ends SIGNOFF OPEN, because the rows that are not built stand in signoff/pending with
-their reasons, together with the parts not built yet and the drift landing's 40 mV aim.
+That run ended SIGNOFF FAIL for rom256 on its fault check. swapped_clamp_parity and
+inverted_cal_cmp were caught, but the model fault slow_mux_pmos stopped the model bench at three
+corners, because the sense run's sweep was too narrow for the broken mux (doc/design_notes.rst,
+Planted model fault). The sweep was widened, and the patched copy then gives 588 wrong words at
+ff_hot and ss_hot. The rom_core configuration did not run after that failure. In the run before
+it (commit a513867) rom_core gave no DRC violation, an LVS match (284 devices and 55 ports), a
+capacitance-only extraction, core_victim_droop of 1.89 to 5.11 mV against 15 mV and its layout
+fault caught in LVS: SIGNOFF PASS. The datasheet (doc/datasheet.rst) carries the same table with
+the timing, the supply current with the logic's share, and the model's DVG2 against conventional
+comparison.
 
 ## Getting started
 
 The project needs the sign-off tool `signoff`, ngspice 45 with XSPICE and its Icarus co-simulation
-library (ivlng), Icarus Verilog, GNU make, Python 3 with pytest, and the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+library (ivlng), Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and
+OpenROAD, GNU make, Python 3 with pytest (and matplotlib for the datasheet plots), and the IHP
+SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Only a `signoff run` whose last line is SIGNOFF PASS is
+signed off.
 
 On a fresh machine two commands do the set-up. The first runs the main job, a transistor-level
 read of the function image at tt that prints each word read against the stored one (about 8
@@ -167,6 +175,9 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | rowdec | every row addressed once | wrong_rows, wordline edges |
 | ctrl | rom_ctrl with its loads | release_margin_ns, mux_to_clamp_ns, wrong_selects |
 | cal_cosim | rom_cal through d_cosim with a stand-in comparison of the trim code | cycles, land_code, rail searches, errors |
+| model | command bench: the read model's block runs at the corner (cell, clamp, release, load, pulse, switch, sense amplifier with ten mismatch copies), its calibration and judgement of every read of CP0 to CP9 over the whole array in both parities, as DVG2 and as a conventional ROM, and one macro read of the margin image at the model's code | xt_errors, patterns, agreement_mv, land_code, model_read1_mv, transistor_read1_mv |
+| logic | command bench, run once: rom_cal's self-checking testbench in Icarus on the model's swing table of each corner and on two tables that saturate, and the reset test from both power-up starts | failures, reset_unknowns |
+| flow | command bench, run once: rom_cal through the kit's stock OpenROAD flow with slow and fast corners and a 5% derate | route_drc_violations, antenna_violations, setup and hold slacks, derate_percent, supply_ua |
 | prechg_step, blload_check | the clamp's release step and droop on one parity line; rom_blload against 112 repeated cells | step and droop; capacitance and leakage |
 
 ## Blocks
@@ -184,7 +195,7 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | rom_pulsegen | CLK T0..T4 WLEN SAE | toggle-flop address replica, trim latches open while CLK is low, cell-starved delay with binary trim load, sense enable (SAEP at the macro) from a replica wordline |
 | rom_ctrl | CLK A0..A5 WLEN SAEP READY, SAE READ_EN, clock, address and select outputs | kit flops and latches, clamp drivers, column selects that close on WLEN's fall, SAE only once every select reads off, READY sampled on CLK's rise as READ_EN |
 | rom_core | bitlines, controls, references, DOUT, CAL_CMP, data and reference line taps | clamps, edge row, mux, reference lines, sense amplifiers, 1 pF MIM capacitors on VREF and VCAL, drawn and extracted |
-| rom_cal | CLK RST_N CAL_CMP TRIM[4:0] READY RANGE | rtl/rom_cal.sv, synchronised reset, two cycles a bit |
+| rom_cal | CLK RST_N CAL_CMP TRIM[4:0] READY RANGE | rtl/rom_cal.sv, synchronised reset, two cycles a bit, every register on a clock gated off once READY is out |
 
 Three port lists grew during the first cut, for reasons given in doc/design_notes.rst: rom_prechg
 has the antiphase input PRE for its dummy, rom_ctrl drives PRE_E, PRE_O and PRE_R for the dummies
@@ -196,9 +207,12 @@ sampled on CLK's rise, so a reset during a read lets that read finish.
 
 ## Simulation time
 
-The whole macro takes 5.7 s of CPU for each simulated 10 ns cycle at tt, one thread: `make read` used 473.6 s for the 82.5 cycles of the function bench, with gear integration, reltol 1e-3 and xtrtol 7, before the benches moved to the KLU solver. The budget is 5 s. KLU took a 60 ns droop run at tt from 31 s to 28 s and at ss_cold from 118 s to 26 s (doc/design_notes.rst). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 52 minutes for commit 0e8b8c7, against an aim of 30 minutes; doc/design_notes.rst says where the time goes.
+The whole macro takes 5.7 s of CPU for each simulated 10 ns cycle at tt, one thread: `make read` used 473.6 s for the 82.5 cycles of the function bench, with gear integration, reltol 1e-3 and xtrtol 7, before the benches moved to the KLU solver. The budget is 5 s. KLU took a 60 ns droop run at tt from 31 s to 28 s and at ss_cold from 118 s to 26 s (doc/design_notes.rst). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 52 minutes for commit 0e8b8c7, and 68 minutes for commit 60e3a6a with the model, logic and flow benches, against an aim of 30 minutes; doc/design_notes.rst says where the time goes.
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan with the test or run that covers each finding,
-and doc/design_notes.rst each design failure met so far with its cause and fix.
+doc/datasheet.rst is the macro's datasheet, with its timing, results and plots. Its tables come
+from `python3 doc/results.py` and its plots from `make datasheet-plots` (doc/plots.py), both
+reading a `signoff run`. doc/design_review.rst holds the reviews of the plan and of later changes,
+with the test or run that covers each finding, and doc/design_notes.rst each design failure met so
+far with its cause and fix.
