@@ -12,7 +12,10 @@ column of 0-cells, so the bitline swing is set near 320 mV at every corner.
 
 Every figure below names the bench, the corner and whether it comes from the model, the schematic
 or the extracted layout. Macro benches simulate the extracted rom_core with the schematic array,
-decoder, pulse generator and control. The figures are from the clean-clone CI run of commit 60e3a6a (`bash .ci/run`, `signoff run signoff/rom256.toml`), whose spec check passed all 47 rows.
+decoder, pulse generator and control. The figures are from the clean-clone CI run of commit 5795806 (`bash .ci/run`, `signoff run
+signoff/rom256.toml`), whose spec check passed all 47 rows and which ended SIGNOFF PASS for
+rom256. The run of commit 60e3a6a before it gave the same figures, and the plots are drawn from
+it.
 
 Block diagram
 -------------
@@ -215,7 +218,8 @@ the logic bench drives rom_cal from the model's tables.
 Results
 -------
 
-Every row of the specification and every project row, from the clean-clone CI run of commit 60e3a6a (`bash .ci/run`, `signoff run signoff/rom256.toml`), whose spec check passed all 47 rows. The model, logic and flow rows come from the model, the RTL and the stock flow as the Netlist or model column says.
+Every row of the specification and every project row, from the clean-clone CI run of commit
+5795806. The model, logic and flow rows come from the model, the RTL and the stock flow as the Netlist or model column says.
 
 .. list-table::
    :header-rows: 1
@@ -709,4 +713,4 @@ signoff/pending lists every open item with its reason. At the run named above it
 
 - drift_landing_margin: the 40 mV margin of the drifted replica swing to both ends of 250 to
   400 mV is missed at ff_hot (low) and fs_hot (high).
-- ci_time: the clean-clone CI run takes about 70 minutes on 8 cores against an aim of 30.
+- ci_time: the clean-clone CI run takes 70 minutes on 8 cores against an aim of 30.

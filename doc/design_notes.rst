@@ -799,7 +799,8 @@ The clean-clone CI run of commit 60e3a6a, with the model, logic and flow benches
 54 of them in the rom256 spec check and 9 in its faults. Each model run took 4 to 4.6 minutes in
 CI (block runs on three threads, then one macro read), the logic bench 4.6 minutes (the model's
 block runs at five corners for its tables) and the flow 1.8 minutes. The model fault reruns the
-model at every corner. No cut has been made.
+model at every corner. The run of commit 5795806 took 70 minutes (make test 4212 s). No cut has
+been made.
 
 Crossing corners
 ----------------
@@ -1068,4 +1069,5 @@ patterns. In the clean-clone CI run of commit 60e3a6a the fault was still not ca
 counted 588 wrong words at tt and 378 at ss_cold, but at ff_hot, ss_hot and fs_hot no copy flipped
 inside 100 mV and the bench stopped, and signoff did not count the row as caught. With the sweep out to 300 mV the patched copy gives trip points
 of -87.5 to -125 mV at ff_hot and 588 wrong words at both ff_hot and ss_hot (model bench on a
-patched copy).
+patched copy). The clean-clone CI run of commit 5795806 caught the fault at every corner, with 378
+to 588 wrong words.

@@ -50,16 +50,16 @@ control are schematic netlists.
 
 ## Results
 
-The table is from the clean-clone CI run of commit 60e3a6a (`bash .ci/run`, which runs
-`signoff run signoff/rom256.toml` and then `signoff run signoff/rom_core.toml`), whose spec check
-passed all 47 rows. The macro benches simulate the extracted rom_core with the schematic array,
-rom_blload, rom_wires (written from the extracted edge row), decoder, pulse generator and control,
-and the block benches simulate their block's schematic. signoff labels every macro run "met on the
-schematic" because the other blocks are not drawn. The model rows come from the read model with
-its block runs at the corner, the logic rows from rom_cal's RTL in Icarus, and the flow rows from
-the routed rom_cal. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
-125 C), ff_hot (1.32 V, 125 C) and fs_hot (1.32 V, 125 C). Only the line SIGNOFF PASS from
-`signoff` is a sign-off.
+The table is from the clean-clone CI run of commit 5795806 (`bash .ci/run`, which runs
+`signoff run signoff/rom256.toml` and then `signoff run signoff/rom_core.toml`). Its rom256 spec
+check passed all 47 rows, with the same figures as the run of commit 60e3a6a before it. The macro
+benches simulate the extracted rom_core with the schematic array, rom_blload, rom_wires (written
+from the extracted edge row), decoder, pulse generator and control, and the block benches simulate
+their block's schematic. signoff labels every macro run "met on the schematic" because the other
+blocks are not drawn. The model rows come from the read model with its block runs at the corner,
+the logic rows from rom_cal's RTL in Icarus, and the flow rows from the routed rom_cal. The
+corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_hot (1.32 V,
+125 C) and fs_hot (1.32 V, 125 C). Only the line SIGNOFF PASS from `signoff` is a sign-off.
 
 | Row | Limit | Result | Where | Bench | Netlist or model | Status |
 |---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ the routed rom_cal. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), s
 | xt_reads | at least 64 | 64 | all five corners | xt64 | extracted rom_core | met |
 | xt_patterns_model | at most 0 | 0 | all five corners | model | model (block runs at the corner), against one macro read on the extracted rom_core | met |
 | xt_patterns_model_count | at least 10 | 10 | all five corners | model | model (block runs at the corner), against one macro read on the extracted rom_core | met |
-| xt_patterns_low_vdd | at most 0 | not judged | tt, 0.95 V | xt64 | extracted rom_core | stretch row, gates nothing |
+| xt_patterns_low_vdd | at most 0 | 0 | tt vdd=0.95 | xt64 | extracted rom_core | met (stretch row, gates nothing) |
 | clock_to_data | at most 5 ns | 1.887 to 4.366 ns | all five corners, worst ss_hot | xt64 | extracted rom_core | met |
 | victim_droop | at most 15 mV | 1.8906 to 5.4825 mV | all five corners, worst ff_hot | droop | extracted rom_core | met |
 | read1_margin | at least 60 mV | 92.107 to 119.52 mV | all five corners, worst ff_hot | margin | extracted rom_core | met |
@@ -112,16 +112,17 @@ the routed rom_cal. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), s
 | ctrl_selects | at most 0 | 0 | all five corners | ctrl | schematic, extracted rom_core as load | met |
 | cal_sequences | at most 0 | 0 | all five corners | cal_cosim | schematic | met |
 
-That run ended SIGNOFF FAIL for rom256 on its fault check. swapped_clamp_parity and
-inverted_cal_cmp were caught, but the model fault slow_mux_pmos stopped the model bench at three
-corners, because the sense run's sweep was too narrow for the broken mux (doc/design_notes.rst,
-Planted model fault). The sweep was widened, and the patched copy then gives 588 wrong words at
-ff_hot and ss_hot. The rom_core configuration did not run after that failure. In the run before
-it (commit a513867) rom_core gave no DRC violation, an LVS match (284 devices and 55 ports), a
-capacitance-only extraction, core_victim_droop of 1.89 to 5.11 mV against 15 mV and its layout
-fault caught in LVS: SIGNOFF PASS. The datasheet (doc/datasheet.rst) carries the same table with
-the timing, the supply current with the logic's share, and the model's DVG2 against conventional
-comparison.
+The same run caught all three rom256 faults: inverted_cal_cmp (logic_bench 7 at tt),
+swapped_clamp_parity (read0_margin -94.4 to -86.5 mV at every corner) and slow_mux_pmos
+(xt_patterns_model 378 to 588 wrong words at every corner), and ended SIGNOFF PASS for rom256.
+The rom_core configuration in the same run gave no DRC violation, an LVS match (284 devices and
+55 ports), a capacitance-only extraction (493.2 fF of wiring), core_victim_droop of 1.89 to
+5.11 mV against 15 mV over the five corners, and caught its layout fault open_precharge_drain in
+LVS: SIGNOFF PASS for rom_core. The whole run took 4212 s (70 minutes).
+The datasheet (doc/datasheet.rst) carries the same table with the timing, the supply current with
+the logic's share, and the model's DVG2 against conventional comparison. signoff/pending still
+lists two project items of our own, the drift landing's 40 mV aim and the CI time, which no
+signoff row judges.
 
 ## Getting started
 
@@ -207,7 +208,7 @@ sampled on CLK's rise, so a reset during a read lets that read finish.
 
 ## Simulation time
 
-The whole macro takes 5.7 s of CPU for each simulated 10 ns cycle at tt, one thread: `make read` used 473.6 s for the 82.5 cycles of the function bench, with gear integration, reltol 1e-3 and xtrtol 7, before the benches moved to the KLU solver. The budget is 5 s. KLU took a 60 ns droop run at tt from 31 s to 28 s and at ss_cold from 118 s to 26 s (doc/design_notes.rst). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 52 minutes for commit 0e8b8c7, and 68 minutes for commit 60e3a6a with the model, logic and flow benches, against an aim of 30 minutes; doc/design_notes.rst says where the time goes.
+The whole macro takes 5.7 s of CPU for each simulated 10 ns cycle at tt, one thread: `make read` used 473.6 s for the 82.5 cycles of the function bench, with gear integration, reltol 1e-3 and xtrtol 7, before the benches moved to the KLU solver. The budget is 5 s. KLU took a 60 ns droop run at tt from 31 s to 28 s and at ss_cold from 118 s to 26 s (doc/design_notes.rst). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 52 minutes for commit 0e8b8c7, and 70 minutes for commit 5795806 with the model, logic and flow benches, against an aim of 30 minutes; doc/design_notes.rst says where the time goes.
 
 ## Documents
 
