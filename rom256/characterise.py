@@ -245,10 +245,12 @@ vdelta bl_src bl_base pwl(
 {body}
 + )
 {instances}
+* Largest step 0.1 ns: each level is held 7 ns and the latch's edges set their own steps. At tt the
+* ten trip points came out the same as with 20 ps steps, in about half the CPU.
 .control
 set num_threads=1
 save {saved} v(vdd)
-tran 5p {10 * (len(deltas) + 1):g}n 0 20p
+tran 5p {10 * (len(deltas) + 1):g}n 0 100p
 let vdd_v = v(vdd)[0]
 echo "vdd_v = $&vdd_v"
 let k = 1

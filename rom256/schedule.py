@@ -2,8 +2,9 @@
 
 Cycle n has its CLK rise at (n + 0.5) T and its fall at (n + 1) T. Addresses and RST_N change at
 falling edges, half a period ahead of the rise that uses them. RST_N is released at the fall that
-ends cycle RELEASE - 1, and the first valid read is cycle RELEASE + 16, the last cycle that the
-calibration may take.
+ends cycle RELEASE - 1. The search always takes SEARCH cycles, READY rises on the fall that ends
+the last of them, and the first read is the cycle right after, as a user that waits for READY reads.
+A search that ran longer would leave that read before READY, which the measurements refuse.
 """
 
 import json
@@ -15,8 +16,8 @@ EDGE_NS = 0.1
 REFERENCE_DROP = 0.1
 CALIBRATION_DROP = 0.245
 RELEASE = 2
-FIRST_READ = RELEASE + 16
 SEARCH = 12
+FIRST_READ = RELEASE + SEARCH
 RESET_IN_READ_NS = 1.5
 
 

@@ -207,8 +207,9 @@ def test_sense_gap_needs_every_tail():
 def test_supply_current_average():
     schedule = Schedule("power", "none", [0] * 64, calibration_addresses() + [0, 1], timed=[FIRST_READ, FIRST_READ + 1])
     time = grid(schedule.cycles * 10 + 5)
-    waves = Waves(time, {"i(vddm)": [-100e-6 if t < 190e-9 else -300e-6 for t in time]})
-    # reads from 185 ns to 205 ns: 5 ns at 100 uA and 15 ns at 300 uA
+    step = (schedule.rise_ns(FIRST_READ) + 5) * 1e-9
+    waves = Waves(time, {"i(vddm)": [-100e-6 if t < step else -300e-6 for t in time]})
+    # two reads, 20 ns from the first rise: 5 ns at 100 uA and 15 ns at 300 uA
     assert measure.supply_current(waves, schedule) == pytest.approx(250.0, rel=0.01)
 
 

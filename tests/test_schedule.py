@@ -1,10 +1,13 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from rom256.build import BENCHES, IMAGES, schedule_for
 from rom256.cases import images
 from rom256.image import cell_bits, read_image, zeros_per_column
 from rom256.patterns import PATTERNS, crosstalk_images
-from rom256.schedule import FIRST_READ, RELEASE, clock_wave, complement_before, level_wave, timed_sequence
+from rom256.schedule import FIRST_READ, RELEASE, SEARCH, clock_wave, complement_before, level_wave, timed_sequence
 
 
 def test_committed_images_are_the_generated_ones():
@@ -55,7 +58,7 @@ def test_waves_have_real_edges():
 def test_reset_release_and_first_read():
     words = read_image("tests/cases/function.hex")
     schedule = schedule_for("function", "x", words)
-    assert schedule.timed[0] == FIRST_READ == RELEASE + 16
+    assert schedule.timed[0] == FIRST_READ == RELEASE + SEARCH
     assert sorted(schedule.addresses[cycle] for cycle in schedule.timed) == list(range(64))
 
 
@@ -96,3 +99,19 @@ def test_reset_falls_inside_the_timed_read():
     release = schedule.notes["restart"] * schedule.period_ns
     wave = reset_wave(schedule, schedule.period_ns, EDGE_NS)
     assert f"{fall:.4g}n {{vdd}} {fall + EDGE_NS:.4g}n 0 {release:.4g}n 0 {release + EDGE_NS:.4g}n {{vdd}})" in wave
+
+
+DECKS = {"function": "function", "droop": "droop", "margin": "margin", "calibration": "calibration",
+         "power": "power", "reset_read": "reset_read", "core_droop": "droop"}
+
+
+@pytest.mark.parametrize("deck, bench", DECKS.items())
+def test_deck_stops_half_a_cycle_after_its_schedule(deck, bench):
+    """The plain decks type their stop time, so it must follow the schedule: a shorter run would cut the
+    last read and a longer one would only cost CPU."""
+    words = read_image(f"tests/cases/{IMAGES[bench]}.hex")
+    schedule = schedule_for(bench, "x", words)
+    found = re.search(r"^tran 0\.1n ([0-9.]+)n$", Path(f"benches/{deck}.sp").read_text(), re.M)
+    assert found, deck
+    assert float(found.group(1)) == pytest.approx((schedule.cycles + 0.5) * schedule.period_ns), deck
+
