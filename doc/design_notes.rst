@@ -802,6 +802,55 @@ block runs at five corners for its tables) and the flow 1.8 minutes. The model f
 model at every corner. The run of commit 5795806 took 70 minutes (make test 4212 s). No cut has
 been made.
 
+Where a macro run's CPU goes, measured on commit 9f8d98f with ngspice's ``rusage all`` on the first
+60 ns of the function deck at tt (extracted core, one thread): 5,082 Newton iterations over 1,242
+time points, 221 of them rejected, on 5,075 equations; 59.8 s of the 65.4 s of the transient went
+into loading the devices and 2.7 s into factoring. The run holds 1,467 PSP devices, 395 of them in
+the extracted rom_core (its schematic has about 230: the extraction keeps each finger as a device),
+which comes to about 8 us for each device evaluation. The whole function run at tt
+(``signoff sim signoff/rom256.toml function --corner tt``) took 1,005 s of CPU for 82.5 cycles,
+12.2 s a cycle, against 5.7 s on the first schematic run and the plan's 5 s.
+
+We tried these cuts on that commit, each with ``signoff sim ... --corner tt`` on a copy:
+
+1. Solver tolerances, on the same 60 ns: abstol 1e-10, vntol 1e-5 and itl4 30 each left the
+   iteration count within 2% and the time unchanged. chgtol 1e-13 took the window from 72 s to
+   42 s and cut the rejected time points from 221 to 11, but the margin bench then gave a read-1
+   margin of 114.7 mV against 111.7, a release step of 16.5 mV against 12.2 and a wordline pulse of
+   0.633 ns against 0.580 ns; chgtol 3e-14 gave a read-0 margin of 153.2 mV against 144.8. The
+   charge tolerance sets the step on the small wiring nodes, so these were not taken. xtrtol 10 took
+   the window to 58 s; it was not carried on to a whole bench.
+2. Largest step 0.5 ns in the macro decks instead of 0.1 ns: function 919 s against 1,005 s, margin
+   213 s against 235 s, droop 222 s against 247 s, calibration (tt and its -40 C run) 473 s against
+   526 s. The margins moved by 0.3 and 0.5 mV and the droop by 0.02 mV, but the calibration at tt
+   landed on code 14 instead of 15 (replica swing 326.6 against 330.1 mV). Not taken: a tenth of
+   the time does not bring the aim within reach, every macro figure would move, and
+   clamp_release_step stood 0.55 mV inside its limit at ss_hot.
+3. The model's block runs: of the 8.2 CPU minutes of a model run at tt, the pulse run took 153 s and
+   the ten-copy sense run 234 s, both with a 20 ps largest step. At 0.1 ns the pulse run took 73 s
+   but its wordline widths moved by up to 2.7% and the charge a pulse draws by up to 3.2%, and the
+   model's landing code went from 9 to 10, so the pulse run keeps 20 ps. The sense runs at 0.1 ns
+   gave the same ten trip points and the same nominal one, in 120 s against 257 s. Taken: at
+   ss_hot the model bench gave the same figures (agreement 9.43 mV, landing code 16) in 8.5 CPU
+   minutes against 11.5, 4.3 minutes of wall time against 6.8.
+4. Taken: every macro bench waited until cycle RELEASE + 16, the longest search that the
+   specification allows, before its first read, though the search always takes 12 cycles. The
+   first read now comes in the cycle after READY rises, as a user who waits for READY reads, and a
+   search that ran longer would put a compared read before READY, which the measurements refuse.
+   This takes four cycles out of every macro run: margin and droop 16 cycles instead of 20,
+   function 78 instead of 82, each crosstalk image 46 instead of 50, power 22 instead of 26 and
+   reset_read 30 instead of 34, and the same from each of the 20 mismatch margin runs. A unit test
+   holds each plain deck's stop time to its schedule. With it the margin bench at tt gave read-1
+   and read-0 margins of 111.4 and 145.0 mV (111.7 and 144.8 before), the droop bench at ss_hot a
+   release step of 14.29 mV (14.45 mV in the CI run of commit 5795806) and reset_read at tt no
+   wrong word.
+
+The largest remaining lever is the search itself: every macro run spends 12 of its cycles
+calibrating. A search of one trial a cycle would need CAL_CMP sampled on the falling edge of the
+read that makes it. At ss_hot the data reach DOUT 4.366 ns after the rise (xt64 bench, CI run of
+commit 5795806), which would leave about 0.6 ns to that edge, and the replica amplifier's output was
+not timed against it; it was not attempted in this session.
+
 Crossing corners
 ----------------
 

@@ -4,6 +4,10 @@ measurements the benches take on them."""
 from bisect import bisect_left
 from pathlib import Path
 
+# Floating-point slack at the ends of a run: 145 ns plus eight 10 ns reads, in seconds, comes out a
+# rounding error past the 225 ns where the power run ends.
+ROUNDING_S = 1e-15
+
 
 class WaveError(ValueError):
     pass
@@ -27,8 +31,10 @@ class Waves:
     def at(self, name, time):
         """Linear interpolation of a signal at a time inside the run."""
         values, times = self[name], self.time
-        if not times[0] <= time <= times[-1]:
+        if not times[0] - ROUNDING_S <= time <= times[-1] + ROUNDING_S:
             raise WaveError(f"{name} asked at {time * 1e9:.3f} ns, outside the run")
+        # a window that ends with the run can land a rounding error past its last point
+        time = min(max(time, times[0]), times[-1])
         index = bisect_left(times, time)
         if times[index] == time or index == 0:
             return values[index]

@@ -56,3 +56,14 @@ def test_garbled_files_fail(tmp_path, text, message):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(WaveError, match="no such file"):
         read_wrdata(tmp_path / "absent.txt")
+
+
+def test_window_ending_with_the_run_survives_rounding():
+    waves = Waves([0.0, 100e-9, 225e-9], {"v(a)": [0.0, 1.0, 2.0]})
+    stop = 145.0 * 1e-9 + 8 * 10.0 * 1e-9  # as supply_current adds it up
+    assert stop > 225e-9
+    assert waves.at("v(a)", stop) == 2.0
+    # the line runs from 1.36 at 145 ns to 2.0 at 225 ns
+    assert waves.mean("v(a)", 145e-9, stop) == pytest.approx(1.68, rel=1e-9)
+    with pytest.raises(WaveError, match="outside the run"):
+        waves.at("v(a)", 225.001e-9)

@@ -208,7 +208,7 @@ sampled on CLK's rise, so a reset during a read lets that read finish.
 
 ## Simulation time
 
-The whole macro takes 5.7 s of CPU for each simulated 10 ns cycle at tt, one thread: `make read` used 473.6 s for the 82.5 cycles of the function bench, with gear integration, reltol 1e-3 and xtrtol 7, before the benches moved to the KLU solver. The budget is 5 s. KLU took a 60 ns droop run at tt from 31 s to 28 s and at ss_cold from 118 s to 26 s (doc/design_notes.rst). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 52 minutes for commit 0e8b8c7, and 70 minutes for commit 5795806 with the model, logic and flow benches, against an aim of 30 minutes; doc/design_notes.rst says where the time goes.
+The whole macro takes 12.2 s of CPU for each simulated 10 ns cycle at tt, one thread, with the extracted rom_core: `signoff sim signoff/rom256.toml function --corner tt` used 1,005 s for the 82.5 cycles that the function bench had on commit 9f8d98f (it now has 78.5). The plan's budget is 5 s; the first whole run, on schematics and before the KLU solver, took 5.7 s (`make read`, 473.6 s). Device evaluation takes nine tenths of the time (doc/design_notes.rst, CI time). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 52 minutes for commit 0e8b8c7, 70 minutes for commit 5795806 with the model, logic and flow benches, and CI_MINUTES for commit CI_COMMIT after the cuts in the design notes, against an aim of 30 minutes.
 
 ## Documents
 
