@@ -12,10 +12,10 @@ column of 0-cells, so the bitline swing is set near 320 mV at every corner.
 
 Every figure below names the bench, the corner and whether it comes from the model, the schematic
 or the extracted layout. Macro benches simulate the extracted rom_core with the schematic array,
-decoder, pulse generator and control. The figures are from the clean-clone CI run of commit 5795806 (`bash .ci/run`, `signoff run
+decoder, pulse generator and control. The figures are from the clean-clone CI run of commit c39e721 (`bash .ci/run`, `signoff run
 signoff/rom256.toml`), whose spec check passed all 47 rows and which ended SIGNOFF PASS for
-rom256. The run of commit 60e3a6a before it gave the same figures, and the plots are drawn from
-it.
+rom256. The plots are drawn from the run of commit 60e3a6a, before the benches read right after
+READY, and were not redrawn.
 
 Block diagram
 -------------
@@ -219,7 +219,7 @@ Results
 -------
 
 Every row of the specification and every project row, from the clean-clone CI run of commit
-5795806. The model, logic and flow rows come from the model, the RTL and the stock flow as the Netlist or model column says.
+c39e721. The model, logic and flow rows come from the model, the RTL and the stock flow as the Netlist or model column says.
 
 .. list-table::
    :header-rows: 1
@@ -296,35 +296,35 @@ Every row of the specification and every project row, from the clean-clone CI ru
      - met
    * - victim_droop
      - at most 15 mV
-     - 1.8906 to 5.4825 mV
+     - 2.0137 to 5.5214 mV
      - all five corners, worst ff_hot
      - droop
      - extracted rom_core
      - met
    * - read1_margin
      - at least 60 mV
-     - 92.107 to 119.52 mV
+     - 92.038 to 118.72 mV
      - all five corners, worst ff_hot
      - margin
      - extracted rom_core
      - met
    * - read0_margin
      - at least 60 mV
-     - 138.37 to 152.6 mV
+     - 138.8 to 155.6 mV
      - all five corners, worst fs_hot
      - margin
      - extracted rom_core
      - met
    * - read1_margin_mismatch
      - at least 60 mV
-     - 110.21 to 112.65 mV
+     - 109.89 to 112.31 mV
      - tt, 20 mismatch samples
      - margin
      - extracted rom_core
      - met
    * - read0_margin_mismatch
      - at least 60 mV
-     - 121.05 to 187.21 mV
+     - 119.32 to 190.35 mV
      - tt, 20 mismatch samples
      - margin
      - extracted rom_core
@@ -352,7 +352,7 @@ Every row of the specification and every project row, from the clean-clone CI ru
      - met
    * - supply_current
      - at most 300 uA
-     - 276.607 uA
+     - 276.675 uA
      - tt
      - power
      - extracted rom_core
@@ -436,7 +436,7 @@ Every row of the specification and every project row, from the clean-clone CI ru
      - met
    * - sense_gap
      - at least 100 ps
-     - 258.69 to 618.18 ps
+     - 258.74 to 618.57 ps
      - all five corners, worst ff_hot
      - function
      - extracted rom_core
@@ -464,14 +464,14 @@ Every row of the specification and every project row, from the clean-clone CI ru
      - met
    * - reset_read_pulse
      - -5 to 5 %
-     - -0.5003 to 0.71578 %
+     - -0.26989 to 0.7879 %
      - all five corners, worst ss_cold
      - reset_read
      - extracted rom_core
      - met
    * - clamp_release_step
      - -15 to 15 mV
-     - 9.1481 to 14.446 mV
+     - 9.1345 to 14.291 mV
      - all five corners, worst ss_hot
      - droop
      - extracted rom_core
@@ -572,13 +572,13 @@ Every row of the specification and every project row, from the clean-clone CI ru
 Supply current
 --------------
 
-The transistor figure is the power bench's: 276.6 uA reading the all-0 image at 100 MHz, 1.2 V,
+The transistor figure is the power bench's: 276.7 uA reading the all-0 image at 100 MHz, 1.2 V,
 27 C, tt, after calibration (extracted rom_core). The calibration logic is simulated as RTL in those
 runs, so its share comes from the stock flow's power report of the routed rom_cal at the typical
 library (1.2 V, 25 C) and the flow's default activity: 21 uA (flow bench). rom_cal runs every
 register on a clock that it gates off once READY is out, and in that report the gated registers
 draw almost nothing, so the 21 uA is the latch, the gate and the clock tree up to it. The macro
-then draws about 297.6 uA against the specification's 300 uA. Before the clock gate the flow
+then draws about 297.7 uA against the specification's 300 uA. Before the clock gate the flow
 reported 122.5 uA for the logic (doc/design_notes.rst, Clock gate in rom_cal).
 
 DVG2 against a conventional ROM
@@ -713,4 +713,4 @@ signoff/pending lists every open item with its reason. At the run named above it
 
 - drift_landing_margin: the 40 mV margin of the drifted replica swing to both ends of 250 to
   400 mV is missed at ff_hot (low) and fs_hot (high).
-- ci_time: the clean-clone CI run takes 70 minutes on 8 cores against an aim of 30.
+- ci_time: the clean-clone CI run took 98 minutes on 8 cores against an aim of 30.

@@ -851,6 +851,43 @@ read that makes it. At ss_hot the data reach DOUT 4.366 ns after the rise (xt64 
 commit 5795806), which would leave about 0.6 ns to that edge, and the replica amplifier's output was
 not timed against it; it was not attempted in this session.
 
+The clean-clone CI run of commit 4e9358f, with cuts 3 and 4, spent 5,274 s (88 minutes) in the
+rom256 spec check, against 55 minutes for commit 5795806, and was stopped in its faults after the
+power bench's post failed (next entry). It ran on another machine of the same kind: there the
+function bench at tt alone took 1,005 s of CPU where about 6 minutes were recorded earlier, and every
+run took about twice its time in the table above. Summing the wall time of each run folder of
+that run:
+
+============ ====== ===============
+Bench        Runs   Minutes, summed
+============ ====== ===============
+calibration  26     140.9
+function     5      134.8
+margin       25     104.7
+xt64         6      93.1 (two ngspice processes a run)
+drift        5      56.4 (eight ngspice processes a run)
+reset_read   5      35.6
+model        5      29.1 (three threads a run)
+droop        5      23.0
+others       48     77.4
+============ ====== ===============
+
+The clean-clone CI run of commit c39e721 took 98 minutes in all (make test 5866 s) on
+the same machine. The aim of 30 minutes is not met, and the cuts above do not show against a
+machine about twice as slow; the calibration bench, whose schedule the cut did not change, is now
+the largest item.
+
+Power bench window at the run's end
+-----------------------------------
+
+With the first read right after READY, the power bench's eight reads end at 225 ns, where the run
+stops. In the CI run of commit 4e9358f its post failed with "i(vddm) asked at 225.000 ns, outside
+the run": 145 ns plus eight 10 ns periods, added in seconds, comes out one rounding error past the
+run's last point, 225 ns as ngspice writes it. The same sum had landed exactly on 265 ns before.
+The waveform lookup now takes a time within a femtosecond of either end as that end, and still
+refuses one further out (tests/test_waves.py). The post then gave 276.675 uA on that run's
+waveforms, against 276.607 uA before the cut.
+
 Crossing corners
 ----------------
 
