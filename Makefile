@@ -29,11 +29,12 @@ read: all
 layout:
 	$(PYTHON_EXE) layout/rom_core.py build/layout
 
-# rom_wires is scaled from the extracted edge row. CI rebuilds it and signoff compares it with the
-# committed copy, so a layout change that moves the bitline load shows up as a failed check.
-build/wires/rom_wires.sp: layout rom256/wires.py
+# rom_wires is scaled from the extracted edge row, with the second neighbours from a field solve of
+# the same row. CI rebuilds it and signoff compares it with the committed copy, so a layout change
+# that moves the bitline load shows up as a failed check.
+build/wires/rom_wires.sp: layout rom256/wires.py rom256/fieldsolve.py
 	signoff extract signoff/rom_core.toml rom_edge
-	$(PYTHON) -m rom256.wires build/extracted/rom_edge.spice $@
+	$(PYTHON) -m rom256.wires build/extracted/rom_edge.spice $@ --gds build/layout/rom_edge.gds
 
 wires: build/wires/rom_wires.sp
 	cp build/wires/rom_wires.sp sp/rom_wires.sp

@@ -1074,7 +1074,96 @@ The kit's ntap1 PCell brings a buried layer that makes a notch against the one t
 derives, so the well taps are drawn by hand. Standard cells must sit on the 0.48 um site grid to
 share rails, via centres on a 10 nm grid, and an isolated cut landing needs the least metal area.
 Magic's extraction of the edge row gives no coupling between second neighbours (Cc2 is zero), so
-rom_wires carries none.
+rom_wires takes that coupling from a field solve (next section).
+
+Second-neighbour coupling
+-------------------------
+
+Magic's sidewall rule couples only edges that face each other, so a bitline got no coupling to its
+second neighbour, the same-parity line two tracks away. In DVG2 that is the line that
+floats beside a sensed one while the neighbour between them is clamped. rom_wires now keeps
+Magic's ground and neighbour capacitors and adds one capacitor for each second-neighbour pair of
+data bitlines (BL0-BL2 to BL13-BL15) from a field solve of the same drawn row. BLR has VDD tracks
+on both sides, so it gets none.
+
+The solver (rom256/fieldsolve.py) is a finite-volume Laplace solve on a rectilinear grid with a
+line on every conductor and dielectric edge, no step above 0.05 um up to 1 um over the highest
+conductor, and coarser steps above that. The stack is read from the kit's sg13g2_typ.itf. The
+substrate is ground, and the top of the stack (20 um) and the sides, 2 um outside the row, are
+open. The row is cut across the bitlines wherever a drawn edge of poly, a poly contact, Metal1 to
+Metal5 or a via changes along y, which gives 11 bands and 8 distinct sections, and the bands are
+summed by their length (a 2.5-D sum of 2-D sections). Each bitline, with the drain pad and via
+joined to it, is a signal, and every other shape (VSS rail, VDD tracks, gate poly) is ground.
+Diffusion is left out because its capacitance is in the device model.
+
+`make layout` and then `python3 -m rom256.fieldsolve build/layout/rom_edge.gds` gave these
+figures for one row of BL7:
+
+.. list-table:: One row of BL7, drawn edge row, no shields
+   :header-rows: 1
+
+   * - Figure
+     - Field solve (aF)
+     - Magic (aF)
+   * - Cg, to ground
+     - 83.0
+     - 181.6
+   * - Cc, each neighbour
+     - 25.0
+     - 35.8
+   * - Cc2, each second neighbour
+     - 2.92
+     - 0
+   * - Cc3, each third neighbour
+     - 1.18
+     - 0
+
+Cc2 is 0.117 of the solver's own Cc. A one-off solve of the Metal2 tracks alone, without the
+Metal1, poly and vias, gave 0.145 Cc, so the Metal1 rail and the drain pads screen about a fifth
+of it. The solver's ground and
+neighbour figures are well below Magic's, and we have not traced why. The written netlist keeps
+Magic's larger figures for both, so Cc2 is 0.082 of the Cc that the benches see. rom_wires writes
+0.373 fF (BL7-BL9) to 0.403 fF (BL0-BL2) for 128 rows. The pairs at the ends of the row are larger, most
+of all BL0-BL2, which has only one VDD track between it and the row's edge. Cc3 couples lines of opposite
+parity, one of which is always clamped, and rom_wires leaves it out.
+
+Halving the grid step from 0.05 um moves Cc2 by 0.1%, Cc by 0.6% and Cg by 0.8% (same command
+with `--step`, seconds of one core for the whole row):
+
+.. list-table:: Grid convergence, one row of BL7, no shields
+   :header-rows: 1
+
+   * - Step (um)
+     - Cg (aF)
+     - Cc (aF)
+     - Cc2 (aF)
+     - Seconds
+   * - 0.1
+     - 84.51
+     - 25.26
+     - 2.921
+     - 1.3
+   * - 0.05
+     - 83.00
+     - 24.96
+     - 2.917
+     - 4.5
+   * - 0.025
+     - 82.31
+     - 24.82
+     - 2.914
+     - 20.1
+   * - 0.0125
+     - 82.02
+     - 24.76
+     - 2.913
+     - 112.2
+
+`make wires` runs the 0.05 um step (about 5 s). Moving the open sides from 2 um to 1 um or 4 um
+outside the row changes BL7's Cc2 by under 0.3%, but the edge pair BL0-BL2 by about 2% (3.20, 3.15
+and 3.09 aF), because the outer field of the edge lines reaches the sides. tests/test_fieldsolve.py
+checks the solver against parallel plates, two dielectrics in series and a Hammerstad-Jensen
+microstrip, and a made-up row for its bands, nets and step.
 
 Read model against the transistors
 ----------------------------------

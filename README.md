@@ -130,7 +130,8 @@ signoff row judges.
 
 The project needs the sign-off tool `signoff`, ngspice 45 with XSPICE and its Icarus co-simulation
 library (ivlng), Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and
-OpenROAD, GNU make, Python 3 with pytest (and matplotlib for the datasheet plots), and the IHP
+OpenROAD, GNU make, Python 3 with pytest, numpy, scipy and the klayout module (and matplotlib for
+the datasheet plots), and the IHP
 SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Only a `signoff run` whose last line is SIGNOFF PASS is
 signed off.
 
@@ -189,7 +190,7 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 |---|---|---|
 | rom_cell0, rom_cell1 | BL WL VSS | one sg13_lv_nmos, W 0.15 um, L 0.3 um (50 uA at tt), cell1 with its drain left open |
 | rom_blload | BL VSS, parameter zeros | one off kit device per column with m = 7 x zeros |
-| rom_wires | bitlines, wordlines | the wire load of 128 rows, scaled from the extracted edge row by `make wires` |
+| rom_wires | bitlines, wordlines | the wire load of 128 rows, scaled from the extracted edge row by `make wires`, with the second neighbours from a field solve of the same row (rom256/fieldsolve.py) |
 | rom_rowdec | RA2..RA5 WLEN WL0..WL15 | 2+2 predecode with WLEN, NAND and driver per row |
 | rom_prechg | BL PRE_N PRE VDD | 10 um clamp and a 1.5 um dummy in antiphase |
 | rom_colmux | BL0..BL3 Y0..Y3 YB0..YB3 DL PCD_N | four transmission gates and the data-line precharge |
