@@ -88,6 +88,17 @@ def solved_row(gds, itf=None, step=fieldsolve.STEP):
     return fieldsolve.solve_row(gds, stack, BITLINES, step), step, stack.source
 
 
+def neighbour_scale(extracted, section):
+    """Magic's mean neighbour coupling of the data bitlines over the solver's. The two disagree
+    on the absolute figures, so we keep the solver's ratio of second to first neighbour."""
+    pairs = list(zip(DATA, DATA[1:]))
+    magic = sum(extracted[pair] for pair in pairs)
+    solver = sum(section.coupling(*pair) for pair in pairs)
+    if solver <= 0:
+        raise WireError("the field solve gives no neighbour coupling")
+    return magic / solver
+
+
 def netlist(pairs, source, solved=None, command=""):
     """rom_wires for 128 rows. solved is a field solve of the row and its grid step; its second
     neighbours take the place of the extraction's, which the extractor leaves out."""
@@ -95,9 +106,10 @@ def netlist(pairs, source, solved=None, command=""):
     second_source = {}
     if solved is not None:
         section, step, stack = solved
+        scale = neighbour_scale(extracted, section)
         pairs = dict(pairs)
         for pair in SECOND_PAIRS:
-            pairs[pair] = section.coupling(*pair)
+            pairs[pair] = section.coupling(*pair) * scale
             second_source[pair] = "field solve"
     ground, first, second = summary(pairs)
     lines = [f"* rom_wires: written by `make wires` (python3 -m rom256.wires) from {source}",
@@ -108,7 +120,8 @@ def netlist(pairs, source, solved=None, command=""):
         magic = {"Cg": extracted[("BL7", "VSS")], "Cc": extracted[("BL7", "BL8")], "Cc2": extracted.get(("BL7", "BL9"), 0.0)}
         lines += ["* ground and neighbours: Magic's extraction of rom_edge (signoff extract signoff/rom_core.toml rom_edge)",
                   f"* second neighbours: 2-D field solve of rom_edge ({command}), a 2.5-D sum of {section.bands} "
-                  f"bands along the row ({section.solved} distinct sections), grid step {step:g} um, stack {stack}",
+                  f"bands along the row ({section.solved} distinct sections), grid step {step:g} um, stack {stack}, "
+                  f"times {scale:.3f} (Magic's neighbour coupling over the solver's, so Cc2/Cc is the solver's)",
                   "* one row of BL7, field solve: " + ", ".join(f"{name} {value * 1e15:.4f} fF" for name, value in solver.items()),
                   "* one row of BL7, Magic: " + ", ".join(f"{name} {value * 1e15:.4f} fF" for name, value in magic.items())]
     lines.append(".subckt rom_wires " + " ".join(BITLINES + WORDLINES + RAILS))

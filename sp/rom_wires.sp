@@ -1,7 +1,7 @@
 * rom_wires: written by `make wires` (python3 -m rom256.wires) from the drawn edge row rom_edge
-* one row: 0.1807 fF to ground, 0.0358 fF to each neighbour, 0.0030 fF to each second neighbour (data bitlines, mean), times 128 rows
+* one row: 0.1807 fF to ground, 0.0358 fF to each neighbour, 0.0042 fF to each second neighbour (data bitlines, mean), times 128 rows
 * ground and neighbours: Magic's extraction of rom_edge (signoff extract signoff/rom_core.toml rom_edge)
-* second neighbours: 2-D field solve of rom_edge (python3 -m rom256.fieldsolve build/layout/rom_edge.gds), a 2.5-D sum of 11 bands along the row (8 distinct sections), grid step 0.05 um, stack sg13g2_typ.itf
+* second neighbours: 2-D field solve of rom_edge (python3 -m rom256.fieldsolve build/layout/rom_edge.gds), a 2.5-D sum of 11 bands along the row (8 distinct sections), grid step 0.05 um, stack sg13g2_typ.itf, times 1.429 (Magic's neighbour coupling over the solver's, so Cc2/Cc is the solver's)
 * one row of BL7, field solve: Cg 0.0830 fF, Cc 0.0250 fF, Cc2 0.0029 fF, Cc3 0.0012 fF
 * one row of BL7, Magic: Cg 0.1816 fF, Cc 0.0358 fF, Cc2 0.0000 fF
 .subckt rom_wires BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
@@ -46,20 +46,20 @@ XCBL15_VDD BL15 VDD cparasitic c=4.4390f
 XCBLR_VDD BLR VDD cparasitic c=8.8909f
 
 * second neighbours, field solve
-XCBL0_BL2 BL0 BL2 cparasitic c=0.4031f
-XCBL1_BL3 BL1 BL3 cparasitic c=0.3879f
-XCBL2_BL4 BL2 BL4 cparasitic c=0.3816f
-XCBL3_BL5 BL3 BL5 cparasitic c=0.3781f
-XCBL4_BL6 BL4 BL6 cparasitic c=0.3760f
-XCBL5_BL7 BL5 BL7 cparasitic c=0.3747f
-XCBL6_BL8 BL6 BL8 cparasitic c=0.3738f
-XCBL7_BL9 BL7 BL9 cparasitic c=0.3733f
-XCBL8_BL10 BL8 BL10 cparasitic c=0.3732f
-XCBL9_BL11 BL9 BL11 cparasitic c=0.3733f
-XCBL10_BL12 BL10 BL12 cparasitic c=0.3738f
-XCBL11_BL13 BL11 BL13 cparasitic c=0.3747f
-XCBL12_BL14 BL12 BL14 cparasitic c=0.3760f
-XCBL13_BL15 BL13 BL15 cparasitic c=0.3796f
+XCBL0_BL2 BL0 BL2 cparasitic c=0.5761f
+XCBL1_BL3 BL1 BL3 cparasitic c=0.5543f
+XCBL2_BL4 BL2 BL4 cparasitic c=0.5453f
+XCBL3_BL5 BL3 BL5 cparasitic c=0.5404f
+XCBL4_BL6 BL4 BL6 cparasitic c=0.5374f
+XCBL5_BL7 BL5 BL7 cparasitic c=0.5354f
+XCBL6_BL8 BL6 BL8 cparasitic c=0.5342f
+XCBL7_BL9 BL7 BL9 cparasitic c=0.5335f
+XCBL8_BL10 BL8 BL10 cparasitic c=0.5333f
+XCBL9_BL11 BL9 BL11 cparasitic c=0.5336f
+XCBL10_BL12 BL10 BL12 cparasitic c=0.5342f
+XCBL11_BL13 BL11 BL13 cparasitic c=0.5354f
+XCBL12_BL14 BL12 BL14 cparasitic c=0.5374f
+XCBL13_BL15 BL13 BL15 cparasitic c=0.5424f
 
 * wordlines, not drawn: 27.3 um across 21 tracks of 1.3 um, poly strapped in Metal2
 XW0 WL0 VSS cparasitic c=5f

@@ -65,7 +65,7 @@ def test_missing_file_and_cell_fail(tmp_path, capsys):
 
 
 class Solved:
-    """A field solve's answer for a row: every second neighbour 3 aF, named like the solver's."""
+    """A field solve's answer for a row: neighbours 25 aF, second neighbours 3 aF, third 1 aF."""
     bands, solved = 11, 8
     names = BITLINES
 
@@ -79,15 +79,16 @@ class Solved:
 def test_second_neighbours_come_from_the_field_solve(tmp_path):
     pairs = row_capacitances(edge_row(tmp_path))
     text = netlist(pairs, "a test row", (Solved(), 0.05, "test.itf"), "python3 -m rom256.fieldsolve row.gds")
-    assert capacitor(text, "XCBL0_BL2") == pytest.approx(0.003 * ROWS)
-    assert capacitor(text, "XCBL13_BL15") == pytest.approx(0.003 * ROWS)
+    # Magic has 40 aF to a neighbour where the solve has 25, so 3 aF becomes 4.8
+    assert capacitor(text, "XCBL0_BL2") == pytest.approx(0.0048 * ROWS)
+    assert capacitor(text, "XCBL13_BL15") == pytest.approx(0.0048 * ROWS)
     assert "XCBL15_BLR" not in text
     assert capacitor(text, "XCBL0_BL1") == pytest.approx(0.04 * ROWS)
     assert capacitor(text, "XGBL0") == pytest.approx(0.2 * ROWS)
     assert len(re.findall(r"^XCBL\d+_BL\d+ ", text, re.M)) == 15 + 14
-    assert "0.0030 fF to each second neighbour" in text
+    assert "0.0048 fF to each second neighbour" in text
     assert "second neighbours: 2-D field solve of rom_edge (python3 -m rom256.fieldsolve row.gds)" in text
-    assert "grid step 0.05 um, stack test.itf" in text
+    assert "grid step 0.05 um, stack test.itf, times 1.600" in text
     assert "field solve: Cg 0.0830 fF, Cc 0.0250 fF, Cc2 0.0030 fF, Cc3 0.0010 fF" in text
     assert "Magic: Cg 0.2000 fF, Cc 0.0400 fF, Cc2 0.0000 fF" in text
 
@@ -96,7 +97,7 @@ def test_extracted_second_neighbour_is_replaced_not_doubled(tmp_path):
     pairs = row_capacitances(edge_row(tmp_path, extra=["Cfar BL2 BL4 0.028f"]))
     text = netlist(pairs, "a test row", (Solved(), 0.05, "test.itf"), "solve")
     assert len(re.findall(r"^XCBL2_BL4 ", text, re.M)) == 1
-    assert capacitor(text, "XCBL2_BL4") == pytest.approx(0.003 * ROWS)
+    assert capacitor(text, "XCBL2_BL4") == pytest.approx(0.0048 * ROWS)
 
 
 def test_wires_without_the_row_gds_fail(tmp_path, capsys):
