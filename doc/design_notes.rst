@@ -1121,10 +1121,14 @@ figures for one row of BL7:
 Cc2 is 0.117 of the solver's own Cc. A one-off solve of the Metal2 tracks alone, without the
 Metal1, poly and vias, gave 0.145 Cc, so the Metal1 rail and the drain pads screen about a fifth
 of it. The solver's ground and
-neighbour figures are well below Magic's, and we have not traced why. The written netlist keeps
-Magic's larger figures for both, so Cc2 is 0.082 of the Cc that the benches see. rom_wires writes
-0.373 fF (BL7-BL9) to 0.403 fF (BL0-BL2) for 128 rows. The pairs at the ends of the row are larger, most
-of all BL0-BL2, which has only one VDD track between it and the row's edge. Cc3 couples lines of opposite
+neighbour figures are well below Magic's, and we have not traced why. The kit's Magic tables give a
+Metal2 edge 34.8 aF/um of fringe to the substrate, about 63 aF a row for the two edges of a
+bitline before any screening by its neighbours, where the whole solved ground term is 83 aF. The written netlist keeps Magic's figures for ground and neighbours, which load the
+line more, and scales each solved second neighbour by Magic's mean neighbour coupling over the
+solver's (1.429), so Cc2 stands at the solver's 0.117 Cc. Written as the bare solve it would be
+0.082 of the Cc that the benches see. rom_wires writes 0.533 fF (BL7-BL9) to 0.576 fF (BL0-BL2)
+for 128 rows. The pairs at the ends of the row are larger, most of all BL0-BL2, which has only one
+VDD track between it and the row's edge. Cc3 couples lines of opposite
 parity, one of which is always clamped, and rom_wires leaves it out.
 
 Halving the grid step from 0.05 um moves Cc2 by 0.1%, Cc by 0.6% and Cg by 0.8% (same command
