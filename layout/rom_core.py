@@ -17,6 +17,10 @@ COLUMN_PITCH = 1.3
 BITLINE_WIDTH = 0.2
 TRACKS = ["VDD"] + [f"BL{column}" for column in range(16)] + ["VDD", "VDD", "BLR", "VDD"]
 CORE_WIDTH = len(TRACKS) * COLUMN_PITCH
+
+# VSS shields in Metal3, one over every gap between tracks. DRC holds for widths of 0.4 to 0.9 um.
+SHIELD_WIDTH = 0.6
+
 DATA_LINES = ["DL0", "DL1", "DL2", "DL3", "DLR"]
 REFERENCE_LINES = ["REF0", "REF1", "REF2", "REF3", "REFC"]
 
@@ -271,13 +275,19 @@ def track_x(track):
     return (track + 0.5) * COLUMN_PITCH
 
 
+def gap_x(gap):
+    """Middle of the gap between tracks gap - 1 and gap."""
+    return gap * COLUMN_PITCH
+
+
 def group_x(group):
     """Left edge of tracks 4 group + 1 to 4 group + 4; group 4 holds the replica line."""
     return (4 * group + 1) * COLUMN_PITCH
 
 
 def edge_row(drawing):
-    """rom_edge: a 0-cell on every bitline, gate at VSS, and the shields with substrate taps under them."""
+    """rom_edge: a 0-cell on every bitline, gate at VSS, the VDD tracks with substrate taps under them,
+    and the VSS shields over the gaps."""
     cell = drawing.layout.create_cell("rom_edge")
     device = drawing.device("nmos", CELL_W, CELL_L)
     tap = drawing.device("ptap1", 0.78, 0.78)
@@ -300,6 +310,14 @@ def edge_row(drawing):
         drawing.box(cell, "m1", source.x1, rail[1] - 0.05, source.x2, source.y2)
         drawing.box(cell, "poly", gate.x1, 0, gate.x2, gate.y1)
         drawing.box(cell, "cont", gate.cx - 0.08, 0.07, gate.cx + 0.08, 0.23)
+
+    # shields the row's full height, so that rows abut, each cut down to the rail on a flat landing
+    # that keeps inside the row
+    for gap in range(1, len(TRACKS)):
+        x = gap_x(gap)
+        drawing.box(cell, "m3", x - SHIELD_WIDTH / 2, 0, x + SHIELD_WIDTH / 2, ROW_PITCH)
+        drawing.box(cell, "m2", x - 0.3, rail[0] - 0.01, x + 0.3, rail[1] + 0.01)
+        via(drawing, cell, x, sum(rail) / 2, "m1", "m3", wires=["m1", "m2", "m3"])
     drawing.label(cell, "m1", "VSS", 0.3, sum(rail) / 2)
     return cell
 

@@ -1,5 +1,6 @@
 * rom_edge: edge row between the array and the periphery, a 0-cell on every line with its gate at VSS
-* The VDD shields beside BL0, BL15 and BLR are wires only, so VDD reaches no device here.
+* The VDD tracks beside BL0, BL15 and BLR are wires only, so VDD reaches no device here. The VSS shields
+* in Metal3 over the gaps between tracks are wires on the cells' own VSS rail.
 .subckt rom_edge BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLR VDD VSS
 XE0 BL0 VSS VSS rom_cell0
 XE1 BL1 VSS VSS rom_cell0
