@@ -20,6 +20,8 @@ CORE_WIDTH = len(TRACKS) * COLUMN_PITCH
 
 # VSS shields in Metal3, one over every gap between tracks. DRC holds for widths of 0.4 to 0.9 um.
 SHIELD_WIDTH = 0.6
+SHIELD_SPACE = 0.24
+SHIELD_STRAP = 0.3
 
 DATA_LINES = ["DL0", "DL1", "DL2", "DL3", "DLR"]
 REFERENCE_LINES = ["REF0", "REF1", "REF2", "REF3", "REFC"]
@@ -922,6 +924,42 @@ def reference_lines(drawing, core, tile, top, mux_y):
     return y, found, bottom
 
 
+def shields(drawing, core, top, bottom):
+    """The edge row's shields carried on down the bitlines from top to bottom, broken wherever another
+    Metal3 line crosses, and pieces under 0.5 um left out. Metal4 straps to the VSS spines run through
+    the middle of every piece of the first gap that the edge row does not reach, and every piece of
+    every gap is cut up to each strap it crosses."""
+    cell = core.cell
+
+    # A strip is wide metal (over 0.39 um), so it keeps the wide-metal space of 0.24 um from other lines.
+    taken = db.Region(cell.begin_shapes_rec(drawing.layer("m3")))
+    pieces = []
+    for gap in range(1, len(TRACKS)):
+        x = gap_x(gap)
+        window = db.Region(db.Box(nm(x - SHIELD_WIDTH / 2 - SHIELD_SPACE), nm(bottom - SHIELD_SPACE),
+                                  nm(x + SHIELD_WIDTH / 2 + SHIELD_SPACE), nm(top)))
+        blocked = sorted(((shape.bbox().bottom / 1000 - SHIELD_SPACE, shape.bbox().top / 1000 + SHIELD_SPACE)
+                          for shape in (taken & window).each()), key=lambda span: -span[1])
+        end = top
+        for low, high in blocked + [(bottom - 1, bottom)]:
+            if high < end - 0.5 or high < end == top:
+                pieces.append((gap, max(high, bottom), end))
+            end = min(end, low)
+
+    # straps, then the strips cut up to them
+    straps = [(low + high) / 2 for gap, low, high in pieces if gap == 1 and high < top]
+    for y in straps:
+        line(drawing, cell, "m4", SPINES["VSS_left"] - 0.2, SPINES["VSS_right"] + 0.2, y, SHIELD_STRAP)
+    for gap, low, high in pieces:
+        x = gap_x(gap)
+        drawing.box(cell, "m3", x - SHIELD_WIDTH / 2, low, x + SHIELD_WIDTH / 2, high)
+        crossed = [y for y in straps if low + 0.2 < y < high - 0.2]
+        for y in crossed:
+            via(drawing, cell, x, y, "m3", "m4", wires=["m3", "m4"])
+        if not crossed and high < top:
+            raise ValueError(f"shield over gap {gap} from {low:.2f} to {high:.2f} um reaches no VSS strap")
+
+
 def core_cell(drawing, edge, pins):
     core = Core(drawing)
     cell = core.cell
@@ -940,7 +978,7 @@ def core_cell(drawing, edge, pins):
     mux_y, data, mux_bottom = column_mux(drawing, core, tile, clamps - 0.3, clamps)
     ref_y, references, ref_bottom = reference_lines(drawing, core, tile, mux_bottom - 0.3, mux_y)
 
-    # bitlines and shields down to the mux
+    # bitlines and VDD tracks down to the mux
     for track in range(len(TRACKS)):
         x = track_x(track)
         end = clamps + 0.47 if track == 0 else mux_y + PASS_INPUT - 0.15
@@ -967,6 +1005,11 @@ def core_cell(drawing, edge, pins):
     bottom = output_rows(drawing, core, sense_top + height + 0.22, ports, pins)
     supplies(drawing, core, -ROW_PITCH + 0.4, bottom)
     capacitors(drawing, core, bottom, {"VREF": ref_y + band_y(1, 1), "VCAL": ref_y + band_y(2, 1)})
+
+    # VSS shields, drawn last so that they see every other Metal3 line. They stop for the clamp lines
+    # (PRE_E_N, PRE_E, PRE_O, PRE_O_N, and PRE_R_N, PRE_R over the replica), for the mux's select
+    # bands, and in gaps 2, 6, 10, 14 and 18 for the cuts of the mux outputs up to Metal4.
+    shields(drawing, core, -ROW_PITCH, mux_y + PASS_INPUT - 0.15)
     return cell
 
 
