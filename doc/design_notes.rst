@@ -1157,3 +1157,142 @@ inside 100 mV and the bench stopped, and signoff did not count the row as caught
 of -87.5 to -125 mV at ff_hot and 588 wrong words at both ff_hot and ss_hot (model bench on a
 patched copy). The clean-clone CI run of commit 5795806 caught the fault at every corner, with 378
 to 588 wrong words.
+
+Bitline shields
+---------------
+
+Every gap between two tracks carries a VSS strip in Metal3, 0.6 um wide (SHIELD_WIDTH in
+layout/rom_core.py) and centred on the gap, so every bitline, BL0, BL15 and BLR included, has a
+strip on each side, 0.25 um clear of its edge. The strips are there for the coupling between a
+bitline and its second neighbour, which the clamped line between them hardly screens. Magic
+cannot see that coupling (it joins only edges that face each other), with or without the strips,
+so rom_wires still carries none. A 2-D field solve of the drawn section, which is not part of this
+repository, puts it at about 0.15 of the neighbour coupling without strips and 0.06 with them.
+
+In the edge row rom_edge each strip runs the full row pitch, so the array's rows abut into
+continuous lines, and is cut down to the row's Metal1 VSS rail through Via2, a Metal2 landing of
+0.6 by 0.26 um in the gap and Via1. The landing is flat to keep it inside the row. In rom_core the
+strips carry on down the bitlines to the pass tiles of the mux. Metal3 is also the layer of the
+clamp controls and of the mux's select bands, so the layout script breaks every strip 0.24 um short
+of any other Metal3 (the wide-metal space, because a strip is wider than 0.39 um) and leaves out
+pieces under 0.5 um. Gap n lies between tracks n - 1 and n, so gap 1 is left of BL0 and gap 20
+right of BLR, and y is measured from the top of the edge row:
+
+.. list-table:: Shield pieces in rom_core
+   :header-rows: 1
+
+   * - y (um)
+     - Gaps
+     - Ends at
+   * - -0.9 to 0 (edge row)
+     - 1 to 20
+     - the edge row's own ends
+   * - -1.26 to -0.9, joined to the edge row
+     - 1 to 17, 20
+     - PRE_E_N (PRE_R_N over gap 20)
+   * - -7.24 to -2.04
+     - 1 to 17, 20
+     - PRE_E_N and PRE_E (PRE_R_N and PRE_R over gap 20)
+   * - -14.02 to -8.82
+     - 1 to 17
+     - PRE_O and PRE_O_N
+   * - -14.65 to -8.02
+     - 20
+     - PRE_R and the select band YSB
+   * - -14.65 to -0.9, joined to the edge row
+     - 18, 19
+     - YSB (no clamp line runs over the two VDD tracks)
+   * - -19.96 to -17.37
+     - all but 2, 6, 10, 14, 18
+     - the select band YB0 and the bitlines' end at the pass tiles
+   * - -18.88 to -17.37
+     - 2, 6, 10, 14, 18
+     - YB0 and the cut of a mux output up to Metal4
+
+The mux's select bands lie on a 0.5 um pitch, so no strip fits between them. A gap has strips
+along 13.2 to 17.2 um of the bitlines' 20 um run through rom_core (edge row included). Three Metal4
+VSS straps, 0.3 um wide, cross the core at y = -4.64, -11.42 and -18.66 um between the VSS spines
+at both sides, and every piece that the edge row does not reach has a Via3 on each strap it
+crosses. The layout script stops with an error if a piece reaches no strap. The strips are wires
+on VSS only, so the schematics and port lists of rom_edge and rom_core are unchanged.
+
+``signoff run signoff/rom_core.toml --only drc,lvs`` gave no DRC violation and an LVS match
+(rom_core 284 devices and 55 ports, rom_edge 17 devices and 19 ports) with SHIELD_WIDTH at 0.4,
+0.6 and 0.9 um, which give the same pieces. The width stays at 0.6 um until the field solve
+chooses it. The whole ``signoff run signoff/rom_core.toml`` at 0.6 um ended SIGNOFF PASS, and its
+layout fault open_precharge_drain (remade on the moved lines) was caught by LVS.
+
+``signoff extract signoff/rom_core.toml rom_edge`` gives for one row, in fF:
+
+.. list-table:: Edge row extraction, one row, before and after the strips
+   :header-rows: 1
+
+   * - Line
+     - To ground
+     - To each bitline neighbour
+     - To a VDD track
+     - To the second neighbour
+   * - BL1 to BL14
+     - 0.1816 / 0.2981
+     - 0.0358 / 0.0258
+     - none
+     - 0 / 0
+   * - BL0
+     - 0.1823 / 0.2988
+     - 0.0358 / 0.0258
+     - 0.0348 / 0.0248
+     - 0 / 0
+   * - BL15
+     - 0.1671 / 0.2840
+     - 0.0358 / 0.0258
+     - 0.0347 / 0.0247
+     - 0 / 0
+   * - BLR
+     - 0.1677 / 0.2846
+     - none
+     - 0.0348 and 0.0347 / 0.0248 and 0.0247
+     - none
+
+A data bitline's wiring grows from 0.253 to 0.350 fF a row, 38% more, or from 32.4 to 44.8 fF over
+the 128 rows. ``make wires`` wrote these into sp/rom_wires.sp (to ground 23.25 to 38.15 fF, to
+each neighbour 4.58 to 3.30 fF). ``signoff extract signoff/rom_core.toml rom_core`` gives, for the
+bitlines' own run through the extracted core:
+
+.. list-table:: rom_core extraction, each bitline, before and after the strips (fF)
+   :header-rows: 1
+
+   * - Line
+     - Total
+     - To VSS
+     - To VDD
+     - To other bitlines
+   * - BL1 to BL14
+     - 4.79 to 4.91 / 5.48 to 5.62
+     - 0.23 to 0.27 / 0.95 to 1.00
+     - 1.73 to 1.76, unchanged
+     - 1.48 to 1.55 / 1.46 to 1.53
+   * - BL0
+     - 4.66 / 5.35
+     - 0.35 / 1.07
+     - 2.29 / 2.28
+     - 0.80 / 0.79
+   * - BL15
+     - 4.87 / 5.59
+     - 0.23 / 0.98
+     - 2.42 / 2.41
+     - 0.78 / 0.77
+   * - BLR
+     - 4.55 / 5.34
+     - 0.29 / 1.12
+     - 3.21 / 3.19
+     - 0.01 / 0.01
+
+In the core the neighbour coupling hardly moves, because most of it sits in the clamps' Metal1
+combs and the pass tiles, not between the Metal2 lines. The core's whole wiring (pex) rose from
+493.2 to 527.5 fF, and the edge row's from 4.02 to 6.15 fF. The core_droop bench with the new
+rom_wires gave a victim droop of 2.55 mV at tt, 1.36 at ss_cold, 1.44 at ss_hot, 4.06 at ff_hot
+and 3.37 at fs_hot, against 3.43, 1.95, 2.01, 5.15 and 4.24 mV for the parent commit in the same
+configuration (``signoff run signoff/rom_core.toml --only spec``). That fits a heavier line with
+less coupling to its neighbours. The macro benches were not rerun with the
+strips. About 12 fF more on every bitline moves the calibration landing, the pulse and the release
+step, so every row of signoff/rom256.toml must be rechecked.
