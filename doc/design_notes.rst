@@ -1293,6 +1293,15 @@ combs and the pass tiles, not between the Metal2 lines. The core's whole wiring 
 rom_wires gave a victim droop of 2.55 mV at tt, 1.36 at ss_cold, 1.44 at ss_hot, 4.06 at ff_hot
 and 3.37 at fs_hot, against 3.43, 1.95, 2.01, 5.15 and 4.24 mV for the parent commit in the same
 configuration (``signoff run signoff/rom_core.toml --only spec``). That fits a heavier line with
-less coupling to its neighbours. The macro benches were not rerun with the
-strips. About 12 fF more on every bitline moves the calibration landing, the pulse and the release
-step, so every row of signoff/rom256.toml must be rechecked.
+less coupling to its neighbours.
+
+Of the macro benches only the calibration bench was rerun with the strips, at tt, ss_hot and
+ss_cold (``signoff sim signoff/rom256.toml calibration --corner CORNER --samples 0``). At tt the
+search landed on code 19 with a replica swing of 307.1 mV (code 21 and 322.4 mV at -40 C), against
+code 14 before. At ss_hot and ss_cold it ran out of codes and ended on code 31 with RANGE high
+(swings of 306.3 and 323.5 mV), so the row calibration_in_range is missed at both. About 12 fF
+more on every bitline asks for a longer pulse than the trim range gives, and the pulse generator's
+trim or fixed load must be resized before the macro can pass with the strips. The width is no
+lever here. The edge row's ground capacitance is 0.2911 fF a row at 0.4 um, 0.2981 at 0.6 um and
+0.3107 at 0.9 um, against 0.1816 fF without strips, and its neighbour coupling is 0.0258 fF at all
+three. The other rows of signoff/rom256.toml were not rerun.
