@@ -942,7 +942,8 @@ def shields(drawing, core, top, bottom):
                           for shape in (taken & window).each()), key=lambda span: -span[1])
         end = top
         for low, high in blocked + [(bottom - 1, bottom)]:
-            if high < end - 0.5 or high < end == top:
+            length = end - max(high, bottom)
+            if length > 0.5 or (length > 0 and end == top):
                 pieces.append((gap, max(high, bottom), end))
             end = min(end, low)
 
