@@ -1297,9 +1297,10 @@ less coupling to its neighbours.
 
 Of the macro benches only the calibration bench was rerun with the strips, at tt, ss_hot and
 ss_cold (``signoff sim signoff/rom256.toml calibration --corner CORNER --samples 0``). At tt the
-search landed on code 19 with a replica swing of 307.1 mV (code 21 and 322.4 mV at -40 C), against
-code 14 before. At ss_hot and ss_cold it ran out of codes and ended on code 31 with RANGE high
-(swings of 306.3 and 323.5 mV), so the row calibration_in_range is missed at both. About 12 fF
+search landed on code 19 with a replica swing of 307.1 mV (code 21 and 322.4 mV at -40 C). At
+ss_hot and ss_cold it ran out of codes and ended on code 31 with RANGE high (swings of 306.3 and
+323.5 mV), so the row calibration_in_range is missed at both. The parent commit landed on code 15
+(330.1 mV) at tt and on code 23 at ss_hot and ss_cold (322.5 and 332.6 mV) in the same bench. About 12 fF
 more on every bitline asks for a longer pulse than the trim range gives, and the pulse generator's
 trim or fixed load must be resized before the macro can pass with the strips. The width is no
 lever here. The edge row's ground capacitance is 0.2911 fF a row at 0.4 um, 0.2981 at 0.6 um and
