@@ -1254,13 +1254,30 @@ to 588 wrong words.
 Bitline shields
 ---------------
 
-Every gap between two tracks carries a VSS strip in Metal3, 0.6 um wide (SHIELD_WIDTH in
+Every gap between two tracks carries a VSS strip in Metal3, 0.4 um wide (SHIELD_WIDTH in
 layout/rom_core.py) and centred on the gap, so every bitline, BL0, BL15 and BLR included, has a
-strip on each side, 0.25 um clear of its edge. The strips are there for the coupling between a
+strip on each side, 0.35 um clear of its edge. The strips are there for the coupling between a
 bitline and its second neighbour, which the clamped line between them hardly screens. Magic
-cannot see that coupling (it joins only edges that face each other), with or without the strips,
-so rom_wires still carries none. A 2-D field solve of the drawn section, which is not part of this
-repository, puts it at about 0.15 of the neighbour coupling without strips and 0.06 with them.
+cannot see that coupling with or without the strips, and the field solve of the previous section
+gives it for rom_wires. The solve's sweep of the strip width over the drawn section without the
+strips' landings (BL7, one row, aF) shows that any strip takes out nearly all of it, and that a
+wider strip only adds ground:
+
+========== ======== ======= ======== ========
+Width (um) Cg       Cc      Cc2      Cc2/Cc
+========== ======== ======= ======== ========
+none       83.00    24.96   2.92     0.117
+0.3        126.32   16.33   0.26     0.016
+0.4        127.99   16.05   0.24     0.015
+0.6        130.93   15.62   0.23     0.014
+0.8        133.28   15.34   0.22     0.014
+1.0        135.00   15.18   0.21     0.014
+========== ======== ======= ======== ========
+
+We took 0.4 um, which keeps a margin over the 0.2 um minimum width for the landings. With the
+strips drawn, landings included, `make wires` gives Cg 162.5 aF, Cc 12.7 aF and Cc2 0.2 aF a row
+from the solve (Magic 291.1 aF and 25.8 aF), and rom_wires carries 0.057 fF from BL7 to BL9 over
+the 128 rows, where it carried 0.533 fF without the strips.
 
 In the edge row rom_edge each strip runs the full row pitch, so the array's rows abut into
 continuous lines, and is cut down to the row's Metal1 VSS rail through Via2, a Metal2 landing of
@@ -1311,8 +1328,8 @@ on VSS only, so the schematics and port lists of rom_edge and rom_core are uncha
 
 ``signoff run signoff/rom_core.toml --only drc,lvs`` gave no DRC violation and an LVS match
 (rom_core 284 devices and 55 ports, rom_edge 17 devices and 19 ports) with SHIELD_WIDTH at 0.4,
-0.6 and 0.9 um, which give the same pieces. The width stays at 0.6 um until the field solve
-chooses it. The whole ``signoff run signoff/rom_core.toml`` at 0.6 um ended SIGNOFF PASS, and its
+0.6 and 0.9 um, which give the same pieces. The whole ``signoff run signoff/rom_core.toml`` at
+0.6 um ended SIGNOFF PASS, and its
 layout fault open_precharge_drain (remade on the moved lines) was caught by LVS.
 
 ``signoff extract signoff/rom_core.toml rom_edge`` gives for one row, in fF:
