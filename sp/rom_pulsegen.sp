@@ -58,15 +58,15 @@ XTI1 TN1 TQ1 VDD VSS sg13g2_inv_1
 XTI2 TN2 TQ2 VDD VSS sg13g2_inv_2
 XTI3 TN3 TQ3 VDD VSS sg13g2_inv_4
 XTI4 TN4 TQ4 VDD VSS sg13g2_inv_8
-XC0 TN0 X TN0 VSS sg13_lv_nmos w=0.15u l=2.06u
-XC1 TN1 X TN1 VSS sg13_lv_nmos w=0.15u l=2.06u m=2
-XC2 TN2 X TN2 VSS sg13_lv_nmos w=0.15u l=2.06u m=4
-XC3 TN3 X TN3 VSS sg13_lv_nmos w=0.15u l=2.06u m=8
-XC4 TN4 X TN4 VSS sg13_lv_nmos w=0.15u l=2.06u m=16
+XC0 TN0 X TN0 VSS sg13_lv_nmos w=0.15u l=2.47u
+XC1 TN1 X TN1 VSS sg13_lv_nmos w=0.15u l=2.47u m=2
+XC2 TN2 X TN2 VSS sg13_lv_nmos w=0.15u l=2.47u m=4
+XC3 TN3 X TN3 VSS sg13_lv_nmos w=0.15u l=2.47u m=8
+XC4 TN4 X TN4 VSS sg13_lv_nmos w=0.15u l=2.47u m=16
 * Fixed load of eight units, so that the middle code lands the typical corner on the extracted
-* core, whose replica line is about three times the old estimate. The unit grew with the whole
-* load to keep the codes' share of it, and with that the corner spread inside the 32 codes.
-XCB VSS X VSS VSS sg13_lv_nmos w=0.15u l=2.06u m=8
+* core. The unit grows with the bitline load to keep the codes' share of it, and with that the
+* corner spread inside the 32 codes: 2.47 um since the VSS shields added about 12 fF a line.
+XCB VSS X VSS VSS sg13_lv_nmos w=0.15u l=2.47u m=8
 
 * wordline replica, same gates and sizes as one rom_rowdec path
 XRN1 WRAN WLEN RM1 VSS sg13_lv_nmos w=1.5u l=0.13u
