@@ -4,7 +4,7 @@ BENCHES := function droop margin calibration power reset_read xt_a xt_b
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard rom256/*.py) $(wildcard tests/cases/*.hex)
 
-.PHONY: all netlists cases read test unit signoff clean layout plot wires crossings datasheet-plots
+.PHONY: all netlists cases read test unit signoff clean layout plot wires crossings convergence datasheet-plots
 
 all: build/rom_cal.vvp netlists
 
@@ -71,6 +71,33 @@ $(CROSS_RUNS):
 		--out $(cross_out) > $(cross_out).log 2>&1; status=$$?; \
 	echo "== $(cross_bench) at $(cross_corner), exit $$status"; cat $(cross_out).log; \
 	[ $$status -eq 0 ] && ! grep -q '^row .*, missed' $(cross_out).log
+
+# Solver check of the droop bench, run by hand and never from CI. Each slow corner runs with the CI
+# solver settings and with tight ones (reltol 1e-4, chgtol 1e-15, 20 ps largest step), each in its own folder.
+CONV_CORNERS := ss_hot ss_cold
+CONV_RUNS := $(foreach corner,$(CONV_CORNERS),convergence/ci/$(corner) convergence/tight/$(corner))
+CONV_JOBS ?= 3
+CONV_TIGHT := -D reltol=1e-4 -D chgtol=1e-15 --at max_step=20p
+
+conv_setting = $(word 2,$(subst /, ,$@))
+conv_corner = $(word 3,$(subst /, ,$@))
+conv_out = build/signoff/convergence_$(conv_setting)_$(conv_corner)
+
+.PHONY: $(CONV_RUNS)
+
+convergence: all layout
+	mkdir -p build/signoff
+	@$(MAKE) -k -j$(CONV_JOBS) $(CONV_RUNS); status=$$?; \
+	for run in $(CONV_RUNS); do set -- $$(echo $$run | tr / ' '); \
+		printf '%-6s %-8s ' $$2 $$3; \
+		grep -hoE '(victim_droop_mv|release_step_mv) *= *[^ ,]+' build/signoff/convergence_$$2_$$3.log | tr '\n' ' '; echo; done; \
+	exit $$status
+
+$(CONV_RUNS):
+	@signoff sim signoff/rom256.toml droop --corner $(conv_corner) --samples 0 -j 1 \
+		$(if $(filter tight,$(conv_setting)),$(CONV_TIGHT)) --out $(conv_out) > $(conv_out).log 2>&1; status=$$?; \
+	echo "== droop at $(conv_corner), $(conv_setting) settings, exit $$status"; cat $(conv_out).log; \
+	[ $$status -eq 0 ] && ! grep -q '^row .*, missed' $(conv_out).log
 
 test: unit signoff
 

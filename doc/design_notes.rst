@@ -769,6 +769,121 @@ ff_hot keeps only 38.3 mV to the low end and fs_hot only 26.3 mV to the high end
 have to move both ways at once (signoff/pending, drift_landing_margin). The reset_read
 rows hold at all five corners (no wrong word, no DOUT edge, pulse within -0.5 to +0.7%).
 
+Clamp dummy width
+-----------------
+
+The clean-clone CI run of commit c39e721 gave clamp_release_step 9.13 to 14.29 mV, only 0.71 mV
+inside the 15 mV limit at ss_hot, and an earlier trial had moved the step by 4 mV with a charge
+tolerance one decade looser. We widened the clamp dummy (XM2 in sp/rom_prechg.sp, drawn from
+CLAMP_DUMMY_W in layout/rom_core.py) from 1.5 to 2.1 um and left rom_ctrl's edges as they were.
+
+Every figure below is from the droop bench on the extracted rom_core, one run per width and
+corner (``signoff sim signoff/rom256.toml droop --corner CORNER --samples 0 -j 1``, after
+``make layout`` at that width). The CI settings are those of [spice] options (method=gear,
+reltol 1e-3, chgtol 1e-14, xtrtol 7, KLU) with the deck's 0.1 ns largest step. The convergence
+settings are reltol 1e-4, chgtol 1e-15 and a 20 ps largest step.
+
+========== ========== ============ ============ ===========
+Width      Corner     Release step Victim droop Settings
+========== ========== ============ ============ ===========
+1.5 um     tt         12.99 mV     3.60 mV      CI
+1.5 um     ss_cold    14.20 mV     2.01 mV      CI
+1.5 um     ss_cold    14.84 mV     2.15 mV      convergence
+1.5 um     ss_hot     14.29 mV     2.14 mV      CI
+1.5 um     ss_hot     13.62 mV     2.01 mV      convergence
+1.5 um     ff_hot     9.13 mV      5.52 mV      CI
+1.5 um     fs_hot     13.31 mV     4.39 mV      CI
+1.7 um     tt         10.07 mV     3.48 mV      CI
+1.7 um     ss_cold    11.73 mV     1.88 mV      CI
+1.7 um     ss_hot     11.90 mV     1.99 mV      CI
+1.7 um     ff_hot     5.99 mV      5.35 mV      CI
+1.7 um     fs_hot     10.36 mV     4.36 mV      CI
+1.9 um     tt         6.44 mV      3.32 mV      CI
+1.9 um     ss_cold    9.43 mV      1.87 mV      CI
+1.9 um     ss_hot     9.01 mV      1.72 mV      CI
+1.9 um     ff_hot     2.73 mV      5.00 mV      CI
+1.9 um     fs_hot     7.17 mV      4.07 mV      CI
+2.1 um     tt         4.10 mV      3.17 mV      CI
+2.1 um     ss_cold    7.04 mV      1.74 mV      CI
+2.1 um     ss_cold    7.80 mV      1.92 mV      convergence
+2.1 um     ss_hot     6.73 mV      1.61 mV      CI
+2.1 um     ss_hot     6.66 mV      1.74 mV      convergence
+2.1 um     ff_hot     -0.48 mV     4.71 mV      CI
+2.1 um     fs_hot     3.99 mV      3.87 mV      CI
+========== ========== ============ ============ ===========
+
+The 1.5 um runs at CI settings give the CI run's extremes (9.1345 and 14.291 mV of step, 2.0137
+and 5.5214 mV of droop) to the last digit, so the solver change described below does not move
+what CI runs. The step falls in a straight line with the width,
+within 0.44 mV of the fit over 1.5 to 2.1 um at every corner. The slope is 11.9 mV/um at ss_cold,
+12.8 at ss_hot, 15.1 at tt, 15.6 at fs_hot and 16.1 mV/um at ff_hot. By the fit, a step of at
+most 10 mV at ss_cold needs at least 1.85 um (about 1.91 um with the convergence shift), and
+ff_hot reaches -5 mV at 2.38 um. We took 2.1 um, near the middle of that window, which leaves
+7.80 mV at worst in the convergence run and -0.48 mV at its lowest. 1.9 um gives 9.43 mV at
+ss_cold with the CI settings, and the convergence shift seen at 1.5 and 2.1 um would take it to
+about 10.1 to 10.2 mV (that run was not made). The victim droop
+falls with the width at every corner, from 5.52 to 4.71 mV at ff_hot, the worst corner.
+
+The block bench benches/prechg_step.sp overstates the slope about fourfold (its light line steps
+24.1, 11.6, -0.4 and -12.1 mV at tt for 1.5, 1.7, 1.9 and 2.1 um), for the reasons given under
+the clamp release step, so widths were judged in the macro alone.
+
+A lower step costs read-1 margin. The margin bench at ff_hot with 2.1 um gives a read-1 margin of
+84.7 mV (92.0 mV in the CI run at 1.5 um) and a read-0 margin of 143.1 mV. rom_wires did not
+change, since the edge row holds no dummy, and rom_core passes DRC and LVS (284 devices and 55
+ports) at 2.1 um (``signoff run signoff/rom_core.toml --only drc,lvs``). The core_droop bench of
+signoff/rom_core.toml gives core_victim_droop of 1.68 to 4.71 mV over the five corners at 2.1 um
+(1.89 to 5.11 mV in the CI run of commit 5795806). The function, xt64, calibration, drift, model
+and power benches were not run at 2.1 um.
+
+The step does not follow the bitline load as a charge over a capacitance would. In a scratch copy
+of the project with every bitline's ground term in rom_wires raised by 30% (about 7 fF a line),
+the droop bench gave:
+
+========== ========== ============ ============ ============
+Width      Corner     Nominal      Heavier      Change
+========== ========== ============ ============ ============
+1.5 um     ss_hot     14.29 mV     14.23 mV     -0.06 mV
+2.1 um     ss_cold    7.04 mV      7.57 mV      +0.53 mV
+2.1 um     ss_hot     6.73 mV      7.30 mV      +0.57 mV
+2.1 um     ff_hot     -0.48 mV     0.87 mV      +1.35 mV
+========== ========== ============ ============ ============
+
+At 1.5 um the heavier line steps as much as the nominal one, and at 2.1 um it steps 0.5 to
+1.4 mV more, so the part that the dummy takes back shrinks with the load while the rest stays
+about the same. At ss_hot the slope between 1.5 and 2.1 um went from 12.6 to 11.6 mV/um, 8% less
+for 7 fF more. To carry the table to a heavier bitline, such as one with VSS shields over the
+gaps, we would keep step(1.5 um) and scale the slope down about in proportion to the added
+capacitance. With the convergence shift added, that puts ss_cold and ss_hot at 7.2 to 8.4 mV for
+this load, still inside 10 mV.
+
+Convergence run
+~~~~~~~~~~~~~~~
+
+``make convergence`` runs the droop bench at ss_hot and ss_cold, once with the CI settings and
+once with the convergence settings, in the folders build/signoff/convergence_ci_CORNER and
+build/signoff/convergence_tight_CORNER, and prints both figures of each run. It is not part of
+CI. The tolerances are the [vars] entries reltol and chgtol of signoff/rom256.toml, which the
+target sets with -D, and the largest step is the deck's parameter max_step, which it sets with
+``--at max_step=20p``. The droop deck used to carry its own .options line. ngspice applies that
+line after the one signoff writes from [spice] options, so it would have kept reltol at 1e-3
+whatever the configuration said, and we removed it. The other decks still carry theirs.
+
+========== ========== ==================== ====================
+Dummy      Corner     CI settings          Convergence settings
+========== ========== ==================== ====================
+1.5 um     ss_hot     14.29 mV (2.14 mV)   13.62 mV (2.01 mV)
+1.5 um     ss_cold    14.20 mV (2.01 mV)   14.84 mV (2.15 mV)
+2.1 um     ss_hot     6.73 mV (1.61 mV)    6.66 mV (1.74 mV)
+2.1 um     ss_cold    7.04 mV (1.74 mV)    7.80 mV (1.92 mV)
+========== ========== ==================== ====================
+
+Each entry is release_step_mv, with victim_droop_mv in parentheses. The tight settings move the
+step by less than 0.8 mV, downward at ss_hot and upward at ss_cold, and the droop by less than
+0.2 mV. The 4 mV seen earlier came from chgtol 1e-13, a decade looser than the CI value. A run with
+the convergence settings took 7.5 to 9 minutes of one core, and one with the CI settings about
+2 minutes.
+
 CI time
 -------
 

@@ -111,7 +111,7 @@ def test_deck_stops_half_a_cycle_after_its_schedule(deck, bench):
     last read and a longer one would only cost CPU."""
     words = read_image(f"tests/cases/{IMAGES[bench]}.hex")
     schedule = schedule_for(bench, "x", words)
-    found = re.search(r"^tran 0\.1n ([0-9.]+)n$", Path(f"benches/{deck}.sp").read_text(), re.M)
+    found = re.search(r"^tran 0\.1n ([0-9.]+)n( 0 \$&max_step)?$", Path(f"benches/{deck}.sp").read_text(), re.M)
     assert found, deck
     assert float(found.group(1)) == pytest.approx((schedule.cycles + 0.5) * schedule.period_ns), deck
 

@@ -191,7 +191,7 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | rom_blload | BL VSS, parameter zeros | one off kit device per column with m = 7 x zeros |
 | rom_wires | bitlines, wordlines | the wire load of 128 rows, scaled from the extracted edge row by `make wires` |
 | rom_rowdec | RA2..RA5 WLEN WL0..WL15 | 2+2 predecode with WLEN, NAND and driver per row |
-| rom_prechg | BL PRE_N PRE VDD | 10 um clamp and a 1.5 um dummy in antiphase |
+| rom_prechg | BL PRE_N PRE VDD | 10 um clamp and a 2.1 um dummy in antiphase |
 | rom_colmux | BL0..BL3 Y0..Y3 YB0..YB3 DL PCD_N | four transmission gates and the data-line precharge |
 | rom_refline | VREF Y YB PCD_N REF | a copy of one mux path and data line |
 | rom_sa | INP INN SAE OUT OUTB | StrongARM latch (8 um by 0.8 um input pair, 4 um by 0.4 um latch NMOS), NAND output latch |
