@@ -79,7 +79,7 @@ Ports
      - Data reference, 100 mV below VDD, fed through 1 kohm onto 1 pF inside the macro.
    * - VCAL
      - in
-     - Calibration reference, 245 mV below VDD, fed through 1 kohm onto 1 pF inside the macro.
+     - Calibration reference, 250 mV below VDD, fed through 1 kohm onto 1 pF inside the macro.
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V.

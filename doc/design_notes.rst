@@ -1531,3 +1531,55 @@ trim or fixed load must be resized before the macro can pass with the strips. Th
 lever here. The edge row's ground capacitance is 0.2911 fF a row at 0.4 um, 0.2981 at 0.6 um and
 0.3107 at 0.9 um, against 0.1816 fF without strips, and its neighbour coupling is 0.0258 fF at all
 three. The other rows of signoff/rom256.toml were not rerun.
+
+Second neighbours, shields, trim unit and dummy together
+--------------------------------------------------------
+
+We first ran the macro benches with the solved second neighbours in rom_wires and no strips
+(commit 5250079, extracted core, CI settings, one run per corner with
+``signoff sim signoff/rom256.toml BENCH --corner CORNER --samples 0 -j 1``):
+
+========== ============ ============== ============= ============
+Corner     Droop (mV)   Release (mV)   Read-1 (mV)   Read-0 (mV)
+========== ============ ============== ============= ============
+tt         10.25        13.25          105.3         144.4
+ss_cold    7.31         14.44
+ss_hot     5.05         14.46
+ff_hot     11.66        9.36           87.7          146.8
+fs_hot     10.58        13.55
+========== ============ ============== ============= ============
+
+The droop rose by 3 to 6 mV at every corner, as the release review had found with its own
+estimate, and ff_hot kept 3.3 mV to the 15 mV limit. The xt64 bench at tt read its 64 words
+right with a clock to data of 2.52 ns, and the model bench at tt judged all ten patterns with an
+agreement of 2.25 mV. Margin, xt64 and model were not run at the other corners in this state.
+
+The strips then went in at 0.4 um with the rest unchanged. The calibration ran out of codes at the
+ss corners (previous section), so the trim and fixed-load unit of rom_pulsegen grew by the
+bitline's share, from 2.06 to 2.47 um, and the landing codes came back to their old places: tt 15,
+ss_cold 23, ss_hot 24, ff_hot 9 and fs_hot 9 in the calibration bench, 293.4 to 325.2 mV. With the
+1.5 um dummy the droop bench then gave a droop of 1.40 to 4.78 mV but a release step of 9.98 to
+14.20 mV, so the heavier line does not lower the step, as the dummy sweep had also shown on a line
+with 30% more ground (Clamp dummy width).
+
+With the 2.1 um dummy as well, the droop bench gave:
+
+========== ============ ============== 
+Corner     Droop (mV)   Release (mV)   
+========== ============ ============== 
+tt         2.49         5.81           
+ss_cold    1.20         7.85           
+ss_hot     1.16         8.05           
+ff_hot     4.13         1.48           
+fs_hot     3.11         5.49           
+========== ============ ============== 
+
+`make convergence` on the same state gave a release step of 7.55 mV at ss_hot and 8.38 mV at
+ss_cold with the tight settings (8.05 and 7.85 mV with the CI ones), and a droop of 1.19 and
+1.34 mV. The margin bench at ff_hot gave a read-1 margin of 86.9 mV and a read-0 margin of
+147.6 mV, and the xt64 bench at ss_hot read every word right with a clock to data of 4.485 ns
+(4.366 ns in the CI run of commit c39e721), the pulse being longer for the heavier lines.
+
+The calibration bench at the five corners then landed the replica at 290.4 mV (ff_hot) to
+322.8 mV (tt), which left ff_hot 0.4 mV above the 290 mV that keeps 40 mV to the lower end of
+the window. VCAL went 5 mV deeper, to 250 mV below VDD (CALIBRATION_DROP in rom256/schedule.py).

@@ -283,3 +283,59 @@ findings:
      - The planted logic fault no longer applied without fuzz after the clock gate.
      - Regenerated against the gated RTL.
      - the fault inverted_cal_cmp in signoff/rom256.toml.
+
+Review of the release
+---------------------
+
+The signed-off release was read as netlists, benches, waveforms and one clean-clone CI run by a
+reader with no part in it. Its two findings on the bitline load and the release step are fixed
+here. The other three stand open in signoff/pending (sense_amplifier_memory, supply_by_block and
+model_own_codes) until their own work is done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Magic couples only facing edges, so rom_wires had no coupling from a bitline to its second
+       neighbour and the droop row judged the clamp term alone. With that coupling in, the droop
+       bench gave 5.1 to 11.7 mV over the five corners and the read-1 margin at ff_hot fell from
+       92.0 to 87.7 mV.
+     - serious
+     - A 2-D field solve of the drawn edge row (rom256/fieldsolve.py, the kit's typical stack)
+       writes the second neighbours into rom_wires by `make wires`. VSS strips in Metal3, 0.4 um
+       wide, are drawn over every track gap of the edge row and along the bitlines through
+       rom_core, which cuts the solved Cc2 about tenfold. The trim unit of rom_pulsegen grew from
+       2.06 to 2.47 um for the heavier lines, so every corner lands on its old code.
+     - tests/test_fieldsolve.py and tests/test_wires.py; rows victim_droop, core_victim_droop,
+       read1_margin, xt_patterns, xt_patterns_model and replica_swing with the solved coupling;
+       the runs in the design notes (Second-neighbour coupling, Bitline shields).
+   * - G2
+     - rom_sa's input-pair drains have no reset, so its trip point depends on the last decision.
+     - serious
+     - Not fixed yet.
+     - signoff/pending (sense_amplifier_memory).
+   * - G3
+     - The supply row leaves out the logic, which comes from the flow's estimate, and no run splits
+       the current by block.
+     - serious
+     - Not fixed yet.
+     - signoff/pending (supply_by_block).
+   * - G4
+     - clamp_release_step held by 0.71 mV at ss_hot, and a looser charge tolerance moved it 4 mV.
+     - moderate
+     - The clamp dummy grew from 1.5 to 2.1 um. `make convergence` runs the droop bench at ss_hot
+       and ss_cold with reltol 1e-4, chgtol 1e-15 and a 20 ps largest step beside the CI
+       settings.
+     - row clamp_release_step; the convergence run in the design notes (Clamp dummy width).
+   * - G5
+     - The model's agreement run reads the transistors at the model's own landed code, read-0 is
+       never compared, and no transistor run backs the conventional column.
+     - moderate
+     - Not fixed yet.
+     - signoff/pending (model_own_codes).

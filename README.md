@@ -45,7 +45,7 @@ control are schematic netlists.
 | READY | out | High once the pulse width is set. Reads whose CLK rise comes before it are not performed, and DOUT holds. |
 | RANGE | out | High with READY when the search ended on code 0 or 31. |
 | VREF | in | Data reference, 100 mV below VDD, fed through 1 kohm. |
-| VCAL | in | Calibration reference, 245 mV below VDD, fed through 1 kohm. |
+| VCAL | in | Calibration reference, 250 mV below VDD, fed through 1 kohm. |
 | VDD, VSS | supply | 1.08 to 1.32 V, -40 to 125 C. |
 
 ## Results
@@ -196,9 +196,9 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | rom_colmux | BL0..BL3 Y0..Y3 YB0..YB3 DL PCD_N | four transmission gates and the data-line precharge |
 | rom_refline | VREF Y YB PCD_N REF | a copy of one mux path and data line |
 | rom_sa | INP INN SAE OUT OUTB | StrongARM latch (8 um by 0.8 um input pair, 4 um by 0.4 um latch NMOS), NAND output latch |
-| rom_pulsegen | CLK T0..T4 WLEN SAE | toggle-flop address replica, trim latches open while CLK is low, cell-starved delay with binary trim load, sense enable (SAEP at the macro) from a replica wordline |
+| rom_pulsegen | CLK T0..T4 WLEN SAE | toggle-flop address replica, trim latches open while CLK is low, cell-starved delay with binary trim load (2.47 um unit), sense enable (SAEP at the macro) from a replica wordline |
 | rom_ctrl | CLK A0..A5 WLEN SAEP READY, SAE READ_EN, clock, address and select outputs | kit flops and latches, clamp drivers, column selects that close on WLEN's fall, SAE only once every select reads off, READY sampled on CLK's rise as READ_EN |
-| rom_core | bitlines, controls, references, DOUT, CAL_CMP, data and reference line taps | clamps, edge row, mux, reference lines, sense amplifiers, 1 pF MIM capacitors on VREF and VCAL, drawn and extracted |
+| rom_core | bitlines, controls, references, DOUT, CAL_CMP, data and reference line taps | clamps, edge row, mux, reference lines, sense amplifiers, 1 pF MIM capacitors on VREF and VCAL, VSS shields in Metal3 (0.4 um) over every bitline gap, drawn and extracted |
 | rom_cal | CLK RST_N CAL_CMP TRIM[4:0] READY RANGE | rtl/rom_cal.sv, synchronised reset, two cycles a bit, every register on a clock gated off once READY is out |
 
 Three port lists grew during the first cut, for reasons given in doc/design_notes.rst: rom_prechg
