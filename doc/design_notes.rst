@@ -1583,3 +1583,6 @@ ss_cold with the tight settings (8.05 and 7.85 mV with the CI ones), and a droop
 The calibration bench at the five corners then landed the replica at 290.4 mV (ff_hot) to
 322.8 mV (tt), which left ff_hot 0.4 mV above the 290 mV that keeps 40 mV to the lower end of
 the window. VCAL went 5 mV deeper, to 250 mV below VDD (CALIBRATION_DROP in rom256/schedule.py).
+The calibration bench then landed tt on code 15 at 322.8 mV, ss_cold on 24 at 326.3 mV, ss_hot on
+25 at 310.8 mV, ff_hot on 11 at 304.1 mV and fs_hot on 9 at 316.8 mV, every corner inside 290 to
+360 mV, and the model bench at ss_hot judged all ten patterns with an agreement of 10.7 mV.
