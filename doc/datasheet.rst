@@ -12,10 +12,10 @@ column of 0-cells, so the bitline swing is set near 320 mV at every corner.
 
 Every figure below names the bench, the corner and whether it comes from the model, the schematic
 or the extracted layout. Macro benches simulate the extracted rom_core with the schematic array,
-decoder, pulse generator and control. The figures are from the clean-clone CI run of commit c39e721 (`bash .ci/run`, `signoff run
+decoder, pulse generator and control. The figures are from the clean-clone CI run of commit eadf3c4 (`bash .ci/run`, `signoff run
 signoff/rom256.toml`), whose spec check passed all 47 rows and which ended SIGNOFF PASS for
-rom256. The plots are drawn from the run of commit 60e3a6a, before the benches read right after
-READY, and were not redrawn.
+rom256. The plots other than the layout are drawn from the run of commit 60e3a6a, before the
+benches read right after READY and before the bitline shields, and were not redrawn.
 
 Block diagram
 -------------
@@ -132,7 +132,7 @@ Timing
      - 5 ns
      -
      - as run; CLK's fall returns the precharge, so it must come after the data (clock to data
-       4.366 ns at ss_hot)
+       4.502 ns at ss_hot)
    * - Clock low
      - tCL
      - 5 ns
@@ -154,8 +154,8 @@ Timing
    * - Clock to data
      - tCD
      -
-     - 4.366 ns
-     - ss_hot, xt64 bench, worst of the crosstalk sequence, extracted rom_core (1.887 ns at ff_hot)
+     - 4.502 ns
+     - ss_hot, xt64 bench, worst of the crosstalk sequence, extracted rom_core (1.958 ns at ff_hot)
    * - Calibration time, RST_N release to READY
      - tCAL
      -
@@ -196,20 +196,20 @@ the model's swing against trim code:
      - Transistors: code, replica swing
      - Model: code, replica swing
    * - tt
-     - 15, 330.1 mV
-     - 9, 309.8 mV
+     - 15, 322.8 mV
+     - 10, 302.8 mV
    * - ss_cold
-     - 23, 332.6 mV
-     - 18, 325.4 mV
+     - 24, 326.3 mV
+     - 19, 316.4 mV
    * - ff_hot
-     - 8, 295.7 mV
-     - 4, 291.2 mV
+     - 11, 304.1 mV
+     - 5, 281.6 mV
    * - ss_hot
-     - 23, 322.4 mV
-     - 16, 310.7 mV
+     - 25, 310.8 mV
+     - 18, 305.7 mV
    * - fs_hot
-     - 8, 320.1 mV
-     - 4, 313.6 mV
+     - 9, 316.8 mV
+     - 5, 304.6 mV
 
 The transistor figures are the calibration bench's (extracted rom_core) and the model's are the
 model bench's prediction at the same corner. The model lands lower, as Known limits explains, and
@@ -219,7 +219,7 @@ Results
 -------
 
 Every row of the specification and every project row, from the clean-clone CI run of commit
-c39e721. The model, logic and flow rows come from the model, the RTL and the stock flow as the Netlist or model column says.
+eadf3c4. The model, logic and flow rows come from the model, the RTL and the stock flow as the Netlist or model column says.
 
 .. list-table::
    :header-rows: 1
@@ -282,49 +282,49 @@ c39e721. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - xt_patterns_low_vdd
      - at most 0
-     - 0
+     - 30
      - tt vdd=0.95
      - xt64
      - extracted rom_core
-     - met (stretch row, gates nothing)
+     - missed (stretch row, gates nothing)
    * - clock_to_data
      - at most 5 ns
-     - 1.887 to 4.366 ns
+     - 1.958 to 4.502 ns
      - all five corners, worst ss_hot
      - xt64
      - extracted rom_core
      - met
    * - victim_droop
      - at most 15 mV
-     - 2.0137 to 5.5214 mV
+     - 1.1638 to 4.106 mV
      - all five corners, worst ff_hot
      - droop
      - extracted rom_core
      - met
    * - read1_margin
      - at least 60 mV
-     - 92.038 to 118.72 mV
+     - 86.738 to 113.26 mV
      - all five corners, worst ff_hot
      - margin
      - extracted rom_core
      - met
    * - read0_margin
      - at least 60 mV
-     - 138.8 to 155.6 mV
-     - all five corners, worst fs_hot
+     - 149.5 to 165.96 mV
+     - all five corners, worst tt
      - margin
      - extracted rom_core
      - met
    * - read1_margin_mismatch
      - at least 60 mV
-     - 109.89 to 112.31 mV
+     - 103.41 to 106.95 mV
      - tt, 20 mismatch samples
      - margin
      - extracted rom_core
      - met
    * - read0_margin_mismatch
      - at least 60 mV
-     - 119.32 to 190.35 mV
+     - 130.71 to 190.07 mV
      - tt, 20 mismatch samples
      - margin
      - extracted rom_core
@@ -338,28 +338,28 @@ c39e721. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - replica_swing
      - 250 to 400 mV
-     - 295.7 to 332.63 mV
+     - 304.05 to 326.25 mV
      - all five corners, worst ff_hot
      - calibration
      - extracted rom_core
      - met
    * - replica_swing_fast_cold
      - 250 to 400 mV
-     - 317.276 mV
+     - 311.044 mV
      - ff_hot temp=-40
      - calibration
      - extracted rom_core
      - met
    * - supply_current
      - at most 300 uA
-     - 276.675 uA
+     - 287.279 uA
      - tt
      - power
      - extracted rom_core
      - met
    * - model_agreement
      - at most 15 mV
-     - 1.364 to 9.4256 mV
+     - 3.006 to 10.707 mV
      - all five corners, worst ss_hot
      - model
      - model (block runs at the corner), against one macro read on the extracted rom_core
@@ -429,14 +429,14 @@ c39e721. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - mux_clamp_gap
      - at least 0 ns
-     - 2.4098 to 3.9648 ns
+     - 2.269 to 3.8893 ns
      - all five corners, worst ss_hot
      - function
      - extracted rom_core
      - met
    * - sense_gap
      - at least 100 ps
-     - 258.74 to 618.57 ps
+     - 257.96 to 618.25 ps
      - all five corners, worst ff_hot
      - function
      - extracted rom_core
@@ -464,14 +464,14 @@ c39e721. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - reset_read_pulse
      - -5 to 5 %
-     - -0.26989 to 0.7879 %
-     - all five corners, worst ss_cold
+     - -0.79249 to 0.62784 %
+     - all five corners, worst tt
      - reset_read
      - extracted rom_core
      - met
    * - clamp_release_step
      - -15 to 15 mV
-     - 9.1345 to 14.291 mV
+     - 1.4782 to 8.0502 mV
      - all five corners, worst ss_hot
      - droop
      - extracted rom_core
@@ -499,7 +499,7 @@ c39e721. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - trim_step
      - at most 60 mV
-     - 11.651 to 16.898 mV
+     - 13.679 to 20 mV
      - all five corners, worst fs_hot
      - pulse_trim
      - schematic
@@ -513,28 +513,28 @@ c39e721. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - replica_swing_mismatch
      - 250 to 400 mV
-     - 308.29 to 338.78 mV
+     - 298.07 to 336.76 mV
      - tt, 20 mismatch samples
      - calibration
      - extracted rom_core
      - met
    * - drift_replica_swing
      - 250 to 400 mV
-     - 288.34 to 373.74 mV
-     - all five corners, worst fs_hot
+     - 275.77 to 367.15 mV
+     - all five corners, worst ff_hot
      - drift
      - extracted rom_core
      - met
    * - drift_read1_margin
      - at least 60 mV
-     - 88.542 to 114.85 mV
+     - 84.88 to 108.03 mV
      - all five corners, worst ff_hot
      - drift
      - extracted rom_core
      - met
    * - drift_read0_margin
      - at least 60 mV
-     - 116.42 to 130.36 mV
+     - 123.96 to 131.54 mV
      - all five corners, worst fs_hot
      - drift
      - extracted rom_core
@@ -548,7 +548,7 @@ c39e721. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - clamp_release_before_wordline
      - at least 0 ns
-     - 0.40838 to 0.60396 ns
+     - 0.40732 to 0.60312 ns
      - all five corners, worst ss_hot
      - ctrl
      - schematic, extracted rom_core as load
@@ -568,18 +568,20 @@ c39e721. The model, logic and flow rows come from the model, the RTL and the sto
      - schematic
      - met
 
-
 Supply current
 --------------
 
-The transistor figure is the power bench's: 276.7 uA reading the all-0 image at 100 MHz, 1.2 V,
+The transistor figure is the power bench's: 287.3 uA reading the all-0 image at 100 MHz, 1.2 V,
 27 C, tt, after calibration (extracted rom_core). The calibration logic is simulated as RTL in those
 runs, so its share comes from the stock flow's power report of the routed rom_cal at the typical
 library (1.2 V, 25 C) and the flow's default activity: 21 uA (flow bench). rom_cal runs every
 register on a clock that it gates off once READY is out, and in that report the gated registers
-draw almost nothing, so the 21 uA is the latch, the gate and the clock tree up to it. The macro
-then draws about 297.7 uA against the specification's 300 uA. Before the clock gate the flow
-reported 122.5 uA for the logic (doc/design_notes.rst, Clock gate in rom_cal).
+draw almost nothing, so the 21 uA is the latch, the gate and the clock tree up to it. With that
+estimate the macro draws about 308 uA, over the specification's 300 uA. The transistors drew
+276.7 uA before the VSS shields added about 12 fF to every bitline, and the supply row judges the
+transistors alone, so the logic's share stands open in signoff/pending (supply_by_block). Before
+the clock gate the flow reported 122.5 uA for the logic (doc/design_notes.rst, Clock gate in
+rom_cal).
 
 DVG2 against a conventional ROM
 -------------------------------
@@ -605,66 +607,66 @@ fabricated ROMs. The model's columns are the worst over the five corners of the 
      - 0 and 0
      - pass
      - pass
-     - 98.8 mV at ff_hot, 0
-     - 98.8 mV at ff_hot, 0
+     - 91.4 mV at ff_hot, 0
+     - 91.4 mV at ff_hot, 0
    * - CP1
      - 16 and 0
      - fail
      - pass
-     - 47.4 mV at ff_hot, 0
-     - 97.2 mV at ff_hot, 0
+     - 60.4 mV at ff_hot, 0
+     - 89.9 mV at ff_hot, 0
    * - CP2
      - 16 and 8
      - pass
      - pass
-     - 48.3 mV at ff_hot, 0
-     - 93.3 mV at ff_hot, 0
+     - 59.0 mV at ff_hot, 0
+     - 86.0 mV at ff_hot, 0
    * - CP3
      - 16 and 15
      - pass
      - pass
-     - 49.0 mV at ff_hot, 0
-     - 90.4 mV at ff_hot, 0
+     - 58.0 mV at ff_hot, 0
+     - 83.2 mV at ff_hot, 0
    * - CP4
      - 8 and 0
      - fail
      - pass
-     - 39.5 mV at ff_hot, 0
-     - 94.4 mV at ff_hot, 0
+     - 56.7 mV at ff_hot, 0
+     - 87.3 mV at ff_hot, 0
    * - CP5
      - 8 and 8
      - pass
      - pass
-     - 41.2 mV at ff_hot, 0
-     - 93.2 mV at ff_hot, 0
+     - 55.6 mV at ff_hot, 0
+     - 86.0 mV at ff_hot, 0
    * - CP6
      - 8 and 15
      - pass
      - pass
-     - 42.5 mV at ff_hot, 0
-     - 90.3 mV at ff_hot, 0
+     - 54.8 mV at ff_hot, 0
+     - 83.1 mV at ff_hot, 0
    * - CP7
      - 1 and 0
      - fail
      - pass
-     - 30.3 mV at ff_hot, 0
-     - 97.1 mV at ff_hot, 0
+     - 52.7 mV at ff_hot, 0
+     - 89.7 mV at ff_hot, 0
    * - CP8
      - 1 and 8
      - fail
      - pass
-     - 33.0 mV at ff_hot, 0
-     - 93.2 mV at ff_hot, 0
+     - 52.0 mV at ff_hot, 0
+     - 85.9 mV at ff_hot, 0
    * - CP9
      - 1 and 15
      - not legible
      - pass
-     - 34.9 mV at ff_hot, 0
-     - 90.3 mV at ff_hot, 0
+     - 51.4 mV at ff_hot, 0
+     - 83.0 mV at ff_hot, 0
 
 In this 16-row array no conventional read goes wrong, because the offset is small against what is
-left, but the conventional worst read-1 margin falls to 30.3 mV (CP7 at ff_hot), under the 60 mV
-that the specification asks, in every pattern with aggressors. DVG2 keeps at least 90.3 mV. The
+left, but the conventional worst read-1 margin falls to 51.4 mV (CP9 at ff_hot), under the 60 mV
+that the specification asks, in every pattern with aggressors but CP1. DVG2 keeps at least 83.0 mV. The
 paper's conventional ROM failed CP1, CP4, CP7 and CP8 at this reference. In the model the lightest
 aggressors (CP7 to CP9) give the weakest conventional reads and CP4 to CP6 follow, because a light
 aggressor swings furthest.
@@ -673,9 +675,11 @@ Layout
 ------
 
 rom_core holds the seventeen clamps, the edge row, the column mux, the six reference lines, the
-five sense amplifiers and the output buffers. It is drawn by layout/rom_core.py, passes DRC and LVS
-in its own configuration (signoff/rom_core.toml) and is extracted with capacitance only for every
-macro bench.
+five sense amplifiers and the output buffers. VSS strips in Metal3, 0.4 um wide, lie over every
+gap between bitline tracks in the edge row and along the bitlines down to the mux, where no other
+Metal3 runs, and cut a bitline's coupling to its second neighbour about tenfold (field solve of the
+edge row). It is drawn by layout/rom_core.py, passes DRC and LVS in its own configuration
+(signoff/rom_core.toml) and is extracted with capacitance only for every macro bench.
 
 .. image:: rom_core.png
 
@@ -692,7 +696,7 @@ and its reset test and the reset_read bench cover it.
 Known limits
 ------------
 
-- The model lands the calibration below the transistors at every corner (tt 9 against 15, ss_cold 18 against 23, ss_hot 16 against 23, ff_hot and fs_hot 4 against 8), because its
+- The model lands the calibration below the transistors at every corner (tt 10 against 15, ss_cold 19 against 24, ss_hot 18 against 25, ff_hot 5 against 11, fs_hot 5 against 9), because its
   replica line falls about 10% faster than the transistors' at the same code: its charge per pulse
   over the line's capacitance is about 5% high, and the data line's share of the switch lag adds
   about 5%. Its read-0 margin of the margin image is optimistic for the same reason. The read-1
@@ -701,16 +705,23 @@ Known limits
   than the model's release run shows (3 to 6 mV). The data line of a read-1 rises by a similar
   amount, so the read-1 difference is hardly moved, but the model does not yet reproduce either.
 - Under drift the replica swing stays inside 250 to 400 mV at every corner, but not 40 mV inside
-  both ends at ff_hot and fs_hot (drift bench, extracted rom_core).
+  both ends at tt, ff_hot and fs_hot (275.8 to 367.1 mV, drift bench, extracted rom_core).
+- The field solve of the edge row gives about half of Magic's ground term and two thirds of its
+  neighbour coupling, which is not traced yet. rom_wires keeps Magic's figures, the heavier ones.
 - Address setup and hold have been run at 5 ns each only.
 - The logic's supply current is the stock flow's estimate at its default activity, not a
-  simulation.
+  simulation, and with it the macro is about 308 uA against 300 uA.
+- The stretch row at 0.95 V reads 30 of 64 words wrong since the shields (xt64 at tt).
 
 Open items
 ----------
 
 signoff/pending lists every open item with its reason. At the run named above it holds:
 
-- drift_landing_margin: the 40 mV margin of the drifted replica swing to both ends of 250 to
-  400 mV is missed at ff_hot (low) and fs_hot (high).
-- ci_time: the clean-clone CI run took 98 minutes on 8 cores against an aim of 30.
+- drift_landing_margin: the drifted replica swing keeps 250 to 400 mV but not 40 mV inside both
+  ends at tt, ff_hot and fs_hot.
+- ci_time: `make test` took 64 minutes on 8 cores against an aim of 30.
+- sense_amplifier_memory, supply_by_block, model_own_codes: findings of the review of the release
+  not fixed yet (doc/design_review.rst).
+- wire_cap_agreement: the field solve and Magic disagree on the ground and neighbour terms.
+- xt_patterns_low_vdd: the stretch row reads 30 words wrong at 0.95 V.

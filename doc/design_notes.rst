@@ -1586,3 +1586,10 @@ the window. VCAL went 5 mV deeper, to 250 mV below VDD (CALIBRATION_DROP in rom2
 The calibration bench then landed tt on code 15 at 322.8 mV, ss_cold on 24 at 326.3 mV, ss_hot on
 25 at 310.8 mV, ff_hot on 11 at 304.1 mV and fs_hot on 9 at 316.8 mV, every corner inside 290 to
 360 mV, and the model bench at ss_hot judged all ten patterns with an agreement of 10.7 mV.
+
+The clean-clone CI run of commit eadf3c4 met every row of both configurations with this state.
+Two figures moved the wrong way and stand in signoff/pending. The supply current of the power
+bench rose from 276.7 to 287.3 uA, because every bitline now swings about 12 fF more, and with the
+flow's 21 uA for the logic the macro is over 300 uA (supply_by_block). The stretch row at 0.95 V,
+which gates nothing, read 30 of 64 words wrong where the run of c39e721 read all of them
+(xt_patterns_low_vdd), and was not examined further.

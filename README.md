@@ -50,11 +50,12 @@ control are schematic netlists.
 
 ## Results
 
-The table is from the clean-clone CI run of commit c39e721 (`bash .ci/run`, which runs
+The table is from the clean-clone CI run of commit eadf3c4 (`bash .ci/run`, which runs
 `signoff run signoff/rom256.toml` and then `signoff run signoff/rom_core.toml`). Its rom256 spec
 check passed all 47 rows. The macro
 benches simulate the extracted rom_core with the schematic array, rom_blload, rom_wires (written
-from the extracted edge row), decoder, pulse generator and control, and the block benches simulate
+from the extracted edge row, with the second neighbours from its field solve), decoder, pulse
+generator and control, and the block benches simulate
 their block's schematic. signoff labels every macro run "met on the schematic" because the other
 blocks are not drawn. The model rows come from the read model with its block runs at the corner,
 the logic rows from rom_cal's RTL in Icarus, and the flow rows from the routed rom_cal. The
@@ -70,18 +71,18 @@ corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), f
 | xt_reads | at least 64 | 64 | all five corners | xt64 | extracted rom_core | met |
 | xt_patterns_model | at most 0 | 0 | all five corners | model | model (block runs at the corner), against one macro read on the extracted rom_core | met |
 | xt_patterns_model_count | at least 10 | 10 | all five corners | model | model (block runs at the corner), against one macro read on the extracted rom_core | met |
-| xt_patterns_low_vdd | at most 0 | 0 | tt vdd=0.95 | xt64 | extracted rom_core | met (stretch row, gates nothing) |
-| clock_to_data | at most 5 ns | 1.887 to 4.366 ns | all five corners, worst ss_hot | xt64 | extracted rom_core | met |
-| victim_droop | at most 15 mV | 2.0137 to 5.5214 mV | all five corners, worst ff_hot | droop | extracted rom_core | met |
-| read1_margin | at least 60 mV | 92.038 to 118.72 mV | all five corners, worst ff_hot | margin | extracted rom_core | met |
-| read0_margin | at least 60 mV | 138.8 to 155.6 mV | all five corners, worst fs_hot | margin | extracted rom_core | met |
-| read1_margin_mismatch | at least 60 mV | 109.89 to 112.31 mV | tt, 20 mismatch samples | margin | extracted rom_core | met |
-| read0_margin_mismatch | at least 60 mV | 119.32 to 190.35 mV | tt, 20 mismatch samples | margin | extracted rom_core | met |
+| xt_patterns_low_vdd | at most 0 | 30 | tt vdd=0.95 | xt64 | extracted rom_core | missed (stretch row, gates nothing) |
+| clock_to_data | at most 5 ns | 1.958 to 4.502 ns | all five corners, worst ss_hot | xt64 | extracted rom_core | met |
+| victim_droop | at most 15 mV | 1.1638 to 4.106 mV | all five corners, worst ff_hot | droop | extracted rom_core | met |
+| read1_margin | at least 60 mV | 86.738 to 113.26 mV | all five corners, worst ff_hot | margin | extracted rom_core | met |
+| read0_margin | at least 60 mV | 149.5 to 165.96 mV | all five corners, worst tt | margin | extracted rom_core | met |
+| read1_margin_mismatch | at least 60 mV | 103.41 to 106.95 mV | tt, 20 mismatch samples | margin | extracted rom_core | met |
+| read0_margin_mismatch | at least 60 mV | 130.71 to 190.07 mV | tt, 20 mismatch samples | margin | extracted rom_core | met |
 | calibration_cycles | at most 16 | 12 | all five corners | calibration | extracted rom_core | met |
-| replica_swing | 250 to 400 mV | 295.7 to 332.63 mV | all five corners, worst ff_hot | calibration | extracted rom_core | met |
-| replica_swing_fast_cold | 250 to 400 mV | 317.276 mV | ff_hot temp=-40 | calibration | extracted rom_core | met |
-| supply_current | at most 300 uA | 276.675 uA | tt | power | extracted rom_core | met |
-| model_agreement | at most 15 mV | 1.364 to 9.4256 mV | all five corners, worst ss_hot | model | model (block runs at the corner), against one macro read on the extracted rom_core | met |
+| replica_swing | 250 to 400 mV | 304.05 to 326.25 mV | all five corners, worst ff_hot | calibration | extracted rom_core | met |
+| replica_swing_fast_cold | 250 to 400 mV | 311.044 mV | ff_hot temp=-40 | calibration | extracted rom_core | met |
+| supply_current | at most 300 uA | 287.279 uA | tt | power | extracted rom_core | met |
+| model_agreement | at most 15 mV | 3.006 to 10.707 mV | all five corners, worst ss_hot | model | model (block runs at the corner), against one macro read on the extracted rom_core | met |
 | logic_bench | at most 0 | 0 | tt | logic | RTL in Icarus, on the model's swing tables | met |
 | logic_reset | at most 0 | 0 | tt | logic | RTL in Icarus, on the model's swing tables | met |
 | flow_route_drc | at most 0 | 0 | tt | flow | stock OpenROAD flow, routed rom_cal | met |
@@ -91,40 +92,39 @@ corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), f
 | flow_setup_fast | at least 0 ns | 3.5567 ns | tt | flow | stock OpenROAD flow, routed rom_cal | met |
 | flow_hold_fast | at least 0 ns | 0.121 ns | tt | flow | stock OpenROAD flow, routed rom_cal | met |
 | flow_derate | at least 5 % | 5 % | tt | flow | stock OpenROAD flow, routed rom_cal | met |
-| mux_clamp_gap | at least 0 ns | 2.4098 to 3.9648 ns | all five corners, worst ss_hot | function | extracted rom_core | met |
-| sense_gap | at least 100 ps | 258.74 to 618.57 ps | all five corners, worst ff_hot | function | extracted rom_core | met |
+| mux_clamp_gap | at least 0 ns | 2.269 to 3.8893 ns | all five corners, worst ss_hot | function | extracted rom_core | met |
+| sense_gap | at least 100 ps | 257.96 to 618.25 ps | all five corners, worst ff_hot | function | extracted rom_core | met |
 | dout_held | at most 0 | 0 | all five corners | function | extracted rom_core | met |
 | reset_read_words | at most 0 | 0 | all five corners | reset_read | extracted rom_core | met |
 | reset_read_held | at most 0 | 0 | all five corners | reset_read | extracted rom_core | met |
-| reset_read_pulse | -5 to 5 % | -0.26989 to 0.7879 % | all five corners, worst ss_cold | reset_read | extracted rom_core | met |
-| clamp_release_step | -15 to 15 mV | 9.1345 to 14.291 mV | all five corners, worst ss_hot | droop | extracted rom_core | met |
+| reset_read_pulse | -5 to 5 % | -0.79249 to 0.62784 % | all five corners, worst tt | reset_read | extracted rom_core | met |
+| clamp_release_step | -15 to 15 mV | 1.4782 to 8.0502 mV | all five corners, worst ss_hot | droop | extracted rom_core | met |
 | sa_trip_residual | -15 to 15 mV | -3 to 5 mV | all five corners, worst ff_hot | sa_trip | schematic | met |
 | sa_offset_mismatch | -15 to 15 mV | -11.097 to 14.097 mV | tt, 3 sigma of 20 mismatch samples | sa_trip | schematic | met |
 | rowdec_decode | at most 0 | 0 | all five corners | rowdec | schematic | met |
-| trim_step | at most 60 mV | 11.651 to 16.898 mV | all five corners, worst fs_hot | pulse_trim | schematic | met |
+| trim_step | at most 60 mV | 13.679 to 20 mV | all five corners, worst fs_hot | pulse_trim | schematic | met |
 | calibration_in_range | at most 0 | 0 | all five corners | calibration | extracted rom_core | met |
-| replica_swing_mismatch | 250 to 400 mV | 308.29 to 338.78 mV | tt, 20 mismatch samples | calibration | extracted rom_core | met |
-| drift_replica_swing | 250 to 400 mV | 288.34 to 373.74 mV | all five corners, worst fs_hot | drift | extracted rom_core | met |
-| drift_read1_margin | at least 60 mV | 88.542 to 114.85 mV | all five corners, worst ff_hot | drift | extracted rom_core | met |
-| drift_read0_margin | at least 60 mV | 116.42 to 130.36 mV | all five corners, worst fs_hot | drift | extracted rom_core | met |
+| replica_swing_mismatch | 250 to 400 mV | 298.07 to 336.76 mV | tt, 20 mismatch samples | calibration | extracted rom_core | met |
+| drift_replica_swing | 250 to 400 mV | 275.77 to 367.15 mV | all five corners, worst ff_hot | drift | extracted rom_core | met |
+| drift_read1_margin | at least 60 mV | 84.88 to 108.03 mV | all five corners, worst ff_hot | drift | extracted rom_core | met |
+| drift_read0_margin | at least 60 mV | 123.96 to 131.54 mV | all five corners, worst fs_hot | drift | extracted rom_core | met |
 | drift_errors | at most 0 | 0 | all five corners | drift | extracted rom_core | met |
-| clamp_release_before_wordline | at least 0 ns | 0.40838 to 0.60396 ns | all five corners, worst ss_hot | ctrl | schematic, extracted rom_core as load | met |
+| clamp_release_before_wordline | at least 0 ns | 0.40732 to 0.60312 ns | all five corners, worst ss_hot | ctrl | schematic, extracted rom_core as load | met |
 | ctrl_selects | at most 0 | 0 | all five corners | ctrl | schematic, extracted rom_core as load | met |
 | cal_sequences | at most 0 | 0 | all five corners | cal_cosim | schematic | met |
 
 The same run caught all three rom256 faults (inverted_cal_cmp by logic_bench, swapped_clamp_parity
-by read0_margin, slow_mux_pmos by xt_patterns_model; figures in that run's report; the run of
-commit 5795806 gave logic_bench 7, read0_margin -94.4 to -86.5 mV and 378 to 588 wrong words), and
-ended SIGNOFF PASS for rom256.
-The rom_core configuration in the same run gave no DRC violation, an LVS match (284 devices and
-55 ports), a capacitance-only extraction (493.2 fF of wiring), core_victim_droop of 1.89 to
-5.11 mV against 15 mV over the five corners, and caught its layout fault open_precharge_drain in
-LVS: SIGNOFF PASS for rom_core (rom_core figures as in the run of commit 5795806, not rechecked
-here). The whole run took 5866 s (98 minutes).
+by read0_margin, slow_mux_pmos by xt_patterns_model) and ended SIGNOFF PASS for rom256. The stretch
+row xt_patterns_low_vdd, which gates nothing, read 30 of 64 words wrong at 0.95 V, where the run
+of commit c39e721 read all of them, and stands in signoff/pending. The rom_core configuration in
+the same run gave no DRC violation, an LVS match (284 devices and 55 ports, rom_edge 17 devices
+and 19 ports), a capacitance-only extraction (524.4 fF of wiring in rom_core, 6.01 fF in the edge
+row), core_victim_droop of 1.20 to 4.13 mV against 15 mV over the five corners, and caught its
+layout fault open_precharge_drain in LVS: SIGNOFF PASS for rom_core. `make test` took 3824 s
+(64 minutes) on 8 cores.
 The datasheet (doc/datasheet.rst) carries the same table with the timing, the supply current with
-the logic's share, and the model's DVG2 against conventional comparison. signoff/pending still
-lists two project items of our own, the drift landing's 40 mV aim and the CI time, which no
-signoff row judges.
+the logic's share, and the model's DVG2 against conventional comparison. signoff/pending lists the
+project's own open items, which no locked row judges.
 
 ## Getting started
 
@@ -211,7 +211,7 @@ sampled on CLK's rise, so a reset during a read lets that read finish.
 
 ## Simulation time
 
-The whole macro takes 12.2 s of CPU for each simulated 10 ns cycle at tt, one thread, with the extracted rom_core: `signoff sim signoff/rom256.toml function --corner tt` used 1,005 s for the 82.5 cycles that the function bench had on commit 9f8d98f (it now has 78.5). The plan's budget is 5 s; the first whole run, on schematics and before the KLU solver, took 5.7 s (`make read`, 473.6 s). Device evaluation takes nine tenths of the time (doc/design_notes.rst, CI time). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 52 minutes for commit 0e8b8c7, 70 minutes for commit 5795806 with the model, logic and flow benches, and 98 minutes for commit c39e721 after the cuts in the design notes, on a machine about twice as slow, against an aim of 30 minutes.
+The whole macro takes 12.2 s of CPU for each simulated 10 ns cycle at tt, one thread, with the extracted rom_core: `signoff sim signoff/rom256.toml function --corner tt` used 1,005 s for the 82.5 cycles that the function bench had on commit 9f8d98f (it now has 78.5). The plan's budget is 5 s; the first whole run, on schematics and before the KLU solver, took 5.7 s (`make read`, 473.6 s). Device evaluation takes nine tenths of the time (doc/design_notes.rst, CI time). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 52 minutes for commit 0e8b8c7, 70 minutes for commit 5795806 with the model, logic and flow benches, 98 minutes for commit c39e721 after the cuts in the design notes, on a machine about twice as slow, and 64 minutes of `make test` for commit eadf3c4 with the shields, against an aim of 30 minutes.
 
 ## Documents
 
