@@ -121,7 +121,7 @@ the same run gave no DRC violation, an LVS match (284 devices and 55 ports, rom_
 and 19 ports), a capacitance-only extraction (524.4 fF of wiring in rom_core, 6.01 fF in the edge
 row), core_victim_droop of 1.20 to 4.13 mV against 15 mV over the five corners, and caught its
 layout fault open_precharge_drain in LVS: SIGNOFF PASS for rom_core. `make test` took 3824 s
-(64 minutes) on 8 cores.
+(64 minutes) on 8 cores. A second clean-clone run of commit 2c90f0b (documents only) passed the same way in 3730 s (62 minutes) with 461 CPU minutes.
 The datasheet (doc/datasheet.rst) carries the same table with the timing, the supply current with
 the logic's share, and the model's DVG2 against conventional comparison. signoff/pending lists the
 project's own open items, which no locked row judges.
@@ -211,7 +211,7 @@ sampled on CLK's rise, so a reset during a read lets that read finish.
 
 ## Simulation time
 
-The whole macro takes 12.2 s of CPU for each simulated 10 ns cycle at tt, one thread, with the extracted rom_core: `signoff sim signoff/rom256.toml function --corner tt` used 1,005 s for the 82.5 cycles that the function bench had on commit 9f8d98f (it now has 78.5). The plan's budget is 5 s; the first whole run, on schematics and before the KLU solver, took 5.7 s (`make read`, 473.6 s). Device evaluation takes nine tenths of the time (doc/design_notes.rst, CI time). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 52 minutes for commit 0e8b8c7, 70 minutes for commit 5795806 with the model, logic and flow benches, 98 minutes for commit c39e721 after the cuts in the design notes, on a machine about twice as slow, and 64 minutes of `make test` for commit eadf3c4 with the shields, against an aim of 30 minutes.
+The whole macro takes 12.2 s of CPU for each simulated 10 ns cycle at tt, one thread, with the extracted rom_core: `signoff sim signoff/rom256.toml function --corner tt` used 1,005 s for the 82.5 cycles that the function bench had on commit 9f8d98f (it now has 78.5). The plan's budget is 5 s; the first whole run, on schematics and before the KLU solver, took 5.7 s (`make read`, 473.6 s). Device evaluation takes nine tenths of the time (doc/design_notes.rst, CI time). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 52 minutes for commit 0e8b8c7, 70 minutes for commit 5795806 with the model, logic and flow benches, 98 minutes for commit c39e721 after the cuts in the design notes, on a machine about twice as slow, 64 minutes of `make test` for commit eadf3c4 with the shields, and 62 minutes (3730 s, `make test` 3726 s) for commit 2c90f0b, which changes only documents, with 461 CPU minutes in all (every child process of `bash .ci/run`, measured with getrusage), against an aim of 30 minutes and about 200 CPU minutes.
 
 ## Documents
 
