@@ -1,14 +1,11 @@
 `timescale 1ns/1ps
 
 // Start-up trim search for the wordline pulse. After reset we run a 5-bit
-// successive-approximation search on TRIM, MSB first, one read per trial:
-// the trial code goes out on a CLK falling edge, the next rising edge starts a
-// read with it, and the replica comparator (CAL_CMP) is sampled on the rising
-// edge after that, where a 1 (swing over the reference) clears the trial bit.
-// READY rises with the final code after about 12 cycles, and TRIM then holds.
-// Every register runs on a gated copy of CLK that stops once READY is out,
-// so the idle logic draws no clock power. A reset opens the gate again, and
-// the synchroniser then sees the clock that it needs for the release.
+// successive-approximation search on TRIM, MSB first, one trial a cycle: each
+// CLK fall takes the replica comparator's decision (CAL_CMP, a 1 clears the
+// trial bit) on the read that has just run and puts the next trial code out.
+// READY rises with the final code on the fall of the fifth trial read, and
+// every register then stops on a clock gate until the next reset.
 module rom_cal (
     input  logic       CLK,
     input  logic       RST_N,
@@ -20,10 +17,8 @@ module rom_cal (
 
     logic       sync_first;
     logic       run_n;
-    logic [4:0] trial;
-    logic [4:0] bit_mask;
-    logic       sample_due;
-    logic       done;
+    logic [5:0] step;
+    logic       tested;
     logic [4:0] decided;
     logic       gate_open;
     logic       gated_clock;
@@ -42,46 +37,36 @@ module rom_cal (
 
     // Clock gate
     // The enable is latched while CLK is low, so the gated clock never gets a
-    // short pulse. done rises on a rising edge and the gate still passes the
-    // falling edge after it, which puts READY out. done falls at once on a
-    // reset, so the gate opens again in the next low phase.
+    // short pulse. READY rises on a falling edge and closes the gate in the
+    // same low phase. A reset clears READY at once, so the gate opens again in
+    // the next low phase and the synchroniser sees the clock it needs.
     always_latch
         if (!CLK)
-            gate_open = !done;
+            gate_open = !READY;
 
     assign gated_clock = CLK & gate_open;
 
-    // Search state, rising edge
-    assign decided = CAL_CMP ? (trial & ~bit_mask) : trial;
+    // Search, falling edge
+    // step is one-hot on the bit under trial. Its top bit marks the first
+    // fall after the release, which puts out code 16 before any trial read
+    // has run, so CAL_CMP is ignored there.
+    assign tested  = CAL_CMP && !step[5];
+    assign decided = tested ? (TRIM & ~step[4:0]) : TRIM;
 
-    always_ff @(posedge gated_clock or negedge run_n)
-        if (!run_n) begin
-            trial      <= 5'b10000;
-            bit_mask   <= 5'b10000;
-            sample_due <= 1'b0;
-            done       <= 1'b0;
-        end else if (!done) begin
-            sample_due <= !sample_due;
-            if (sample_due) begin
-                trial    <= decided | (bit_mask >> 1);
-                bit_mask <= bit_mask >> 1;
-                done     <= bit_mask[0];
-            end
-        end
-
-    // Outputs, falling edge
     // A reset clears TRIM and READY at once. rom_pulsegen latches TRIM only
     // while CLK is low and rom_ctrl samples READY on CLK's rise, so a read
     // under way when RST_N falls still finishes on its own code.
     always_ff @(negedge gated_clock or negedge run_n)
         if (!run_n) begin
+            step  <= 6'b100000;
             TRIM  <= 5'd0;
             READY <= 1'b0;
             RANGE <= 1'b0;
-        end else begin
-            TRIM  <= trial;
-            READY <= done;
-            RANGE <= done && (trial == 5'd0 || trial == 5'd31);
+        end else if (!READY) begin
+            step  <= step >> 1;
+            TRIM  <= decided | step[5:1];
+            READY <= step[0];
+            RANGE <= step[0] && (decided == 5'd0 || decided == 5'd31);
         end
 
 endmodule

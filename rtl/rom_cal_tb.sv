@@ -3,10 +3,10 @@
 // Self-checking bench of rom_cal on one swing table, given as +table=PATH
 module rom_cal_tb;
 
-    localparam int    MAX_CYCLES  = 16;
+    localparam int    MAX_CYCLES  = 7;
     localparam int    WAIT_CYCLES = 40;
     localparam int    HOLD_CYCLES = 8;
-    localparam real   DECIDE_NS   = 2.0;
+    parameter  real   DECIDE_NS   = 2.0;
     parameter  real   LIMIT_NS    = 5000.0;
     localparam string HEADER      = "code,swing_mv,cal_cmp";
 
@@ -41,6 +41,19 @@ module rom_cal_tb;
     always @(TRIM or READY or RANGE)
         if (CLK === 1'b1 && RST_N === 1'b1)
             check(0, $sformatf("TRIM %0d, READY %b, RANGE %b changed while CLK was high", TRIM, READY, RANGE));
+
+    // Gated clock pulses
+    // The gate may pass only whole high phases of CLK, so a shorter pulse is a gate fault even
+    // where the registers ignore it.
+    realtime gated_rise = -1.0;
+
+    always @(posedge dut.gated_clock)
+        if (dut.gated_clock === 1'b1)
+            gated_rise = $realtime;
+
+    always @(negedge dut.gated_clock)
+        if (gated_rise >= 0.0 && $realtime - gated_rise < 4.0)
+            check(0, $sformatf("gated clock pulse of %0.2f ns", $realtime - gated_rise));
 
     // Comparator
     // The decision is taken from the code at the read's CLK rise and then held until the next

@@ -47,12 +47,12 @@ def bench(tmp_path_factory):
 
 # Clock-gate and reset slips, each one edit of rom_cal.sv
 SLIPS = {
-    "S1_latch_open_high": ("        if (!CLK)\n            gate_open = !done;",
-                           "        if (CLK)\n            gate_open = !done;"),
+    "S1_latch_open_high": ("        if (!CLK)\n            gate_open = !READY;",
+                           "        if (CLK)\n            gate_open = !READY;"),
     "S3_no_latch": ("    assign gated_clock = CLK & gate_open;",
-                    "    assign gated_clock = CLK & !done;"),
-    "S4_gate_held_in_reset": ("        if (!CLK)\n            gate_open = !done;",
-                              "        if (!CLK && run_n)\n            gate_open = !done;"),
+                    "    assign gated_clock = CLK & !READY;"),
+    "S4_gate_held_in_reset": ("        if (!CLK)\n            gate_open = !READY;",
+                              "        if (!CLK && run_n)\n            gate_open = !READY;"),
     "outputs_without_clear": ("    always_ff @(negedge gated_clock or negedge run_n)",
                               "    always_ff @(negedge gated_clock)"),
 }
@@ -153,6 +153,18 @@ def test_time_limit_gives_no_figure(tmp_path):
         logic.run_table(compiled, "short_limit", table, tmp_path)
 
 
+def test_decision_after_the_sampling_fall_fails(tmp_path):
+    """rom_cal takes CAL_CMP on the fall of the read that tests it, so a comparator that decides
+    6 ns after the rise, past that fall, must give the wrong code."""
+    compiled = tmp_path / "late_decision.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "rom_cal_tb", "-P", "rom_cal_tb.DECIDE_NS=6.0", "-o", str(compiled),
+                    str(logic.SOURCE), str(logic.BENCH)], check=True)
+    table = write_table(tmp_path / "target_17.csv", [0] * 18 + [1] * 14)
+    failures, notes = logic.run_table(compiled, "late_decision", table, tmp_path)
+    assert failures > 0
+    assert any("first search landed on code" in line for line in notes)
+
+
 def test_reset_test_clean_from_both_starts(tmp_path):
     failures, unknowns, notes = reset_run(tmp_path)
     assert (failures, unknowns) == (0, 0)
@@ -161,13 +173,13 @@ def test_reset_test_clean_from_both_starts(tmp_path):
 
 
 @pytest.mark.parametrize("slip", ["S1_latch_open_high", "S3_no_latch"])
-def test_outputs_moving_in_high_phase_fail(tmp_path, slip):
+def test_short_gated_clock_pulses_fail(tmp_path, slip):
     source = slipped_source(tmp_path, slip)
     compiled = logic.compile_bench(logic.BENCH, tmp_path, source)
     table = write_table(tmp_path / "target_17.csv", [0] * 18 + [1] * 14)
     failures, notes = logic.run_table(compiled, "target_17", table, tmp_path)
     assert failures > 0
-    assert any("changed while CLK was high" in line for line in notes)
+    assert any("gated clock pulse of" in line for line in notes)
 
     failures, unknowns, notes = reset_run(tmp_path, source)
     assert failures > 0 and unknowns == 0
