@@ -10,17 +10,17 @@ vdd VDD 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p {period/2-100p} {period})
 xclk CLK clk_src VDD 0 sg13g2_buf_1
 vrst rst_src 0 pwl(0 0 22n 0 22.1n {vdd}
-+ 180n {vdd} 180.1n 0 202n 0 202.1n {vdd}
-+ 262n {vdd} 262.1n 0 266n 0 266.1n {vdd}
-+ 420n {vdd} 420.1n 0 442n 0 442.1n {vdd}
-+ 600n {vdd} 600.1n 0 622n 0 622.1n {vdd})
++ 130n {vdd} 130.1n 0 152n 0 152.1n {vdd}
++ 192n {vdd} 192.1n 0 196n 0 196.1n {vdd}
++ 310n {vdd} 310.1n 0 332n 0 332.1n {vdd}
++ 450n {vdd} 450.1n 0 472n 0 472.1n {vdd})
 xrst RST_N rst_src VDD 0 sg13g2_buf_1
 
 * Comparator stand-in
 * Stands in for the replica path: CAL_CMP is high while the buffered TRIM code
 * is above the target. The target moves to -1 (every trial too large) and to 40
 * (none too large) for the two saturating searches.
-vtarget target 0 pwl(0 17 410n 17 410.1n -1 590n -1 590.1n 40)
+vtarget target 0 pwl(0 17 300n 17 300.1n -1 440n -1 440.1n 40)
 bcmp cmp_src 0 v={vdd/2}*(1+tanh(10*((v(TRIM0)+2*v(TRIM1)+4*v(TRIM2)+8*v(TRIM3)+16*v(TRIM4))/{vdd}-v(target)-0.5)))
 xcmp CAL_CMP cmp_src VDD 0 sg13g2_buf_1
 
@@ -48,7 +48,7 @@ xrange RANGE range_dac VDD 0 sg13g2_buf_1
 .control
 set num_threads=1
 save CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 READY RANGE VDD
-tran 50p 780n
+tran 50p 560n
 
 let half = v(VDD)[0]/2
 let errors = 0
@@ -70,8 +70,8 @@ let range_flag = flag gt half
 let errors = errors + (land_code ne 17) + (range_flag ne 0)
 
 * Reset drops READY and TRIM
-meas tran held_ready find v(READY) at=195n
-meas tran held_trim4 find v(TRIM4) at=195n
+meas tran held_ready find v(READY) at=145n
+meas tran held_trim4 find v(TRIM4) at=145n
 let errors = errors + (held_ready gt half) + (held_trim4 gt half)
 
 * Reset pulse in mid-search

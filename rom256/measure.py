@@ -5,8 +5,8 @@ import os
 import sys
 from pathlib import Path
 
-from .schedule import load
-from .waves import WaveError, read_wrdata
+from .schedule import SEARCH, SYNC, load, trial_cycles
+from .waves import WaveError, Waves, read_wrdata
 
 DOUT = ["dout0", "dout1", "dout2", "dout3"]
 
@@ -293,6 +293,88 @@ def trim_code(waves, time, vdd):
     return sum((waves.at(f"xrom.trim{bit}", time) > vdd / 2) << bit for bit in range(5))
 
 
+# Calibration timing
+
+REPLICA_LATCH = ["xrom.xcore.xsar_latchp", "xrom.xcore.xsar_latchn"]
+TRIM = [f"xrom.trim{bit}" for bit in range(5)]
+TRIM_LATCH_GATE = "xrom.xpulse.clkt"
+
+
+def settled(waves, name, vdd, start, stop):
+    """The last time in the window at which a signal enters the band it ends in (above 90% of VDD
+    when it ends high, below 10% when it ends low), or None when it never crossed into it."""
+    high = waves.at(name, stop) > vdd / 2
+    return last_cross(waves, name, (0.9 if high else 0.1) * vdd, high, start, stop)
+
+
+def clock_edge(waves, schedule, time_ns, rising, vdd):
+    """CLK's crossing of VDD/2 within 1 ns of its scheduled time."""
+    when = waves.cross("clk", vdd / 2, rising, (time_ns - 1) * 1e-9, (time_ns + 1) * 1e-9)
+    if when is None:
+        raise MeasureError(f"no CLK {'rise' if rising else 'fall'} near {time_ns:g} ns")
+    return when
+
+
+def search_release(schedule):
+    if not schedule.resets:
+        raise MeasureError("the schedule has no reset release to time the search from")
+    return schedule.resets[-1][1]
+
+
+def cal_sample_margin(waves, schedule, vdd):
+    """CAL_CMP settled ahead of the CLK fall that samples it, worst trial read of the last search, in
+    ps, with the latest replica sense enable after CLK's rise in ns.
+
+    A read that repeats the last decision gives CAL_CMP no edge, so each read is timed from its
+    replica latch: the time its two nodes come VDD/2 apart, plus the latch-to-CAL_CMP delay, which is
+    the largest of those seen on the reads where CAL_CMP turned (to 90% or 10% of VDD), and never
+    less than zero. Both latch nodes can dip before one of them recovers, so neither node's own edge
+    marks the decision. A read whose CAL_CMP settles later still, after a glitch for one, is timed by
+    CAL_CMP itself."""
+    apart = Waves(waves.time, {"apart": [abs(p - n) for p, n in zip(waves[REPLICA_LATCH[0]], waves[REPLICA_LATCH[1]])]})
+    reads = []
+    for cycle in trial_cycles(search_release(schedule)):
+        rise = clock_edge(waves, schedule, schedule.rise_ns(cycle), True, vdd)
+        fall = clock_edge(waves, schedule, schedule.rise_ns(cycle) + schedule.period_ns / 2, False, vdd)
+        stop = rise + schedule.period_ns * 1e-9
+        resolved = apart.cross("apart", vdd / 2, True, rise, stop)
+        if resolved is None:
+            raise MeasureError(f"cycle {cycle}: the replica amplifier's latch never resolved")
+        enable = waves.cross("xrom.xcore.saer", vdd / 2, True, rise, stop)
+        if enable is None:
+            raise MeasureError(f"cycle {cycle}: the replica sense enable never rose")
+        turned = (waves.at("xrom.cal_cmp", rise) > vdd / 2) != (waves.at("xrom.cal_cmp", stop) > vdd / 2)
+        reads.append((cycle, fall, resolved, settled(waves, "xrom.cal_cmp", vdd, rise, stop), turned, enable - rise))
+    follow = [own - resolved for _, _, resolved, own, turned, _ in reads if turned]
+    if not follow:
+        raise MeasureError("CAL_CMP turned on no trial read, so the latch-to-CAL_CMP delay is unknown")
+    follow = max(0.0, max(follow))
+    margins = [fall - max(resolved + follow, own if own is not None else resolved) for _, fall, resolved, own, _, _ in reads]
+    return min(margins) * 1e12, max(read[5] for read in reads) * 1e9
+
+
+def trim_setup(waves, schedule, vdd):
+    """TRIM settled (90% or 10% of VDD) ahead of rom_pulsegen's latch gate rising through VDD/2, worst
+    code of the last search in ps: the first trial code, put out on the synchroniser's last fall, each
+    later trial code, and the final code ahead of the first read. The final code can repeat the last
+    trial, and only then may a window hold no TRIM edge."""
+    release = search_release(schedule)
+    setups = []
+    for cycle in range(release + SYNC, release + SEARCH + 1):
+        fall = clock_edge(waves, schedule, cycle * schedule.period_ns, False, vdd)
+        stop = fall + 0.9 * schedule.period_ns * 1e-9
+        closed = waves.cross(TRIM_LATCH_GATE, vdd / 2, True, fall, stop)
+        if closed is None:
+            raise MeasureError(f"cycle {cycle}: the trim latches never closed")
+        edges = [settled(waves, name, vdd, fall, stop) for name in TRIM]
+        edges = [time for time in edges if time is not None]
+        if edges:
+            setups.append(closed - max(edges))
+        elif cycle < release + SEARCH:
+            raise MeasureError(f"cycle {cycle}: no TRIM edge after the fall that puts out a trial code")
+    return min(setups) * 1e12
+
+
 def held_read_errors(waves, schedule, vdd):
     """Wrong words among the compared reads of a run whose trim is held and READY tied high."""
     return sum(word_read(waves, schedule, cycle, vdd) != schedule.expected(cycle) for cycle in schedule.reads)
@@ -360,6 +442,8 @@ def figures(bench, waves, schedule, vdd):
         found["replica_swing_mv"], found["replica_at_sense_mv"], found["replica_to_clamp_mv"] = replica_fall(waves, schedule, vdd, cycle, schedule.notes["row"])
         found["land_code"] = trim_code(waves, sense_time(waves, schedule, cycle, vdd, "xrom.sae"), vdd)
         found["range_flag"] = int(waves.at("range", waves.end) > vdd / 2)
+        found["sample_margin_ps"], found["replica_sense_ns"] = cal_sample_margin(waves, schedule, vdd)
+        found["trim_setup_ps"] = trim_setup(waves, schedule, vdd)
     elif bench == "reset_read":
         found["errors"], found["held_changes"], found["pulse_stretch_pct"] = reset_in_read(waves, schedule, vdd)
     elif bench == "power":

@@ -2,9 +2,11 @@
 
 Cycle n has its CLK rise at (n + 0.5) T and its fall at (n + 1) T. Addresses and RST_N change at
 falling edges, half a period ahead of the rise that uses them. RST_N is released at the fall that
-ends cycle RELEASE - 1. The search always takes SEARCH cycles, READY rises on the fall that ends
-the last of them, and the first read is the cycle right after, as a user that waits for READY reads.
-A search that ran longer would leave that read before READY, which the measurements refuse.
+ends cycle RELEASE - 1. The search always takes SEARCH cycles: SYNC cycles of the reset
+synchroniser, whose last fall puts out the first trial code, then one read for each of the TRIALS
+trial codes, each decided on its own fall. READY rises on the fall that ends the last of them, and
+the first read is the cycle right after, as a user that waits for READY reads. A search that ran
+longer would leave that read before READY, which the measurements refuse.
 """
 
 import json
@@ -16,7 +18,9 @@ EDGE_NS = 0.1
 REFERENCE_DROP = 0.1
 CALIBRATION_DROP = 0.25
 RELEASE = 2
-SEARCH = 12
+SYNC = 2
+TRIALS = 5
+SEARCH = SYNC + TRIALS
 FIRST_READ = RELEASE + SEARCH
 RESET_IN_READ_NS = 1.5
 
@@ -53,6 +57,11 @@ class Schedule:
 
 def load(path):
     return Schedule(**json.loads(Path(path).read_text()))
+
+
+def trial_cycles(release):
+    """The cycles whose reads test the trial codes of a search released at the start of cycle release."""
+    return [release + SYNC + trial for trial in range(TRIALS)]
 
 
 def calibration_addresses():

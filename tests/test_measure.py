@@ -2,8 +2,8 @@ import pytest
 
 from rom256 import measure
 from rom256.measure import MeasureError
-from rom256.schedule import FIRST_READ, Schedule, calibration_addresses
-from rom256.waves import Waves
+from rom256.schedule import FIRST_READ, SEARCH, Schedule, calibration_addresses
+from rom256.waves import WaveError, Waves
 
 VDD = 1.2
 STEP = 0.05e-9
@@ -27,7 +27,11 @@ def steps(time, edges, start=0.0):
     return values
 
 
-def bench(words, addresses, timed, ready_ns=150.0, dout_delay_ns=3.0, wrong=None):
+# READY rises just after the fall that ends the search, as rom_cal puts it out
+READY_NS = FIRST_READ * 10 + 0.3
+
+
+def bench(words, addresses, timed, ready_ns=READY_NS, dout_delay_ns=3.0, wrong=None):
     schedule = Schedule("test", "none", words, addresses, timed=timed)
     time = grid(schedule.cycles * 10 + 5)
     signals = {"ready": steps(time, [(ready_ns * 1e-9, VDD)]),
@@ -59,8 +63,8 @@ def test_reads_and_errors():
 
 def test_calibration_cycles_count_rising_edges():
     schedule, waves = simple()
-    # release at 20 ns; READY at 150 ns; rises at 25, 35, ... 145 ns: 13 edges
-    assert measure.calibration_cycles(waves, schedule, VDD) == 13
+    # release at 20 ns; READY at 90.3 ns; rises at 25, 35, ... 85 ns: 7 edges
+    assert measure.calibration_cycles(waves, schedule, VDD) == SEARCH == 7
 
 
 def test_clock_to_data_known_and_doubled():
@@ -321,7 +325,7 @@ def test_held_read_errors_count_wrong_words():
     assert measure.held_read_errors(waves, schedule, VDD) == 2
 
 
-def calibration_run(code, ready_ns=140.3, stop_ns=142.5):
+def calibration_run(code, ready_ns=90.3, stop_ns=92.5):
     from rom256.schedule import drift_calibration_schedule
     schedule = drift_calibration_schedule("none", [0] * 64)
     time = grid(stop_ns)
@@ -329,20 +333,20 @@ def calibration_run(code, ready_ns=140.3, stop_ns=142.5):
     for bit in range(5):
         # the trial code ends one below the landed code, which is set at READY
         trial = code - 1 if code else 0
-        signals[f"xrom.trim{bit}"] = steps(time, [(120e-9, VDD * (trial >> bit & 1)), (ready_ns * 1e-9, VDD * (code >> bit & 1))])
+        signals[f"xrom.trim{bit}"] = steps(time, [(70e-9, VDD * (trial >> bit & 1)), (ready_ns * 1e-9, VDD * (code >> bit & 1))])
     return schedule, Waves(time, signals)
 
 
 def test_drift_calibration_reads_the_code_after_ready():
     schedule, waves = calibration_run(22)
-    assert measure.drift_calibration(waves, schedule, VDD) == (12, 22)
+    assert measure.drift_calibration(waves, schedule, VDD) == (7, 22)
 
 
 def test_drift_calibration_fails_without_ready_or_time():
     schedule, waves = calibration_run(22, ready_ns=300.0)
     with pytest.raises(MeasureError, match="READY never rose"):
         measure.drift_calibration(waves, schedule, VDD)
-    schedule, waves = calibration_run(22, ready_ns=142.0)
+    schedule, waves = calibration_run(22, ready_ns=92.0)
     with pytest.raises(MeasureError, match="too soon"):
         measure.drift_calibration(waves, schedule, VDD)
 
@@ -380,3 +384,84 @@ def test_access_terms_count_a_bit_that_never_arrives():
     assert terms["missed_bits"] == 1
     assert "latch" not in terms and "output" not in terms
     assert terms["to_sense"] == pytest.approx(0.9, abs=0.03)
+
+
+def search_waves(decisions, resolve_ns=None, cmp_ns=3.2, codes=(16, 24, 20, 18, 17, 17), trim_ns=None):
+    """One search released at cycle 2: trial reads in cycles 4 to 8, the replica latch resolving 3 ns after
+    each rise (its loser falling with a 50 ps ramp), CAL_CMP turning cmp_ns after the rise where the decision
+    changes, and each trim code put out 0.1 ns after its fall, the trim latch gate rising 0.2 ns after each rise."""
+    from rom256.schedule import RELEASE, trial_cycles
+    schedule = Schedule("calibration", "none", [0] * 64, calibration_addresses() + [0], resets=[(0, RELEASE)])
+    time = grid(schedule.cycles * 10 + 5)
+    resolve_ns = resolve_ns or {}
+    trim_ns = trim_ns or {}
+    clock = [e for n in range(schedule.cycles) for e in (((n + 0.5) * 10e-9, VDD), ((n + 1) * 10e-9, 0))]
+    latchp, latchn, compare, enable, gate = [], [], [], [], []
+    last = 0
+    for cycle, decision in zip(trial_cycles(RELEASE), decisions):
+        rise = schedule.rise_ns(cycle)
+        resolved = (rise + resolve_ns.get(cycle, 3.0)) * 1e-9
+        (latchn if decision else latchp).extend([(resolved, 0), ((rise + 5.2) * 1e-9, VDD)])
+        enable.extend([((rise + 2) * 1e-9, VDD), ((rise + 5.2) * 1e-9, 0)])
+        if decision != last:
+            compare.append(((rise + cmp_ns) * 1e-9, VDD * decision))
+        last = decision
+    for cycle in range(schedule.cycles):
+        gate.extend([((schedule.rise_ns(cycle) + 0.2) * 1e-9, VDD), (((cycle + 1) * 10 + 0.2) * 1e-9, 0)])
+    signals = {"clk": steps(time, clock), "xrom.xcore.xsar_latchp": steps(time, latchp, VDD),
+               "xrom.xcore.xsar_latchn": steps(time, latchn, VDD), "xrom.cal_cmp": steps(time, compare),
+               "xrom.xcore.saer": steps(time, enable), "xrom.xpulse.clkt": steps(time, gate)}
+    trims = [((cycle * 10 + trim_ns.get(cycle, 0.1)) * 1e-9, code) for cycle, code in zip(range(4, 10), codes)]
+    for bit in range(5):
+        signals[f"xrom.trim{bit}"] = steps(time, [(when, VDD * (code >> bit & 1)) for when, code in trims])
+    return schedule, Waves(time, signals)
+
+
+def test_sample_margin_known_answer():
+    # CAL_CMP reaches 90% 3.245 ns after the rise, 0.22 ns after the latch nodes come 600 mV apart at
+    # 3.025 ns, and CLK falls through VDD/2 at 5.025 ns: 1.78 ns on every read
+    schedule, waves = search_waves([1, 1, 0, 0, 1])
+    margin, enable = measure.cal_sample_margin(waves, schedule, VDD)
+    assert margin == pytest.approx(1780, abs=5)
+    assert enable == pytest.approx(2.0, abs=0.005)
+
+
+def test_sample_margin_times_a_repeated_decision_from_its_latch():
+    # the second read repeats the first decision and resolves 1 ns late, so CAL_CMP has no edge there:
+    # 5.025 - (4.025 + 0.22) ns
+    schedule, waves = search_waves([1, 1, 0, 0, 1], resolve_ns={5: 4.0})
+    assert measure.cal_sample_margin(waves, schedule, VDD)[0] == pytest.approx(780, abs=5)
+
+
+def test_sample_margin_goes_negative_past_the_fall():
+    schedule, waves = search_waves([1, 1, 0, 0, 1], cmp_ns=5.5)
+    assert measure.cal_sample_margin(waves, schedule, VDD)[0] == pytest.approx(5025 - 5545, abs=5)
+
+
+def test_sample_margin_needs_its_nodes_and_an_edge():
+    schedule, waves = search_waves([1, 1, 0, 0, 1])
+    del waves.signals["xrom.xcore.xsar_latchn"]
+    with pytest.raises(WaveError, match="xsar_latchn"):
+        measure.cal_sample_margin(waves, schedule, VDD)
+    schedule, waves = search_waves([0, 0, 0, 0, 0])
+    waves.signals["xrom.xcore.xsar_latchn"] = [0.0] * len(waves.time)
+    with pytest.raises(MeasureError, match="turned on no trial read"):
+        measure.cal_sample_margin(waves, schedule, VDD)
+
+
+def test_trim_setup_known_answer():
+    # the latch gate crosses VDD/2 0.225 ns after the rise and TRIM is settled 0.145 ns after its fall
+    schedule, waves = search_waves([1, 1, 0, 0, 1])
+    assert measure.trim_setup(waves, schedule, VDD) == pytest.approx(5080, abs=5)
+    schedule, waves = search_waves([1, 1, 0, 0, 1], trim_ns={6: 3.0})
+    assert measure.trim_setup(waves, schedule, VDD) == pytest.approx(5225 - 3045, abs=5)
+
+
+def test_trim_setup_needs_an_edge_on_every_trial():
+    schedule, waves = search_waves([1, 1, 0, 0, 1], codes=(16, 24, 24, 18, 17, 17))
+    with pytest.raises(MeasureError, match="cycle 6: no TRIM edge"):
+        measure.trim_setup(waves, schedule, VDD)
+    schedule, waves = search_waves([1, 1, 0, 0, 1])
+    del waves.signals["xrom.xpulse.clkt"]
+    with pytest.raises(WaveError, match="clkt"):
+        measure.trim_setup(waves, schedule, VDD)
