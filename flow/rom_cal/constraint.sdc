@@ -16,11 +16,12 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports CAL_CMP]
 set_load 0.01 [all_outputs]
 
 # Replica comparator
-# CAL_CMP settles within the read's clock-to-data limit of 5 ns after the rise that starts
-# the read, and we add 1 ns for the route, which leaves 4 ns to rom_cal. It cannot change
-# before the next read's sense enable, about 1.9 ns after the rise at ff_hot, so the hold
-# check takes 1 ns.
-set_input_delay -max 6.0 -clock CLK [get_ports CAL_CMP]
+# CAL_CMP is set by the read that starts on a rise and is taken by the falling-edge registers
+# half a cycle later, so its delay is given from the rise and timed against that fall. The
+# calibration bench has it settled 207 ps ahead of the fall at worst (ss_cold, extracted
+# rom_core), 4.8 ns after the rise. It cannot change before its own read's sense enable, about
+# 1.9 ns after the rise at ff_hot, so the hold check takes 1 ns.
+set_input_delay -max 4.8 -clock CLK [get_ports CAL_CMP]
 set_input_delay -min 1.0 -clock CLK [get_ports CAL_CMP]
 
 # Trim code and flags
