@@ -159,9 +159,9 @@ Timing
    * - Calibration time, RST_N release to READY
      - tCAL
      -
-     - 12 cycles (120 ns)
-     - every corner, calibration bench, extracted rom_core; the search takes two cycles a bit and
-       two to start and finish
+     - 7 cycles (70 ns)
+     - every corner, calibration bench, extracted rom_core; two cycles of the reset synchroniser, then
+       one trial read a cycle for the five bits, each decided on its own CLK fall
 
 
 The read and the calibration as they run in the function and calibration benches at tt (extracted

@@ -172,7 +172,7 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | droop | calibration, one read of the droop image | victim_droop_mv, release_step_mv |
 | margin | calibration, one read of the margin image | read1_mv, read0_mv, read1_* and access_* terms |
 | reset_read | calibration, a read, RST_N falling 1.5 ns into the next read, calibration, a read | errors, held_changes, pulse_stretch_pct |
-| calibration | a reset in mid-search, a whole search with reads on both parities, one read | cycles, replica_swing_mv, land_code, range_flag |
+| calibration | a reset in mid-search, a whole search with reads on both parities, one read | cycles, replica_swing_mv, land_code, range_flag, sample_margin_ps (CAL_CMP ahead of the sampling fall), trim_setup_ps |
 | power | calibration, 8 reads of the all-0 image at 100 MHz | supply_ua |
 | sa_trip | rom_sa trip point with a real data line on INP and its reference line on INN | trip_mv, decide_ns |
 | pulse_trim | rom_pulsegen and rom_rowdec on a replica-like bitline, all 32 codes | swing and step per code, land_code |
@@ -199,7 +199,7 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | rom_pulsegen | CLK T0..T4 WLEN SAE | toggle-flop address replica, trim latches open while CLK is low, cell-starved delay with binary trim load (2.47 um unit), sense enable (SAEP at the macro) from a replica wordline |
 | rom_ctrl | CLK A0..A5 WLEN SAEP READY, SAE READ_EN, clock, address and select outputs | kit flops and latches, clamp drivers, column selects that close on WLEN's fall, SAE only once every select reads off, READY sampled on CLK's rise as READ_EN |
 | rom_core | bitlines, controls, references, DOUT, CAL_CMP, data and reference line taps | clamps, edge row, mux, reference lines, sense amplifiers, 1 pF MIM capacitors on VREF and VCAL, VSS shields in Metal3 (0.4 um) over every bitline gap, drawn and extracted |
-| rom_cal | CLK RST_N CAL_CMP TRIM[4:0] READY RANGE | rtl/rom_cal.sv, synchronised reset, two cycles a bit, every register on a clock gated off once READY is out |
+| rom_cal | CLK RST_N CAL_CMP TRIM[4:0] READY RANGE | rtl/rom_cal.sv, synchronised reset, one trial read a cycle with CAL_CMP taken on the same read's CLK fall, READY 7 cycles after the release, every register on a clock gated off once READY is out |
 
 Three port lists grew during the first cut, for reasons given in doc/design_notes.rst: rom_prechg
 has the antiphase input PRE for its dummy, rom_ctrl drives PRE_E, PRE_O and PRE_R for the dummies
@@ -211,7 +211,7 @@ sampled on CLK's rise, so a reset during a read lets that read finish.
 
 ## Simulation time
 
-The whole macro takes 12.2 s of CPU for each simulated 10 ns cycle at tt, one thread, with the extracted rom_core: `signoff sim signoff/rom256.toml function --corner tt` used 1,005 s for the 82.5 cycles that the function bench had on commit 9f8d98f (it now has 78.5). The plan's budget is 5 s; the first whole run, on schematics and before the KLU solver, took 5.7 s (`make read`, 473.6 s). Device evaluation takes nine tenths of the time (doc/design_notes.rst, CI time). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 52 minutes for commit 0e8b8c7, 70 minutes for commit 5795806 with the model, logic and flow benches, 98 minutes for commit c39e721 after the cuts in the design notes, on a machine about twice as slow, 64 minutes of `make test` for commit eadf3c4 with the shields, and 62 minutes (3730 s, `make test` 3726 s) for commit 2c90f0b, which changes only documents, with 461 CPU minutes in all (every child process of `bash .ci/run`, measured with getrusage), against an aim of 30 minutes and about 200 CPU minutes.
+The whole macro takes 12.2 s of CPU for each simulated 10 ns cycle at tt, one thread, with the extracted rom_core: `signoff sim signoff/rom256.toml function --corner tt` used 1,005 s for the 82.5 cycles that the function bench had on commit 9f8d98f (it now has 73.5). The plan's budget is 5 s; the first whole run, on schematics and before the KLU solver, took 5.7 s (`make read`, 473.6 s). Device evaluation takes nine tenths of the time (doc/design_notes.rst, CI time). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 52 minutes for commit 0e8b8c7, 70 minutes for commit 5795806 with the model, logic and flow benches, 98 minutes for commit c39e721 after the cuts in the design notes, on a machine about twice as slow, 64 minutes of `make test` for commit eadf3c4 with the shields, and 62 minutes (3730 s, `make test` 3726 s) for commit 2c90f0b, which changes only documents, with 461 CPU minutes in all (every child process of `bash .ci/run`, measured with getrusage), against an aim of 30 minutes and about 200 CPU minutes.
 
 ## Documents
 
