@@ -258,7 +258,7 @@ def comparator(p, code):
 
 
 def search(p):
-    """rom_cal's search: MSB first, each trial bit cleared when CAL_CMP is 1."""
+    """rom_cal's search: MSB first, one trial read a cycle, each trial bit cleared when its read gives CAL_CMP 1."""
     code = 0
     for bit in reversed(range(5)):
         trial = code | 1 << bit

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from rom256 import flow
@@ -138,3 +140,13 @@ def test_supply_current_garbled_total_raises():
 def test_missing_report_raises(tmp_path):
     with pytest.raises(FlowError):
         flow.read(tmp_path / "6_finish.rpt")
+
+
+def test_cal_cmp_arrives_inside_the_half_cycle():
+    """CAL_CMP is given from the rise that starts its read and is taken on the fall after it, so both
+    input delays must fall inside the high phase."""
+    sdc = (flow.CONFIG.parent / "constraint.sdc").read_text()
+    period = float(re.search(r"create_clock .*-period ([0-9.]+)", sdc).group(1))
+    delays = dict(re.findall(r"^set_input_delay -(max|min) ([0-9.]+) -clock CLK \[get_ports CAL_CMP\]$", sdc, re.M))
+    assert set(delays) == {"max", "min"}
+    assert 0 < float(delays["min"]) < float(delays["max"]) < period / 2

@@ -18,10 +18,11 @@ set_load 0.01 [all_outputs]
 # Replica comparator
 # CAL_CMP is set by the read that starts on a rise and is taken by the falling-edge registers
 # half a cycle later, so its delay is given from the rise and timed against that fall. The
-# calibration bench has it settled 207 ps ahead of the fall at worst (ss_cold, extracted
-# rom_core), 4.8 ns after the rise. It cannot change before its own read's sense enable, about
-# 1.9 ns after the rise at ff_hot, so the hold check takes 1 ns.
-set_input_delay -max 4.8 -clock CLK [get_ports CAL_CMP]
+# calibration bench holds the replica path to CAL_CMP settled 300 ps ahead of the fall
+# (cal_sample_margin), which leaves rom_cal the last 300 ps of the high phase. It cannot change
+# before its own read's replica sense enable, 1.25 ns after the rise at the earliest (calibration
+# bench, ff_hot at -40 C), so the hold check takes 1 ns.
+set_input_delay -max 4.7 -clock CLK [get_ports CAL_CMP]
 set_input_delay -min 1.0 -clock CLK [get_ports CAL_CMP]
 
 # Trim code and flags
