@@ -17,6 +17,7 @@ module rom_cal (
 
     logic       sync_first;
     logic       run_n;
+    logic       done;
     logic [5:0] step;
     logic       tested;
     logic [4:0] decided;
@@ -37,19 +38,29 @@ module rom_cal (
 
     // Clock gate
     // The enable is latched while CLK is low, so the gated clock never gets a
-    // short pulse. READY rises on a falling edge and closes the gate in the
-    // same low phase. A reset clears READY at once, so the gate opens again in
-    // the next low phase and the synchroniser sees the clock it needs.
+    // short pulse. done follows READY on the next rise, so the enable is
+    // steady through every low phase and the gate shuts one idle cycle after
+    // READY. A reset clears done at once, so the gate opens again in the next
+    // low phase and the synchroniser sees the clock it needs.
+    always_ff @(posedge gated_clock or negedge run_n)
+        if (!run_n)
+            done <= 1'b0;
+        else
+            done <= READY;
+
     always_latch
         if (!CLK)
-            gate_open = !READY;
+            gate_open = !done;
 
     assign gated_clock = CLK & gate_open;
 
     // Search, falling edge
     // step is one-hot on the bit under trial. Its top bit marks the first
     // fall after the release, which puts out code 16 before any trial read
-    // has run, so CAL_CMP is ignored there.
+    // has run, so CAL_CMP is ignored there. CAL_CMP comes late in the high
+    // phase, so RANGE is formed with it as a select only: on the last trial
+    // TRIM[0] is set, and the code ends on a rail only if TRIM[4:1] is all 0
+    // and CAL_CMP clears bit 0, or all 1 and CAL_CMP keeps it.
     assign tested  = CAL_CMP && !step[5];
     assign decided = tested ? (TRIM & ~step[4:0]) : TRIM;
 
@@ -66,7 +77,7 @@ module rom_cal (
             step  <= step >> 1;
             TRIM  <= decided | step[5:1];
             READY <= step[0];
-            RANGE <= step[0] && (decided == 5'd0 || decided == 5'd31);
+            RANGE <= step[0] && (CAL_CMP ? TRIM[4:1] == 4'd0 : TRIM[4:1] == 4'd15);
         end
 
 endmodule

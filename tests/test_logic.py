@@ -47,12 +47,12 @@ def bench(tmp_path_factory):
 
 # Clock-gate and reset slips, each one edit of rom_cal.sv
 SLIPS = {
-    "S1_latch_open_high": ("        if (!CLK)\n            gate_open = !READY;",
-                           "        if (CLK)\n            gate_open = !READY;"),
+    "S1_latch_open_high": ("        if (!CLK)\n            gate_open = !done;",
+                           "        if (CLK)\n            gate_open = !done;"),
     "S3_no_latch": ("    assign gated_clock = CLK & gate_open;",
-                    "    assign gated_clock = CLK & !READY;"),
-    "S4_gate_held_in_reset": ("        if (!CLK)\n            gate_open = !READY;",
-                              "        if (!CLK && run_n)\n            gate_open = !READY;"),
+                    "    assign gated_clock = CLK & !done;"),
+    "S4_gate_held_in_reset": ("        if (!CLK)\n            gate_open = !done;",
+                              "        if (!CLK && run_n)\n            gate_open = !done;"),
     "outputs_without_clear": ("    always_ff @(negedge gated_clock or negedge run_n)",
                               "    always_ff @(negedge gated_clock)"),
 }
@@ -208,3 +208,12 @@ def test_unknowns_counted_after_first_clock_edge(tmp_path):
     assert set(starts) == {"start without an edge", "start with a falling edge"}
     assert all(count > 0 for count, _ in starts.values())
     assert unknowns == sum(count for count, _ in starts.values())
+
+
+@pytest.mark.parametrize("target, flag", [(0, 1), (1, 0), (30, 0), (31, 1)])
+def test_range_only_on_the_rails(bench, target, flag):
+    compiled, folder = bench
+    table = write_table(folder / f"target_{target}.csv", [0] * (target + 1) + [1] * (31 - target))
+    failures, notes = logic.run_table(compiled, f"target_{target}", table, folder)
+    assert failures == 0
+    assert any(f"first search: code {target}, RANGE {flag}" in line for line in notes)
