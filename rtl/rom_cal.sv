@@ -19,8 +19,8 @@ module rom_cal (
     logic       run_n;
     logic       done;
     logic [5:0] step;
-    logic       tested;
-    logic [4:0] decided;
+    logic [4:0] kept;
+    logic [4:0] cleared;
     logic       gate_open;
     logic       gated_clock;
 
@@ -55,14 +55,15 @@ module rom_cal (
     assign gated_clock = CLK & gate_open;
 
     // Search, falling edge
-    // step is one-hot on the bit under trial. Its top bit marks the first
-    // fall after the release, which puts out code 16 before any trial read
-    // has run, so CAL_CMP is ignored there. CAL_CMP comes late in the high
-    // phase, so RANGE is formed with it as a select only: on the last trial
+    // step is one-hot on the bit under trial, and its top bit marks the first
+    // fall after the release, which puts out code 16. CAL_CMP comes late in
+    // the high phase, so both outcomes of a trial are formed from registers
+    // and CAL_CMP only selects one. On that first fall they are equal, as no
+    // trial read has run yet. RANGE is formed the same way: on the last trial
     // TRIM[0] is set, and the code ends on a rail only if TRIM[4:1] is all 0
     // and CAL_CMP clears bit 0, or all 1 and CAL_CMP keeps it.
-    assign tested  = CAL_CMP && !step[5];
-    assign decided = tested ? (TRIM & ~step[4:0]) : TRIM;
+    assign kept    = TRIM | step[5:1];
+    assign cleared = (TRIM & ~step[4:0]) | step[5:1];
 
     // A reset clears TRIM and READY at once. rom_pulsegen latches TRIM only
     // while CLK is low and rom_ctrl samples READY on CLK's rise, so a read
@@ -75,7 +76,7 @@ module rom_cal (
             RANGE <= 1'b0;
         end else if (!READY) begin
             step  <= step >> 1;
-            TRIM  <= decided | step[5:1];
+            TRIM  <= CAL_CMP ? cleared : kept;
             READY <= step[0];
             RANGE <= step[0] && (CAL_CMP ? TRIM[4:1] == 4'd0 : TRIM[4:1] == 4'd15);
         end
