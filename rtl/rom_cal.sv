@@ -19,8 +19,9 @@ module rom_cal (
     logic       run_n;
     logic       done;
     logic [5:0] step;
-    logic [4:0] kept;
-    logic [4:0] cleared;
+    logic [4:0] code;
+    logic [4:0] tested;
+    logic       decision;
     logic       gate_open;
     logic       gated_clock;
 
@@ -57,28 +58,29 @@ module rom_cal (
     // Search, falling edge
     // step is one-hot on the bit under trial, and its top bit marks the first
     // fall after the release, which puts out code 16. CAL_CMP comes late in
-    // the high phase, so both outcomes of a trial are formed from registers
-    // and CAL_CMP only selects one. On that first fall they are equal, as no
-    // trial read has run yet. RANGE is formed the same way: on the last trial
-    // TRIM[0] is set, and the code ends on a rail only if TRIM[4:1] is all 0
-    // and CAL_CMP clears bit 0, or all 1 and CAL_CMP keeps it.
-    assign kept    = TRIM | step[5:1];
-    assign cleared = (TRIM & ~step[4:0]) | step[5:1];
+    // the high phase, so it goes straight into one register, decision, and
+    // the trial bit it clears (tested) is taken out of the code after the
+    // registers. TRIM and RANGE are gates on registers that all change on the
+    // same fall, so they still move only in the low phase.
+    assign TRIM  = code & ~(tested & {5{decision}});
+    assign RANGE = READY && (TRIM == 5'd0 || TRIM == 5'd31);
 
     // A reset clears TRIM and READY at once. rom_pulsegen latches TRIM only
     // while CLK is low and rom_ctrl samples READY on CLK's rise, so a read
     // under way when RST_N falls still finishes on its own code.
     always_ff @(negedge gated_clock or negedge run_n)
         if (!run_n) begin
-            step  <= 6'b100000;
-            TRIM  <= 5'd0;
-            READY <= 1'b0;
-            RANGE <= 1'b0;
+            step     <= 6'b100000;
+            code     <= 5'd0;
+            tested   <= 5'd0;
+            decision <= 1'b0;
+            READY    <= 1'b0;
         end else if (!READY) begin
-            step  <= step >> 1;
-            TRIM  <= CAL_CMP ? cleared : kept;
-            READY <= step[0];
-            RANGE <= step[0] && (CAL_CMP ? TRIM[4:1] == 4'd0 : TRIM[4:1] == 4'd15);
+            step     <= step >> 1;
+            code     <= TRIM | step[5:1];
+            tested   <= step[4:0];
+            decision <= CAL_CMP;
+            READY    <= step[0];
         end
 
 endmodule
