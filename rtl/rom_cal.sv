@@ -5,7 +5,7 @@
 // CLK fall takes the replica comparator's decision (CAL_CMP, a 1 clears the
 // trial bit) on the read that has just run and puts the next trial code out.
 // READY rises with the final code on the fall of the fifth trial read, and
-// every register then stops on a clock gate until the next reset.
+// every register stops on a clock gate one cycle later, until the next reset.
 module rom_cal (
     input  logic       CLK,
     input  logic       RST_N,
