@@ -115,3 +115,12 @@ def test_deck_stops_half_a_cycle_after_its_schedule(deck, bench):
     assert found, deck
     assert float(found.group(1)) == pytest.approx((schedule.cycles + 0.5) * schedule.period_ns), deck
 
+
+
+def test_search_is_one_trial_read_a_cycle():
+    from rom256.schedule import trial_cycles
+    # released at 20 ns: synchroniser rises at 25 and 35 ns, first code out at 40 ns, trial reads
+    # rise at 45 to 85 ns and READY on the fall at 90 ns
+    assert SEARCH == 7
+    assert trial_cycles(RELEASE) == [4, 5, 6, 7, 8]
+    assert FIRST_READ == trial_cycles(RELEASE)[-1] + 1
