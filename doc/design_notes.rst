@@ -1593,3 +1593,88 @@ bench rose from 276.7 to 287.3 uA, because every bitline now swings about 12 fF 
 flow's 21 uA for the logic the macro is over 300 uA (supply_by_block). The stretch row at 0.95 V,
 which gates nothing, read 30 of 64 words wrong where the run of c39e721 read all of them
 (xt_patterns_low_vdd), and was not examined further.
+
+One trial a cycle
+-----------------
+
+rom_cal took two cycles for each bit of its search. The trial code went out on a CLK fall, the
+next rise started a read with it, and CAL_CMP was sampled on the rise after that, so READY rose
+12 cycles after the reset release. The replica amplifier's output latch holds its decision from
+its sense enable through the low phase, so the decision of a read can be taken on the fall of the
+same read. The next trial code then goes out on that fall and reaches rom_pulsegen's trim latches
+while CLK is low. rom_cal now works that way, and READY rises with the final code on the fall of
+the fifth trial read, 7 cycles after the release (two of them in the reset synchroniser). Every
+schedule follows SEARCH = 7 in rom256/schedule.py, and every macro deck stops 50 ns earlier for
+each search it holds (function at 735 ns instead of 785 ns, reset_read at 205 ns instead of
+305 ns).
+
+CAL_CMP now arrives late in the high phase, so it goes straight into one register, and the trial
+bit it clears is taken out of TRIM after the registers. The flow's constraints give CAL_CMP
+4.7 ns after the rise, which leaves the 300 ps that cal_sample_margin asks ahead of the fall. We
+did not take the bench's own worst figure there, because at ss_hot (5.58 ns) it falls after the
+capturing edge. The flow bench at tt took four runs to close. With TRIM and RANGE as registers fed
+through the search logic, the slow corner's setup slack was -0.215 ns (CAL_CMP to RANGE through
+the compare with 0 and 31). With RANGE formed with CAL_CMP as a select only, it was -0.091 ns, and
+with both outcomes of a trial formed from registers it was still -0.029 ns, because synthesis
+folded the select into three gates with CAL_CMP on six loads. With one decision register it is
++0.347 ns. A first
+version also took the clock gate's enable from READY, which changes on a fall while the enable
+latch is open, and the fast corner reported the 0 ns slack of a borrowing latch, as in Clock gate
+in rom_cal. The enable is again done, now a rising-edge copy of READY, so the gate passes one idle
+cycle after READY.
+
+The calibration bench now times CAL_CMP against the fall that takes it (cal_sample_margin, at
+least 300 ps) and TRIM against the gate of rom_pulsegen's latches (cal_trim_setup, at least 0). A
+read that repeats the previous decision gives CAL_CMP no edge, so each read is timed from the
+replica latch, at the time its two nodes are VDD/2 apart, plus the largest latch-to-CAL_CMP delay
+of the reads where CAL_CMP turned. One latch node alone does not mark the decision, because on a
+close read both nodes dip below VDD/2 before one of them recovers (the first trial at tt and
+-40 C, and the read at code 24 at ss_cold).
+
+The calibration bench gave the figures below on the final RTL, beside those of the state before
+this change from the previous section (ff_hot at -40 C from the README):
+
+============== ============== ================== ============= ============== ============
+Corner         Code, before   Replica swing,     Sample        Replica sense  TRIM setup
+               and now        before, now (mV)   margin (ps)   enable (ns)    (ps)
+============== ============== ================== ============= ============== ============
+tt             15, 15         322.8, 319.9       1990          1.93           5087
+ss_cold        24, 24         326.3, 323.9       207           3.26           5159
+ss_hot         25, 24         310.8, 310.3       -580          3.41           5173
+ff_hot         11, 11         304.1, 304.3       2588          1.44           5063
+fs_hot         9, 9           316.8, 313.4       2036          1.77           5078
+ff_hot, -40 C  9, 9           311.0, 309.8       3144          1.25           5051
+============== ============== ================== ============= ============== ============
+
+The replica sense enable is the latest of the five trial reads after CLK's rise. Every corner took
+7 cycles and stayed in range, and the TRIM setup is about 5 ns everywhere, because TRIM settles
+about 0.15 ns after the fall and the latches close on the next rise.
+
+cal_sample_margin is missed at ss_hot and ss_cold. At ss_hot the replica sense enable rose 3.15 to
+3.42 ns after CLK's rise. On the trials at codes 26 and 25, the two nearest the trip point, the
+latch came VDD/2 apart 1.6 and 2.0 ns after it, 0.03 and 0.37 ns after the fall. The first kept
+the previous decision, so CAL_CMP did not move. On the second CAL_CMP fell 0.53 ns after the fall,
+rom_cal took the previous read's 1, and the search landed on code 24 instead of 25 (310.3 against
+310.8 mV). At ss_cold the trial at code 24 came apart 1.45 ns after its sense enable and left
+207 ps. Both come from the amplifier's regeneration on the small input of a close trial, which is
+slowest at the ss corners, and rom_sa is unchanged here. The old search sampled 5 ns later. A
+wrong decision on a close trial costs about one code, within the trim step, but a CAL_CMP caught
+while it turns can leave rom_cal's decision register metastable. Sampling later in the low phase,
+which the TRIM setup of about 5 ns would allow, was not tried, and neither was a faster replica
+amplifier.
+
+At the same codes the replica swing is 2.4 to 3.4 mV lower than before at tt, ss_cold and fs_hot. The
+read before the timed read now has the other parity (address 1 in cycle 15, where the old
+schedule read address 0 in cycle 20). This was not examined further.
+
+The other runs used the final RTL. cal_cosim gave 7 cycles, code 17, a restart after the
+mid-search reset in 7 cycles on the same code, both rail searches with RANGE, and 0 errors. The
+logic bench gave 0 failures and 0 unknown outputs on the model's five tables and the two saturated
+ones. With inverted_cal_cmp applied to a copy, rom_cal's testbenches, run through rom256.logic on
+the tables of that logic run, gave 7 failed checks (each table's search landed on a rail). The flow bench gave no route DRC or antenna violation,
+setup slacks of 0.347 ns (slow) and 0.326 ns (fast) against 2.922 and 3.557 ns before, hold slacks
+of 0.287 and 0.121 ns (0.286 and 0.121 ns before) and 21.0 uA at the typical library (21 uA
+before). The margin
+bench at tt gave a read-1 margin of 105.33 mV and a read-0 margin of 149.49 mV (105.14 and
+149.50 mV at commit f8823d2). The reset_read bench gave 0 wrong words and 0 held-output edges, with a
+pulse stretch of -0.46% at tt and 0.24% at ss_hot (-0.79% and 0.03% at commit f8823d2).
