@@ -1678,3 +1678,10 @@ before). The margin
 bench at tt gave a read-1 margin of 105.33 mV and a read-0 margin of 149.49 mV (105.14 and
 149.50 mV at commit f8823d2). The reset_read bench gave 0 wrong words and 0 held-output edges, with a
 pulse stretch of -0.46% at tt and 0.24% at ss_hot (-0.79% and 0.03% at commit f8823d2).
+
+Three more benches were run once as a check of the shorter schedule. The function bench at tt read
+all 64 words right, the first of them in the cycle after READY, with a mux-to-clamp gap of 3.48 ns,
+a sense gap of 370 ps and no DOUT edge before READY. The power bench at tt gave 286.97 uA (287.28 uA
+in the CI run of commit eadf3c4). The droop bench at ss_hot gave a droop of 0.86 mV and a release
+step of 7.92 mV (1.16 and 8.05 mV before), on the code 24 that ss_hot now lands on. Every other
+bench and corner was left to CI.
