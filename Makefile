@@ -4,7 +4,7 @@ BENCHES := function droop margin calibration power reset_read xt_a xt_b
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard rom256/*.py) $(wildcard tests/cases/*.hex)
 
-.PHONY: all netlists cases read test unit signoff clean layout plot wires crossings convergence datasheet-plots
+.PHONY: all netlists cases read test unit signoff clean layout plot wires crossings convergence datasheet-plots cpu
 
 all: build/rom_cal.vvp netlists
 
@@ -101,6 +101,13 @@ $(CONV_RUNS):
 	[ $$status -eq 0 ] && ! grep -q '^row .*, missed' $(conv_out).log
 
 test: unit signoff
+
+# CPU seconds of every run of a signoff output folder, each from its own log. A run without its
+# CPU line fails the target.
+CPU_RUNS ?= build/signoff/rom256
+
+cpu:
+	$(PYTHON) -m rom256.cpu table $(CPU_RUNS)
 
 clean:
 	rm -rf build

@@ -143,5 +143,8 @@ echo "cap_error_pct = $&cap_error_pct"
 echo "leak_one_na = $&leak_one_na"
 echo "leak_rep_na = $&leak_rep_na"
 echo "leak_error_pct = $&leak_error_pct"
+* run statistics, and the CPU time that `make cpu` reads
+rusage all
+shell env PYTHONPATH=$ROOT python3 -m rom256.cpu stamp
 .endc
 .end

@@ -124,5 +124,8 @@ echo "low_range_flag = $&low_range_flag"
 echo "high_code = $&high_code"
 echo "high_range_flag = $&high_range_flag"
 echo "errors = $&errors"
+* run statistics, and the CPU time that `make cpu` reads
+rusage all
+shell env PYTHONPATH=$ROOT python3 -m rom256.cpu stamp
 .endc
 .end

@@ -11,5 +11,8 @@ set wr_vecnames
 save v(clk) v(rst_n) v(ready) v(range) v(xrom.sae) v(xrom.blr) v(xrom.dlr) v(xrom.refc) v(xrom.pre_r_n) v(xrom.wl0) v(xrom.trim0) v(xrom.trim1) v(xrom.trim2) v(xrom.trim3) v(xrom.trim4)
 tran 0.1n 225n
 wrdata waves.txt v(clk) v(rst_n) v(ready) v(range) v(xrom.sae) v(xrom.blr) v(xrom.dlr) v(xrom.refc) v(xrom.pre_r_n) v(xrom.wl0) v(xrom.trim0) v(xrom.trim1) v(xrom.trim2) v(xrom.trim3) v(xrom.trim4)
+* run statistics, and the CPU time that `make cpu` reads
+rusage all
+shell env PYTHONPATH=$ROOT python3 -m rom256.cpu stamp
 .endc
 .end

@@ -11,5 +11,8 @@ op
 let icell = -i(vd)*1e6
 let ileak = -i(vo)*1e9
 print icell ileak
+* run statistics, and the CPU time that `make cpu` reads
+rusage all
+shell env PYTHONPATH=$ROOT python3 -m rom256.cpu stamp
 .endc
 .end

@@ -183,5 +183,8 @@ while k lt 8
   let k = k + 1
 end
 echo "wrong_selects = $&wrong"
+* run statistics, and the CPU time that `make cpu` reads
+rusage all
+shell env PYTHONPATH=$ROOT python3 -m rom256.cpu stamp
 .endc
 .end

@@ -61,5 +61,8 @@ let clamp_droop_mv = (vsupply - vclamped)*1000
 echo "step_light_mv = $&step_light_mv"
 echo "step_heavy_mv = $&step_heavy_mv"
 echo "clamp_droop_mv = $&clamp_droop_mv"
+* run statistics, and the CPU time that `make cpu` reads
+rusage all
+shell env PYTHONPATH=$ROOT python3 -m rom256.cpu stamp
 .endc
 .end

@@ -185,5 +185,8 @@ while k < 32
   echo "code $&k swing $&sk mV"
   let k = k + 1
 end
+* run statistics, and the CPU time that `make cpu` reads
+rusage all
+shell env PYTHONPATH=$ROOT python3 -m rom256.cpu stamp
 .endc
 .end

@@ -136,5 +136,8 @@ let wl_fall_ps = fall_max*1e12
 echo "wrong_rows = $&wrong"
 echo "wl_rise_ps = $&wl_rise_ps"
 echo "wl_fall_ps = $&wl_fall_ps"
+* run statistics, and the CPU time that `make cpu` reads
+rusage all
+shell env PYTHONPATH=$ROOT python3 -m rom256.cpu stamp
 .endc
 .end

@@ -5,6 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import cpu
 from .generate import array_netlist, top_netlist
 from .image import read_image
 from .measure import MeasureError, drift_calibration, drift_read, drift_worst
@@ -117,4 +118,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cpu.report()
+    sys.exit(status)

@@ -8,6 +8,8 @@ import sys
 import time
 from pathlib import Path
 
+from . import cpu
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "rom_cal" / "config.mk"
 PLATFORM = "ihp-sg13g2"
@@ -173,4 +175,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cpu.report()
+    sys.exit(status)

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import cpu
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "rtl" / "rom_cal.sv"
 BENCH = ROOT / "rtl" / "rom_cal_tb.sv"
@@ -152,4 +154,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cpu.report()
+    sys.exit(status)

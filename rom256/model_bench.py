@@ -8,6 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import cpu
 from . import drift
 from .characterise import CharacterisationError, characterise, corner_header, corners
 from .image import read_image
@@ -73,7 +74,8 @@ def main():
         _, (row, select) = margin_image()
         model_one, model_zero, model_wrong = image_margins(p, words, row, select, code)
         header = [f".include {header_file}", f".include {netlist}"]
-        found, cpu = drift.read(folder / "macro_read", header, None, words, code, vdd=vdd)
+        found, macro_cpu = drift.read(folder / "macro_read", header, None, words, code, vdd=vdd)
+        block_cpu = ", ".join(f"{path.parent.name} {cpu.log_seconds(path):.1f} s" for path in sorted((folder / "blocks").glob("*/run.log")))
     except FAILURES as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -92,7 +94,8 @@ def main():
               f"{conventional[name]['read1_v'] * 1e3:28.1f}")
     print(f"margin image, model: read-1 {model_one * 1e3:.1f} mV, read-0 {model_zero * 1e3:.1f} mV, wrong bits {model_wrong}")
     print(f"margin image, transistors at code {code}: read-1 {found['read1_mv']:.1f} mV, read-0 {found['read0_mv']:.1f} mV, "
-          f"wrong words {found['errors']}, CPU {cpu:.0f} s")
+          f"wrong words {found['errors']}, CPU {macro_cpu:.0f} s")
+    print(f"CPU of the block runs: {block_cpu}")
     print(f"xt_errors = {sum(found['wrong_words'] for found in dvg2.values())}")
     print(f"patterns = {sum(math.isfinite(found['read1_v']) for found in dvg2.values())}")
     print(f"conventional_patterns_failed = {sum(found['wrong_words'] > 0 for found in conventional.values())}")
@@ -104,4 +107,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cpu.report()
+    sys.exit(status)

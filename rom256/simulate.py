@@ -9,6 +9,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import cpu
 from .measure import MeasureError, calibration_cycles, figures, read_errors, word_read
 from .schedule import load
 from .waves import WaveError, read_wrdata
@@ -64,11 +65,14 @@ def run_ngspice(deck, minutes):
                 raise SimulationError(f"{deck}: ngspice ran past {minutes} minutes")
             time.sleep(0.2)
     code = process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    with open(log, "a") as stream:
+        print(f"{cpu.STAMP}: {seconds:.2f} s", file=stream)
     text = log.read_text(errors="replace")
     if code or (found := FAILURE.search(text)):
         reason = f"exit code {code}" if code else found.group(0).strip()
         raise SimulationError(f"{deck}: ngspice failed ({reason}); see {log}")
-    return text, usage.ru_utime + usage.ru_stime
+    return text, seconds
 
 
 def run_bench(bench, folder, header, minutes):
@@ -143,4 +147,6 @@ def read_demo(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit({"xt64": crosstalk, "read": read_demo}[sys.argv[1]]())
+    status = {"xt64": crosstalk, "read": read_demo}[sys.argv[1]]()
+    cpu.report()
+    sys.exit(status)
