@@ -289,6 +289,23 @@ def replica_fall(waves, schedule, vdd, cycle, row):
             fall(waves.lowest("xrom.blr", start, clamp)))
 
 
+def first_read_after_ready(waves, schedule, vdd):
+    _, ready = ready_time(waves, schedule, vdd)
+    for cycle in range(schedule.cycles):
+        if schedule.rise_ns(cycle) * 1e-9 > ready:
+            return cycle
+    raise MeasureError("no read after READY")
+
+
+def landed_replica(waves, schedule, vdd, cycle):
+    """The calibration bench's replica figures and trim code, from one read at the landed code."""
+    found = {}
+    found["replica_swing_mv"], found["replica_at_sense_mv"], found["replica_to_clamp_mv"] = replica_fall(
+        waves, schedule, vdd, cycle, schedule.addresses[cycle] >> 2)
+    found["land_code"] = trim_code(waves, sense_time(waves, schedule, cycle, vdd, "xrom.sae"), vdd)
+    return found
+
+
 def trim_code(waves, time, vdd):
     return sum((waves.at(f"xrom.trim{bit}", time) > vdd / 2) << bit for bit in range(5))
 
@@ -353,12 +370,12 @@ def figures(bench, waves, schedule, vdd):
         found.update({f"read1_{name}_mv": value for name, value in terms.items()})
         for name, value in access_terms(waves, schedule, vdd).items():
             found[f"access_{name}" if name == "missed_bits" else f"access_{name}_ns"] = value
+        found.update(landed_replica(waves, schedule, vdd, first_read_after_ready(waves, schedule, vdd)))
     elif bench == "calibration":
         cycle = schedule.timed[0]
         if ready_time(waves, schedule, vdd)[1] > schedule.rise_ns(cycle) * 1e-9:
             raise MeasureError(f"READY rose after the read of cycle {cycle}")
-        found["replica_swing_mv"], found["replica_at_sense_mv"], found["replica_to_clamp_mv"] = replica_fall(waves, schedule, vdd, cycle, schedule.notes["row"])
-        found["land_code"] = trim_code(waves, sense_time(waves, schedule, cycle, vdd, "xrom.sae"), vdd)
+        found.update(landed_replica(waves, schedule, vdd, cycle))
         found["range_flag"] = int(waves.at("range", waves.end) > vdd / 2)
     elif bench == "reset_read":
         found["errors"], found["held_changes"], found["pulse_stretch_pct"] = reset_in_read(waves, schedule, vdd)
