@@ -102,8 +102,8 @@ $(CONV_RUNS):
 
 test: unit signoff
 
-# CPU seconds of every run of a signoff output folder, each from its own log. A run without its
-# CPU line fails the target.
+# CPU seconds of every run of the signoff output folders in CPU_RUNS, each from its own log. A run
+# without its CPU line fails the target.
 CPU_RUNS ?= build/signoff/rom256
 
 cpu:

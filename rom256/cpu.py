@@ -160,7 +160,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.command == "stamp":
         return stamp()
-    failed = False
+    failed, total = False, 0.0
     for folder in arguments.folders:
         try:
             rows = collect(folder)
@@ -171,7 +171,12 @@ def main(argv=None):
         print(f"CPU seconds by run in {folder}")
         print(table(rows))
         print()
-    return 1 if failed else 0
+        total += sum(row[3] for row in rows)
+    if failed:
+        return 1
+    if len(arguments.folders) > 1:
+        print(f"all folders: {total:.0f} CPU s, {total / 60:.1f} CPU minutes")
+    return 0
 
 
 if __name__ == "__main__":

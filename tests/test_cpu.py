@@ -112,3 +112,12 @@ def test_report_counts_waited_children(capsys):
     assert cpu.bench_seconds() - before == pytest.approx(0.5, abs=0.15)
     cpu.report()
     assert capsys.readouterr().out.startswith(cpu.BENCH + ": ")
+
+
+def test_folders_add_up_and_one_bad_folder_fails(tmp_path, capsys):
+    first, second = run_folder(tmp_path / "a"), run_folder(tmp_path / "b")
+    assert cpu.main(["table", str(first), str(second)]) == 0
+    assert "all folders: 3387 CPU s, 56.5 CPU minutes" in capsys.readouterr().out
+    write(second / "spec" / "droop" / "tt" / "run.log", "no report\n")
+    assert cpu.main(["table", str(first), str(second)]) == 1
+    assert "droop/tt/run.log: no CPU report line" in capsys.readouterr().err
