@@ -106,13 +106,22 @@ def run_order(path):
     return (match.group(1), int(match.group(2))) if match else (path.name, 0)
 
 
+def simulates(fault):
+    """Whether a fault's rerun was of the spec rows. One of LVS or DRC alone has no bench runs."""
+    command = fault / "run.log.cmd"
+    if not command.is_file():
+        return True
+    return "--only =spec" in command.read_text() or "--only" not in command.read_text()
+
+
 def collect(folder):
     """Rows (group, bench, run, seconds) of a signoff output folder: its spec runs, then the spec
     runs of each fault under faults/. Every failure is gathered before one error is raised."""
     folder = Path(folder)
     groups = [("spec", folder / "spec")]
     if (folder / "faults").is_dir():
-        groups += [(f"fault {path.name}", path / "run" / "spec") for path in sorted((folder / "faults").iterdir()) if path.is_dir()]
+        groups += [(f"fault {path.name}", path / "run" / "spec") for path in sorted((folder / "faults").iterdir())
+                   if path.is_dir() and simulates(path)]
     rows, errors = [], []
     for group, spec in groups:
         if not spec.is_dir():

@@ -121,3 +121,14 @@ def test_folders_add_up_and_one_bad_folder_fails(tmp_path, capsys):
     write(second / "spec" / "droop" / "tt" / "run.log", "no report\n")
     assert cpu.main(["table", str(first), str(second)]) == 1
     assert "droop/tt/run.log: no CPU report line" in capsys.readouterr().err
+
+
+def test_a_layout_fault_has_no_bench_runs(tmp_path):
+    root = run_folder(tmp_path)
+    fault = root / "faults" / "open_precharge_drain"
+    write(fault / "run.log.cmd", "signoff run signoff/rom_core.toml --only =lvs --out x\n")
+    (fault / "run").mkdir()
+    assert len(cpu.collect(root)) == 5
+    write(fault / "run.log.cmd", "signoff run signoff/rom256.toml --only =spec --out x --items=read0_margin\n")
+    with pytest.raises(CpuError, match="open_precharge_drain/run/spec: no such folder"):
+        cpu.collect(root)
