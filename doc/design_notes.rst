@@ -1593,3 +1593,128 @@ bench rose from 276.7 to 287.3 uA, because every bitline now swings about 12 fF 
 flow's 21 uA for the logic the macro is over 300 uA (supply_by_block). The stretch row at 0.95 V,
 which gates nothing, read 30 of 64 words wrong where the run of c39e721 read all of them
 (xt_patterns_low_vdd), and was not examined further.
+
+Replica swing from the margin bench
+-----------------------------------
+
+The project row replica_swing_mismatch spends 20 calibration runs at tt on the replica swing alone,
+while the margin bench already calibrates in each of its 20 mismatch samples. We made the margin
+bench measure its first read after READY the way the calibration bench measures its own read
+(``landed_replica`` in rom256/measure.py, replica_fall and the trim code at sense enable), and
+compared the two at tt on commit a626de6 (extracted core, ``signoff sim ... --corner tt
+--samples 0 -j 1``). Both landed on code 15, but the margin bench gave 320.50 mV and the
+calibration bench 322.82 mV, 2.3 mV apart where we wanted 0.5 mV.
+
+The search reads of the two runs show where the difference comes from, because every search read
+is on row 0 as well. The wordline rises 864 ps after the clock edge in odd cycles and 900 ps in
+even ones (we take this to be the toggle-flop address replica of rom_pulsegen), and the
+calibration bench's read falls in cycle 21, after a read of the same address, where the margin
+bench's falls in cycle 14, after a read of address 1. Within the calibration run the reads at code 15 gave 319.74, 319.19 and 322.82 mV, so
+the figure moves by 3 mV with the read's history alone. With the calibration bench's restart one
+cycle later (a scratch copy, restart at RELEASE + 8), its read has the margin bench's history, and
+it gave 319.33 mV at code 15, still 1.2 mV from the margin bench, which we put down to the image
+(function against margin) and the trial position of the reads before.
+
+The row was therefore left on the calibration bench. The margin bench still prints
+replica_swing_mv, replica_at_sense_mv, replica_to_clamp_mv and land_code, for reference. Note that
+the replica_swing row itself carries this 3 mV dependence on the read's cycle and the address
+before it, and the calibration bench's restart parity decides which one it sees.
+
+Simulation settings of a macro run
+----------------------------------
+
+The margin bench at tt on commit a626de6 (extracted core, one thread) gives the profile of a
+macro run: 16.5 cycles in 115.4 s of CPU, 3,460 time points with 626 of them rejected, 14,756
+Newton iterations on 5,017 equations, and 100.4 s of the 109.4 s transient in loading the devices
+(4.3 s factoring). The run holds 1,465 PSP devices: rom_core 395 (extracted), rom_ctrl 326,
+rom_array 287, rom_pulsegen 233, rom_rowdec 152, the output buffers 28 and the bench's drivers and
+loads 44. That is about 5 us for each device evaluation.
+
+We tried three settings, each on a scratch copy with the same command, against the unchanged run
+(read-1 105.14 mV, read-0 149.50 mV, code 15, replica swing 320.50 mV, wordline pulse
+657.8 ps):
+
+.. list-table:: Margin bench at tt, settings against the unchanged run
+   :header-rows: 1
+
+   * - Setting
+     - Iterations
+     - Time points (rejected)
+     - CPU s
+     - Figures
+   * - unchanged (xtrtol 7, 0.1 ns largest step)
+     - 14,756
+     - 3,460 (626)
+     - 115.4
+     - code 15, read-1 105.14 mV, read-0 149.50 mV, pulse 657.8 ps
+   * - xtrtol 10
+     - 13,105
+     - 3,020 (468)
+     - 119.2
+     - code 16, read-1 105.98 mV, read-0 154.65 mV, pulse 672.4 ps
+   * - largest step 0.2 ns
+     - 13,630
+     - 2,967 (656)
+     - 124.4
+     - code 14, read-1 104.52 mV, read-0 147.75 mV, pulse 651.2 ps
+   * - itl4 30
+     - 14,756
+     - 3,460 (626)
+     - 136.8
+     - equal to the unchanged run
+
+None was taken. Both changes that cut the work moved the landing by a code, and with it the
+read-0 margin by up to 5 mV, the replica swing by 7 to 9 mV and the wordline pulse by up to 15 ps.
+A search decides on differences of a few millivolts, so any change in the step sequence near a
+decision flips a trial bit. itl4 30 changed
+nothing at all, so the rejected points are truncation-error rejections, not Newton failures. It
+also shows how much CPU time moves with the machine's load: 115.4 and 136.8 s for the same
+iterations. The save list is already the measured nodes only, and the print step is the largest
+step (ngspice takes the print step as the largest step when none is given), so neither was tried
+on its own.
+
+Faults on shorter benches
+-------------------------
+
+A fault reruns its row's bench at every corner the row names, so we checked which rows catch each
+planted fault at the lowest cost, each on a scratch copy with the patch applied and one corner run
+with ``signoff sim``:
+
+- inverted_cal_cmp: the cal_cosim bench at tt gave errors = 4 (cal_sequences, at most 0), landing
+  on code 0 with RANGE high where 17 is right. cal_cosim takes 11 s of CPU a corner, against
+  798 s for one run of the logic bench, most of it in the pulse runs (about 110 s a corner) of
+  its swing tables. The fault now fails cal_sequences.
+- swapped_clamp_parity: the ctrl bench at tt (76 s of CPU) voids its run, because its clamp
+  measures find no edge, and the function bench at tt read 61 of 64 words wrong (function_typical)
+  in 604 s. The fault's five margin runs took 818 s of wall time in the CI run of 2c90f0b, about
+  what one function run took there (898 s at tt), and a voided run is a weaker catch than a figure, so the fault stays on
+  read0_margin.
+- slow_mux_pmos: only the model's switch run sees the patched rom_colmux, because every macro
+  bench reads the extracted rom_core, so it stays on xt_patterns_model.
+
+CI cost
+-------
+
+``make cpu`` now gives the CPU of every run of a ``signoff run`` from the run's own log (README,
+Simulation time). From the file times of the CI run of 2c90f0b and the runs above:
+
+- Each mismatch row shares one bench's sample runs: the folder holds spec/margin/tt_sample_1 to 20
+  once, for read1_margin_mismatch and read0_margin_mismatch, and spec/calibration/tt_sample_1 to 20
+  for replica_swing_mismatch alone.
+- The 20 calibration samples stay. The margin bench's first read after READY does not give the
+  calibration bench's replica swing to 0.5 mV (Replica swing from the margin bench).
+- The drift bench runs the same eight simulations at ss_cold and at ss_hot, because it sets the
+  supply and temperature itself and both corners have the ss models with wcs parasitics. Their
+  figures are equal to the last digit in the CI run of 2c90f0b. Removing either would cut a corner
+  or share results between runs, so both stay. No drift calibration repeats within one run.
+- No macro bench simulates idle cycles. Each stops half a cycle after its last measured read,
+  where the read's DOUT sampling, sense timing and clamp return are measured. The calibration
+  bench's reset in mid-search (7 of its 22 cycles) is part of what it checks.
+- The model bench's block runs each give parameters that no other run of it gives, and the logic
+  bench repeats the same block runs at every corner for its swing tables. Benches share no results,
+  so neither was cut.
+- inverted_cal_cmp moved from the logic bench to cal_sequences, about 12 CPU minutes less.
+- No simulation setting held the margin bench's figures (Simulation settings of a macro run).
+
+The cut to seven search cycles in every macro bench is a separate change, and the CPU of the whole
+CI run is to be taken from ``make cpu`` on the next clean-clone run.

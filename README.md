@@ -170,7 +170,7 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | function | reset, calibration, all 64 addresses | errors, reads, mux_to_clamp_ns, sense_gap_ps, held_changes, cycles |
 | xt64 | command bench: one ngspice process for each crosstalk image, the two side by side, each calibrating and reading 32 words with a read of the nearest complement before each of its 16 timed reads | errors, reads, clock_to_data_ns |
 | droop | calibration, one read of the droop image | victim_droop_mv, release_step_mv |
-| margin | calibration, one read of the margin image | read1_mv, read0_mv, read1_* and access_* terms |
+| margin | calibration, one read of the margin image | read1_mv, read0_mv, read1_* and access_* terms, replica_swing_mv and land_code of the first read after READY |
 | reset_read | calibration, a read, RST_N falling 1.5 ns into the next read, calibration, a read | errors, held_changes, pulse_stretch_pct |
 | calibration | a reset in mid-search, a whole search with reads on both parities, one read | cycles, replica_swing_mv, land_code, range_flag |
 | power | calibration, 8 reads of the all-0 image at 100 MHz | supply_ua |
@@ -211,7 +211,39 @@ sampled on CLK's rise, so a reset during a read lets that read finish.
 
 ## Simulation time
 
-The whole macro takes 12.2 s of CPU for each simulated 10 ns cycle at tt, one thread, with the extracted rom_core: `signoff sim signoff/rom256.toml function --corner tt` used 1,005 s for the 82.5 cycles that the function bench had on commit 9f8d98f (it now has 78.5). The plan's budget is 5 s; the first whole run, on schematics and before the KLU solver, took 5.7 s (`make read`, 473.6 s). Device evaluation takes nine tenths of the time (doc/design_notes.rst, CI time). The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 52 minutes for commit 0e8b8c7, 70 minutes for commit 5795806 with the model, logic and flow benches, 98 minutes for commit c39e721 after the cuts in the design notes, on a machine about twice as slow, 64 minutes of `make test` for commit eadf3c4 with the shields, and 62 minutes (3730 s, `make test` 3726 s) for commit 2c90f0b, which changes only documents, with 461 CPU minutes in all (every child process of `bash .ci/run`, measured with getrusage), against an aim of 30 minutes and about 200 CPU minutes.
+Every run prints its own CPU time in its log. A plain deck ends with `rusage all` and a line from
+`python3 -m rom256.cpu stamp`, which reads the user and system time of the deck's ngspice process
+from /proc, because this ngspice is built with OpenMP and its `rusage` gives wall time under every
+name. A command bench (xt64, drift, model, logic, flow) prints the CPU of its own process and of
+every child it waited for, and each ngspice run it starts has its CPU added to that run's log.
+`make cpu` reads them from the output folders of a `signoff run` (`CPU_RUNS`, by default
+build/signoff/rom256, and build/signoff/rom_core can be added) and prints the CPU seconds of every
+bench by corner and sample, of every fault run, and the total. A run whose line is missing or
+garbled fails the target with its path, and nothing is counted as zero. Wall time is never used,
+because CI runs eight benches side by side. Note that the same simulation (equal iteration counts)
+took 115 s and 137 s of CPU at two machine loads, so CPU figures less than about 20% apart should
+be read as equal.
+
+The table takes this form. Its figures are from single runs at tt (`signoff sim signoff/rom256.toml
+BENCH --corner tt --samples 0 -j 1`) on commit a626de6, on a machine shared with other runs, and
+each function and ctrl figure is from a run with a planted fault (doc/design_notes.rst, CI cost).
+The full table comes from `make cpu` on a clean-clone CI run.
+
+| Bench | Runs | Cycles a run | CPU s |
+|---|---|---|---|
+| margin | tt | 16.5 | 115 |
+| calibration | tt, tt at -40 C | 22.5 | 161, 165 |
+| function | tt | 78.5 | 604 |
+| ctrl | tt | | 76 |
+| cal_cosim | tt | | 11 |
+| logic | once | | 798 |
+
+A macro run at tt costs about 7 s of CPU for each simulated 10 ns cycle on the extracted core (margin,
+115 s for 16.5 cycles, 3,460 time points of which 626 were rejected, 14,756 Newton iterations, 92% of
+the transient in loading the 1,465 PSP devices). The plan's budget is 5 s. The whole CI run
+(`bash .ci/run` on a clean clone, 8 cores) took 62 minutes and 461 CPU minutes for commit 2c90f0b
+(every child process of `bash .ci/run`, measured with getrusage), against an aim of 30 minutes and
+about 200 CPU minutes. doc/design_notes.rst (CI time, CI cost) has the earlier runs and the cuts.
 
 ## Documents
 
