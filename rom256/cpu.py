@@ -1,10 +1,4 @@
-"""CPU time of every run in a signoff output folder, from the line each run prints in its own log.
-
-Plain decks end with `shell env PYTHONPATH=$ROOT python3 -m rom256.cpu stamp`, which prints the CPU
-of the ngspice process that runs the deck. We read it from /proc because this ngspice is built with
-OpenMP, and its `rusage` then gives wall time under every name. Command benches print the CPU of
-their own process and of every child they waited for (`report`).
-"""
+"""CPU time of every run in a signoff output folder, from the line each run prints in its own log."""
 
 import argparse
 import os
@@ -44,6 +38,8 @@ def process_seconds(pid):
 
 
 def stamp():
+    """The last line of a plain deck, run through ngspice's shell. We read /proc because this ngspice
+    is built with OpenMP, and its rusage then gives wall time under every name."""
     pid = ancestor_named("ngspice")
     if pid is None:
         print("error: rom256.cpu stamp found no ngspice process above it", file=sys.stderr)
