@@ -1,6 +1,6 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-BENCHES := function droop margin calibration power reset_read xt_a xt_b
+BENCHES := function droop margin calibration landing power reset_read xt_a xt_b
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard rom256/*.py) $(wildcard tests/cases/*.hex)
 

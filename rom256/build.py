@@ -6,13 +6,26 @@ from pathlib import Path
 from .generate import generate
 from .image import ImageError
 from .patterns import crosstalk_images, droop_image, margin_image
-from .schedule import (calibration_schedule, crosstalk_schedule, function_schedule, power_schedule,
-                       reset_read_schedule, single_read_schedule, stimulus)
+from .schedule import (RELEASE, SEARCH, Schedule, calibration_schedule, crosstalk_schedule, function_schedule,
+                       power_schedule, reset_read_schedule, single_read_schedule, stimulus)
 
 CASES = Path("tests/cases")
-BENCHES = ["function", "droop", "margin", "calibration", "power", "reset_read", "xt_a", "xt_b"]
+BENCHES = ["function", "droop", "margin", "calibration", "landing", "power", "reset_read", "xt_a", "xt_b"]
 IMAGES = {"function": "function", "droop": "droop", "margin": "margin", "calibration": "function",
-          "power": "allzero", "reset_read": "margin", "xt_a": "xt_a", "xt_b": "xt_b"}
+          "landing": "function", "power": "allzero", "reset_read": "margin", "xt_a": "xt_a", "xt_b": "xt_b"}
+
+
+def landing_schedule(image, words):
+    """One search and the calibration bench's read, without its reset in mid-search. The wordline's
+    timing, and with it the replica swing, changes by a few mV with the cycle's parity and the address
+    read before, so the release moves by a cycle where needed to give the read both of the calibration
+    bench's."""
+    restart = calibration_schedule(image, words).notes["release"]
+    release = RELEASE + (restart - RELEASE) % 2
+    addresses = [cycle % 2 for cycle in range(release + SEARCH)] + [0]
+    schedule = Schedule("landing", image, words, addresses, timed=[release + SEARCH], resets=[(0, release)])
+    schedule.notes = {"row": 0, "select": 0, "release": release}
+    return schedule
 
 
 def schedule_for(bench, image, words):
@@ -31,6 +44,8 @@ def schedule_for(bench, image, words):
         return reset_read_schedule(image, words, row, select)
     if bench == "calibration":
         return calibration_schedule(image, words)
+    if bench == "landing":
+        return landing_schedule(image, words)
     if bench == "power":
         return power_schedule(image, words)
     _, reads = crosstalk_images()[bench]

@@ -289,14 +289,6 @@ def replica_fall(waves, schedule, vdd, cycle, row):
             fall(waves.lowest("xrom.blr", start, clamp)))
 
 
-def first_read_after_ready(waves, schedule, vdd):
-    _, ready = ready_time(waves, schedule, vdd)
-    for cycle in range(schedule.cycles):
-        if schedule.rise_ns(cycle) * 1e-9 > ready:
-            return cycle
-    raise MeasureError("no read after READY")
-
-
 def landed_replica(waves, schedule, vdd, cycle):
     """The calibration bench's replica figures and trim code, from one read at the landed code."""
     found = {}
@@ -370,8 +362,7 @@ def figures(bench, waves, schedule, vdd):
         found.update({f"read1_{name}_mv": value for name, value in terms.items()})
         for name, value in access_terms(waves, schedule, vdd).items():
             found[f"access_{name}" if name == "missed_bits" else f"access_{name}_ns"] = value
-        found.update(landed_replica(waves, schedule, vdd, first_read_after_ready(waves, schedule, vdd)))
-    elif bench == "calibration":
+    elif bench in ("calibration", "landing"):
         cycle = schedule.timed[0]
         if ready_time(waves, schedule, vdd)[1] > schedule.rise_ns(cycle) * 1e-9:
             raise MeasureError(f"READY rose after the read of cycle {cycle}")

@@ -288,42 +288,14 @@ def test_replica_fall_needs_its_edges():
         measure.replica_fall(waves, schedule, VDD, 1, 0)
 
 
-def landed_waves(ready_ns, code=21):
-    """replica_waves with READY rising at ready_ns and the trim bits at code from the start."""
+def test_landed_replica_known_answer():
     schedule, waves = replica_waves()
-    schedule.resets = [(0, 1)]
-    waves.signals["ready"] = steps(waves.time, [(ready_ns * 1e-9, VDD)])
     for bit in range(5):
-        waves.signals[f"xrom.trim{bit}"] = [VDD * (code >> bit & 1)] * len(waves.time)
-    return schedule, waves
-
-
-def test_landed_replica_from_the_first_read_after_ready():
-    schedule, waves = landed_waves(ready_ns=12.0)
-    cycle = measure.first_read_after_ready(waves, schedule, VDD)
-    assert cycle == 1
-    found = measure.landed_replica(waves, schedule, VDD, cycle)
+        waves.signals[f"xrom.trim{bit}"] = [VDD * (21 >> bit & 1)] * len(waves.time)
+    found = measure.landed_replica(waves, schedule, VDD, 1)
     assert found["replica_swing_mv"] == pytest.approx(350.0, abs=0.5)
     assert found["replica_at_sense_mv"] == pytest.approx(340.0, abs=1.0)
     assert found["land_code"] == 21
-
-
-def test_landed_replica_skips_a_read_before_ready():
-    # READY after cycle 1's rise: the read of cycle 2, which falls to 0.6 V, is the one taken
-    schedule, waves = landed_waves(ready_ns=16.0)
-    cycle = measure.first_read_after_ready(waves, schedule, VDD)
-    assert cycle == 2
-    assert measure.landed_replica(waves, schedule, VDD, cycle)["replica_swing_mv"] == pytest.approx(620.0, abs=0.5)
-
-
-def test_landed_replica_needs_ready_and_a_read_after_it():
-    schedule, waves = landed_waves(ready_ns=12.0)
-    waves.signals["ready"] = [0.0] * len(waves.time)
-    with pytest.raises(MeasureError, match="READY never rose"):
-        measure.first_read_after_ready(waves, schedule, VDD)
-    schedule, waves = landed_waves(ready_ns=26.0)
-    with pytest.raises(MeasureError, match="no read after READY"):
-        measure.first_read_after_ready(waves, schedule, VDD)
 
 
 def drift_case(swing, read1, read0, errors=0):

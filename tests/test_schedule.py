@@ -89,6 +89,17 @@ def test_calibration_read_follows_the_search():
     assert schedule.timed == [schedule.notes["release"] + SEARCH] and schedule.cycles == schedule.timed[0] + 1
 
 
+def test_landing_read_is_the_calibration_read():
+    from rom256.schedule import SEARCH
+    words = read_image("tests/cases/function.hex")
+    landing, calibration = schedule_for("landing", "x", words), schedule_for("calibration", "x", words)
+    read, reference = landing.timed[0], calibration.timed[0]
+    assert read == landing.notes["release"] + SEARCH and landing.cycles == read + 1
+    assert read % 2 == reference % 2
+    assert landing.addresses[read - 1:] == calibration.addresses[reference - 1:]
+    assert landing.resets == [(0, landing.notes["release"])] and landing.cycles < calibration.cycles
+
+
 def test_reset_falls_inside_the_timed_read():
     from rom256.schedule import EDGE_NS, SEARCH, reset_wave
     schedule = schedule_for("reset_read", "x", read_image("tests/cases/margin.hex"))
@@ -102,7 +113,7 @@ def test_reset_falls_inside_the_timed_read():
 
 
 DECKS = {"function": "function", "droop": "droop", "margin": "margin", "calibration": "calibration",
-         "power": "power", "reset_read": "reset_read", "core_droop": "droop"}
+         "landing": "landing", "power": "power", "reset_read": "reset_read", "core_droop": "droop"}
 
 
 @pytest.mark.parametrize("deck, bench", DECKS.items())

@@ -170,9 +170,10 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | function | reset, calibration, all 64 addresses | errors, reads, mux_to_clamp_ns, sense_gap_ps, held_changes, cycles |
 | xt64 | command bench: one ngspice process for each crosstalk image, the two side by side, each calibrating and reading 32 words with a read of the nearest complement before each of its 16 timed reads | errors, reads, clock_to_data_ns |
 | droop | calibration, one read of the droop image | victim_droop_mv, release_step_mv |
-| margin | calibration, one read of the margin image | read1_mv, read0_mv, read1_* and access_* terms, replica_swing_mv and land_code of the first read after READY |
+| margin | calibration, one read of the margin image | read1_mv, read0_mv, read1_* and access_* terms |
 | reset_read | calibration, a read, RST_N falling 1.5 ns into the next read, calibration, a read | errors, held_changes, pulse_stretch_pct |
 | calibration | a reset in mid-search, a whole search with reads on both parities, one read | cycles, replica_swing_mv, land_code, range_flag |
+| landing | the calibration bench's search and read without its reset in mid-search, for the mismatch run of replica_swing_mismatch | as calibration |
 | power | calibration, 8 reads of the all-0 image at 100 MHz | supply_ua |
 | sa_trip | rom_sa trip point with a real data line on INP and its reference line on INN | trip_mv, decide_ns |
 | pulse_trim | rom_pulsegen and rom_rowdec on a replica-like bitline, all 32 codes | swing and step per code, land_code |
