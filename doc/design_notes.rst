@@ -1615,10 +1615,21 @@ cycle later (a scratch copy, restart at RELEASE + 8), its read has the margin be
 it gave 319.33 mV at code 15, still 1.2 mV from the margin bench, which we put down to the image
 (function against margin) and the trial position of the reads before.
 
-The row was therefore left on the calibration bench. The margin bench still prints
-replica_swing_mv, replica_at_sense_mv, replica_to_clamp_mv and land_code, for reference. Note that
-the replica_swing row itself carries this 3 mV dependence on the read's cycle and the address
-before it, and the calibration bench's restart parity decides which one it sees.
+The margin bench's replica figures were therefore taken out again. Note that the replica_swing
+row itself carries this 3 mV dependence on the read's cycle and the address before it, and the
+calibration bench's restart parity decides which one it sees.
+
+The same runs showed that the calibration bench's reset in mid-search leaves nothing behind: a
+scratch copy with a single search released at cycle 3, so that its read falls in cycle 15, odd and
+after a read of address 0 as the calibration bench's does, gave 322.82 mV (318.65 at sense, code
+15) against 322.815 mV (318.644, code 15). The bench landing (benches/landing.sp, the calibration
+image and deck, ``landing_schedule`` in rom256/build.py) is that run, with the release placed from
+the calibration bench's restart so that the parity holds whatever the search length, and
+replica_swing_mismatch now reads its figure. Its first two mismatch samples at tt gave 323.257 and
+336.751 mV on codes 13 and 14, where the calibration bench's samples 1 and 2 in the CI run of
+2c90f0b gave 323.254 and 336.757 mV on the same codes, so the samples draw the same mismatch. A
+landing run is 16.5 cycles against 22.5 and took 128 and 135 s of CPU per sample against 161 s for
+the calibration bench at tt. The replica_swing rows stay on the calibration bench.
 
 Simulation settings of a macro run
 ----------------------------------
@@ -1701,20 +1712,26 @@ Simulation time). From the file times of the CI run of 2c90f0b and the runs abov
 - Each mismatch row shares one bench's sample runs: the folder holds spec/margin/tt_sample_1 to 20
   once, for read1_margin_mismatch and read0_margin_mismatch, and spec/calibration/tt_sample_1 to 20
   for replica_swing_mismatch alone.
-- The 20 calibration samples stay. The margin bench's first read after READY does not give the
-  calibration bench's replica swing to 0.5 mV (Replica swing from the margin bench).
+- The 20 samples of replica_swing_mismatch run on the landing bench, which leaves out the
+  calibration bench's reset in mid-search and gives its figures to 0.01 mV, with 6 of 22.5 cycles
+  less a sample (26 to 33 s of CPU a sample at tt, about 10 CPU minutes over the 20). The margin
+  bench's first read after READY does not give them to 0.5 mV (Replica swing from the margin
+  bench).
 - The drift bench runs the same eight simulations at ss_cold and at ss_hot, because it sets the
   supply and temperature itself and both corners have the ss models with wcs parasitics. Their
   figures are equal to the last digit in the CI run of 2c90f0b. Removing either would cut a corner
   or share results between runs, so both stay. No drift calibration repeats within one run.
 - No macro bench simulates idle cycles. Each stops half a cycle after its last measured read,
   where the read's DOUT sampling, sense timing and clamp return are measured. The calibration
-  bench's reset in mid-search (7 of its 22 cycles) is part of what it checks.
+  bench's reset in mid-search is part of what it checks at the five corners, and only the mismatch
+  samples leave it out.
 - The model bench's block runs each give parameters that no other run of it gives, and the logic
   bench repeats the same block runs at every corner for its swing tables. Benches share no results,
   so neither was cut.
 - inverted_cal_cmp moved from the logic bench to cal_sequences, about 12 CPU minutes less.
 - No simulation setting held the margin bench's figures (Simulation settings of a macro run).
 
-The cut to seven search cycles in every macro bench is a separate change, and the CPU of the whole
-CI run is to be taken from ``make cpu`` on the next clean-clone run.
+These two cuts come to about 22 of the 461 CPU minutes of the CI run of 2c90f0b. The cut to seven
+search cycles in every macro bench is a separate change, and the CPU of the whole CI run is to be
+taken from ``make cpu`` on the next clean-clone run. The single runs at tt in the README (Simulation
+time) put a macro run at 7 to 8 s of CPU a cycle.

@@ -226,15 +226,23 @@ took 115 s and 137 s of CPU at two machine loads, so CPU figures less than about
 be read as equal.
 
 The table takes this form. Its figures are from single runs at tt (`signoff sim signoff/rom256.toml
-BENCH --corner tt --samples 0 -j 1`) on commit a626de6, on a machine shared with other runs, and
-each function and ctrl figure is from a run with a planted fault (doc/design_notes.rst, CI cost).
-The full table comes from `make cpu` on a clean-clone CI run.
+BENCH --corner tt --samples 0 -j 1`, `--samples 2` for landing) on commits a626de6 to dfed891, which
+simulate the same circuit, on a machine shared with other runs. The function and ctrl figures are
+from runs with the planted fault swapped_clamp_parity (doc/design_notes.rst, Faults on shorter
+benches). The full table comes from `make cpu` on a clean-clone CI run.
 
 | Bench | Runs | Cycles a run | CPU s |
 |---|---|---|---|
-| margin | tt | 16.5 | 115 |
-| calibration | tt, tt at -40 C | 22.5 | 161, 165 |
 | function | tt | 78.5 | 604 |
+| xt64 | tt, tt at 0.95 V | 2 x 46.5 | 746, 660 |
+| drift | tt | 4 x 14.25, 4 x 2.5 | 495 |
+| reset_read | tt | 30.5 | 255 |
+| model | tt | 2.5 and block runs | 250 |
+| power | tt | 22.5 | 170 |
+| calibration | tt, tt at -40 C | 22.5 | 161, 165 |
+| landing | samples 1 and 2 | 16.5 | 135, 128 |
+| droop | tt | 16.5 | 121 |
+| margin | tt | 16.5 | 115 |
 | ctrl | tt | | 76 |
 | cal_cosim | tt | | 11 |
 | logic | once | | 798 |
