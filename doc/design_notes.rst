@@ -1609,11 +1609,12 @@ The search reads of the two runs show where the difference comes from, because e
 is on row 0 as well. The wordline rises 864 ps after the clock edge in odd cycles and 900 ps in
 even ones (we take this to be the toggle-flop address replica of rom_pulsegen), and the
 calibration bench's read falls in cycle 21, after a read of the same address, where the margin
-bench's falls in cycle 14, after a read of address 1. Within the calibration run the reads at code 15 gave 319.74, 319.19 and 322.82 mV, so
-the figure moves by 3 mV with the read's history alone. With the calibration bench's restart one
-cycle later (a scratch copy, restart at RELEASE + 8), its read has the margin bench's history, and
-it gave 319.33 mV at code 15, still 1.2 mV from the margin bench, which we put down to the image
-(function against margin) and the trial position of the reads before.
+bench's falls in cycle 14, after a read of address 1. Within the calibration run the reads at
+code 15 gave 319.74, 319.19 and 322.82 mV, so the figure moves by 3 mV with the read's history
+alone. With the calibration bench's restart one cycle later (a scratch copy, restart at RELEASE +
+8), its read has the margin bench's history, and it gave 319.33 mV at code 15, still 1.2 mV from
+the margin bench. The reset in mid-search leaves nothing behind (below), so that 1.2 mV is the
+image (function against margin).
 
 The margin bench's replica figures were therefore taken out again. Note that the replica_swing
 row itself carries this 3 mV dependence on the read's cycle and the address before it, and the
@@ -1698,8 +1699,8 @@ with ``signoff sim``:
 - swapped_clamp_parity: the ctrl bench at tt (76 s of CPU) voids its run, because its clamp
   measures find no edge, and the function bench at tt read 61 of 64 words wrong (function_typical)
   in 604 s. The fault's five margin runs took 818 s of wall time in the CI run of 2c90f0b, about
-  what one function run took there (898 s at tt), and a voided run is a weaker catch than a figure, so the fault stays on
-  read0_margin.
+  what one function run took there (898 s at tt), and a voided run is a weaker catch than a
+  figure, so the fault stays on read0_margin.
 - slow_mux_pmos: only the model's switch run sees the patched rom_colmux, because every macro
   bench reads the extracted rom_core, so it stays on xt_patterns_model.
 
