@@ -290,7 +290,8 @@ def replica_fall(waves, schedule, vdd, cycle, row):
 
 
 def landed_replica(waves, schedule, vdd, cycle):
-    """The calibration bench's replica figures and trim code, from one read at the landed code."""
+    """The calibration bench's replica figures and trim code, from one read at the landed code, for
+    the landing bench."""
     found = {}
     found["replica_swing_mv"], found["replica_at_sense_mv"], found["replica_to_clamp_mv"] = replica_fall(
         waves, schedule, vdd, cycle, schedule.addresses[cycle] >> 2)
@@ -362,11 +363,18 @@ def figures(bench, waves, schedule, vdd):
         found.update({f"read1_{name}_mv": value for name, value in terms.items()})
         for name, value in access_terms(waves, schedule, vdd).items():
             found[f"access_{name}" if name == "missed_bits" else f"access_{name}_ns"] = value
-    elif bench in ("calibration", "landing"):
+    elif bench == "landing":
         cycle = schedule.timed[0]
         if ready_time(waves, schedule, vdd)[1] > schedule.rise_ns(cycle) * 1e-9:
             raise MeasureError(f"READY rose after the read of cycle {cycle}")
         found.update(landed_replica(waves, schedule, vdd, cycle))
+        found["range_flag"] = int(waves.at("range", waves.end) > vdd / 2)
+    elif bench == "calibration":
+        cycle = schedule.timed[0]
+        if ready_time(waves, schedule, vdd)[1] > schedule.rise_ns(cycle) * 1e-9:
+            raise MeasureError(f"READY rose after the read of cycle {cycle}")
+        found["replica_swing_mv"], found["replica_at_sense_mv"], found["replica_to_clamp_mv"] = replica_fall(waves, schedule, vdd, cycle, schedule.notes["row"])
+        found["land_code"] = trim_code(waves, sense_time(waves, schedule, cycle, vdd, "xrom.sae"), vdd)
         found["range_flag"] = int(waves.at("range", waves.end) > vdd / 2)
     elif bench == "reset_read":
         found["errors"], found["held_changes"], found["pulse_stretch_pct"] = reset_in_read(waves, schedule, vdd)
