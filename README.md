@@ -228,8 +228,8 @@ be read as equal.
 The table takes this form. Its figures are from single runs at tt (`signoff sim signoff/rom256.toml
 BENCH --corner tt --samples 0 -j 1`, `--samples 2` for landing) on commits a626de6 to dfed891, which
 simulate the same circuit, on a machine shared with other runs. The function and ctrl figures are
-from runs with the planted fault swapped_clamp_parity (doc/design_notes.rst, Faults on shorter
-benches). The full table comes from `make cpu` on a clean-clone CI run.
+from runs with the planted fault swapped_clamp_parity, and the cal_cosim figure from one with
+inverted_cal_cmp (doc/design_notes.rst, Faults on shorter benches). The full table comes from `make cpu` on a clean-clone CI run.
 
 | Bench | Runs | Cycles a run | CPU s |
 |---|---|---|---|
