@@ -1632,6 +1632,12 @@ replica_swing_mismatch now reads its figure. Its first two mismatch samples at t
 landing run is 16.5 cycles against 22.5 and took 128 and 135 s of CPU per sample against 161 s for
 the calibration bench at tt. The replica_swing rows stay on the calibration bench.
 
+We also merged this branch with the search of one trial a cycle (seven search cycles) in a scratch
+clone, with the landing deck's stop moved to 115 ns, and ran both benches at tt with two samples
+(a scratch row gave the calibration bench its samples). The landing bench gave 322.916 and
+327.818 mV on codes 13 and 14, and the calibration bench 322.933 and 327.808 mV on the same codes,
+in 97.6 and 94.1 s of CPU a sample against 135.4 and 129.6 s.
+
 Simulation settings of a macro run
 ----------------------------------
 
