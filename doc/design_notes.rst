@@ -1721,7 +1721,8 @@ Simulation time). From the file times of the CI run of 2c90f0b and the runs abov
   for replica_swing_mismatch alone.
 - The 20 samples of replica_swing_mismatch run on the landing bench, which leaves out the
   calibration bench's reset in mid-search and gives its figures to 0.01 mV, with 6 of 22.5 cycles
-  less a sample (26 to 33 s of CPU a sample at tt, about 10 CPU minutes over the 20). The margin
+  less a sample (26 to 33 s of CPU a sample at tt, about 10 CPU minutes over the 20, and 32 to
+  38 s a sample with the seven-cycle search). The margin
   bench's first read after READY does not give them to 0.5 mV (Replica swing from the margin
   bench).
 - The drift bench runs the same eight simulations at ss_cold and at ss_hot, because it sets the
