@@ -1701,7 +1701,9 @@ with ``signoff sim``:
 - inverted_cal_cmp: the cal_cosim bench at tt gave errors = 4 (cal_sequences, at most 0), landing
   on code 0 with RANGE high where 17 is right. cal_cosim takes 11 s of CPU a corner, against
   798 s for one run of the logic bench, most of it in the pulse runs (about 110 s a corner) of
-  its swing tables. The fault now fails cal_sequences.
+  its swing tables. The fault now fails cal_sequences. On the scratch merge with the seven-cycle
+  search (Replica swing from the margin bench), with the patch remade for that RTL, cal_cosim at tt
+  gave errors = 4 the same way.
 - swapped_clamp_parity: the ctrl bench at tt (76 s of CPU) voids its run, because its clamp
   measures find no edge, and the function bench at tt read 61 of 64 words wrong (function_typical)
   in 604 s. The fault's five margin runs took 818 s of wall time in the CI run of 2c90f0b, about
