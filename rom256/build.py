@@ -6,13 +6,13 @@ from pathlib import Path
 from .generate import generate
 from .image import ImageError
 from .patterns import crosstalk_images, droop_image, margin_image
-from .schedule import (calibration_schedule, crosstalk_schedule, function_schedule, power_schedule,
+from .schedule import (calibration_schedule, crosstalk_schedule, function_schedule, landing_schedule, power_schedule,
                        reset_read_schedule, single_read_schedule, stimulus)
 
 CASES = Path("tests/cases")
-BENCHES = ["function", "droop", "margin", "calibration", "power", "reset_read", "xt_a", "xt_b"]
+BENCHES = ["function", "droop", "margin", "calibration", "landing", "power", "reset_read", "xt_a", "xt_b"]
 IMAGES = {"function": "function", "droop": "droop", "margin": "margin", "calibration": "function",
-          "power": "allzero", "reset_read": "margin", "xt_a": "xt_a", "xt_b": "xt_b"}
+          "landing": "function", "power": "allzero", "reset_read": "margin", "xt_a": "xt_a", "xt_b": "xt_b"}
 
 
 def schedule_for(bench, image, words):
@@ -31,6 +31,8 @@ def schedule_for(bench, image, words):
         return reset_read_schedule(image, words, row, select)
     if bench == "calibration":
         return calibration_schedule(image, words)
+    if bench == "landing":
+        return landing_schedule(image, words)
     if bench == "power":
         return power_schedule(image, words)
     _, reads = crosstalk_images()[bench]

@@ -289,6 +289,16 @@ def replica_fall(waves, schedule, vdd, cycle, row):
             fall(waves.lowest("xrom.blr", start, clamp)))
 
 
+def landed_replica(waves, schedule, vdd, cycle):
+    """The calibration bench's replica figures and trim code, from one read at the landed code, for
+    the landing bench."""
+    found = {}
+    found["replica_swing_mv"], found["replica_at_sense_mv"], found["replica_to_clamp_mv"] = replica_fall(
+        waves, schedule, vdd, cycle, schedule.addresses[cycle] >> 2)
+    found["land_code"] = trim_code(waves, sense_time(waves, schedule, cycle, vdd, "xrom.sae"), vdd)
+    return found
+
+
 def trim_code(waves, time, vdd):
     return sum((waves.at(f"xrom.trim{bit}", time) > vdd / 2) << bit for bit in range(5))
 
@@ -435,6 +445,12 @@ def figures(bench, waves, schedule, vdd):
         found.update({f"read1_{name}_mv": value for name, value in terms.items()})
         for name, value in access_terms(waves, schedule, vdd).items():
             found[f"access_{name}" if name == "missed_bits" else f"access_{name}_ns"] = value
+    elif bench == "landing":
+        cycle = schedule.timed[0]
+        if ready_time(waves, schedule, vdd)[1] > schedule.rise_ns(cycle) * 1e-9:
+            raise MeasureError(f"READY rose after the read of cycle {cycle}")
+        found.update(landed_replica(waves, schedule, vdd, cycle))
+        found["range_flag"] = int(waves.at("range", waves.end) > vdd / 2)
     elif bench == "calibration":
         cycle = schedule.timed[0]
         if ready_time(waves, schedule, vdd)[1] > schedule.rise_ns(cycle) * 1e-9:

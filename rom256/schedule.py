@@ -106,6 +106,19 @@ def calibration_schedule(image, words):
     return schedule
 
 
+def landing_schedule(image, words):
+    """One search and the calibration bench's read, without its reset in mid-search. The wordline's
+    timing, and with it the replica swing, changes by a few mV with the cycle's parity and the address
+    read before, so the release moves by a cycle where needed to give the read both of the calibration
+    bench's."""
+    restart = calibration_schedule(image, words).notes["release"]
+    release = RELEASE + (restart - RELEASE) % 2
+    addresses = [cycle % 2 for cycle in range(release + SEARCH)] + [0]
+    schedule = Schedule("landing", image, words, addresses, timed=[release + SEARCH], resets=[(0, release)])
+    schedule.notes = {"row": 0, "select": 0, "release": release}
+    return schedule
+
+
 def drift_calibration_schedule(image, words):
     """A reset and one whole search, ending once READY has risen."""
     addresses = calibration_addresses()[:RELEASE + SEARCH]

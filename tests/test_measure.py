@@ -292,6 +292,16 @@ def test_replica_fall_needs_its_edges():
         measure.replica_fall(waves, schedule, VDD, 1, 0)
 
 
+def test_landed_replica_known_answer():
+    schedule, waves = replica_waves()
+    for bit in range(5):
+        waves.signals[f"xrom.trim{bit}"] = [VDD * (21 >> bit & 1)] * len(waves.time)
+    found = measure.landed_replica(waves, schedule, VDD, 1)
+    assert found["replica_swing_mv"] == pytest.approx(350.0, abs=0.5)
+    assert found["replica_at_sense_mv"] == pytest.approx(340.0, abs=1.0)
+    assert found["land_code"] == 21
+
+
 def drift_case(swing, read1, read0, errors=0):
     return {"replica_swing_mv": swing, "replica_at_sense_mv": swing - 10, "read1_mv": read1, "read0_mv": read0,
             "errors": errors}
