@@ -50,7 +50,7 @@ PASS_INPUT = -0.85
 PRECHARGE_W = 0.3
 
 # Kit standard cells
-OUTPUT_LATCH = "sg13g2_nand2_1"
+OUTPUT_LATCH = "sg13g2_nor2b_1"
 ENABLE_GATE = "sg13g2_and2_2"
 TIE_HIGH = "sg13g2_tiehi"
 DATA_BUFFER = "sg13g2_buf_2"
@@ -685,40 +685,57 @@ def sense_amplifier(drawing, pins):
     y_cells = min(diffusion(xd2)[1], diffusion(xd4)[1]) - 0.55
     for pad in (xd2.pads[0], xd4.pads[1]):
         drawing.box(cell, "m1", pad.x1, y_cells, pad.x2, pad.y2)
-    nand = drawing.stdcell(OUTPUT_LATCH)
-    left = Cell(drawing, cell, nand, pins, db.Trans(0, True, nm(centre - 1.92), nm(y_cells)))
-    right = Cell(drawing, cell, nand, pins, db.Trans(2, False, nm(centre + 1.92), nm(y_cells)))
+    latch = drawing.stdcell(OUTPUT_LATCH)
+    span = 2.4
+    left = Cell(drawing, cell, latch, pins, db.Trans(0, True, nm(centre - span), nm(y_cells)))
+    right = Cell(drawing, cell, latch, pins, db.Trans(2, False, nm(centre + span), nm(y_cells)))
     vss.append(supply_rail(drawing, cell, y_cells + 0.22))
     vdd.append(supply_rail(drawing, cell, y_cells - 3.78 + 0.22))
     drawing.box(cell, "m1", 0, y_cells - 0.22, width, y_cells + 0.22)
     drawing.box(cell, "m1", 0, y_cells - 3.78 - 0.22, width, y_cells - 3.78 + 0.22)
     drawing.box(cell, "nwell", -0.3, y_cells - 4.17, width + 0.3, y_cells - 1.75)
 
-    # latch nodes down to the B inputs, the outputs crossing over on Metal3
-    for x, pin in ((x_lp, left.pin("B")), (x_ln, right.pin("B"))):
-        x_pin = snap(pin.cx)
+    # The cells' implant stops 0.2 um short of the next amplifier's, so it is carried to the edges.
+    for y1, y2 in ((y_cells - 0.18, y_cells + 0.18), (y_cells - 3.6, y_cells - 1.76)):
+        drawing.box(cell, "psd", 0, y1, centre - span - 0.05, y2)
+        drawing.box(cell, "psd", centre + span + 0.05, y1, width, y2)
+
+    # latch nodes down to the inverted inputs
+    # The cuts sit 0.23 um inside the supply straps, off the pin centres, for the Metal2 spacing.
+    for x, pin, x_pin in ((x_lp, left.pin("B_N"), x_vss + 0.43), (x_ln, right.pin("B_N"), x_vdd - 0.43)):
         drawing.box(cell, "m2", x - 0.1, y_cells + 0.2, x + 0.1, m3.pads[1].cy + 0.15)
         drawing.box(cell, "m2", min(x, x_pin) - 0.1, y_cells + 0.2, max(x, x_pin) + 0.1, y_cells + 0.4)
         drawing.box(cell, "m2", x_pin - 0.1, snap(pin.cy) - 0.15, x_pin + 0.1, y_cells + 0.4)
         via(drawing, cell, x_pin, pin.cy, "m1", "m2", wires=["m1", "m2"])
-    out, outb = left.pin("Y"), right.pin("Y")
-    a_left, a_right = left.pin("A"), right.pin("A")
-    y_out, y_outb = y_cells - 3.3, y_cells - 2.7
-    for start, tap, end, y, x_m4 in ((out, y_cells - 2.8, a_right, y_out, centre - 0.3),
-                                     (outb, y_cells - 2.2, a_left, y_outb, centre + 0.3)):
-        x_start, x_end = snap(start.cx), snap(end.cx)
-        via(drawing, cell, x_start, tap, "m1", "m2", wires=["m1", "m2"])
-        drawing.box(cell, "m2", x_start - 0.1, min(tap, y) - 0.15, x_start + 0.1, max(tap, y) + 0.4)
-        via(drawing, cell, x_start, y, "m2", "m3", wires=["m2", "m3"])
-        line(drawing, cell, "m3", min(x_start, x_end) - 0.15, max(x_start, x_end) + 0.15, y, 0.24)
-        via(drawing, cell, x_end, y, "m2", "m3", wires=["m2", "m3"])
-        stub(drawing, cell, end.cx, y, end.cy, upper="m1")
-        via(drawing, cell, x_m4, y, "m3", "m4", wires=["m3", "m4"])
+
+    # outputs crossing over
+    # Each cell has its output above its A input on one column. Each net leaves its output below,
+    # rises on its own Metal4 port line and comes down onto the other cell's A input from above.
+    x_left, x_right = snap(left.pin("Y").cx), snap(right.pin("Y").cx)
+    y_a = snap(left.pin("A").cy)
+    y_over = y_cells - 1.0
+    nets = (("OUTB", x_left, y_cells - 3.0, x_right, centre + 0.3), ("OUT", x_right, y_cells - 2.5, x_left, centre - 0.3))
+    for net, x_start, y_start, x_end, x_m4 in nets:
+        via(drawing, cell, x_start, y_start, "m1", "m3", wires=["m1", "m3"])
+        line(drawing, cell, "m3", min(x_start, x_m4) - 0.15, max(x_start, x_m4) + 0.15, y_start, 0.24)
+        via(drawing, cell, x_m4, y_start, "m3", "m4", wires=["m3", "m4"])
+        via(drawing, cell, x_m4, y_over, "m3", "m4", wires=["m3", "m4"])
+        reach = 0.5 if x_end < x_m4 else 0.15
+        line(drawing, cell, "m3", min(x_end, x_m4) - reach, max(x_end, x_m4) + 0.65 - reach, y_over, 0.24)
+        via(drawing, cell, x_end, y_over, "m2", "m3", wires=["m2", "m3"])
+        stub(drawing, cell, x_end, y_over, y_a, upper="m1")
     sa_bottom = y_cells - 3.78 - 0.22
-    for x, y, net in ((centre - 0.3, y_out, "OUT"), (centre + 0.3, y_outb, "OUTB")):
-        drawing.box(cell, "m4", x - 0.1, sa_bottom, x + 0.1, y + 0.15)
+    for x, net in ((centre - 0.3, "OUT"), (centre + 0.3, "OUTB")):
+        drawing.box(cell, "m4", x - 0.1, sa_bottom, x + 0.1, y_over + 0.15)
         drawing.label(cell, "m4", net, x, sa_bottom + 0.1)
-    drawing.box(cell, "m2", x_sae - 0.1, sa_bottom, x_sae + 0.1, y_sae + 0.15)
+
+    # sense enable down past the latch on Metal3, clear of the left input's cut
+    y_high, y_low = y_cells + 0.85, y_cells - 3.3
+    drawing.box(cell, "m2", x_sae - 0.1, y_high - 0.15, x_sae + 0.1, y_sae + 0.15)
+    via(drawing, cell, x_sae, y_high, "m2", "m3", wires=["m2", "m3"])
+    drawing.box(cell, "m3", x_sae - 0.1, y_low - 0.15, x_sae + 0.1, y_high + 0.15)
+    via(drawing, cell, x_sae, y_low, "m2", "m3", wires=["m2", "m3"])
+    drawing.box(cell, "m2", x_sae - 0.1, sa_bottom, x_sae + 0.1, y_low + 0.15)
     drawing.label(cell, "m2", "SAE", x_sae, sa_bottom + 0.1)
 
     # supply straps

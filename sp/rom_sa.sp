@@ -10,8 +10,7 @@ XD3 fire fire_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XD4 fire fire_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * input pair and tail
-* L = 0.8 um for offset, and W = 8 um for gain ahead of the latch. The drains get no precharge
-* of their own and reset through XM3 and XM4 to about VDD - Vt.
+* L = 0.8 um for offset, and W = 8 um for gain ahead of the latch.
 XM1 drainp INP tail VSS sg13_lv_nmos w=8u l=0.8u ng=4
 XM2 drainn INN tail VSS sg13_lv_nmos w=8u l=0.8u ng=4
 XM0 tail fire VSS VSS sg13_lv_nmos w=2u l=0.13u
@@ -30,9 +29,10 @@ XM7 latchp fire VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ resets the latch in the 5 
 XM8 latchn fire VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XM7
 
 * output latch
-* The latch nodes go to the bottom NAND input (B), whose NMOS is on with its source grounded in
-* either output state. On the top input the gate load would follow the held output and give
-* about 20 mV of hysteresis.
-XL1 OUT OUTB latchp VDD VSS sg13g2_nand2_1
-XL2 OUTB OUT latchn VDD VSS sg13g2_nand2_1
+* A NOR latch with the latch nodes on the inverted inputs (B_N), so each latch node drives only
+* the cell's own inverter, whose load is the same whatever the latch holds. Straight onto a NAND
+* latch's gates, the held output's Miller load slowed the side that had to flip it and moved the
+* trip point by up to 13 mV towards the last decision.
+XL1 OUTB OUT latchp VDD VSS sg13g2_nor2b_1
+XL2 OUT OUTB latchn VDD VSS sg13g2_nor2b_1
 .ends rom_sa

@@ -174,7 +174,7 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | reset_read | calibration, a read, RST_N falling 1.5 ns into the next read, calibration, a read | errors, held_changes, pulse_stretch_pct |
 | calibration | a reset in mid-search, a whole search with reads on both parities, one read | cycles, replica_swing_mv, land_code, range_flag |
 | power | calibration, 8 reads of the all-0 image at 100 MHz | supply_ua |
-| sa_trip | rom_sa trip point with a real data line on INP and its reference line on INN | trip_mv, decide_ns |
+| sa_trip | rom_sa trip point after a read of 0 and after a read of 1, with a real data line on INP, its reference line on INN and the extracted wiring of both | trip_after0_mv, trip_after1_mv, memory_mv, trip_mv (the one of the two farther from zero), band_mv, decide_ns |
 | pulse_trim | rom_pulsegen and rom_rowdec on a replica-like bitline, all 32 codes | swing and step per code, land_code |
 | rowdec | every row addressed once | wrong_rows, wordline edges |
 | ctrl | rom_ctrl with its loads | release_margin_ns, mux_to_clamp_ns, wrong_selects |
@@ -195,7 +195,7 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | rom_prechg | BL PRE_N PRE VDD | 10 um clamp and a 2.1 um dummy in antiphase |
 | rom_colmux | BL0..BL3 Y0..Y3 YB0..YB3 DL PCD_N | four transmission gates and the data-line precharge |
 | rom_refline | VREF Y YB PCD_N REF | a copy of one mux path and data line |
-| rom_sa | INP INN SAE OUT OUTB | StrongARM latch (8 um by 0.8 um input pair, 4 um by 0.4 um latch NMOS), NAND output latch |
+| rom_sa | INP INN SAE OUT OUTB | StrongARM latch (8 um by 0.8 um input pair, 4 um by 0.4 um latch NMOS), NOR output latch with the latch nodes on its inverted inputs |
 | rom_pulsegen | CLK T0..T4 WLEN SAE | toggle-flop address replica, trim latches open while CLK is low, cell-starved delay with binary trim load (2.47 um unit), sense enable (SAEP at the macro) from a replica wordline |
 | rom_ctrl | CLK A0..A5 WLEN SAEP READY, SAE READ_EN, clock, address and select outputs | kit flops and latches, clamp drivers, column selects that close on WLEN's fall, SAE only once every select reads off, READY sampled on CLK's rise as READ_EN |
 | rom_core | bitlines, controls, references, DOUT, CAL_CMP, data and reference line taps | clamps, edge row, mux, reference lines, sense amplifiers, 1 pF MIM capacitors on VREF and VCAL, VSS shields in Metal3 (0.4 um) over every bitline gap, drawn and extracted |
