@@ -186,11 +186,13 @@ end
 
 
 def sense_deck(copies):
-    """rom_sa's trip point with its data line and reference line, one copy for each mismatch sample."""
+    """rom_sa's trip point with its data line and reference line, one copy for each mismatch sample. The
+    deltas are read once upwards from a read of 0 and once downwards from a read of 1, so every read up
+    to the first 1 follows a 0, and every read down to the first 0 follows a 1."""
     # 3 mV steps where a working amplifier trips, and a few wide ones that still bound a broken one
     deltas = [-300, -200, -150, -100, -75, -50, -36] + [-24 + 3 * k for k in range(17)] + [36, 50, 75, 100, 150, 200, 300]
     steps = ["0n -60m", f"7n -60m"]
-    for k, delta in enumerate(deltas, 1):
+    for k, delta in enumerate(deltas + deltas[::-1], 1):
         steps.append(f"{10 * k - 2.95:g}n {delta:g}m")
         steps.append(f"{10 * k + 7:g}n {delta:g}m")
     body = "\n".join(f"+ {step}" for step in steps)
@@ -250,11 +252,11 @@ vdelta bl_src bl_base pwl(
 .control
 set num_threads=1
 save {saved} v(vdd)
-tran 5p {10 * (len(deltas) + 1):g}n 0 100p
+tran 5p {10 * (2 * len(deltas) + 1):g}n 0 100p
 let vdd_v = v(vdd)[0]
 echo "vdd_v = $&vdd_v"
 let k = 1
-while k < {len(deltas) + 1}
+while k < {2 * len(deltas) + 1}
   let t = k*10e-9 + 5.5e-9
 {levels}
   let k = k + 1
@@ -363,7 +365,15 @@ def parse_pulse(text, where):
     return wordline, sense, charge
 
 
+def sweep_trip(deltas, states):
+    """Midway between the highest delta read as 0 and the lowest read as 1."""
+    low = max(delta for delta, state in zip(deltas, states) if not state)
+    high = min(delta for delta, state in zip(deltas, states) if state)
+    return (low + high) / 2
+
+
 def parse_sense(text, deltas, copies, where):
+    """Trip points after a 0 and after a 1 of every copy, as (after_0, after_1) pairs in mV."""
     levels = {}
     for copy, read, level in re.findall(r"^copy (\d+) read (\d+) level (\S+)$", text, re.M):
         levels[int(copy), int(read)] = float(level)
@@ -371,17 +381,22 @@ def parse_sense(text, deltas, copies, where):
     trips = []
     for copy in range(copies):
         states = []
-        for read in range(1, len(deltas) + 1):
+        for read in range(1, 2 * len(deltas) + 1):
             if (copy, read) not in levels:
                 raise CharacterisationError(f"{where}: no level for copy {copy}, read {read}")
             states.append(levels[copy, read] > supply / 2)
-        if states[0] or not states[-1]:
-            raise CharacterisationError(f"{where}: copy {copy} does not go from 0 to 1 inside "
-                                        f"{deltas[0]:g} to {deltas[-1]:g} mV")
-        low = max(delta for delta, state in zip(deltas, states) if not state)
-        high = min(delta for delta, state in zip(deltas, states) if state)
-        trips.append((low + high) / 2)
+        up, down = states[:len(deltas)], states[len(deltas):][::-1]
+        for sweep in (up, down):
+            if sweep[0] or not sweep[-1]:
+                raise CharacterisationError(f"{where}: copy {copy} does not go from 0 to 1 inside "
+                                            f"{deltas[0]:g} to {deltas[-1]:g} mV")
+        trips.append((sweep_trip(deltas, up), sweep_trip(deltas, down)))
     return trips
+
+
+def worse_trip(pair):
+    """The trip point of a pair farther from zero, as sa_trip's trip_mv."""
+    return max(pair, key=abs)
 
 
 def parse_release(text, where):
@@ -486,8 +501,9 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3)
     release = parse_release(logs["release"], folder / "release")
     lines = parse_load(logs["load"], folder / "load")
     wordline, sense_after, charge = parse_pulse(logs["pulse"], folder / "pulse")
-    mean = parse_sense(logs["sense"], deltas, 1, folder / "sense")[0]
-    trips = parse_sense(logs["sense_mismatch"], deltas, copies, folder / "sense_mismatch") if copies > 1 else []
+    sides = parse_sense(logs["sense"], deltas, 1, folder / "sense")[0]
+    mean = worse_trip(sides)
+    trips = [worse_trip(pair) for pair in parse_sense(logs["sense_mismatch"], deltas, copies, folder / "sense_mismatch")] if copies > 1 else []
     shifts = parse_shifts(logs["release"], folder / "release")
     switch = figures(logs["switch"], ["mux_ohm", "pass_ohm"], folder / "switch")
     couplings = wire_couplings(netlist)
@@ -505,6 +521,7 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3)
             "coupling_f": {f"{a},{b}": value for (a, b), value in sorted(couplings.items())},
             "wordline_s": wordline, "sense_after_s": sense_after, "pulse_charge_c": charge,
             "trip_mean_v": mean / 1000, "trip_sigma_v": sigma / 1000, "trip_samples_mv": trips,
+            "trip_after0_v": sides[0] / 1000, "trip_after1_v": sides[1] / 1000,
             "reference_v": REFERENCE_DROP, "calibration_v": CALIBRATION_DROP}
 
 

@@ -41,8 +41,11 @@ class Parameters:
     wordline_s: list                 # wordline width at half VDD for each trim code
     pulse_charge_c: list             # charge a cell draws in one pulse, drain 0.15 V below VDD
     sense_after_s: list              # wordline fall to sense enable
-    trip_mean_v: float               # rom_sa input difference (data minus reference) where OUT turns to 1
+    trip_mean_v: float               # rom_sa input difference (data minus reference) where OUT turns to 1,
+                                     # the one of trip_after0_v and trip_after1_v farther from zero
     trip_sigma_v: float
+    trip_after0_v: float             # trip point of a read that follows a read of 0
+    trip_after1_v: float             # and of one that follows a read of 1
     reference_v: float = 0.1         # VREF below VDD
     calibration_v: float = 0.245     # VCAL below VDD
     trip_samples_mv: list = field(default_factory=list)
@@ -62,6 +65,11 @@ class Parameters:
         check("cell_off_a", self.cell_off_a, above=0.0, equal=True)
         check("trip_sigma_v", self.trip_sigma_v, above=0.0, equal=True)
         check("trip_mean_v", self.trip_mean_v)
+        check("trip_after0_v", self.trip_after0_v)
+        check("trip_after1_v", self.trip_after1_v)
+        if not math.isclose(abs(self.trip_mean_v), max(abs(self.trip_after0_v), abs(self.trip_after1_v)), abs_tol=1e-9):
+            raise ModelError(f"trip_mean_v {self.trip_mean_v:g} V is not the worse of trip_after0_v "
+                             f"{self.trip_after0_v:g} V and trip_after1_v {self.trip_after1_v:g} V")
         for name in ("data_shift_v", "reference_shift_v", "calibration_shift_v"):
             check(name, getattr(self, name))
 

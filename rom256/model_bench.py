@@ -80,7 +80,8 @@ def main():
 
     print(f"model at {os.environ.get('SIGNOFF_CORNER', 'this corner')}: cell {p.cell_on_a * 1e6:.2f} uA on, "
           f"{p.cell_off_a * 1e12:.3g} pA off, clamp {p.clamp_ohm:.0f} ohm, replica line {p.replica_f * 1e15:.1f} fF, "
-          f"sense trip {p.trip_mean_v * 1e3:.2f} mV mean, {p.trip_sigma_v * 1e3:.2f} mV sigma")
+          f"sense trip {p.trip_mean_v * 1e3:.2f} mV mean ({p.trip_after0_v * 1e3:.2f} mV after a 0, "
+          f"{p.trip_after1_v * 1e3:.2f} mV after a 1), {p.trip_sigma_v * 1e3:.2f} mV sigma")
     print(f"model calibration: code {code}, replica swing {replica_swing(p, code) * 1e3:.1f} mV; data line shift "
           f"{p.data_shift_v * 1e3:.1f} mV, reference shift {p.reference_shift_v * 1e3:.1f} mV, VCAL line shift "
           f"{p.calibration_shift_v * 1e3:.1f} mV")

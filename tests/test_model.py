@@ -16,7 +16,7 @@ def parameters(**changes):
         coupling_f={f"{n},{n + 1}": 4.5e-15 for n in range(15)},
         wordline_s=[(0.4 + 0.0125 * code) * 1e-9 for code in range(32)],
         pulse_charge_c=[(18 + 0.5 * code) * 1e-15 for code in range(32)],
-        sense_after_s=[0.15e-9] * 32, trip_mean_v=0.002, trip_sigma_v=0.004,
+        sense_after_s=[0.15e-9] * 32, trip_mean_v=0.002, trip_sigma_v=0.004, trip_after0_v=0.002, trip_after1_v=-0.001,
         data_shift_v=0.010, reference_shift_v=0.012, calibration_shift_v=0.011)
     values.update(changes)
     return Parameters(**values)
@@ -138,13 +138,32 @@ def test_garbled_block_result_stops_the_model():
                                          for k in range(31)), "pulse")
 
 
-def test_sense_trip_is_taken_midway():
+def sense_log(up, down, deltas):
+    """A sense run's log: the deltas read upwards, then downwards, each level from the last read of 0 or 1."""
+    reads = [1.2 if delta >= up else 0.0 for delta in deltas] + [1.2 if delta >= down else 0.0 for delta in deltas[::-1]]
+    return "vdd_v = 1.2\n" + "".join(f"copy 0 read {read} level {level}\n" for read, level in enumerate(reads, 1))
+
+
+def test_sense_trips_after_a_0_and_after_a_1():
     deltas = [-5.0, -2.5, 0.0, 2.5, 5.0]
-    log = "vdd_v = 1.2\n" + "".join(f"copy 0 read {read} level {1.2 if read >= 4 else 0.0}\n" for read in range(1, 6))
-    assert characterise.parse_sense(log, deltas, 1, "sense") == [1.25]
+    assert characterise.parse_sense(sense_log(2.5, -2.5, deltas), deltas, 1, "sense") == [(1.25, -3.75)]
+    assert characterise.worse_trip((1.25, -3.75)) == -3.75
+    assert characterise.worse_trip((5.0, -1.25)) == 5.0
+
+
+def test_sense_run_that_never_turns_fails():
+    deltas = [-5.0, -2.5, 0.0, 2.5, 5.0]
     with pytest.raises(CharacterisationError, match="copy 0"):
-        characterise.parse_sense("vdd_v = 1.2\n" + "".join(f"copy 0 read {read} level 0\n" for read in range(1, 6)),
-                                 deltas, 1, "sense")
+        characterise.parse_sense(sense_log(10.0, -2.5, deltas), deltas, 1, "sense")
+    with pytest.raises(CharacterisationError, match="copy 0"):
+        characterise.parse_sense(sense_log(2.5, -10.0, deltas), deltas, 1, "sense")
+    with pytest.raises(CharacterisationError, match="read 10"):
+        characterise.parse_sense(sense_log(2.5, -2.5, deltas).replace("copy 0 read 10 level 0.0\n", ""), deltas, 1, "sense")
+
+
+def test_trip_mean_must_be_the_worse_side():
+    with pytest.raises(ModelError, match="worse"):
+        parameters(trip_mean_v=0.002, trip_after0_v=0.001, trip_after1_v=-0.003)
 
 
 def test_wire_couplings_are_read_from_the_netlist(tmp_path):
