@@ -1593,3 +1593,129 @@ bench rose from 276.7 to 287.3 uA, because every bitline now swings about 12 fF 
 flow's 21 uA for the logic the macro is over 300 uA (supply_by_block). The stretch row at 0.95 V,
 which gates nothing, read 30 of 64 words wrong where the run of c39e721 read all of them
 (xt_patterns_low_vdd), and was not examined further.
+
+Sense amplifier memory
+----------------------
+
+The release review found that rom_sa's trip point depends on its last decision. benches/sa_trip.sp
+had ramped the input difference upwards only, so it read the trip point after a 0 alone, and it
+loaded both inputs with 10 fF estimates. The bench now reads every difference twice, once after a
+forced 0 (a read at -60 mV) and once after a forced 1 (a read at +60 mV). Each run of its control
+block reads -60 mV, a difference, +60 mV and a difference. The first run reads both sides at -32
+and +32 mV, eight runs halve each side's bracket to 0.25 mV, and a last run reads each side 1 mV
+below and above its trip point, so that a mixed zone shows up in band_mv. trip_after0_mv and
+trip_after1_mv are the two trip points, memory_mv is the second less the first, and trip_mv is the
+one of the two farther from zero, which sa_trip_residual and both mismatch rows judge. The largest
+time step is 100 ps: at tt the old amplifier gave the same trip points with 20, 50 and 100 ps, and
+a run takes about 20 s of CPU at every corner.
+
+The data line and the reference line carry the wiring of DL1 and REF1 from
+``signoff extract signoff/rom_core.toml rom_core``, every coupling summed by the net on its other
+side: 9.24 fF on DL1 and 8.90 fF on REF1, of which 0.64 fF couples the two lines, 0.90 and 0.89 fF
+reach the amplifier's drains and tail, and up to 0.5 fF reach the select lines. The review's figure
+of about 22 fF for the data line holds the devices as well. The mux, reference pass gate and the
+amplifier's gates are devices in the bench already, so only the wiring is added.
+
+On the amplifier as released, the new bench gives (sa_trip, schematic, one run a corner):
+
+========== ========= ========= ========= =========
+Corner     After 0   After 1   Memory    Decision
+========== ========= ========= ========= =========
+tt         -0.875    -5.625    -4.75     0.405 ns
+ss_cold    -2.875    -2.375    0.5       0.613 ns
+ss_hot     -4.125    -9.625    -5.5      0.666 ns
+ff_hot     1.625     -11.125   -12.75    0.332 ns
+fs_hot     0.125     -8.875    -9.0      0.393 ns
+========== ========= ========= ========= =========
+
+Trip points and memory are in mV. After a 1 the amplifier turns to 1 at a lower difference, so it
+leans towards the decision it holds.
+
+The first attempt was the reset that the review asked for, a 0.5 um PMOS from each input-pair drain
+to VDD on the fire node. At tt it gave -0.375 mV after a 0 and -5.625 mV after a 1, a memory of
+-5.25 mV, so the drains were not the cause. The state that lasts from one read to the next is the
+NAND output latch. Each latch node drove a NAND input whose PMOS has its drain on the NAND's output.
+On the side whose output is low, the falling latch node turns that PMOS on, and the output's rise
+couples back onto the node as it falls, slowing the side that must flip the latch. Scratch runs of
+the sa_trip deck with rom_sa edited by hand showed it: with a buf_2 between each latch node and its
+NAND input the memory was 0 at tt (trip point -3.125 mV, decision 0.477 ns), with or without the
+drain reset.
+
+The output latch is now two sg13g2_nor2b_1 cells with the latch nodes on their inverted inputs
+(B_N), so each latch node drives only the cell's own input inverter, whose load does not depend on
+what the latch holds. The two cells are 2.4 um wide and take the place of the two NANDs in the 5.2 um
+amplifier. Because the left inverted input sits under the old Metal2 column of SAE, SAE passes the
+latch on Metal3, and the cells' implant is carried to the amplifier's edges to avoid a 0.2 um gap
+to the next amplifier's. `signoff run signoff/rom_core.toml --only drc,lvs` passes. The wiring of
+DL1 and REF1 in a fresh extraction is unchanged to the last digit.
+
+========== ========= ========= ========= =========
+Corner     After 0   After 1   Memory    Decision
+========== ========= ========= ========= =========
+tt         -3.375    -3.125    0.25      0.519 ns
+ss_cold    -1.125    -2.125    -1.0      0.791 ns
+ss_hot     2.125     1.875     -0.25     0.838 ns
+ff_hot     -5.125    -4.375    0.75      0.473 ns
+fs_hot     -4.625    -4.125    0.5       0.509 ns
+========== ========= ========= ========= =========
+
+The input inverter and the NOR's series PMOS add 0.11 to 0.18 ns to the decision. The drain reset was
+tried again with the NOR latch. It left the memory where it was (0.25 mV at tt, 0.75 mV at ff_hot),
+cost another 0.05 ns, and raised the mismatch sigma at tt from 4.19 to 5.04 mV, so it was not
+taken.
+
+Mismatch runs (sa_trip, 20 samples, the signoff seeds, trip_mv being the worse side of each sample):
+
+=============================== ======= ======= ================ ==================
+Run                             Sigma 0 Sigma 1 Memory           trip_mv, 3 sigma
+=============================== ======= ======= ================ ==================
+released, tt                    4.00    4.02    -5.25 to -4.25   -21.3 to 12.4
+released, ff_hot                5.58    5.58    -13.75 to -11.25 -39.5 to 22.1
+NOR latch, tt                   4.10    4.10    0.25 to 0.5      -15.6 to 9.6
+NOR latch, ff_hot               5.74    5.72    0.5 to 0.75      -22.8 to 12.7
+NOR latch and drain reset, tt   4.94    4.93    0.25 to 0.5      -17.5 to 12.8
+=============================== ======= ======= ================ ==================
+
+Sigma 0 and sigma 1 are the spreads of the two sides, and the last column is the mean less and
+plus 3 sigma of trip_mv, all in mV. The NOR latch leaves the spread of each
+side as it was and removes the memory, but both mismatch rows stay missed. At tt the mean sits at
+-3.0 mV and 3 sigma is 12.6 mV, against the aim of 12 mV, and ff_hot, the corner with the nominal
+trip point farthest from zero, has 3 sigma of 17.7 mV about -5.1 mV. The old row passed at
+-11.1 to 14.1 mV because it read the side after a 0 on 10 fF lines. The offset at the seed does not
+come from the extracted couplings: with the couplings into the amplifier left out the trip point at
+tt moved by +0.25 mV, and with those to the select lines left out by -1.75 mV. A smaller spread needs
+a larger latch, which the amplifier's pitch does not hold today (Sense amplifier offset, attempts 2
+and 3).
+
+The macro benches that the amplifier touches were run on the extracted core with the NOR latch
+(``signoff sim signoff/rom256.toml BENCH --corner CORNER --samples 0 -j 1``). The released figures
+at tt are the same commands on the parent commit, or the clean-clone CI run of commit eadf3c4:
+
+========================== ================ ================
+Figure                     Released         NOR latch
+========================== ================ ================
+margin tt, read-1          105.14 mV        105.23 mV
+margin tt, read-0          149.50 mV        156.72 mV
+margin ss_cold, read-1     (not rerun)      111.88 mV
+margin ss_cold, read-0     (not rerun)      157.45 mV
+margin ss_hot, read-1      (not rerun)      113.37 mV
+margin ss_hot, read-0      (not rerun)      165.13 mV
+calibration tt, code       15 (CI)          17
+calibration tt, swing      322.8 mV (CI)    335.8 mV
+power tt, supply           287.3 uA (CI)    295.2 uA
+model tt, landing code     10               11
+model tt, agreement        3.01 mV          3.00 mV
+model tt, sense trip       1.50 mV          -1.50 mV
+model tt, sense sigma      6.20 mV          6.49 mV
+========================== ================ ================
+
+The model's sense run now reads its deltas up from a 0 and down from a 1 and takes the side farther
+from zero. At tt both sides are -1.50 mV in its 3 mV steps, on the 10 fF line estimates that the
+model's sense deck still uses. The replica amplifier lost its memory too, so the search lands two
+codes higher at tt. The access time of the margin image's read is 4.56 ns at ss_hot (1.21 ns
+address, 1.42 ns pulse, 0.83 ns to sense enable, 0.89 ns latch, 0.21 ns output) and 4.31 ns at
+ss_cold, and the latch term at tt went from 0.561 to 0.546 ns, so the slower decision of the sa_trip
+bench (its OUT rise after a 0 crosses both NOR cells) does not reach the macro's timed read. The
+supply current rose by 7.9 uA, which leaves 4.8 uA to the 300 uA limit for the transistors. The
+sa_trip deck with rom_sa edited by hand drew 0.99 uA more from its supply with the NOR latch than
+with the NAND latch, so most of the rise is the five input inverters, which switch on every read.
