@@ -1,4 +1,4 @@
-* rom_sa: StrongARM sense amplifier with NAND output latch
+* rom_sa: StrongARM sense amplifier with NOR output latch
 .subckt rom_sa INP INN SAE OUT OUTB VDD VSS
 
 * fire buffer
@@ -16,13 +16,16 @@ XM2 drainn INN tail VSS sg13_lv_nmos w=8u l=0.8u ng=4
 XM0 tail fire VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * cross-coupled latch
-* At 2 um by 0.2 um the latch set a 3 sigma offset near 28 mV. Four times the area halves it.
+* At 2 um by 0.2 um the latch set a 3 sigma offset near 28 mV, and four times that area halves
+* it. The area is taken at 0.2 um rather than 0.4 um, because the replica amplifier must settle
+* its closest search trial before CLK falls: at ss_hot a 1 mV input resolves in 1.10 ns against
+* 1.53 ns at 0.4 um, for the same offset.
 * XM3 and XM4 are two fingers with the latch node on the shared middle diffusion, because the
 * smaller drain junction there brings the 20-sample offset at tt from about 17 mV to about 14 mV.
-XM3 latchp latchn drainp VSS sg13_lv_nmos w=4u l=0.4u ng=2
-XM4 latchn latchp drainn VSS sg13_lv_nmos w=4u l=0.4u ng=2
-XM5 latchp latchn VDD VDD sg13_lv_pmos w=2u l=0.4u
-XM6 latchn latchp VDD VDD sg13_lv_pmos w=2u l=0.4u
+XM3 latchp latchn drainp VSS sg13_lv_nmos w=8u l=0.2u ng=2
+XM4 latchn latchp drainn VSS sg13_lv_nmos w=8u l=0.2u ng=2
+XM5 latchp latchn VDD VDD sg13_lv_pmos w=4u l=0.2u
+XM6 latchn latchp VDD VDD sg13_lv_pmos w=4u l=0.2u
 
 * latch precharge
 XM7 latchp fire VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ resets the latch in the 5 ns low phase
