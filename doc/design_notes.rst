@@ -1634,10 +1634,10 @@ close read both nodes dip below VDD/2 before one of them recovers (the first tri
 The calibration bench gave the figures below on the final RTL, beside those of the state before
 this change from the previous section (ff_hot at -40 C from the README):
 
-============== ============== ================== ============= ============== =====
+============== ============== ================== ============= ============== ============
 Corner         Code, before   Replica swing,     Sample        Replica sense  TRIM setup
                and now        before, now (mV)   margin (ps)   enable (ns)    (ps)
-============== ============== ================== ============= ============== =====
+============== ============== ================== ============= ============== ============
 tt             15, 15         322.8, 319.9       1990          1.93           5087
 ss_cold        24, 24         326.3, 323.9       207           3.26           5159
 ss_hot         25, 24         310.8, 310.3       -580          3.41           5173
@@ -1685,7 +1685,7 @@ a sense gap of 370 ps and no DOUT edge before READY. The power bench at tt gave 
 in the CI run of commit eadf3c4). The droop bench at ss_hot gave a droop of 0.86 mV and a release
 step of 7.92 mV (1.16 and 8.05 mV before), on the code 24 that ss_hot now lands on. Every other
 bench and corner was left to CI.
-=======
+
 Replica swing from the margin bench
 -----------------------------------
 
@@ -1837,7 +1837,7 @@ These two cuts come to about 22 of the 461 CPU minutes of the CI run of 2c90f0b.
 search cycles in every macro bench is a separate change, and the CPU of the whole CI run is to be
 taken from ``make cpu`` on the next clean-clone run. The single runs at tt in the README (Simulation
 time) put a macro run at 7 to 8 s of CPU a cycle.
-=======
+
 Sense amplifier memory
 ----------------------
 
