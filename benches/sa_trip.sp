@@ -67,7 +67,7 @@ Xrefline vref ys ysb pcd_n ref vdd 0 rom_refline
 * coupling of DL1 and REF1 summed by the net on its other side. The mux and pass devices and the
 * amplifier's gates are in the bench as devices, so only the wiring is added here. The couplings
 * into the amplifier reach its inner nodes by their flattened names.
-XCdlrl dl ref cparasitic c=0.636f       $ DL1 to REF1
+XCdlrl dl ref cparasitic c=0.648f       $ DL1 to REF1
 XCdldp dl xsa.drainp cparasitic c=0.540f $ DL1 to xsa1_drainp
 XCdlt dl xsa.tail cparasitic c=0.274f   $ DL1 to xsa1_tail
 XCdldn dl xsa.drainn cparasitic c=0.081f $ DL1 to xsa1_drainn
@@ -77,16 +77,16 @@ XCdlyb dl yb cparasitic c=0.061f        $ DL1 to YB0
 XCdlys dl ys cparasitic c=0.079f        $ DL1 to YS
 XCdlysb dl ysb cparasitic c=0.033f      $ DL1 to YSB
 XCdlpc dl pcd_n cparasitic c=0.126f     $ DL1 to PCD_N
-XCdl dl 0 cparasitic c=7.107f           $ DL1 to VSS, VDD, clamped bitlines and quiet lines
+XCdl dl 0 cparasitic c=7.104f           $ DL1 to VSS, VDD, clamped bitlines and quiet lines
 XCrldn ref xsa.drainn cparasitic c=0.532f $ REF1 to xsa1_drainn
 XCrlt ref xsa.tail cparasitic c=0.283f  $ REF1 to xsa1_tail
 XCrldp ref xsa.drainp cparasitic c=0.072f $ REF1 to xsa1_drainp
-XCrlvr ref vref cparasitic c=0.399f     $ REF1 to VREF
-XCrly ref y cparasitic c=0.030f         $ REF1 to Y0
-XCrlys ref ys cparasitic c=0.198f       $ REF1 to YS
-XCrlysb ref ysb cparasitic c=0.123f     $ REF1 to YSB
-XCrlpc ref pcd_n cparasitic c=0.124f    $ REF1 to PCD_N
-XCrl ref 0 cparasitic c=6.507f          $ REF1 to VSS, VDD, DL2 and quiet lines
+XCrlvr ref vref cparasitic c=0.415f     $ REF1 to VREF
+XCrly ref y cparasitic c=0.041f         $ REF1 to Y0
+XCrlys ref ys cparasitic c=0.225f       $ REF1 to YS
+XCrlysb ref ysb cparasitic c=0.140f     $ REF1 to YSB
+XCrlpc ref pcd_n cparasitic c=0.134f    $ REF1 to PCD_N
+XCrl ref 0 cparasitic c=6.708f          $ REF1 to VSS, VDD, DL2 and quiet lines
 
 * sense amplifier and its output loads
 Xsa dl ref sae out outb vdd 0 rom_sa

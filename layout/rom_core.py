@@ -26,6 +26,12 @@ SHIELD_STRAP = 0.3
 DATA_LINES = ["DL0", "DL1", "DL2", "DL3", "DLR"]
 REFERENCE_LINES = ["REF0", "REF1", "REF2", "REF3", "REFC"]
 
+# Metal4 half-widths of the reference lines' drops to the amplifiers. The widths make up the
+# wiring each line lacks against its data line (0.3 fF for REF0 to REF3, 1.16 fF for REFC by the
+# rom_core extraction), because the amplifier's firing pulls both inputs down by about 0.4 V at
+# ss_hot and a lighter line falls further.
+REFERENCE_HALF_WIDTH = {"REF0": 0.21, "REF1": 0.21, "REF2": 0.21, "REF3": 0.21, "REFC": 0.53}
+
 # Edge row
 CELL_W, CELL_L = 0.15, 0.3
 
@@ -1014,7 +1020,8 @@ def core_cell(drawing, edge, pins):
     for group, pair in enumerate(zip(DATA_LINES, REFERENCE_LINES)):
         for name, port in zip(pair, ("INP", "INN")):
             x, target = lines[name][0], group_x(group) + ports[port]
-            drawing.box(cell, "m4", x - 0.1, sense_top + 0.05, x + 0.1, top + 0.1)
+            half = REFERENCE_HALF_WIDTH[name] if name in REFERENCE_HALF_WIDTH else 0.1
+            drawing.box(cell, "m4", x - half, sense_top + 0.05, x + half, top + 0.1)
             drawing.box(cell, "m4", min(x, target) - 0.1, sense_top + 0.05, max(x, target) + 0.1, sense_top + 0.25)
             drawing.box(cell, "m4", target - 0.1, sense_top - 0.05, target + 0.1, sense_top + 0.25)
             drawing.label(cell, "m4", name, x, ref_bottom)
