@@ -1963,3 +1963,67 @@ bench (its OUT rise after a 0 crosses both NOR cells) does not reach the macro's
 supply current rose by 7.9 uA, which leaves 4.8 uA to the 300 uA limit for the transistors. The
 sa_trip deck with rom_sa edited by hand drew 0.99 uA more from its supply with the NOR latch than
 with the NAND latch, so most of the rise is the five input inverters, which switch on every read.
+
+Sample margin of the search and the reference lines' load
+----------------------------------------------------------
+
+With one trial a cycle, the replica amplifier must settle the closest trial of the search before
+CLK falls, because its sense enable falls with CLK and resets it. At ss_hot the sense enable rises
+about 3.4 to 3.6 ns after CLK's rise, so about 1.4 ns are left, and cal_sample_margin asks for
+300 ps of them. Four attempts were run on the calibration bench (extracted core, one run a corner):
+
+=============================== ============ ============ ========================================
+Attempt                         ss_hot (ps)  ss_cold (ps) Landing (tt, ss_cold, ss_hot, ff_hot, fs_hot)
+=============================== ============ ============ ========================================
+NAND output latch (One trial)   -580         207          15, 24, 24, 11, 9
+NOR output latch                -629         57           17, 28, 29, 13, 12
+latch at 0.2 um, same area      -244         57           17, 28, 30, 13, 12
+reference lines balanced        -83          150          16, 25, 26, 10, 10
+=============================== ============ ============ ========================================
+
+The NOR latch is the memory fix of the section before. The landing at the slow corners climbed by
+four to five codes with it, and the waves at ss_hot showed why. When the tail fires, both inputs of
+the amplifier fall by about 0.4 V through the input pair's gate capacitance, because they are
+isolated lines of about 9 fF of wiring. REFC had 7.69 fF of wiring against 8.85 fF on DLR (the
+rom_core extraction), so it fell further, and at code 28 a difference of -15.5 mV at the sense
+enable had turned to +3 mV half a nanosecond later. The amplifier then kept the bit, and the
+search at ss_hot ended on code 30 where the swing crosses VCAL near code 25. The same effect, 0.3 fF
+lighter on REF0 to REF3, put the data amplifiers' nominal trip points at -3 to -5 mV.
+
+Two fixes were taken. The latch devices are 8 um by 0.2 um (NMOS) and 4 um by 0.2 um (PMOS), the
+area of the 4 by 0.4 um and 2 by 0.4 um pair before, so the offset holds while a 1 mV input
+resolves in 1.10 ns at ss_hot against 1.53 ns (a bench of rom_sa alone on 22 fF lines fed through
+10 kohm, decision taken when the latch nodes are VDD/2 apart). And the reference lines' Metal4
+drops are widened so that each carries its data line's wiring: REFC to 1.06 um (8.88 against
+8.89 fF) and REF0 to REF3 to 0.42 um (8.89 against 8.92 fF). With both, the landing is back near
+the old codes, the swing is 299 to 327 mV over the five corners, and the row still misses at
+ss_hot (-83 ps) and ss_cold (150 ps). The nearest trials there come 1 to 6 mV from VCAL, and the
+kick still changes the difference during the decision, so the latch takes 1.3 to 1.5 ns. A CAL_CMP
+caught while it turns costs at most the trial bit, about one code.
+
+Further sizing was tried on the rom_sa bench alone and not taken. An input pair of 16 um by 0.4 um,
+a fire buffer three times wider and a 4 um tail resolve 1 mV in 0.77 ns, but the pair does not fit
+the amplifier's pitch (DRC and LVS failed on the drawn core). An input pair of 8 um by 0.4 um fits
+and gives 0.12 ns more at ss_hot, but widened the ff_hot mismatch spread from 5.9 to 6.8 mV. The
+row needs about another 0.4 ns, which sizing does not give. The fix left is in the timing: hold the
+replica amplifier's enable through the low phase and let rom_cal take the decision, through a latch
+open in the low phase, just ahead of the trim latches' close on the next rise.
+
+The reference lines' balance also moved the sense amplifier's rows (sa_trip, schematic with the new
+extraction):
+
+=================== ================= ================= =================
+Figure              NOR latch         latch at 0.2 um   lines balanced
+=================== ================= ================= =================
+trip tt             -3.375            -3.625            -0.875
+trip ff_hot         -5.125            -5.125            -1.375
+trip ss_hot         2.125             -3.875            -1.375
+mismatch tt         -15.6 to 9.6      -14.5 to 8.9      -11.8 to 11.7
+mismatch ff_hot     -22.8 to 12.7     -22.5 to 13.0     -18.7 to 16.6
+=================== ================= ================= =================
+
+All figures are in mV, mismatch being the mean less and plus 3 sigma of 20 samples. The tt row is
+met with 3 sigma inside the 12 mV aim. The ff_hot row stays missed with a sigma of 5.9 mV, which
+needs about 1.4 times the latch area that the amplifier's pitch holds. The input pair at 0.4 um
+(8 um wide) gave -24.0 to 17.0 mV there and was not taken. Power at tt is 294.0 uA and the margin
+bench at tt gives 105.7 mV read-1 and 155.0 mV read-0 with the balanced lines.

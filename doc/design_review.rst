@@ -288,9 +288,9 @@ Review of the release
 ---------------------
 
 The signed-off release was read as netlists, benches, waveforms and one clean-clone CI run by a
-reader with no part in it. Its two findings on the bitline load and the release step are fixed
-here. The other three stand open in signoff/pending (sense_amplifier_memory, supply_by_block and
-model_own_codes) until their own work is done.
+reader with no part in it. Its findings on the bitline load, the release step and the sense
+amplifier's memory are fixed, and the CI cost is cut but stands above its aim. G3 and G5 stand open
+in signoff/pending (supply_by_block and model_own_codes) until their own work is done.
 
 .. list-table::
    :header-rows: 1
@@ -316,10 +316,18 @@ model_own_codes) until their own work is done.
        read1_margin, xt_patterns, xt_patterns_model and replica_swing with the solved coupling;
        the runs in the design notes (Second-neighbour coupling, Bitline shields).
    * - G2
-     - rom_sa's input-pair drains have no reset, so its trip point depends on the last decision.
+     - rom_sa's trip point depends on its last decision, by 4.75 mV at tt and 12.75 mV at ff_hot
+       when read after a 0 and after a 1 on the extracted line wiring.
      - serious
-     - Not fixed yet.
-     - signoff/pending (sense_amplifier_memory).
+     - The cause is the NAND output latch, whose held output couples back onto the latch node that
+       must fall; a drain reset left the memory at 5.25 mV. The output latch is two nor2b cells
+       with the latch nodes on their inverted inputs. The reference lines now carry their data
+       lines' wiring, which the amplifier's 0.4 V kick at firing had turned into a 3 to 5 mV
+       offset and a 20 mV one on the replica.
+     - rows sa_memory (every corner), sa_trip_residual, sa_offset_mismatch (tt) and
+       sa_offset_mismatch_ff_hot, each trip read after a 0 and after a 1; the model's sense run
+       two-sided; design notes (Sense amplifier memory, Sample margin of the search and the
+       reference lines' load). sa_offset_mismatch_ff_hot stays open in signoff/pending.
    * - G3
      - The supply row leaves out the logic, which comes from the flow's estimate, and no run splits
        the current by block.
@@ -339,3 +347,17 @@ model_own_codes) until their own work is done.
      - moderate
      - Not fixed yet.
      - signoff/pending (model_own_codes).
+   * - CI
+     - One clean-clone CI run took 55 to 64 minutes and 405 to 461 CPU minutes on 8 cores, against
+       an aim of 30 minutes and about 200 CPU minutes, and every macro run spent 12 cycles in the
+       search.
+     - serious
+     - rom_cal decides each trial on the fall of its own read, so the search takes 7 cycles.
+       `make cpu` reads every run's own CPU time. The 20 mismatch samples of
+       replica_swing_mismatch run on the shorter landing bench, and inverted_cal_cmp is caught by
+       cal_sequences instead of the logic bench. cal_sample_margin, the new row on the search's
+       timing, misses at ss_hot and ss_cold.
+     - rows calibration_cycles, cal_sample_margin, cal_trim_setup, cal_sequences, logic_bench,
+       flow_setup_slow and flow_setup_fast; `make cpu` and the README's Simulation time; design
+       notes (One trial a cycle, CI cost). ci_time and cal_sample_margin stay open in
+       signoff/pending.

@@ -196,7 +196,7 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | rom_prechg | BL PRE_N PRE VDD | 10 um clamp and a 2.1 um dummy in antiphase |
 | rom_colmux | BL0..BL3 Y0..Y3 YB0..YB3 DL PCD_N | four transmission gates and the data-line precharge |
 | rom_refline | VREF Y YB PCD_N REF | a copy of one mux path and data line |
-| rom_sa | INP INN SAE OUT OUTB | StrongARM latch (8 um by 0.8 um input pair, 4 um by 0.4 um latch NMOS), NOR output latch with the latch nodes on its inverted inputs |
+| rom_sa | INP INN SAE OUT OUTB | StrongARM latch (8 um by 0.8 um input pair, 8 um by 0.2 um latch NMOS), NOR output latch with the latch nodes on its inverted inputs |
 | rom_pulsegen | CLK T0..T4 WLEN SAE | toggle-flop address replica, trim latches open while CLK is low, cell-starved delay with binary trim load (2.47 um unit), sense enable (SAEP at the macro) from a replica wordline |
 | rom_ctrl | CLK A0..A5 WLEN SAEP READY, SAE READ_EN, clock, address and select outputs | kit flops and latches, clamp drivers, column selects that close on WLEN's fall, SAE only once every select reads off, READY sampled on CLK's rise as READ_EN |
 | rom_core | bitlines, controls, references, DOUT, CAL_CMP, data and reference line taps | clamps, edge row, mux, reference lines, sense amplifiers, 1 pF MIM capacitors on VREF and VCAL, VSS shields in Metal3 (0.4 um) over every bitline gap, drawn and extracted |
