@@ -46,7 +46,7 @@ def run(command, log):
 def compile_bench(bench, folder, source=None):
     """Compile rom_cal from rtl/ (or source) with one bench, so a patched source is always the one simulated."""
     output = folder / f"{bench.stem}.vvp"
-    run(["iverilog", "-g2012", "-s", bench.stem, "-o", str(output), str(source or SOURCE), str(bench)],
+    run(["iverilog", "-g2012", "-I", str(bench.parent), "-s", bench.stem, "-o", str(output), str(source or SOURCE), str(bench)],
         folder / f"{bench.stem}_compile.log")
     return output
 

@@ -92,18 +92,7 @@ module rom_cal_reset_run #(
         if (CLK === 1'b1 && RST_N === 1'b1)
             check(0, $sformatf("TRIM %0d, READY %b, RANGE %b changed while CLK was high", TRIM, READY, RANGE));
 
-    // Gated clock pulses
-    // The gate may pass only whole high phases of CLK, so a shorter pulse is a gate fault even
-    // where the registers ignore it.
-    realtime gated_rise = -1.0;
-
-    always @(posedge dut.gated_clock)
-        if (dut.gated_clock === 1'b1)
-            gated_rise = $realtime;
-
-    always @(negedge dut.gated_clock)
-        if (gated_rise >= 0.0 && $realtime - gated_rise < 4.0)
-            check(0, $sformatf("gated clock pulse of %0.2f ns", $realtime - gated_rise));
+    `include "rom_cal_gate_check.svh"
 
     // READY rises after a release
     // Each window counts a fixed number of cycles from a release, and the next reset follows it.

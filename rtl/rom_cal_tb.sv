@@ -42,18 +42,7 @@ module rom_cal_tb;
         if (CLK === 1'b1 && RST_N === 1'b1)
             check(0, $sformatf("TRIM %0d, READY %b, RANGE %b changed while CLK was high", TRIM, READY, RANGE));
 
-    // Gated clock pulses
-    // The gate may pass only whole high phases of CLK, so a shorter pulse is a gate fault even
-    // where the registers ignore it.
-    realtime gated_rise = -1.0;
-
-    always @(posedge dut.gated_clock)
-        if (dut.gated_clock === 1'b1)
-            gated_rise = $realtime;
-
-    always @(negedge dut.gated_clock)
-        if (gated_rise >= 0.0 && $realtime - gated_rise < 4.0)
-            check(0, $sformatf("gated clock pulse of %0.2f ns", $realtime - gated_rise));
+    `include "rom_cal_gate_check.svh"
 
     // Comparator
     // The decision is taken from the code at the read's CLK rise and then held until the next

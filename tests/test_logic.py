@@ -146,7 +146,7 @@ def test_figure_parse():
 
 def test_time_limit_gives_no_figure(tmp_path):
     compiled = tmp_path / "short_limit.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "rom_cal_tb", "-P", "rom_cal_tb.LIMIT_NS=300", "-o", str(compiled),
+    subprocess.run(["iverilog", "-g2012", "-I", str(logic.BENCH.parent), "-s", "rom_cal_tb", "-P", "rom_cal_tb.LIMIT_NS=300", "-o", str(compiled),
                     str(logic.SOURCE), str(logic.BENCH)], check=True)
     table = write_table(tmp_path / "target_17.csv", [0] * 18 + [1] * 14)
     with pytest.raises(LogicError, match="time limit"):
@@ -157,7 +157,7 @@ def test_decision_after_the_sampling_fall_fails(tmp_path):
     """rom_cal takes CAL_CMP on the fall of the read that tests it, so a comparator that decides
     6 ns after the rise, past that fall, must give the wrong code."""
     compiled = tmp_path / "late_decision.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "rom_cal_tb", "-P", "rom_cal_tb.DECIDE_NS=6.0", "-o", str(compiled),
+    subprocess.run(["iverilog", "-g2012", "-I", str(logic.BENCH.parent), "-s", "rom_cal_tb", "-P", "rom_cal_tb.DECIDE_NS=6.0", "-o", str(compiled),
                     str(logic.SOURCE), str(logic.BENCH)], check=True)
     table = write_table(tmp_path / "target_17.csv", [0] * 18 + [1] * 14)
     failures, notes = logic.run_table(compiled, "late_decision", table, tmp_path)
