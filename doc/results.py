@@ -71,7 +71,7 @@ def rows(report):
         elif count == 20:
             where = "tt, 20 mismatch samples"
         elif "3sigma" in where:
-            where = "tt, 3 sigma of 20 mismatch samples"
+            where = f"{where.split(',')[0]}, 3 sigma of 20 mismatch samples"
         status = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
         if spec.get("stretch"):
             status += " (stretch row, gates nothing)"

@@ -38,7 +38,7 @@ control are schematic netlists.
 
 | Port | Direction | Description |
 |---|---|---|
-| CLK | in | Read clock. A read starts on the rising edge, and CLK must stay high at least 4 ns. |
+| CLK | in | Read clock, 100 MHz at 50% duty. A read starts on the rising edge. The sense amplifiers fire late in the high phase and are reset on the fall, where rom_cal also takes each trial of its search, so the high phase must not be shortened (at ss_hot the replica amplifier settles its closest trial just after a 5 ns fall, see signoff/pending). |
 | RST_N | in | Low holds the calibration logic in reset, and READY falls at once. A read already started when it falls finishes, and DOUT then holds that word until the first read after the new search. |
 | A[5:0] | in | Address, set up before CLK rises. A[5:2] is the row and A[1:0] the column within each group of four bitlines. |
 | DOUT[3:0] | out | Read data, held from one read's sense enable to the next. |
