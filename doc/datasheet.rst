@@ -12,10 +12,10 @@ column of 0-cells, so the bitline swing is set near 320 mV at every corner.
 
 Every figure below names the bench, the corner and whether it comes from the model, the schematic
 or the extracted layout. Macro benches simulate the extracted rom_core with the schematic array,
-decoder, pulse generator and control. The figures are from the clean-clone CI run of commit eadf3c4 (`bash .ci/run`, `signoff run
-signoff/rom256.toml`), whose spec check passed all 47 rows and which ended SIGNOFF PASS for
-rom256. The plots other than the layout are drawn from the run of commit 60e3a6a, before the
-benches read right after READY and before the bitline shields, and were not redrawn.
+decoder, pulse generator and control. The figures and the plots other than the layout are from
+the clean-clone CI run of commit e13c897 (`bash .ci/run`, `signoff run signoff/rom256.toml`), whose
+spec check met 49 of 51 rows and which ended SIGNOFF OPEN for rom256, because cal_sample_margin and
+sa_offset_mismatch_ff_hot are missed and stand in signoff/pending.
 
 Block diagram
 -------------
@@ -131,8 +131,8 @@ Timing
      - tCH
      - 5 ns
      -
-     - as run; CLK's fall returns the precharge, so it must come after the data (clock to data
-       4.502 ns at ss_hot)
+     - as run; CLK's fall returns the precharge and resets the sense amplifiers, so it must come
+       after the data (clock to data 4.59 ns at ss_hot), and rom_cal takes each trial on it
    * - Clock low
      - tCL
      - 5 ns
@@ -154,8 +154,8 @@ Timing
    * - Clock to data
      - tCD
      -
-     - 4.502 ns
-     - ss_hot, xt64 bench, worst of the crosstalk sequence, extracted rom_core (1.958 ns at ff_hot)
+     - 4.59 ns
+     - ss_hot, xt64 bench, worst of the crosstalk sequence, extracted rom_core (1.951 ns at ff_hot)
    * - Calibration time, RST_N release to READY
      - tCAL
      -
@@ -219,7 +219,7 @@ Results
 -------
 
 Every row of the specification and every project row, from the clean-clone CI run of commit
-eadf3c4. The model, logic and flow rows come from the model, the RTL and the stock flow as the Netlist or model column says.
+e13c897. The model, logic and flow rows come from the model, the RTL and the stock flow as the Netlist or model column says.
 
 .. list-table::
    :header-rows: 1
@@ -282,84 +282,84 @@ eadf3c4. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - xt_patterns_low_vdd
      - at most 0
-     - 30
+     - 45
      - tt vdd=0.95
      - xt64
      - extracted rom_core
      - missed (stretch row, gates nothing)
    * - clock_to_data
      - at most 5 ns
-     - 1.958 to 4.502 ns
+     - 1.951 to 4.59 ns
      - all five corners, worst ss_hot
      - xt64
      - extracted rom_core
      - met
    * - victim_droop
      - at most 15 mV
-     - 1.1638 to 4.106 mV
+     - 0.99687 to 3.9531 mV
      - all five corners, worst ff_hot
      - droop
      - extracted rom_core
      - met
    * - read1_margin
      - at least 60 mV
-     - 86.738 to 113.26 mV
+     - 87.817 to 113.4 mV
      - all five corners, worst ff_hot
      - margin
      - extracted rom_core
      - met
    * - read0_margin
      - at least 60 mV
-     - 149.5 to 165.96 mV
+     - 154.99 to 163.85 mV
      - all five corners, worst tt
      - margin
      - extracted rom_core
      - met
    * - read1_margin_mismatch
      - at least 60 mV
-     - 103.41 to 106.95 mV
+     - 103.99 to 106.98 mV
      - tt, 20 mismatch samples
      - margin
      - extracted rom_core
      - met
    * - read0_margin_mismatch
      - at least 60 mV
-     - 130.71 to 190.07 mV
+     - 128.84 to 190.72 mV
      - tt, 20 mismatch samples
      - margin
      - extracted rom_core
      - met
    * - calibration_cycles
      - at most 16
-     - 12
+     - 7
      - all five corners
      - calibration
      - extracted rom_core
      - met
    * - replica_swing
      - 250 to 400 mV
-     - 304.05 to 326.25 mV
+     - 299.35 to 326.64 mV
      - all five corners, worst ff_hot
      - calibration
      - extracted rom_core
      - met
    * - replica_swing_fast_cold
      - 250 to 400 mV
-     - 311.044 mV
+     - 314.331 mV
      - ff_hot temp=-40
      - calibration
      - extracted rom_core
      - met
    * - supply_current
      - at most 300 uA
-     - 287.279 uA
+     - 293.964 uA
      - tt
      - power
      - extracted rom_core
      - met
    * - model_agreement
      - at most 15 mV
-     - 3.006 to 10.707 mV
+     - 2.8493 to 9.6045 mV
      - all five corners, worst ss_hot
      - model
      - model (block runs at the corner), against one macro read on the extracted rom_core
@@ -394,21 +394,21 @@ eadf3c4. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - flow_setup_slow
      - at least 0 ns
-     - 2.9216 ns
+     - 0.3472 ns
      - tt
      - flow
      - stock OpenROAD flow, routed rom_cal
      - met
    * - flow_hold_slow
      - at least 0 ns
-     - 0.2859 ns
+     - 0.2872 ns
      - tt
      - flow
      - stock OpenROAD flow, routed rom_cal
      - met
    * - flow_setup_fast
      - at least 0 ns
-     - 3.5567 ns
+     - 0.3259 ns
      - tt
      - flow
      - stock OpenROAD flow, routed rom_cal
@@ -429,14 +429,14 @@ eadf3c4. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - mux_clamp_gap
      - at least 0 ns
-     - 2.269 to 3.8893 ns
+     - 2.2343 to 3.9052 ns
      - all five corners, worst ss_hot
      - function
      - extracted rom_core
      - met
    * - sense_gap
      - at least 100 ps
-     - 257.96 to 618.25 ps
+     - 256.47 to 619.05 ps
      - all five corners, worst ff_hot
      - function
      - extracted rom_core
@@ -464,32 +464,46 @@ eadf3c4. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - reset_read_pulse
      - -5 to 5 %
-     - -0.79249 to 0.62784 %
-     - all five corners, worst tt
+     - -1.2606 to 1.284 %
+     - all five corners, worst ss_cold
      - reset_read
      - extracted rom_core
      - met
    * - clamp_release_step
      - -15 to 15 mV
-     - 1.4782 to 8.0502 mV
+     - 1.0697 to 7.3713 mV
      - all five corners, worst ss_hot
      - droop
      - extracted rom_core
      - met
    * - sa_trip_residual
      - -15 to 15 mV
-     - -3 to 5 mV
+     - -1.375 to -0.875 mV
      - all five corners, worst ff_hot
+     - sa_trip
+     - schematic
+     - met
+   * - sa_memory
+     - -2 to 2 mV
+     - -0.25 to 0 mV
+     - all five corners, worst tt
      - sa_trip
      - schematic
      - met
    * - sa_offset_mismatch
      - -15 to 15 mV
-     - -11.097 to 14.097 mV
+     - -11.786 to 11.711 mV
      - tt, 3 sigma of 20 mismatch samples
      - sa_trip
      - schematic
      - met
+   * - sa_offset_mismatch_ff_hot
+     - -15 to 15 mV
+     - -18.718 to 16.618 mV
+     - ff_hot, 3 sigma of 20 mismatch samples
+     - sa_trip
+     - schematic
+     - missed (signoff/pending)
    * - rowdec_decode
      - at most 0
      - 0
@@ -511,31 +525,45 @@ eadf3c4. The model, logic and flow rows come from the model, the RTL and the sto
      - calibration
      - extracted rom_core
      - met
+   * - cal_sample_margin
+     - at least 300 ps
+     - -82.678 to 2804.9 ps
+     - all five corners, worst ss_hot
+     - calibration
+     - extracted rom_core
+     - missed (signoff/pending)
+   * - cal_trim_setup
+     - at least 0 ps
+     - 5062.1 to 5177.8 ps
+     - all five corners, worst ff_hot
+     - calibration
+     - extracted rom_core
+     - met
    * - replica_swing_mismatch
      - 250 to 400 mV
-     - 298.07 to 336.76 mV
+     - 311.66 to 330.99 mV
      - tt, 20 mismatch samples
-     - calibration
+     - landing
      - extracted rom_core
      - met
    * - drift_replica_swing
      - 250 to 400 mV
-     - 275.77 to 367.15 mV
-     - all five corners, worst ff_hot
+     - 286.85 to 371.79 mV
+     - all five corners, worst fs_hot
      - drift
      - extracted rom_core
      - met
    * - drift_read1_margin
      - at least 60 mV
-     - 84.88 to 108.03 mV
+     - 85.111 to 107.5 mV
      - all five corners, worst ff_hot
      - drift
      - extracted rom_core
      - met
    * - drift_read0_margin
      - at least 60 mV
-     - 123.96 to 131.54 mV
-     - all five corners, worst fs_hot
+     - 132.2 to 139.85 mV
+     - all five corners, worst ss_cold
      - drift
      - extracted rom_core
      - met
@@ -548,7 +576,7 @@ eadf3c4. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - clamp_release_before_wordline
      - at least 0 ns
-     - 0.40732 to 0.60312 ns
+     - 0.40733 to 0.60309 ns
      - all five corners, worst ss_hot
      - ctrl
      - schematic, extracted rom_core as load
@@ -571,14 +599,15 @@ eadf3c4. The model, logic and flow rows come from the model, the RTL and the sto
 Supply current
 --------------
 
-The transistor figure is the power bench's: 287.3 uA reading the all-0 image at 100 MHz, 1.2 V,
+The transistor figure is the power bench's: 294.0 uA reading the all-0 image at 100 MHz, 1.2 V,
 27 C, tt, after calibration (extracted rom_core). The calibration logic is simulated as RTL in those
 runs, so its share comes from the stock flow's power report of the routed rom_cal at the typical
 library (1.2 V, 25 C) and the flow's default activity: 21 uA (flow bench). rom_cal runs every
 register on a clock that it gates off once READY is out, and in that report the gated registers
 draw almost nothing, so the 21 uA is the latch, the gate and the clock tree up to it. With that
-estimate the macro draws about 308 uA, over the specification's 300 uA. The transistors drew
-276.7 uA before the VSS shields added about 12 fF to every bitline, and the supply row judges the
+estimate the macro draws about 315 uA, over the specification's 300 uA. The transistors drew
+276.7 uA before the VSS shields added about 12 fF to every bitline and 287.3 uA before the sense
+amplifiers' NOR output latches, whose input inverters switch on every read, and the supply row judges the
 transistors alone, so the logic's share stands open in signoff/pending (supply_by_block). Before
 the clock gate the flow reported 122.5 uA for the logic (doc/design_notes.rst, Clock gate in
 rom_cal).
@@ -607,66 +636,66 @@ fabricated ROMs. The model's columns are the worst over the five corners of the 
      - 0 and 0
      - pass
      - pass
-     - 91.4 mV at ff_hot, 0
-     - 91.4 mV at ff_hot, 0
+     - 92.9 mV at ff_hot, 0
+     - 92.9 mV at ff_hot, 0
    * - CP1
      - 16 and 0
      - fail
      - pass
-     - 60.4 mV at ff_hot, 0
-     - 89.9 mV at ff_hot, 0
+     - 60.2 mV at ff_hot, 0
+     - 91.3 mV at ff_hot, 0
    * - CP2
      - 16 and 8
      - pass
      - pass
-     - 59.0 mV at ff_hot, 0
-     - 86.0 mV at ff_hot, 0
+     - 58.8 mV at ff_hot, 0
+     - 87.3 mV at ff_hot, 0
    * - CP3
      - 16 and 15
      - pass
      - pass
-     - 58.0 mV at ff_hot, 0
-     - 83.2 mV at ff_hot, 0
+     - 57.7 mV at ff_hot, 0
+     - 84.3 mV at ff_hot, 0
    * - CP4
      - 8 and 0
      - fail
      - pass
-     - 56.7 mV at ff_hot, 0
-     - 87.3 mV at ff_hot, 0
+     - 56.3 mV at ff_hot, 0
+     - 88.6 mV at ff_hot, 0
    * - CP5
      - 8 and 8
      - pass
      - pass
-     - 55.6 mV at ff_hot, 0
-     - 86.0 mV at ff_hot, 0
+     - 55.2 mV at ff_hot, 0
+     - 87.2 mV at ff_hot, 0
    * - CP6
      - 8 and 15
      - pass
      - pass
-     - 54.8 mV at ff_hot, 0
-     - 83.1 mV at ff_hot, 0
+     - 54.4 mV at ff_hot, 0
+     - 84.2 mV at ff_hot, 0
    * - CP7
      - 1 and 0
      - fail
      - pass
-     - 52.7 mV at ff_hot, 0
-     - 89.7 mV at ff_hot, 0
+     - 52.1 mV at ff_hot, 0
+     - 91.1 mV at ff_hot, 0
    * - CP8
      - 1 and 8
      - fail
      - pass
-     - 52.0 mV at ff_hot, 0
-     - 85.9 mV at ff_hot, 0
+     - 51.4 mV at ff_hot, 0
+     - 87.1 mV at ff_hot, 0
    * - CP9
      - 1 and 15
      - not legible
      - pass
-     - 51.4 mV at ff_hot, 0
-     - 83.0 mV at ff_hot, 0
+     - 50.8 mV at ff_hot, 0
+     - 84.1 mV at ff_hot, 0
 
 In this 16-row array no conventional read goes wrong, because the offset is small against what is
-left, but the conventional worst read-1 margin falls to 51.4 mV (CP9 at ff_hot), under the 60 mV
-that the specification asks, in every pattern with aggressors but CP1. DVG2 keeps at least 83.0 mV. The
+left, but the conventional worst read-1 margin falls to 50.8 mV (CP9 at ff_hot), under the 60 mV
+that the specification asks, in every pattern with aggressors but CP1. DVG2 keeps at least 84.1 mV. The
 paper's conventional ROM failed CP1, CP4, CP7 and CP8 at this reference. In the model the lightest
 aggressors (CP7 to CP9) give the weakest conventional reads and CP4 to CP6 follow, because a light
 aggressor swings furthest.
@@ -696,7 +725,13 @@ and its reset test and the reset_read bench cover it.
 Known limits
 ------------
 
-- The model lands the calibration below the transistors at every corner (tt 10 against 15, ss_cold 19 against 24, ss_hot 18 against 25, ff_hot 5 against 11, fs_hot 5 against 9), because its
+- The search settles its closest trial only 83 ps after CLK's fall at ss_hot and 150 ps ahead of
+  it at ss_cold, against the 300 ps that cal_sample_margin asks (calibration bench, extracted
+  rom_core). A late decision costs at most that trial's bit, about one code.
+- The sense amplifier's mismatch spread at ff_hot is -18.7 to 16.6 mV (3 sigma of 20 samples,
+  sa_trip), against +-15 mV. At tt it is -11.8 to 11.7 mV.
+- The model lands the calibration below the transistors at every corner (tt 11 against 16, ss_cold
+  20 against 25, ss_hot 18 against 26, ff_hot 6 against 10, fs_hot 6 against 10), because its
   replica line falls about 10% faster than the transistors' at the same code: its charge per pulse
   over the line's capacitance is about 5% high, and the data line's share of the switch lag adds
   about 5%. Its read-0 margin of the margin image is optimistic for the same reason. The read-1
@@ -705,23 +740,26 @@ Known limits
   than the model's release run shows (3 to 6 mV). The data line of a read-1 rises by a similar
   amount, so the read-1 difference is hardly moved, but the model does not yet reproduce either.
 - Under drift the replica swing stays inside 250 to 400 mV at every corner, but not 40 mV inside
-  both ends at tt, ff_hot and fs_hot (275.8 to 367.1 mV, drift bench, extracted rom_core).
+  both ends at ff_hot (286.9 mV) and fs_hot (371.8 mV) (drift bench, extracted rom_core).
 - The field solve of the edge row gives about half of Magic's ground term and two thirds of its
   neighbour coupling, which is not traced yet. rom_wires keeps Magic's figures, the heavier ones.
 - Address setup and hold have been run at 5 ns each only.
 - The logic's supply current is the stock flow's estimate at its default activity, not a
-  simulation, and with it the macro is about 308 uA against 300 uA.
-- The stretch row at 0.95 V reads 30 of 64 words wrong since the shields (xt64 at tt).
+  simulation, and with it the macro is about 315 uA against 300 uA.
+- The stretch row at 0.95 V reads 45 of 64 words wrong (xt64 at tt).
 
 Open items
 ----------
 
 signoff/pending lists every open item with its reason. At the run named above it holds:
 
+- rom256:spec:cal_sample_margin and rom256:spec:sa_offset_mismatch_ff_hot: the two rows above that
+  are missed, each after the attempts in doc/design_notes.rst.
 - drift_landing_margin: the drifted replica swing keeps 250 to 400 mV but not 40 mV inside both
-  ends at tt, ff_hot and fs_hot.
-- ci_time: `make test` took 64 minutes on 8 cores against an aim of 30.
-- sense_amplifier_memory, supply_by_block, model_own_codes: findings of the review of the release
-  not fixed yet (doc/design_review.rst).
+  ends at ff_hot and fs_hot.
+- ci_time: `bash .ci/run` took 52 minutes and 372 CPU minutes on 8 cores against an aim of 30
+  minutes and about 200 CPU minutes.
+- supply_by_block, model_own_codes: findings of the review of the release not fixed yet
+  (doc/design_review.rst).
 - wire_cap_agreement: the field solve and Magic disagree on the ground and neighbour terms.
-- xt_patterns_low_vdd: the stretch row reads 30 words wrong at 0.95 V.
+- xt_patterns_low_vdd: the stretch row reads 45 words wrong at 0.95 V.

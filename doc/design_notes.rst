@@ -2027,3 +2027,10 @@ met with 3 sigma inside the 12 mV aim. The ff_hot row stays missed with a sigma 
 needs about 1.4 times the latch area that the amplifier's pitch holds. The input pair at 0.4 um
 (8 um wide) gave -24.0 to 17.0 mV there and was not taken. Power at tt is 294.0 uA and the margin
 bench at tt gives 105.7 mV read-1 and 155.0 mV read-0 with the balanced lines.
+
+The clean-clone CI run of commit e13c897 took 3148 s and 372 CPU minutes (52 minutes, against 62
+minutes and 461 CPU minutes for commit 2c90f0b). `make cpu` on its folders counts 370 CPU minutes
+of bench runs, of which xt64, function and margin take 163. The first clean-clone run of this work
+(commit 9f96c80) failed on the fault inverted_cal_cmp: cal_cosim loads the compiled rom_cal, and
+the fault's copy still held the unpatched build, so the bench gave 0 errors. The fault now rebuilds
+build/rom_cal.vvp after its patch, and the rerun caught it with 4 errors at every corner.
