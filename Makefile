@@ -40,7 +40,7 @@ wires: build/wires/rom_wires.sp
 	cp build/wires/rom_wires.sp sp/rom_wires.sp
 
 plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/rom_core.gds rom_core doc/rom_core.png 700
+	$(PYTHON_EXE) layout/plot.py build/layout/rom_core.gds rom_core doc/rom_core.png 640
 
 unit:
 	$(PYTHON) -m pytest -q tests
