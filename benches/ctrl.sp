@@ -3,6 +3,13 @@ rom_ctrl clamp release, column select and sense-enable timing on rom_core
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../sp/rom_ctrl.sp
+.include ../sp/rom_pulsegen.sp
+.include ../sp/rom_rowdec.sp
+.include ../sp/rom_wires.sp
+.include ../sp/rom_cell0.sp
+.include ../sp/rom_cell1.sp
+.include ../sp/rom_blload.sp
+.include ../build/function/rom_array.sp
 .param vdd=1.2
 
 vdd VDD 0 {vdd}
@@ -48,7 +55,7 @@ xdut CLK A0 A1 A2 A3 A4 A5 WLEN SAEP VDD SAE READ_EN CLKI RA2 RA3 RA4 RA5 PRE_E_
 * sense-enable gates, with the wire of every control line as the configuration gives the core
 * (extracted where it is drawn).
 vvref VREF 0 {vdd-0.1}
-vvcal VCAL 0 {vdd-0.29}
+vvcal VCAL 0 {vdd-0.25}
 xcore VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N SAE VDD VREF VCAL
 + DOUT0 DOUT1 DOUT2 DOUT3 CAL_CMP DL0 DL1 DL2 DL3 DLR REF0 REF1 REF2 REF3 REFC VDD 0 rom_core
@@ -60,11 +67,23 @@ xwire_ra4 RA4 0 cparasitic c=5f
 xwire_ra5 RA5 0 cparasitic c=5f
 xwire_clki CLKI 0 cparasitic c=10f
 
+* Wordline path
+* The clamps are judged against the wordlines that this corner's own pulse generator and decoder
+* raise from CLKI and the registered row, each loaded by its cells and wires. The trim is held at
+* code 16, since it sets when the pulse ends and not when it starts. The bench's WLEN source
+* still times the selects and SAE.
+xpulse CLKI 0 0 0 0 VDD WLEN_ROW SAEP_ROW VDD 0 rom_pulsegen
+xdec RA2 RA3 RA4 RA5 WLEN_ROW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 rom_rowdec
+xarray VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 0 rom_array
+xwires VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 rom_wires
+
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save CLK WLEN SAEP SAE VDD PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N RA2 RA3 RA4 RA5
+save CLK WLEN SAEP SAE VDD WL0 WL1 WL3 WL4 WL8 WL10 WL12 WL15 PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N RA2 RA3 RA4 RA5
 tran 10p 82n 0 20p
 
 define larger(x, y) (x gt y)*x + (x le y)*y
@@ -76,6 +95,7 @@ let low = 0.1
 compose column values 0 1 2 3 3 0 2 1
 compose row values 0 1 10 15 12 4 3 8
 let release_margin = 1
+let wordline_delay = 1
 let dummy_margin = 1
 let mux_to_clamp = 1
 let y_after_wlen = 0
@@ -98,11 +118,15 @@ while k lt 8
   end
   set sel = "$&col"
 
+  let wordline = row[k]
+  set wl = "$&wordline"
+  meas tran t_wl when v(wl{$wl})=$&low rise=1 td=$&t_clk
   meas tran t_release when v(pre_{$parity}_n)=$&high rise=1 td=$&t_clk
   meas tran t_dummy when v(pre_{$parity})=$&low fall=1 td=$&t_clk
   meas tran t_release_r when v(PRE_R_N)=$&high rise=1 td=$&t_clk
-  let release_margin = smaller(release_margin, 0.8n - larger(t_release, t_release_r) + t_clk)
-  let dummy_margin = smaller(dummy_margin, 0.8n - t_dummy + t_clk)
+  let release_margin = smaller(release_margin, t_wl - larger(t_release, t_release_r))
+  let dummy_margin = smaller(dummy_margin, t_wl - t_dummy)
+  let wordline_delay = smaller(wordline_delay, t_wl - t_clk)
 
   meas tran t_y when v(y{$sel})=$&mid fall=1 td=$&t_wlen
   meas tran t_ys when v(YS)=$&mid fall=1 td=$&t_wlen
@@ -127,12 +151,14 @@ let mux_to_clamp_ns = mux_to_clamp*1e9
 let y_after_wlen_ps = y_after_wlen*1e12
 let off_to_sae_ps = off_to_sae*1e12
 let select_skew_ps = select_skew*1e12
+let wordline_delay_ns = wordline_delay*1e9
 echo "release_margin_ns = $&release_margin_ns"
 echo "dummy_margin_ns = $&dummy_margin_ns"
 echo "mux_to_clamp_ns = $&mux_to_clamp_ns"
 echo "y_after_wlen_ps = $&y_after_wlen_ps"
 echo "off_to_sae_ps = $&off_to_sae_ps"
 echo "select_skew_ps = $&select_skew_ps"
+echo "wordline_delay_ns = $&wordline_delay_ns"
 
 set supply_volts = "$&supply"
 
