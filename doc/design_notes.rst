@@ -2034,3 +2034,25 @@ of bench runs, of which xt64, function and margin take 163. The first clean-clon
 (commit 9f96c80) failed on the fault inverted_cal_cmp: cal_cosim loads the compiled rom_cal, and
 the fault's copy still held the unpatched build, so the bench gave 0 errors. The fault now rebuilds
 build/rom_cal.vvp after its patch, and the rerun caught it with 4 errors at every corner.
+
+Clamp release against the wordline's own rise
+---------------------------------------------
+
+The ctrl bench used to judge the clamp release against a fixed 0.8 ns after CLK's rise, while the
+wordline really rises 0.54 ns after CLK at ff_hot and 1.19 ns at ss_hot. The bench now carries the
+wordline path itself: rom_pulsegen on CLKI with the trim held at code 16 (the trim sets the pulse's
+end, not its start), rom_rowdec on the registered row address, and every wordline loaded by the
+function image's array and rom_wires. Each cycle's clamp and dummy are judged against that cycle's
+selected wordline reaching 0.1 V. VCAL now sits 0.25 V below VDD, as in the macro benches, where
+the bench used 0.29 V.
+
+=================== ============== ============== ==============
+ctrl bench          tt             ff_hot         ss_hot
+=================== ============== ============== ==============
+release margin      0.446 ns       0.314 ns       0.713 ns
+earliest wordline   0.722 ns       0.540 ns       1.193 ns
+=================== ============== ============== ==============
+
+The ff_hot and ss_hot figures come from the bench with the largest wordline delay printed, the tt
+one from the final bench; the release margins are the same in both. ff_hot is now the binding
+corner, where the fixed time made ss_hot look worst.
