@@ -2039,7 +2039,7 @@ Clamp release against the wordline's own rise
 ---------------------------------------------
 
 The ctrl bench used to judge the clamp release against a fixed 0.8 ns after CLK's rise, while the
-wordline really rises 0.54 ns after CLK at ff_hot and 1.19 ns at ss_hot. The bench now carries the
+wordline really rises 0.52 ns after CLK at ff_hot and 1.14 ns at ss_hot (earliest of the bench's eight cycles). The bench now carries the
 wordline path itself: rom_pulsegen on CLKI with the trim held at code 16 (the trim sets the pulse's
 end, not its start), rom_rowdec on the registered row address, and every wordline loaded by the
 function image's array and rom_wires. Each cycle's clamp and dummy are judged against that cycle's
@@ -2050,9 +2050,9 @@ the bench used 0.29 V.
 ctrl bench          tt             ff_hot         ss_hot
 =================== ============== ============== ==============
 release margin      0.446 ns       0.314 ns       0.713 ns
-earliest wordline   0.722 ns       0.540 ns       1.193 ns
+earliest wordline   0.722 ns       0.522 ns       1.139 ns
 =================== ============== ============== ==============
 
-The ff_hot and ss_hot figures come from the bench with the largest wordline delay printed, the tt
-one from the final bench; the release margins are the same in both. ff_hot is now the binding
-corner, where the fixed time made ss_hot look worst.
+The figures come from the ctrl bench at each corner (schematic rom_ctrl, pulse generator and
+decoder, extracted rom_core as load). ff_hot is now the binding corner, where the fixed time made
+ss_hot look worst.
