@@ -45,7 +45,17 @@ plot: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all layout build/wires/rom_wires.sp
+# rom_cal through the stock flow, once. The flow bench reads this run's reports, and the power bench
+# simulates its routed cells.
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/rom_cal/base
+
+$(FLOW_RESULTS)/6_final.v: rtl/rom_cal.sv $(wildcard flow/rom_cal/*) rom256/flow.py
+	$(PYTHON) -m rom256.flow run
+
+build/cal/rom_cal_cells.sp: $(FLOW_RESULTS)/6_final.v rom256/cells.py
+	$(PYTHON) -m rom256.cells $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $@
+
+signoff: all layout build/wires/rom_wires.sp build/cal/rom_cal_cells.sp
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Crossing corners, run once by hand and never from CI. Every run goes to its own folder and

@@ -16,6 +16,7 @@ PLATFORM = "ihp-sg13g2"
 DESIGN = "rom_cal"
 CORES = 2
 FOLDERS = ("logs", "objects", "reports", "results")
+FOLDER = ROOT / "build" / "flow"
 
 # The typical library is characterised at 1.2 V, 25 C.
 POWER_CORNER = "typ"
@@ -160,17 +161,23 @@ def figures(folder):
     return values
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
+def main(argv=None):
+    """`run` runs the flow into build/flow, as make does ahead of signoff. Without it, the command
+    bench prints the figures of that same run, which also gives the power bench its cells."""
+    argv = sys.argv[1:] if argv is None else argv
     try:
-        seconds = run_flow(folder)
-        values = figures(folder)
+        if argv == ["run"]:
+            seconds = run_flow(FOLDER)
+            print(f"flow: {seconds:.0f} s in {FOLDER}")
+            return 0
+        if argv:
+            raise FlowError(f"unknown arguments {' '.join(argv)} (run, or none for the figures)")
+        values = figures(FOLDER)
     except (FlowError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:g}")
-    print(f"flow: {seconds:.0f} s in {folder}", file=sys.stderr)
     return 0
 
 
