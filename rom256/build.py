@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+from .cells import SUBCKT as CELLS
 from .generate import generate
 from .image import ImageError
 from .patterns import crosstalk_images, droop_image, margin_image
@@ -40,12 +41,14 @@ def schedule_for(bench, image, words):
 
 
 def build(bench, root=Path("build")):
+    """The power bench gets each block on its own supply and rom_cal as its routed cells."""
     image = CASES / f"{IMAGES[bench]}.hex"
     folder = root / bench
-    words = generate(image, folder)
+    split = bench == "power"
+    words = generate(image, folder, split=split, cells=CELLS if split else None)
     schedule = schedule_for(bench, str(image), words)
     schedule.save(folder / "schedule.json")
-    (folder / "stimulus.sp").write_text(stimulus(schedule, folder))
+    (folder / "stimulus.sp").write_text(stimulus(schedule, folder, split=split))
     return schedule
 
 

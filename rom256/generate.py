@@ -14,6 +14,11 @@ TOP_PORTS = ["CLK", "RST_N", "A0", "A1", "A2", "A3", "A4", "A5", "VREF", "VCAL",
 CONTROLS = ["PRE_E_N", "PRE_E", "PRE_O_N", "PRE_O", "PRE_R_N", "PRE_R",
             "Y0", "Y1", "Y2", "Y3", "YB0", "YB1", "YB2", "YB3", "YS", "YSB", "PCD_N"]
 SENSE_LINES = ["DL0", "DL1", "DL2", "DL3", "DLR", "REF0", "REF1", "REF2", "REF3", "REFC"]
+LOGIC_PORTS = ["CLK", "RST_N", "CAL_CMP"] + TRIM + ["READY", "RANGE"]
+
+# Supply blocks of the power bench. rom_core's share is split over the first three by rom256.power.
+BLOCKS = ["array", "sense", "output", "decoder", "pulse", "control", "logic"]
+CORE_BLOCKS = BLOCKS[:3]
 
 
 def array_netlist(words, source):
@@ -37,7 +42,7 @@ def array_netlist(words, source):
     return "\n".join(lines) + "\n"
 
 
-def calibration_logic(vvp):
+def calibration_logic(vvp, supply="VDD"):
     """rom_cal through d_cosim and Icarus, its outputs buffered by kit cells."""
     outputs = TRIM + ["READY", "RANGE"]
     # Icarus fills a vector port MSB first, so TRIM4 leads the output vector.
@@ -56,8 +61,13 @@ def calibration_logic(vvp):
         "* Every logic output reaches the analog blocks through a kit buffer, so each sees a transistor edge.",
     ]
     for name in outputs:
-        lines.append(f"XB{name} {name} {analog[name]} VDD VSS sg13g2_buf_1")
+        lines.append(f"XB{name} {name} {analog[name]} {supply} VSS sg13g2_buf_1")
     return lines
+
+
+def cell_logic(subckt, supply="VDD"):
+    """rom_cal as its routed kit cells, from rom256.cells."""
+    return ["* calibration logic, routed cells", f"XCAL {' '.join(LOGIC_PORTS)} {supply} VSS {subckt}"]
 
 
 def held_logic(code):
@@ -74,34 +84,51 @@ def held_logic(code):
     return lines
 
 
-def top_netlist(source, vvp, held=None):
+def supply_net(block):
+    return f"VDD_{block.upper()}"
+
+
+def top_netlist(source, vvp, held=None, split=False, cells=None):
+    """The macro. With split, each block draws from its own supply port, VDD_ARRAY and so on after
+    VSS, and rom_core is rom256.power's copy with its devices on the supplies of their blocks. With
+    cells, rom_cal is that routed subcircuit in place of d_cosim."""
+    supply = supply_net if split else (lambda block: "VDD")
+    ports = TOP_PORTS + ([supply_net(block) for block in BLOCKS] if split else [])
+    core = "rom_core_by_block" if split else "rom_core"
+    core_supplies = " ".join([supply_net(block) for block in CORE_BLOCKS] if split else [])
     lines = [f"* rom256 for {source}, written by rom256.generate",
-             ".subckt rom256 " + " ".join(TOP_PORTS),
+             ".subckt rom256 " + " ".join(ports),
              "",
              "* control, decode and timing",
-             "XCTRL CLK A0 A1 A2 A3 A4 A5 WLEN SAEP READY SAE READ_EN CLKI RA2 RA3 RA4 RA5 " + " ".join(CONTROLS) + " VDD VSS rom_ctrl",
-             "XDEC RA2 RA3 RA4 RA5 WLEN " + " ".join(WORDLINES) + " VDD VSS rom_rowdec",
-             "XPULSE CLKI " + " ".join(TRIM) + " WLEN SAEP VDD VSS rom_pulsegen",
+             "XCTRL CLK A0 A1 A2 A3 A4 A5 WLEN SAEP READY SAE READ_EN CLKI RA2 RA3 RA4 RA5 " + " ".join(CONTROLS)
+             + f" {supply('control')} VSS rom_ctrl",
+             "XDEC RA2 RA3 RA4 RA5 WLEN " + " ".join(WORDLINES) + f" {supply('decoder')} VSS rom_rowdec",
+             "XPULSE CLKI " + " ".join(TRIM) + f" WLEN SAEP {supply('pulse')} VSS rom_pulsegen",
              "",
              "* array, its 128-row load and wires",
              "XARRAY " + " ".join(BITLINES + ["BLR"] + WORDLINES) + " VSS rom_array",
-             "XWIRES " + " ".join(BITLINES + ["BLR"] + WORDLINES) + " VDD VSS rom_wires",
+             "XWIRES " + " ".join(BITLINES + ["BLR"] + WORDLINES) + f" {supply('array')} VSS rom_wires",
              "",
              "* periphery",
              "XCORE " + " ".join(BITLINES + ["BLR"] + CONTROLS) + " SAE READ_EN VREF VCAL DOUT0 DOUT1 DOUT2 DOUT3 CAL_CMP "
-             + " ".join(SENSE_LINES) + " VDD VSS rom_core",
+             + " ".join(SENSE_LINES) + f" VDD VSS {core_supplies}".rstrip() + f" {core}",
              ""]
-    lines += calibration_logic(vvp) if held is None else held_logic(held)
+    if held is not None:
+        lines += held_logic(held)
+    elif cells:
+        lines += cell_logic(cells, supply("logic"))
+    else:
+        lines += calibration_logic(vvp, supply("logic"))
     lines.append(".ends rom256")
     return "\n".join(lines) + "\n"
 
 
-def generate(image, folder, vvp="$ROOT/build/rom_cal.vvp"):
+def generate(image, folder, vvp="$ROOT/build/rom_cal.vvp", split=False, cells=None):
     words = read_image(image)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "rom_array.sp").write_text(array_netlist(words, image))
-    (folder / "rom256.sp").write_text(top_netlist(image, vvp))
+    (folder / "rom256.sp").write_text(top_netlist(image, vvp, split=split, cells=cells))
     return words
 
 

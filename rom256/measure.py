@@ -418,12 +418,18 @@ def drift_worst(cases):
             "errors": sum(case["errors"] for case in cases)}
 
 
-def supply_current(waves, schedule):
+def mean_current(waves, schedule, source):
+    """Average branch current of a voltage source over the timed reads, from the first one's CLK
+    rise on, in uA."""
     first = schedule.timed[0]
     start = schedule.rise_ns(first) * 1e-9
     stop = start + len(schedule.timed) * schedule.period_ns * 1e-9
-    name = "i(vddm)" if "i(vddm)" in waves.signals else "vddm#branch"
-    return -waves.mean(name, start, stop) * 1e6
+    name = f"i({source})" if f"i({source})" in waves.signals else f"{source}#branch"
+    return waves.mean(name, start, stop) * 1e6
+
+
+def supply_current(waves, schedule):
+    return -mean_current(waves, schedule, "vddm")
 
 
 def figures(bench, waves, schedule, vdd):

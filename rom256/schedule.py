@@ -13,6 +13,8 @@ import json
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from .generate import BLOCKS, supply_net
+
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
 REFERENCE_DROP = 0.1
@@ -212,13 +214,17 @@ def reset_levels(schedule):
     return levels
 
 
-def stimulus(schedule, netlist_folder):
+def stimulus(schedule, netlist_folder, split=False):
     """Sources, bench buffers and loads around one rom256 instance XROM. The bench drivers have their
-    own supply VDDB, so the macro's current is that of its source VDDM alone."""
+    own supply VDDB, so the macro's current is that of its source VDDM alone. With split, each block's
+    supply port has an ideal source at VDD of its own, VBLOCK_ARRAY and so on, and VDDM feeds only
+    what no block takes."""
     period, edge = schedule.period_ns, EDGE_NS
+    supplies = [supply_net(block) for block in BLOCKS] if split else []
     lines = [f"* stimulus of bench {schedule.name}, written by rom256.schedule",
              "VDDM VDD 0 {vdd}",
              "VDDB VDDB 0 {vdd}",
+             *(f"VBLOCK_{block.upper()} {supply_net(block)} 0 {{vdd}}" for block in (BLOCKS if split else [])),
              "",
              "* references through 1 kohm",
              f"VREFS VREFS 0 {{vdd-{REFERENCE_DROP:g}}}",
@@ -237,7 +243,7 @@ def stimulus(schedule, netlist_folder):
     lines += [f"XDA{bit} A{bit} AS{bit} VDDB 0 sg13g2_buf_2" for bit in range(6)]
     lines += ["",
               "* the macro",
-              "XROM CLK RST_N A0 A1 A2 A3 A4 A5 VREF VCAL DOUT0 DOUT1 DOUT2 DOUT3 READY RANGE VDD 0 rom256",
+              " ".join(["XROM CLK RST_N A0 A1 A2 A3 A4 A5 VREF VCAL DOUT0 DOUT1 DOUT2 DOUT3 READY RANGE VDD 0", *supplies, "rom256"]),
               "",
               "* output loads, 20 fF of wire and a kit gate each"]
     for name in ["DOUT0", "DOUT1", "DOUT2", "DOUT3", "READY", "RANGE"]:

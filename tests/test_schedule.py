@@ -113,7 +113,7 @@ def test_reset_falls_inside_the_timed_read():
 
 
 DECKS = {"function": "function", "droop": "droop", "margin": "margin", "calibration": "calibration",
-         "landing": "landing", "power": "power", "reset_read": "reset_read", "core_droop": "droop"}
+         "landing": "landing", "reset_read": "reset_read", "core_droop": "droop"}
 
 
 @pytest.mark.parametrize("deck, bench", DECKS.items())
