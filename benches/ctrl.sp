@@ -40,7 +40,11 @@ xa3 A3 a3_src VDD 0 sg13g2_inv_1
 xa4 A4 a4_src VDD 0 sg13g2_inv_1
 xa5 A5 a5_src VDD 0 sg13g2_inv_1
 
-xdut CLK A0 A1 A2 A3 A4 A5 WLEN SAEP VDD SAE READ_EN CLKI RA2 RA3 RA4 RA5 PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R
+* READY rises on the fall that ends cycle 5, so the replica clamp must hold in cycles 6 and 7.
+vready ready_src 0 pwl(0 0 57n 0 57.1n {vdd})
+xready READY ready_src VDD 0 sg13g2_buf_1
+
+xdut CLK A0 A1 A2 A3 A4 A5 WLEN SAEP READY SAE READ_EN CLKI RA2 RA3 RA4 RA5 PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R
 + Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N VDD 0 rom_ctrl
 
 * Next stages
@@ -100,7 +104,10 @@ while k lt 8
 
   meas tran t_release when v(pre_{$parity}_n)=$&high rise=1 td=$&t_clk
   meas tran t_dummy when v(pre_{$parity})=$&low fall=1 td=$&t_clk
-  meas tran t_release_r when v(PRE_R_N)=$&high rise=1 td=$&t_clk
+  let t_release_r = t_release
+  if k lt 6
+    meas tran t_release_r when v(PRE_R_N)=$&high rise=1 td=$&t_clk
+  end
   let release_margin = smaller(release_margin, 0.8n - larger(t_release, t_release_r) + t_clk)
   let dummy_margin = smaller(dummy_margin, 0.8n - t_dummy + t_clk)
 
@@ -114,7 +121,10 @@ while k lt 8
   meas tran t_ys_off when v(YS)=$&low fall=1 td=$&t_wlen
   meas tran t_ysb_off when v(YSB)=$&high rise=1 td=$&t_wlen
   meas tran t_clamp when v(pre_{$parity}_n)=$&high fall=1 td=$&t_release
-  meas tran t_clamp_r when v(PRE_R_N)=$&high fall=1 td=$&t_release_r
+  let t_clamp_r = 1
+  if k lt 6
+    meas tran t_clamp_r when v(PRE_R_N)=$&high fall=1 td=$&t_release_r
+  end
   let mux_off = larger(larger(t_y_off, t_yb_off), larger(t_ys_off, t_ysb_off))
   let mux_to_clamp = smaller(mux_to_clamp, smaller(t_clamp, t_clamp_r) - mux_off)
   let off_to_sae = smaller(off_to_sae, t_sae - mux_off)
@@ -162,7 +172,12 @@ while k lt 8
   let errors = errors + (v(YS)[i] lt mid) + (v(YSB)[i] gt mid) + (v(PCD_N)[i] lt mid)
   let errors = errors + ((v(PRE_O_N)[i] gt mid) ne odd) + ((v(PRE_E_N)[i] gt mid) eq odd)
   let errors = errors + ((v(PRE_O)[i] gt mid) eq odd) + ((v(PRE_E)[i] gt mid) ne odd)
-  let errors = errors + (v(PRE_R_N)[i] lt mid) + (v(PRE_R)[i] gt mid)
+  let errors = errors + ((v(PRE_R_N)[i] lt mid) + (v(PRE_R)[i] gt mid))*(k lt 6)
+
+* Replica clamp held through the whole cycle once READY is latched
+  let from = floor((t_rise - 1n)/10p)
+  let to = floor((t_rise + 8.9n)/10p)
+  let errors = errors + ((vecmax(v(PRE_R_N)[from,to]) gt mid) + (vecmin(v(PRE_R)[from,to]) lt mid))*(k ge 6)
 
 * SAE still low just before WLEN falls, also in cycle 7 where SAEP is already high
   let i = floor((t_rise + 2.4n)/10p)

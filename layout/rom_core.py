@@ -58,7 +58,7 @@ PRECHARGE_W = 0.3
 # Kit standard cells
 OUTPUT_LATCH = "sg13g2_nor2b_1"
 ENABLE_GATE = "sg13g2_and2_2"
-TIE_HIGH = "sg13g2_tiehi"
+REPLICA_ENABLE = "sg13g2_inv_1"
 DATA_BUFFER = "sg13g2_buf_2"
 REPLICA_BUFFER = "sg13g2_buf_1"
 ROW_APART = 1.0
@@ -805,8 +805,8 @@ def sense_row(drawing, core, top, amplifier, rails):
 
 
 def output_rows(drawing, core, top, ports, pins):
-    """Output buffers under the amplifiers, and below them, turned over, the enable gates and the tie
-    cell. Returns the bottom edge."""
+    """Output buffers under the amplifiers, and below them, turned over, the enable gates and the
+    replica's enable inverter. Returns the bottom edge."""
     cell = core.cell
     base = top - ROW_APART - 3.78
     flipped = base - ROW_APART
@@ -836,7 +836,7 @@ def output_rows(drawing, core, top, ports, pins):
     # cells off the common site grid would overlap their rail contacts.
     flip = lambda x: db.Trans(0, True, nm(x), nm(flipped))
     gates = {name: Cell(drawing, cell, drawing.stdcell(ENABLE_GATE), pins, flip(x)) for name, x in (("SAED", 3.2), ("SAER", 8.4))}
-    tie = Cell(drawing, cell, drawing.stdcell(TIE_HIGH), pins, flip(14.0))
+    inverter = Cell(drawing, cell, drawing.stdcell(REPLICA_ENABLE), pins, flip(14.0))
     enable_y = {"SAED": base + 2.5, "SAER": base + 3.1}
     for name, gate in gates.items():
         groups = range(4) if name == "SAED" else [4]
@@ -854,14 +854,22 @@ def output_rows(drawing, core, top, ports, pins):
     for gate in gates.values():
         via(drawing, cell, snap(gate.pin("A").cx), a_y, "m1", "m3", wires=["m3"])
     line(drawing, cell, "m3", 0, snap(gates["SAER"].pin("A").cx) + 0.15, a_y, 0.24, "SAE")
-    via(drawing, cell, snap(gates["SAED"].pin("B").cx), b_y, "m1", "m3", wires=["m3"])
-    line(drawing, cell, "m3", 0, snap(gates["SAED"].pin("B").cx) + 0.15, b_y, 0.24, "READY")
-    high = tie.pin("L_HI")
-    x_high, x_b = snap(high.cx), snap(gates["SAER"].pin("B").cx)
-    via(drawing, cell, x_high, high.cy, "m1", "m2", wires=["m1"])
-    stub(drawing, cell, x_high, high.cy, b_y)
+
+    # READY on its own line below the B inputs, up to SAED and to the inverter, whose output
+    # (CAL_EN) is SAER's other input
+    ready_y = snap(flipped - 2.7)
+    x_bd, x_in = snap(gates["SAED"].pin("B").cx), snap(inverter.pin("A").cx)
+    for x, pin in ((x_bd, gates["SAED"].pin("B")), (x_in, inverter.pin("A"))):
+        via(drawing, cell, x, pin.cy, "m1", "m2", wires=["m2"])
+        stub(drawing, cell, x, pin.cy, ready_y)
+    line(drawing, cell, "m3", 0, x_in + 0.15, ready_y, 0.24, "READY")
+    out = inverter.pin("Y")
+    x_out, x_b = snap(out.cx), snap(gates["SAER"].pin("B").cx)
+    y_out = snap(out.cy - 0.4)
+    via(drawing, cell, x_out, y_out, "m1", "m2", wires=["m1", "m2"])
+    stub(drawing, cell, x_out, y_out, b_y)
     via(drawing, cell, x_b, b_y, "m1", "m3", wires=["m3"])
-    line(drawing, cell, "m3", x_b - 0.15, x_high + 0.15, b_y, 0.24)
+    line(drawing, cell, "m3", x_b - 0.15, x_out + 0.15, b_y, 0.24)
     return vdd_y - 0.22
 
 
@@ -1044,7 +1052,7 @@ def main(argv):
     drawing = Drawing()
     edge = edge_row(drawing)
     edge.write(str(folder / "rom_edge.gds"))
-    pins = read_pins(STDCELLS / "lef/sg13g2_stdcell.lef", {OUTPUT_LATCH, ENABLE_GATE, TIE_HIGH, DATA_BUFFER, REPLICA_BUFFER})
+    pins = read_pins(STDCELLS / "lef/sg13g2_stdcell.lef", {OUTPUT_LATCH, ENABLE_GATE, REPLICA_ENABLE, DATA_BUFFER, REPLICA_BUFFER})
     core = core_cell(drawing, edge, pins)
     core.write(str(folder / "rom_core.gds"))
     return 0

@@ -42,10 +42,11 @@ XCVREF VREF VSS cap_cmim w=25.8u l=25.8u
 XCVCAL VCAL VSS cap_cmim w=25.8u l=25.8u
 
 * sense enable
-* Data amplifiers stay idle until READY, so DOUT holds through calibration. The replica gets the same gate with its other input tied high to keep both enables in step.
-XTIE HIGH VDD VSS sg13g2_tiehi
+* Data amplifiers stay idle until READY, so DOUT holds through calibration, and the replica
+* amplifier stops once READY is out. Both gates are the same cell, so the two enables keep in step.
+XCALEN CAL_EN READY VDD VSS sg13g2_inv_1
 XSAED SAED SAE READY VDD VSS sg13g2_and2_2
-XSAER SAER SAE HIGH VDD VSS sg13g2_and2_2
+XSAER SAER SAE CAL_EN VDD VSS sg13g2_and2_2
 
 * sense amplifiers
 XSA0 DL0 REF0 SAED Q0 QB0 VDD VSS rom_sa
