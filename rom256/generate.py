@@ -71,16 +71,17 @@ def cell_logic(subckt, supply="VDD"):
 
 
 def held_logic(code):
-    """The trim held at one code by kit tie cells, with READY high, for reads after calibration in a
-    process of its own. RANGE follows the code as rom_cal would set it."""
+    """The trim held at one code by kit tie cells, for reads after calibration in a process of its
+    own. RANGE follows the code as rom_cal would set it, and READY follows RST_N through a kit buffer,
+    so the replica path runs until the bench releases RST_N and stops from then on."""
     if not 0 <= code < 32:
         raise ValueError(f"trim code {code} is outside 0 to 31")
     level = {name: (code >> bit) & 1 for bit, name in enumerate(TRIM)}
-    level["READY"] = 1
     level["RANGE"] = int(code in (0, 31))
     lines = [f"* trim held at code {code}, no calibration logic"]
     for name, high in level.items():
         lines.append(f"XHOLD{name} {name} VDD VSS {'sg13g2_tiehi' if high else 'sg13g2_tielo'}")
+    lines.append("XHOLDREADY READY RST_N VDD VSS sg13g2_buf_1")
     return lines
 
 

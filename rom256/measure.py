@@ -108,7 +108,8 @@ def mux_to_clamp(waves, schedule, vdd):
 
 SELECTS = ["xrom.y0", "xrom.y1", "xrom.y2", "xrom.y3", "xrom.ys"]
 SELECTS_B = ["xrom.yb0", "xrom.yb1", "xrom.yb2", "xrom.yb3", "xrom.ysb"]
-FIRES = [f"xrom.xcore.xsa{amplifier}_fire" for amplifier in ("0", "1", "2", "3", "r")]
+FIRES = [f"xrom.xcore.xsa{amplifier}_fire" for amplifier in range(4)]
+REPLICA_FIRE = "xrom.xcore.xsar_fire"
 
 
 def last_cross(waves, name, level, rising, start, stop):
@@ -121,7 +122,8 @@ def last_cross(waves, name, level, rising, start, stop):
 def sense_gap(waves, schedule, vdd):
     """The shortest time, over every timed read, from the last pass gate off (its NMOS gate below 10%
     of VDD and its PMOS gate above 90%) to the first sense-amplifier tail gate rising through 25%.
-    Each select's last crossing in the cycle counts, so a blink cannot stand in for its closing."""
+    Each select's last crossing in the cycle counts, so a blink cannot stand in for its closing.
+    Every data amplifier must fire, and the replica's tail counts where it fires too."""
     gaps = []
     for cycle in schedule.timed:
         rise = schedule.rise_ns(cycle) * 1e-9
@@ -129,6 +131,8 @@ def sense_gap(waves, schedule, vdd):
         fired = [waves.cross(name, 0.25 * vdd, True, rise, stop) for name in FIRES]
         if None in fired:
             raise MeasureError(f"cycle {cycle}: a sense amplifier tail never fired")
+        replica = waves.cross(REPLICA_FIRE, 0.25 * vdd, True, rise, stop)
+        fired += [replica] if replica is not None else []
         off = [last_cross(waves, name, 0.1 * vdd, False, rise, stop) for name in SELECTS]
         off += [last_cross(waves, name, 0.9 * vdd, True, rise, stop) for name in SELECTS_B]
         off = [t for t in off if t is not None]
@@ -136,6 +140,17 @@ def sense_gap(waves, schedule, vdd):
             raise MeasureError(f"cycle {cycle}: the selected pass gates never turned off")
         gaps.append(min(fired) - max(off))
     return min(gaps) * 1e12
+
+
+def replica_fires(waves, schedule, vdd):
+    """Timed reads after READY in which the replica amplifier's tail rose through 25% of VDD."""
+    _, ready = ready_time(waves, schedule, vdd)
+    count = 0
+    for cycle in schedule.timed:
+        rise = schedule.rise_ns(cycle) * 1e-9
+        if rise > ready:
+            count += waves.cross(REPLICA_FIRE, 0.25 * vdd, True, rise, rise + schedule.period_ns * 1e-9) is not None
+    return count
 
 
 def clock_to_data(waves, schedule, vdd):
@@ -399,9 +414,10 @@ def drift_calibration(waves, schedule, vdd):
 
 
 def drift_read(waves, schedule, vdd):
-    cycle = schedule.timed[0]
+    """The replica swing in the read ahead of READY, and the margins and words of the reads after it."""
     found = {}
-    found["replica_swing_mv"], found["replica_at_sense_mv"], _ = replica_fall(waves, schedule, vdd, cycle, schedule.notes["row"])
+    found["replica_swing_mv"], found["replica_at_sense_mv"], _ = replica_fall(
+        waves, schedule, vdd, schedule.notes["replica"], schedule.notes["row"])
     found["read1_mv"], found["read0_mv"] = margins(waves, schedule, vdd)
     found["errors"] = held_read_errors(waves, schedule, vdd)
     return found
@@ -441,6 +457,7 @@ def figures(bench, waves, schedule, vdd):
         found["mux_to_clamp_ns"] = mux_to_clamp(waves, schedule, vdd)
         found["sense_gap_ps"] = sense_gap(waves, schedule, vdd)
         found["held_changes"] = held_changes(waves, schedule, vdd)
+        found["replica_fires"] = replica_fires(waves, schedule, vdd)
     elif bench == "droop":
         found["victim_droop_mv"], found["victim_at_sense_mv"], found["release_step_mv"] = line_droop(
             waves, schedule, vdd, f"xrom.bl{schedule.notes['victim']}", schedule.notes["row"])

@@ -128,11 +128,13 @@ def drift_calibration_schedule(image, words):
 
 
 def drift_read_schedule(image, words, row, select):
-    """Two reads with the trim held and READY high from the start: the word nearest the complement of
-    the timed word, then the timed word."""
+    """Four reads with the trim held: two of the timed word while RST_N, and with it READY, is low,
+    the second of them for the replica swing, then with READY high the word nearest the complement
+    of the timed word and the timed word."""
     address = row * 4 + select
-    return Schedule("drift_read", image, words, timed_sequence(words, [address]), timed=[1], compared=[0, 1],
-                    notes={"row": row, "select": select})
+    addresses = [address] * RELEASE + timed_sequence(words, [address])
+    return Schedule("drift_read", image, words, addresses, timed=[RELEASE + 1], compared=[RELEASE, RELEASE + 1],
+                    notes={"row": row, "select": select, "replica": RELEASE - 1})
 
 
 def reset_read_schedule(image, words, row, select):

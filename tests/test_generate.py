@@ -87,8 +87,8 @@ def test_held_top_ties_the_code():
     text = top_netlist("x", "vvp", held=0b10110)
     assert "d_cosim" not in text and "ACAL" not in text
     ties = dict(re.findall(r"(?m)^XHOLD(\w+) \w+ VDD VSS sg13g2_tie(hi|lo)$", text))
-    assert ties == {"TRIM0": "lo", "TRIM1": "hi", "TRIM2": "hi", "TRIM3": "lo", "TRIM4": "hi",
-                    "READY": "hi", "RANGE": "lo"}
+    assert ties == {"TRIM0": "lo", "TRIM1": "hi", "TRIM2": "hi", "TRIM3": "lo", "TRIM4": "hi", "RANGE": "lo"}
+    assert "XHOLDREADY READY RST_N VDD VSS sg13g2_buf_1" in text
     assert "sg13g2_tiehi" in top_netlist("x", "vvp", held=31).split("XHOLDRANGE")[1].splitlines()[0]
 
 

@@ -182,8 +182,9 @@ def sense_gap_waves(off_ns, fire_ns, fire_at=(True,) * 5, blink_ns=None):
     signals = {"xrom.y0": y0, "xrom.y1": low, "xrom.y2": low, "xrom.y3": low,
                "xrom.ys": on_until(off_ns - 0.1), "xrom.yb0": off_until(off_ns - 0.05),
                "xrom.yb1": high, "xrom.yb2": high, "xrom.yb3": high, "xrom.ysb": off_until(off_ns - 0.1)}
-    for name, fires in zip(measure.FIRES, fire_at):
+    for name, fires in zip(measure.FIRES + [measure.REPLICA_FIRE], fire_at):
         signals[name] = steps(time, [((rise + fire_ns) * 1e-9, VDD)]) if fires else low
+    signals["ready"] = steps(time, [(READY_NS * 1e-9, VDD)])
     return schedule, Waves(time, signals)
 
 
@@ -202,10 +203,25 @@ def test_sense_gap_takes_the_closing_after_a_blink():
     assert measure.sense_gap(waves, schedule, VDD) < 0
 
 
-def test_sense_gap_needs_every_tail():
+def test_sense_gap_needs_every_data_tail():
     schedule, waves = sense_gap_waves(2.0, 2.5, fire_at=(True, True, False, True, True))
     with pytest.raises(MeasureError, match="never fired"):
         measure.sense_gap(waves, schedule, VDD)
+
+
+def test_sense_gap_without_the_replica_after_ready():
+    schedule, waves = sense_gap_waves(2.0, 2.5, fire_at=(True, True, True, True, False))
+    assert measure.sense_gap(waves, schedule, VDD) == pytest.approx(467.5, abs=2)
+    assert measure.replica_fires(waves, schedule, VDD) == 0
+    schedule, waves = sense_gap_waves(2.0, 2.5)
+    assert measure.replica_fires(waves, schedule, VDD) == 1
+
+
+def test_replica_fires_needs_ready():
+    schedule, waves = sense_gap_waves(2.0, 2.5)
+    waves.signals["ready"] = [0.0] * len(waves.time)
+    with pytest.raises(MeasureError, match="READY never rose"):
+        measure.replica_fires(waves, schedule, VDD)
 
 
 def test_supply_current_average():

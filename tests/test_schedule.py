@@ -80,7 +80,11 @@ def test_drift_schedules():
     assert calibration.cycles == RELEASE + SEARCH and calibration.resets == [(0, RELEASE)]
     read = drift_read_schedule("x", words, row, select)
     assert read.addresses[read.timed[0]] == row * 4 + select
-    assert read.reads == [0, 1] and read.expected(0) != read.expected(1)
+    assert read.reads == [RELEASE, RELEASE + 1] and read.expected(RELEASE) != read.expected(RELEASE + 1)
+    # the replica read comes while RST_N, and with it the held READY, is still low
+    from rom256.schedule import reset_levels
+    assert read.addresses[read.notes["replica"]] == row * 4 + select
+    assert reset_levels(read)[read.notes["replica"]] == 0 and reset_levels(read)[RELEASE] == 1
 
 
 def test_calibration_read_follows_the_search():
