@@ -599,18 +599,47 @@ e13c897. The model, logic and flow rows come from the model, the RTL and the sto
 Supply current
 --------------
 
-The transistor figure is the power bench's: 294.0 uA reading the all-0 image at 100 MHz, 1.2 V,
-27 C, tt, after calibration (extracted rom_core). The calibration logic is simulated as RTL in those
-runs, so its share comes from the stock flow's power report of the routed rom_cal at the typical
-library (1.2 V, 25 C) and the flow's default activity: 21 uA (flow bench). rom_cal runs every
-register on a clock that it gates off once READY is out, and in that report the gated registers
-draw almost nothing, so the 21 uA is the latch, the gate and the clock tree up to it. With that
-estimate the macro draws about 315 uA, over the specification's 300 uA. The transistors drew
-276.7 uA before the VSS shields added about 12 fF to every bitline and 287.3 uA before the sense
-amplifiers' NOR output latches, whose input inverters switch on every read, and the supply row judges the
-transistors alone, so the logic's share stands open in signoff/pending (supply_by_block). Before
-the clock gate the flow reported 122.5 uA for the logic (doc/design_notes.rst, Clock gate in
-rom_cal).
+The macro draws 297.8 uA reading the all-0 image at 100 MHz, 1.2 V, 27 C, tt, after calibration,
+with every block on transistors and rom_cal on its routed cells with their wire capacitance. Each
+block has its own supply in the power bench, and the extracted rom_core is split over the array,
+sense and output blocks by the nets of each device (doc/design_notes.rst, Supply by block).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Block
+     - uA
+     - Contents
+   * - Array
+     - 50.27
+     - clamps and dummies, edge row, bitline wires and load
+   * - Sense
+     - 60.34
+     - column mux, data and reference lines with their precharge, five amplifiers, enable gates
+   * - Output
+     - 0.00
+     - DOUT buffers and the CAL_CMP buffer (the image reads 0 on every bit)
+   * - Decoder
+     - 8.40
+     - rom_rowdec
+   * - Pulse generator
+     - 62.34
+     - rom_pulsegen
+   * - Control
+     - 91.47
+     - rom_ctrl, with the clock buffer and the clamp and select drivers
+   * - Calibration logic
+     - 24.94
+     - rom_cal's 97 routed cells, most of it the clock that still runs to the gate latch
+   * - Macro
+     - 297.76
+     - the sum of the blocks, which equals the total of every source
+
+Run: power bench, tt, extracted rom_core, schematic of the other blocks, commit (filled in at the
+next CI run). The replica path stops once READY is out: its clamp stays on and its amplifier does
+not fire, which saves 23.1 uA, and without it the macro drew 320.8 uA in the same bench. Through
+d_cosim, with the logic's current left out, the same bench gives 294.0 uA.
 
 DVG2 against a conventional ROM
 -------------------------------
@@ -744,8 +773,8 @@ Known limits
 - The field solve of the edge row gives about half of Magic's ground term and two thirds of its
   neighbour coupling, which is not traced yet. rom_wires keeps Magic's figures, the heavier ones.
 - Address setup and hold have been run at 5 ns each only.
-- The logic's supply current is the stock flow's estimate at its default activity, not a
-  simulation, and with it the macro is about 315 uA against 300 uA.
+- The supply current is simulated at tt only, and the search in that run lands one code lower on
+  the logic's cells (15) than through d_cosim (16).
 - The stretch row at 0.95 V reads 45 of 64 words wrong (xt64 at tt).
 
 Open items

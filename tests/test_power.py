@@ -97,3 +97,24 @@ def test_split_stimulus_feeds_each_block_at_vdd():
     assert "VDDM VDD 0 {vdd}" in text and "VBLOCK_LOGIC VDD_LOGIC 0 {vdd}" in text
     assert "READY RANGE VDD 0 VDD_ARRAY VDD_SENSE VDD_OUTPUT VDD_DECODER VDD_PULSE VDD_CONTROL VDD_LOGIC rom256" in text
     assert "VBLOCK" not in stimulus(schedule, "x")
+
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    from rom256 import power
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert power.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_cell_list_must_hold_the_logic_cells(monkeypatch, tmp_path, capsys):
+    from rom256 import power
+    cells = tmp_path / "rom_cal_cells.sp"
+    cells.write_text(".subckt rom_cal_cells A VDD VSS\nX1 A B VDD VSS sg13g2_nokit_1\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE)
+    monkeypatch.setattr(power, "CELLS", cells)
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_NETLIST", netlist),
+                        ("SIGNOFF_HEADER", tmp_path / "header.spice")):
+        monkeypatch.setenv(name, str(value))
+    assert power.main() == 1
+    assert "lacks sg13g2_nokit_1" in capsys.readouterr().err

@@ -10,7 +10,8 @@ approximation search in SystemVerilog trims the wordline pulse on a replica colu
 the bitline swing lands near 320 mV at every corner.
 
 Everything here is transistor-level SPICE on the kit's models, with the calibration logic
-co-simulated through ngspice's d_cosim and Icarus. rom_core (clamps, edge row, column mux,
+co-simulated through ngspice's d_cosim and Icarus, except in the power bench, which simulates
+rom_cal's routed cells. rom_core (clamps, edge row, column mux,
 reference lines, sense amplifiers and output buffers) is drawn by layout/rom_core.py, and every
 macro bench reads through its extraction. The array, the decoder, the pulse generator and the
 control are schematic netlists.
@@ -39,7 +40,7 @@ control are schematic netlists.
 | Port | Direction | Description |
 |---|---|---|
 | CLK | in | Read clock, 100 MHz at 50% duty. A read starts on the rising edge. The sense amplifiers fire late in the high phase and are reset on the fall, where rom_cal also takes each trial of its search, so the high phase must not be shortened (at ss_hot the replica amplifier settles its closest trial just after a 5 ns fall, see signoff/pending). |
-| RST_N | in | Low holds the calibration logic in reset, and READY falls at once. A read already started when it falls finishes, and DOUT then holds that word until the first read after the new search. |
+| RST_N | in | Low holds the calibration logic in reset, and READY falls at once, which wakes the replica path for the new search. A read already started when it falls finishes, and DOUT then holds that word until the first read after the new search. |
 | A[5:0] | in | Address, set up before CLK rises. A[5:2] is the row and A[1:0] the column within each group of four bitlines. |
 | DOUT[3:0] | out | Read data, held from one read's sense enable to the next. |
 | READY | out | High once the pulse width is set. Reads whose CLK rise comes before it are not performed, and DOUT holds. |
@@ -180,7 +181,7 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | reset_read | calibration, a read, RST_N falling 1.5 ns into the next read, calibration, a read | errors, held_changes, pulse_stretch_pct |
 | calibration | a reset in mid-search, a whole search with reads on both parities, one read | cycles, replica_swing_mv, land_code, range_flag, sample_margin_ps (CAL_CMP ahead of the sampling fall), trim_setup_ps |
 | landing | the calibration bench's search and read without its reset in mid-search, for the mismatch run of replica_swing_mismatch | as calibration |
-| power | calibration, 8 reads of the all-0 image at 100 MHz | supply_ua |
+| power | command bench: calibration and 8 reads of the all-0 image at 100 MHz, each block on its own supply, rom_cal on its routed cells | supply_ua (every block, the logic too), array_ua, sense_ua, output_ua, decoder_ua, pulse_ua, control_ua, logic_ua, block_sum_ua, block_difference_pct, land_code |
 | sa_trip | rom_sa trip point after a read of 0 and after a read of 1, with a real data line on INP, its reference line on INN and the extracted wiring of both | trip_after0_mv, trip_after1_mv, memory_mv, trip_mv (the one of the two farther from zero), band_mv, decide_ns |
 | pulse_trim | rom_pulsegen and rom_rowdec on a replica-like bitline, all 32 codes | swing and step per code, land_code |
 | rowdec | every row addressed once | wrong_rows, wordline edges |
@@ -188,7 +189,7 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | cal_cosim | rom_cal through d_cosim with a stand-in comparison of the trim code | cycles, land_code, rail searches, errors |
 | model | command bench: the read model's block runs at the corner (cell, clamp, release, load, pulse, switch, sense amplifier with ten mismatch copies), its calibration and judgement of every read of CP0 to CP9 over the whole array in both parities, as DVG2 and as a conventional ROM, and one macro read of the margin image at the model's code | xt_errors, patterns, agreement_mv, land_code, model_read1_mv, transistor_read1_mv |
 | logic | command bench, run once: rom_cal's self-checking testbench in Icarus on the model's swing table of each corner and on two tables that saturate, and the reset test from both power-up starts | failures, reset_unknowns |
-| flow | command bench, run once: rom_cal through the kit's stock OpenROAD flow with slow and fast corners and a 5% derate | route_drc_violations, antenna_violations, setup and hold slacks, derate_percent, supply_ua |
+| flow | command bench, run once: the figures of rom_cal's run through the kit's stock OpenROAD flow with slow and fast corners and a 5% derate, which make starts ahead of signoff in build/flow | route_drc_violations, antenna_violations, setup and hold slacks, derate_percent, supply_ua |
 | prechg_step, blload_check | the clamp's release step and droop on one parity line; rom_blload against 112 repeated cells | step and droop; capacitance and leakage |
 
 ## Blocks
@@ -204,8 +205,8 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | rom_refline | VREF Y YB PCD_N REF | a copy of one mux path and data line |
 | rom_sa | INP INN SAE OUT OUTB | StrongARM latch (8 um by 0.8 um input pair, 8 um by 0.2 um latch NMOS), NOR output latch with the latch nodes on its inverted inputs |
 | rom_pulsegen | CLK T0..T4 WLEN SAE | toggle-flop address replica, trim latches open while CLK is low, cell-starved delay with binary trim load (2.47 um unit), sense enable (SAEP at the macro) from a replica wordline |
-| rom_ctrl | CLK A0..A5 WLEN SAEP READY, SAE READ_EN, clock, address and select outputs | kit flops and latches, clamp drivers, column selects that close on WLEN's fall, SAE only once every select reads off, READY sampled on CLK's rise as READ_EN |
-| rom_core | bitlines, controls, references, DOUT, CAL_CMP, data and reference line taps | clamps, edge row, mux, reference lines, sense amplifiers, 1 pF MIM capacitors on VREF and VCAL, VSS shields in Metal3 (0.4 um) over every bitline gap, drawn and extracted |
+| rom_ctrl | CLK A0..A5 WLEN SAEP READY, SAE READ_EN, clock, address and select outputs | kit flops and latches, clamp drivers, column selects that close on WLEN's fall, SAE only once every select reads off, READY sampled on CLK's rise as READ_EN, replica clamp held on once READY is latched in the low phase |
+| rom_core | bitlines, controls, references, DOUT, CAL_CMP, data and reference line taps | clamps, edge row, mux, reference lines, sense amplifiers, 1 pF MIM capacitors on VREF and VCAL, VSS shields in Metal3 (0.4 um) over every bitline gap, replica amplifier enabled only while READY (READ_EN) is low, drawn and extracted |
 | rom_cal | CLK RST_N CAL_CMP TRIM[4:0] READY RANGE | rtl/rom_cal.sv, synchronised reset, one trial read a cycle with CAL_CMP taken on the same read's CLK fall, READY 7 cycles after the release, every register on a clock gated off once READY is out |
 
 Three port lists grew during the first cut, for reasons given in doc/design_notes.rst: rom_prechg
