@@ -40,8 +40,9 @@ xa3 A3 a3_src VDD 0 sg13g2_inv_1
 xa4 A4 a4_src VDD 0 sg13g2_inv_1
 xa5 A5 a5_src VDD 0 sg13g2_inv_1
 
-* READY rises on the fall that ends cycle 5, so the replica clamp must hold in cycles 6 and 7.
-vready ready_src 0 pwl(0 0 57n 0 57.1n {vdd})
+* READY rises on the fall that ends cycle 4 and READ_EN on the rise of cycle 5, so the replica
+* clamp must still release in cycle 5 and hold in cycles 6 and 7.
+vready ready_src 0 pwl(0 0 47n 0 47.1n {vdd})
 xready READY ready_src VDD 0 sg13g2_buf_1
 
 xdut CLK A0 A1 A2 A3 A4 A5 WLEN SAEP READY SAE READ_EN CLKI RA2 RA3 RA4 RA5 PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R

@@ -42,10 +42,12 @@ xpre_on PRE_O_N pre_o_int VDD VSS sg13g2_inv_16 $ 250 fF within 0.1 V of VDD in 
 xpre_od PRE_O PRE_O_N VDD VSS sg13g2_inv_8 $ 125 fF of dummies, settled before the wordline
 
 * Replica clamp and data-line precharge
-* Once READY is out the replica clamp stays on, so the replica line no longer swings. READY is
-* latched while CLK is low, so a reset in mid-read wakes the replica on the next rise and never
-* cuts a release short.
-xrdyl ready_latched READY CLKI high VDD VSS sg13g2_dllrq_1
+* From the second read after READY the replica clamp stays on, so the replica line no longer
+* swings. The first read still releases it, because that read is the only one at the landed code
+* and the calibration bench takes the replica swing there. READ_EN is latched while CLK is low, so
+* the clamp's control only changes between reads, and after a reset the replica runs again two
+* rises later, ahead of the synchroniser's two cycles.
+xrdyl ready_latched READ_EN CLKI high VDD VSS sg13g2_dllrq_1
 xpre_r pre_r_int ready_latched CLKI VDD VSS sg13g2_nand2b_2
 xpre_rn PRE_R_N pre_r_int VDD VSS sg13g2_inv_4
 xpre_rd PRE_R PRE_R_N VDD VSS sg13g2_inv_4 $ a strong dummy edge keeps the replica release step near 20 mV, which adds to its swing

@@ -150,3 +150,11 @@ def test_cal_cmp_arrives_inside_the_half_cycle():
     delays = dict(re.findall(r"^set_input_delay -(max|min) ([0-9.]+) -clock CLK \[get_ports CAL_CMP\]$", sdc, re.M))
     assert set(delays) == {"max", "min"}
     assert 0 < float(delays["min"]) < float(delays["max"]) < period / 2
+
+
+def test_bench_reads_the_flow_run_that_make_started(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(flow, "FOLDER", tmp_path)
+    assert flow.main([]) == 1
+    assert "missing report" in capsys.readouterr().err
+    assert flow.main(["again"]) == 1
+    assert "unknown arguments again" in capsys.readouterr().err

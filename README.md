@@ -205,7 +205,7 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | rom_refline | VREF Y YB PCD_N REF | a copy of one mux path and data line |
 | rom_sa | INP INN SAE OUT OUTB | StrongARM latch (8 um by 0.8 um input pair, 8 um by 0.2 um latch NMOS), NOR output latch with the latch nodes on its inverted inputs |
 | rom_pulsegen | CLK T0..T4 WLEN SAE | toggle-flop address replica, trim latches open while CLK is low, cell-starved delay with binary trim load (2.47 um unit), sense enable (SAEP at the macro) from a replica wordline |
-| rom_ctrl | CLK A0..A5 WLEN SAEP READY, SAE READ_EN, clock, address and select outputs | kit flops and latches, clamp drivers, column selects that close on WLEN's fall, SAE only once every select reads off, READY sampled on CLK's rise as READ_EN, replica clamp held on once READY is latched in the low phase |
+| rom_ctrl | CLK A0..A5 WLEN SAEP READY, SAE READ_EN, clock, address and select outputs | kit flops and latches, clamp drivers, column selects that close on WLEN's fall, SAE only once every select reads off, READY sampled on CLK's rise as READ_EN, replica clamp held on from the second read after READY (READ_EN latched in the low phase) |
 | rom_core | bitlines, controls, references, DOUT, CAL_CMP, data and reference line taps | clamps, edge row, mux, reference lines, sense amplifiers, 1 pF MIM capacitors on VREF and VCAL, VSS shields in Metal3 (0.4 um) over every bitline gap, replica amplifier enabled only while READY (READ_EN) is low, drawn and extracted |
 | rom_cal | CLK RST_N CAL_CMP TRIM[4:0] READY RANGE | rtl/rom_cal.sv, synchronised reset, one trial read a cycle with CAL_CMP taken on the same read's CLK fall, READY 7 cycles after the release, every register on a clock gated off once READY is out |
 
