@@ -599,7 +599,7 @@ e13c897. The model, logic and flow rows come from the model, the RTL and the sto
 Supply current
 --------------
 
-The macro draws 297.8 uA reading the all-0 image at 100 MHz, 1.2 V, 27 C, tt, after calibration,
+The macro draws 299.0 uA reading the all-0 image at 100 MHz, 1.2 V, 27 C, tt, after calibration,
 with every block on transistors and rom_cal on its routed cells with their wire capacitance. Each
 block has its own supply in the power bench, and the extracted rom_core is split over the array,
 sense and output blocks by the nets of each device (doc/design_notes.rst, Supply by block).
@@ -612,34 +612,35 @@ sense and output blocks by the nets of each device (doc/design_notes.rst, Supply
      - uA
      - Contents
    * - Array
-     - 50.27
+     - 50.29
      - clamps and dummies, edge row, bitline wires and load
    * - Sense
-     - 60.34
+     - 60.41
      - column mux, data and reference lines with their precharge, five amplifiers, enable gates
    * - Output
      - 0.00
      - DOUT buffers and the CAL_CMP buffer (the image reads 0 on every bit)
    * - Decoder
-     - 8.40
+     - 8.39
      - rom_rowdec
    * - Pulse generator
-     - 62.34
+     - 62.30
      - rom_pulsegen
    * - Control
-     - 91.47
+     - 92.66
      - rom_ctrl, with the clock buffer and the clamp and select drivers
    * - Calibration logic
-     - 24.94
+     - 24.97
      - rom_cal's 97 routed cells, most of it the clock that still runs to the gate latch
    * - Macro
-     - 297.76
+     - 299.02
      - the sum of the blocks, which equals the total of every source
 
 Run: power bench, tt, extracted rom_core, schematic of the other blocks, commit (filled in at the
-next CI run). The replica path stops once READY is out: its clamp stays on and its amplifier does
-not fire, which saves 23.1 uA, and without it the macro drew 320.8 uA in the same bench. Through
-d_cosim, with the logic's current left out, the same bench gives 294.0 uA.
+next CI run). The replica path stops once READY is out: from the first read after READY its
+amplifier does not fire, and from the second its clamp stays on. That saves 21.8 uA, and without
+it the macro drew 320.8 uA in the same bench. Before the stop, the same bench with rom_cal through
+d_cosim, whose current it leaves out, gave 294.0 uA, the figure of the CI run of commit e13c897.
 
 DVG2 against a conventional ROM
 -------------------------------
