@@ -2034,3 +2034,118 @@ of bench runs, of which xt64, function and margin take 163. The first clean-clon
 (commit 9f96c80) failed on the fault inverted_cal_cmp: cal_cosim loads the compiled rom_cal, and
 the fault's copy still held the unpatched build, so the bench gave 0 errors. The fault now rebuilds
 build/rom_cal.vvp after its patch, and the rerun caught it with 4 errors at every corner.
+
+Supply by block
+---------------
+
+The power bench measured the transistors alone (294.0 uA in the CI run of commit e13c897), with
+rom_cal in Icarus through d_cosim and the flow's 21 uA estimate for the logic on top, so the macro
+stood near 315 uA against the specification's 300 uA, and no run showed where the current went.
+
+The bench is now a command bench, rom256/power.py. Every block of the top has its own supply port
+with its own ideal source at VDD, so the circuit is still the macro's own and each source carries
+its block's current. rom_core is simulated as Magic extracts it, flat with one VDD, so the bench
+splits it in its own run folder. Every device and capacitor with a VDD terminal moves onto the
+supply of the block that its other nets name. A net inside an instance keeps the instance's name
+(xsa0_latchp, xout2_net1), and rom_core's own nets are sorted by a table: bitlines and clamp
+controls to the array, data and reference lines, selects, PCD_N, SAE and the amplifiers' nets to
+the sense block, DOUT and CAL_CMP to the output block. Where a device touches two blocks, a net
+inside an instance decides first and then the gate, so a clamp goes to the array by its gate
+PRE_E_N and a data-line precharge to the sense block by PCD_N. Whatever no rule places stays on VDD
+and its own source VDDM, and shows up as the difference between the macro's current (all sources)
+and the blocks' sum, which the project row supply_block_sum holds within 1%. We split the netlist
+rather than draw a supply pin for each block, because the product keeps its one VDD and the split
+needs no layout of its own. In the present extraction only the 75.6 fF between VDD and VSS stays on
+VDD, so the difference is zero to the solver's precision. A first version hung the blocks on VDD
+through 0 V sources, the same circuit, but its operating point did not converge (gmin and source
+stepping failed, and the transient start stopped at its first point), so each block has a source.
+
+The logic runs on its routed cells. make runs the stock flow once (build/flow, whose reports the
+flow bench now reads instead of running the flow again), and rom256/cells.py writes rom_cal's final
+netlist as a subcircuit of the kit's cells in their SPICE port order (build/cal/rom_cal_cells.sp,
+97 cells). Fillers are left out, this flow places no decap or tap cells, and every net carries its
+total wire capacitance from the flow's SPEF as a kit cparasitic to VSS. The power bench uses it in
+place of d_cosim and its six output buffers.
+
+The runs below are the power bench at tt on the extracted core, one run a column, all reading the
+8 words right in 7 calibration cycles. Figures are in uA.
+
+============ ========= ========= ============ ============ ==========
+Block        d_cosim   cells     clamp held   amplifier    final
+============ ========= ========= ============ ============ ==========
+array        50.83     50.03     50.12        50.27        50.29
+sense        76.43     78.36     75.31        60.34        60.41
+output       0.00      0.70      0.00         0.00         0.00
+decoder      8.42      8.47      8.36         8.40         8.39
+pulse        62.53     62.30     62.35        62.34        62.30
+control      95.77     95.64     91.56        91.47        92.66
+logic        0.00      25.34     25.00        24.94        24.97
+macro        294.00    320.84    312.70       297.76       299.02
+landing      16        15        15           15           15
+============ ========= ========= ============ ============ ==========
+
+The first column runs rom_cal through d_cosim on the split supplies (its output buffers draw on the
+logic's supply), and it gives the CI figure of 294.0 uA. On its cells the logic draws 25.3 uA, a
+little over the flow's 21 uA. Most of it is the clock that still runs after READY: the gate latch
+takes its clock through three delay buffers and three clock buffers, and the gate's NAND input
+through two more, eight buf_2 that switch every cycle.
+
+The search on cells ends on code 15, where d_cosim ends on 16. The first trial, code 16, is kept
+through d_cosim and cleared on cells, and every later trial goes the same way. Code 16 sits within
+a few mV of VCAL on this image, because the d_cosim search clears 17 and keeps 16. TRIM settles
+0.90 to 1.06 ns after the CLK fall on cells against 0.23 ns through d_cosim, but that is not the
+cause: with the d_cosim outputs delayed by 0.7 ns (TRIM at 0.92 ns) the search still lands on 16.
+The remaining difference is where CAL_CMP is taken, about four gates after the CLK fall on cells
+(clock buffer, gate NAND, two tree buffers) against the fall itself in d_cosim, so a trial decided
+late in the high phase, as code 16 is here, can go the other way. One code moves the swing by
+about 15 mV and the reads are right either way.
+
+Then the replica path stops once READY is out (the last three columns, each adding to the one
+before it):
+
+- Clamp held. rom_ctrl latches READ_EN while CLK is low (a dllrq) and gates the replica clamp's
+  release with it (a nand2b ahead of the inv_4 driver, one stage as before). The replica line then
+  stays at VDD, and its cell, turned on by every wordline, draws its current through the clamp for
+  the pulse instead of discharging the floating line. That costs 0.09 uA in the array against
+  8.1 uA saved: 4.1 uA in the control (the PRE_R_N and PRE_R drivers), 3.0 uA in the sense block
+  (the replica data line and amplifier outputs) and 0.7 uA in the output block (CAL_CMP, which
+  toggled on every read at code 15). The columns above are from a first version that latched
+  READY itself, so the clamp held from the first read after READY. The calibration bench then
+  stopped with "the replica clamp never returned", because it takes the replica swing in that read,
+  the only one at the landed code (the landing bench does the same). Latching READ_EN, READY as
+  sampled on CLK's rise, lets that first read release the line and holds the clamp from the second.
+  READ_EN's flop has no reset, though, and the ctrl bench found the replica held in its first cycle
+  from the state the flop took at power-up (release margin -9.46 ns, one wrong cycle). The latch now
+  takes READY and READ_EN through an and2, so READY low releases the replica whatever READ_EN holds.
+- Amplifier stopped. rom_core's tie cell under the enable gates became an inverter of its READY
+  input (READ_EN, READY sampled on CLK's rise), and the replica's enable gate takes that in place
+  of the tie, so the replica amplifier fires only while READY is low. It saves 15.0 uA. rom_core
+  keeps its port list, and DRC and LVS are clean (signoff run signoff/rom_core.toml --only drc,lvs).
+
+The last column is the design: the replica's release in the first read after READY costs 1.2 uA
+of the eight reads' average, in the control block.
+
+A reset wakes both: READY falls at once, the latch in rom_ctrl takes it on the next CLK fall, so
+the clamp releases again from the next rise, and READ_EN falls on that rise, which enables the
+amplifier. The reset synchroniser's two cycles come first, so every trial read has the whole replica
+path. The reset_read bench at tt gives 0 wrong words, 0 held-output edges and a pulse stretch of
+1.04% (0.02% with the first version). The read before the interrupted one is the first after READY
+and still releases the replica line, while the interrupted read holds it. That is the one change
+between the two reads that we know of, and how it reaches the pulse is not traced; the row allows
+5%. With
+the replica path stopped the macro draws 299.0 uA with the logic, inside the 300 uA by 1 uA, and
+far above the aim of 250 uA.
+
+The drift bench holds READY high in its reads, which would now stop the replica. Its held logic
+takes READY from RST_N through a kit buffer, and each drift read is four cycles: two of the timed
+word with RST_N low, the second giving the replica swing, and the complement and timed words with
+READY high. The swing is thus read one cycle ahead of the data reads, at the same code and row.
+
+Not done: the replica pass gate and the VCAL reference line still follow YS. With the clamp held
+the replica data line stays at VDD, and only REFC still falls towards VCAL in each read. Closing
+both needs a select pair of their own from rom_ctrl, a port on rom_ctrl and rom_core and a band in
+both pass tiers. By the line's load (about 9 fF of wiring and the amplifier's 8 um by 0.8 um input)
+it would save about 1 uA; that is an estimate, not a run. The larger blocks left are the control
+(91.5 uA, most of it the parity clamp lines, 250 fF each, and their dummies), the pulse generator
+(62.3 uA), the four data amplifiers (about 15 uA each by the replica's share) and the logic's free
+clock (24.9 uA).

@@ -44,10 +44,12 @@ xpre_od PRE_O PRE_O_N VDD VSS sg13g2_inv_8 $ 125 fF of dummies, settled before t
 * Replica clamp and data-line precharge
 * From the second read after READY the replica clamp stays on, so the replica line no longer
 * swings. The first read still releases it, because that read is the only one at the landed code
-* and the calibration bench takes the replica swing there. READ_EN is latched while CLK is low, so
-* the clamp's control only changes between reads, and after a reset the replica runs again two
-* rises later, ahead of the synchroniser's two cycles.
-xrdyl ready_latched READ_EN CLKI high VDD VSS sg13g2_dllrq_1
+* and the calibration bench takes the replica swing there. READY and READ_EN are latched together
+* while CLK is low, so the clamp's control only changes between reads. READY low releases the
+* replica at once, whatever READ_EN holds from power-up, and after a reset the replica runs
+* again from the next rise, ahead of the synchroniser's two cycles.
+xrdya ready_read READY READ_EN VDD VSS sg13g2_and2_1
+xrdyl ready_latched ready_read CLKI high VDD VSS sg13g2_dllrq_1
 xpre_r pre_r_int ready_latched CLKI VDD VSS sg13g2_nand2b_2
 xpre_rn PRE_R_N pre_r_int VDD VSS sg13g2_inv_4
 xpre_rd PRE_R PRE_R_N VDD VSS sg13g2_inv_4 $ a strong dummy edge keeps the replica release step near 20 mV, which adds to its swing
