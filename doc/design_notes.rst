@@ -2136,10 +2136,21 @@ between the two reads that we know of, and how it reaches the pulse is not trace
 the replica path stopped the macro draws 299.0 uA with the logic, inside the 300 uA by 1 uA, and
 far above the aim of 250 uA.
 
+The other benches touched by the stop were run at tt alone, on the extracted core, one run each.
+The calibration bench lands on 16 with a replica swing of 325.4 mV, a sample margin of 2018 ps
+and a TRIM setup of 5095 ps (318.9 mV at -40 C). The function bench reads all 64 words with a
+mux-to-clamp gap of 3.46 ns, a sense gap of 381 ps, no DOUT edge before READY and no replica
+firing after it (row replica_stopped); that run was one step before the and2 in rom_ctrl, which
+changes nothing once the first CLK rise has set READ_EN. The ctrl bench, whose READY now rises
+after cycle 4, gives a release margin of 0.543 ns and no wrong cycle, with the replica clamp held
+in cycles 6 and 7. The drift bench gives 290.7 to 347.1 mV, read-1 102.9 mV, read-0 138.6 mV and
+no error. The other corners were not run.
+
 The drift bench holds READY high in its reads, which would now stop the replica. Its held logic
 takes READY from RST_N through a kit buffer, and each drift read is four cycles: two of the timed
 word with RST_N low, the second giving the replica swing, and the complement and timed words with
-READY high. The swing is thus read one cycle ahead of the data reads, at the same code and row.
+READY high. The swing is thus read one cycle ahead of the data reads, at the same code and row,
+and each read run takes 31 to 34 s of CPU at tt.
 
 Not done: the replica pass gate and the VCAL reference line still follow YS. With the clamp held
 the replica data line stays at VDD, and only REFC still falls towards VCAL in each read. Closing

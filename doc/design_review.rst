@@ -289,8 +289,8 @@ Review of the release
 
 The signed-off release was read as netlists, benches, waveforms and one clean-clone CI run by a
 reader with no part in it. Its findings on the bitline load, the release step and the sense
-amplifier's memory are fixed, and the CI cost is cut but stands above its aim. G3 and G5 stand open
-in signoff/pending (supply_by_block and model_own_codes) until their own work is done.
+amplifier's memory are fixed, and the CI cost is cut but stands above its aim. G5 stands open
+in signoff/pending (model_own_codes) until its own work is done.
 
 .. list-table::
    :header-rows: 1
@@ -332,8 +332,13 @@ in signoff/pending (supply_by_block and model_own_codes) until their own work is
      - The supply row leaves out the logic, which comes from the flow's estimate, and no run splits
        the current by block.
      - serious
-     - Not fixed yet.
-     - signoff/pending (supply_by_block).
+     - The power bench gives every block its own supply, splits the extracted rom_core by the
+       nets of each device, and runs rom_cal on its routed cells with the SPEF's wire load. The
+       replica path stops after READY (its amplifier from the first read, its clamp from the
+       second), which brings the macro from 320.8 to 299.0 uA at tt with the logic in.
+     - rows supply_current and supply_with_logic (the same figure, logic in), supply_block_sum and
+       replica_stopped; tests/test_power.py and tests/test_cells.py; design notes (Supply by
+       block). The margin to 300 uA is 1 uA, and the aim of 250 uA is not met.
    * - G4
      - clamp_release_step held by 0.71 mV at ss_hot, and a looser charge tolerance moved it 4 mV.
      - moderate
