@@ -599,7 +599,7 @@ e13c897. The model, logic and flow rows come from the model, the RTL and the sto
 Supply current
 --------------
 
-The macro draws 299.0 uA reading the all-0 image at 100 MHz, 1.2 V, 27 C, tt, after calibration,
+The macro draws 299.1 uA reading the all-0 image at 100 MHz, 1.2 V, 27 C, tt, after calibration,
 with every block on transistors and rom_cal on its routed cells with their wire capacitance. Each
 block has its own supply in the power bench, and the extracted rom_core is split over the array,
 sense and output blocks by the nets of each device (doc/design_notes.rst, Supply by block).
@@ -612,28 +612,28 @@ sense and output blocks by the nets of each device (doc/design_notes.rst, Supply
      - uA
      - Contents
    * - Array
-     - 50.29
+     - 50.22
      - clamps and dummies, edge row, bitline wires and load
    * - Sense
-     - 60.41
+     - 60.45
      - column mux, data and reference lines with their precharge, five amplifiers, enable gates
    * - Output
      - 0.00
      - DOUT buffers and the CAL_CMP buffer (the image reads 0 on every bit)
    * - Decoder
-     - 8.39
+     - 8.38
      - rom_rowdec
    * - Pulse generator
-     - 62.30
+     - 62.29
      - rom_pulsegen
    * - Control
-     - 92.66
+     - 92.72
      - rom_ctrl, with the clock buffer and the clamp and select drivers
    * - Calibration logic
-     - 24.97
+     - 25.02
      - rom_cal's 97 routed cells, most of it the clock that still runs to the gate latch
    * - Macro
-     - 299.02
+     - 299.08
      - the sum of the blocks, which equals the total of every source
 
 Run: power bench, tt, extracted rom_core, schematic of the other blocks, commit (filled in at the

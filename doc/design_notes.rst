@@ -2073,14 +2073,14 @@ The runs below are the power bench at tt on the extracted core, one run a column
 ============ ========= ========= ============ ============ ==========
 Block        d_cosim   cells     clamp held   amplifier    final
 ============ ========= ========= ============ ============ ==========
-array        50.83     50.03     50.12        50.27        50.29
-sense        76.43     78.36     75.31        60.34        60.41
+array        50.83     50.03     50.12        50.27        50.22
+sense        76.43     78.36     75.31        60.34        60.45
 output       0.00      0.70      0.00         0.00         0.00
-decoder      8.42      8.47      8.36         8.40         8.39
-pulse        62.53     62.30     62.35        62.34        62.30
-control      95.77     95.64     91.56        91.47        92.66
-logic        0.00      25.34     25.00        24.94        24.97
-macro        294.00    320.84    312.70       297.76       299.02
+decoder      8.42      8.47      8.36         8.40         8.38
+pulse        62.53     62.30     62.35        62.34        62.29
+control      95.77     95.64     91.56        91.47        92.72
+logic        0.00      25.34     25.00        24.94        25.02
+macro        294.00    320.84    312.70       297.76       299.08
 landing      16        15        15           15           15
 ============ ========= ========= ============ ============ ==========
 
@@ -2123,18 +2123,16 @@ before it):
   keeps its port list, and DRC and LVS are clean (signoff run signoff/rom_core.toml --only drc,lvs).
 
 The last column is the design: the replica's release in the first read after READY costs 1.2 uA
-of the eight reads' average, in the control block.
+of the eight reads' average, in the control block. One step before it, with the latch on READ_EN
+alone, the same bench gave 299.02 uA.
 
 A reset wakes both: READY falls at once, the latch in rom_ctrl takes it on the next CLK fall, so
 the clamp releases again from the next rise, and READ_EN falls on that rise, which enables the
 amplifier. The reset synchroniser's two cycles come first, so every trial read has the whole replica
 path. The reset_read bench at tt gives 0 wrong words, 0 held-output edges and a pulse stretch of
-1.04% (0.02% with the first version). The read before the interrupted one is the first after READY
-and still releases the replica line, while the interrupted read holds it. That is the one change
-between the two reads that we know of, and how it reaches the pulse is not traced; the row allows
-5%. With
-the replica path stopped the macro draws 299.0 uA with the logic, inside the 300 uA by 1 uA, and
-far above the aim of 250 uA.
+-0.18%, against 1.04% with the latch on READ_EN alone and 0.02% with the first version; the row
+allows 5%. With the replica path stopped the macro draws 299.1 uA with the logic, inside the
+300 uA by 1 uA, and far above the aim of 250 uA.
 
 The other benches touched by the stop were run at tt alone, on the extracted core, one run each.
 The calibration bench lands on 16 with a replica swing of 325.4 mV, a sample margin of 2018 ps
@@ -2157,6 +2155,6 @@ the replica data line stays at VDD, and only REFC still falls towards VCAL in ea
 both needs a select pair of their own from rom_ctrl, a port on rom_ctrl and rom_core and a band in
 both pass tiers. By the line's load (about 9 fF of wiring and the amplifier's 8 um by 0.8 um input)
 it would save about 1 uA; that is an estimate, not a run. The larger blocks left are the control
-(91.5 uA, most of it the parity clamp lines, 250 fF each, and their dummies), the pulse generator
+(92.7 uA, most of it the parity clamp lines, 250 fF each, and their dummies), the pulse generator
 (62.3 uA), the four data amplifiers (about 15 uA each by the replica's share) and the logic's free
-clock (24.9 uA).
+clock (25.0 uA).

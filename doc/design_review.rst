@@ -335,7 +335,7 @@ in signoff/pending (model_own_codes) until its own work is done.
      - The power bench gives every block its own supply, splits the extracted rom_core by the
        nets of each device, and runs rom_cal on its routed cells with the SPEF's wire load. The
        replica path stops after READY (its amplifier from the first read, its clamp from the
-       second), which brings the macro from 320.8 to 299.0 uA at tt with the logic in.
+       second), which brings the macro from 320.8 to 299.1 uA at tt with the logic in.
      - rows supply_current and supply_with_logic (the same figure, logic in), supply_block_sum and
        replica_stopped; tests/test_power.py and tests/test_cells.py; design notes (Supply by
        block). The margin to 300 uA is 1 uA, and the aim of 250 uA is not met.
