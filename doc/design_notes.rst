@@ -2155,6 +2155,7 @@ the replica data line stays at VDD, and only REFC still falls towards VCAL in ea
 both needs a select pair of their own from rom_ctrl, a port on rom_ctrl and rom_core and a band in
 both pass tiers. By the line's load (about 9 fF of wiring and the amplifier's 8 um by 0.8 um input)
 it would save about 1 uA; that is an estimate, not a run. The larger blocks left are the control
-(92.7 uA, most of it the parity clamp lines, 250 fF each, and their dummies), the pulse generator
+(92.7 uA, of which one parity's clamp line and dummy line, 250 and 125 fF charged once a read,
+come to about 45 uA by C V f), the pulse generator
 (62.3 uA), the four data amplifiers (about 15 uA each by the replica's share) and the logic's free
 clock (25.0 uA).

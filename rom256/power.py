@@ -1,17 +1,4 @@
-"""Command bench power: the macro's supply current reading the all-0 image at 100 MHz after
-calibration, whole and by block, with rom_cal on its routed cells.
-
-Every block of the top draws from its own supply port, fed by its own ideal source at VDD as the
-macro's one VDD was, so each block's current is its source's. rom_core is simulated extracted, flat
-with one VDD, so we split it here: each extracted device and capacitor that touches VDD moves onto
-the supply of the block that its other nets belong to (the clamps and edge row to the array, the
-mux, reference lines and amplifiers to the sense block, the output buffers to the output block).
-A device that no rule places stays on VDD, whose source VDDM then feeds it alone, and it shows up
-as the difference between the macro's current (all sources) and the blocks' sum. We split the
-netlist rather than draw a supply pin for each block, because the drawn core then stays as it is
-built and the split needs no layout of its own. The blocks' supplies are separate sources and not
-0 V sources on one VDD, because with those the operating point failed to converge.
-"""
+"""Command bench power: the macro's supply current, whole and by block, with rom_cal on its routed cells."""
 
 import os
 import re
@@ -37,7 +24,7 @@ PREFIXES = {"array": ("xpre", "xedge"),
             "sense": ("xmux", "xref", "xpassr", "xsa", "xtie", "xcv"),
             "output": ("xout", "xcmp")}
 NETS = {"array": r"bl\d+|blr|pre_[eor](_n)?",
-        "sense": r"dl\d|dlr|ref\d|refc|vref|vcal|y\d|yb\d|ys|ysb|yr|yrb|pcd_n|sae|saed|saer|ready|high|qb?\d|qb?r|cal_en",
+        "sense": r"dl\d|dlr|ref\d|refc|vref|vcal|y\d|yb\d|ys|ysb|pcd_n|sae|saed|saer|ready|cal_en|qb?\d|qb?r",
         "output": r"dout\d|cal_cmp"}
 SAVED = ["v(clk)", "v(rst_n)", "v(ready)", "v(range)", "v(dout0)", "v(dout1)", "v(dout2)", "v(dout3)",
          "v(xrom.trim0)", "v(xrom.trim1)", "v(xrom.trim2)", "v(xrom.trim3)", "v(xrom.trim4)", "v(xrom.sae)", "i(vddm)"]
@@ -109,6 +96,16 @@ def subckt_lines(text, name):
             return lines
     raise PowerError(f"no subcircuit {name} in the netlist" if not lines else f"subcircuit {name} has no .ends")
 
+
+# Supply split
+# Every block of the top has its own supply port and its own ideal source at VDD. rom_core is
+# simulated as extracted, flat with one VDD, so we split it here rather than draw a supply pin for
+# each block: the drawn core keeps its one VDD and the split needs no layout. Each device and
+# capacitor that touches VDD moves onto the supply of the block that its other nets name, and one
+# that no rule places stays on VDD, whose source VDDM then feeds it alone, so it shows up as the
+# difference between the macro's current (all sources) and the blocks' sum. The blocks have
+# sources of their own rather than 0 V sources on one VDD, because with those the operating point
+# did not converge.
 
 def split_core(text):
     """rom_core of the netlist as rom_core_by_block, its ports followed by one supply port for each of
