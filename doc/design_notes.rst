@@ -2091,14 +2091,18 @@ takes its clock through three delay buffers and three clock buffers, and the gat
 through two more, eight buf_2 that switch every cycle.
 
 The search on cells ends on code 15, where d_cosim ends on 16. The first trial, code 16, is kept
-through d_cosim and cleared on cells, and every later trial goes the same way. Code 16 sits within
-a few mV of VCAL on this image, because the d_cosim search clears 17 and keeps 16. TRIM settles
-0.90 to 1.06 ns after the CLK fall on cells against 0.23 ns through d_cosim, but that is not the
-cause: with the d_cosim outputs delayed by 0.7 ns (TRIM at 0.92 ns) the search still lands on 16.
-The remaining difference is where CAL_CMP is taken, about four gates after the CLK fall on cells
-(clock buffer, gate NAND, two tree buffers) against the fall itself in d_cosim, so a trial decided
-late in the high phase, as code 16 is here, can go the other way. One code moves the swing by
-about 15 mV and the reads are right either way.
+through d_cosim and cleared on cells, and every later trial goes the same way. We reran both to
+100 ns with the replica nodes saved (power bench decks, final design, tt). At code 16 the replica
+data line is 0.9 mV below REFC when SAE rises through d_cosim and 4.9 mV below on cells, so the
+trial sits on the amplifier's trip point either way, and through d_cosim it was kept at -0.9 mV.
+On cells the wordline enable is 1.9 ps longer (694.1 against 692.2 ps) and the replica line falls
+3.4 mV further (326.5 against 323.1 mV at SAE). The search's later trials show the step: code 17
+falls 5.5 mV further than 16. Where CAL_CMP is taken is not the cause, since CAL_CMP had settled
+high well before the fall and the decision flop's clock comes 0.51 ns after it. Nor is TRIM's later
+edge (0.90 to 1.06 ns after the CLK fall on cells against 0.23 ns): with the d_cosim outputs
+delayed by 0.7 ns, TRIM at 0.92 ns, the search still lands on 16. How the cells lengthen the pulse
+by 1.9 ps is not traced; their load on CLK (two buf_2 inputs and 7 fF of wire from the SPEF) is
+one path that d_cosim lacks. The 8 reads are right at both codes.
 
 Then the replica path stops once READY is out (the last three columns, each adding to the one
 before it):
