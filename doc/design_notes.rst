@@ -2088,7 +2088,10 @@ The first column runs rom_cal through d_cosim on the split supplies (its output 
 logic's supply), and it gives the CI figure of 294.0 uA. On its cells the logic draws 25.3 uA, a
 little over the flow's 21 uA. Most of it is the clock that still runs after READY: the gate latch
 takes its clock through three delay buffers and three clock buffers, and the gate's NAND input
-through two more, eight buf_2 that switch every cycle.
+through two more, eight buf_2 that switch every cycle. The three delay buffers come from the clock
+tree's latency balancing (CTS-0033, CTS-0036 in the flow's log). A scratch copy of the flow with
+-delay_buffer_derate 0 added to the tree's options inserted the same three, so the flow's
+configuration is unchanged.
 
 The search on cells ends on code 15, where d_cosim ends on 16. The first trial, code 16, is kept
 through d_cosim and cleared on cells, and every later trial goes the same way. We reran both to
