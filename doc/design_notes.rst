@@ -2148,7 +2148,8 @@ mux-to-clamp gap of 3.46 ns, a sense gap of 381 ps, no DOUT edge before READY an
 firing after it (row replica_stopped); that run was one step before the and2 in rom_ctrl, which
 changes nothing once the first CLK rise has set READ_EN. The ctrl bench, whose READY now rises
 after cycle 4, gives a release margin of 0.543 ns and no wrong cycle, with the replica clamp held
-in cycles 6 and 7. The drift bench gives 290.7 to 347.1 mV, read-1 102.9 mV, read-0 138.6 mV and
+in cycles 6 and 7; it was also run at the other four corners, with release margins of 0.402 ns
+(ss_hot), 0.401 ns (ss_cold), 0.603 ns (ff_hot) and 0.567 ns (fs_hot) and no wrong cycle. The drift bench gives 290.7 to 347.1 mV, read-1 102.9 mV, read-0 138.6 mV and
 no error. The other corners were not run.
 
 The drift bench holds READY high in its reads, which would now stop the replica. Its held logic
@@ -2158,7 +2159,8 @@ READY high. The swing is thus read one cycle ahead of the data reads, at the sam
 and each read run takes 31 to 34 s of CPU at tt.
 
 Not done: the replica pass gate and the VCAL reference line still follow YS. With the clamp held
-the replica data line stays at VDD, and only REFC still falls towards VCAL in each read. Closing
+the replica data line stays at VDD, and only REFC still falls towards VCAL in each read, by the
+whole 250 mV once the amplifier no longer fires (the saved run above, first read after READY). Closing
 both needs a select pair of their own from rom_ctrl, a port on rom_ctrl and rom_core and a band in
 both pass tiers. By the line's load (about 9 fF of wiring and the amplifier's 8 um by 0.8 um input)
 it would save about 1 uA; that is an estimate, not a run. The larger blocks left are the control

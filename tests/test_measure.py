@@ -491,3 +491,22 @@ def test_trim_setup_needs_an_edge_on_every_trial():
     del waves.signals["xrom.xpulse.clkt"]
     with pytest.raises(WaveError, match="clkt"):
         measure.trim_setup(waves, schedule, VDD)
+
+
+def test_drift_read_takes_the_replica_from_its_own_read(monkeypatch):
+    from rom256.patterns import margin_image
+    from rom256.schedule import drift_read_schedule
+    words, (row, select) = margin_image()
+    schedule = drift_read_schedule("x", words, row, select)
+    seen = {}
+
+    def replica_fall(waves, schedule, vdd, cycle, line_row):
+        seen["replica"] = (cycle, line_row)
+        return 320.0, 315.0, 330.0
+
+    monkeypatch.setattr(measure, "replica_fall", replica_fall)
+    monkeypatch.setattr(measure, "margins", lambda waves, schedule, vdd: seen.setdefault("margins", schedule.timed[0]) and (90.0, 140.0))
+    monkeypatch.setattr(measure, "held_read_errors", lambda waves, schedule, vdd: 0)
+    found = measure.drift_read(None, schedule, VDD)
+    assert seen == {"replica": (schedule.notes["replica"], row), "margins": schedule.timed[0]}
+    assert seen["replica"][0] < schedule.reads[0] and found["replica_swing_mv"] == 320.0
