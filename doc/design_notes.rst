@@ -2138,7 +2138,8 @@ the clamp releases again from the next rise, and READ_EN falls on that rise, whi
 amplifier. The reset synchroniser's two cycles come first, so every trial read has the whole replica
 path. The reset_read bench at tt gives 0 wrong words, 0 held-output edges and a pulse stretch of
 -0.18%, against 1.04% with the latch on READ_EN alone and 0.02% with the first version; the row
-allows 5%. With the replica path stopped the macro draws 299.1 uA with the logic, inside the
+allows 5%. At ss_hot, where the reset falls in mid-pulse, it gives 0, 0 and 0.67%, and at ff_hot,
+where it falls at sense enable, 0, 0 and 0.04%. With the replica path stopped the macro draws 299.1 uA with the logic, inside the
 300 uA by 1 uA, and far above the aim of 250 uA.
 
 The other benches touched by the stop were run at tt alone, on the extracted core, one run each.
