@@ -2151,7 +2151,8 @@ changes nothing once the first CLK rise has set READ_EN. The ctrl bench, whose R
 after cycle 4, gives a release margin of 0.543 ns and no wrong cycle, with the replica clamp held
 in cycles 6 and 7; it was also run at the other four corners, with release margins of 0.402 ns
 (ss_hot), 0.401 ns (ss_cold), 0.603 ns (ff_hot) and 0.567 ns (fs_hot) and no wrong cycle. The drift bench gives 290.7 to 347.1 mV, read-1 102.9 mV, read-0 138.6 mV and
-no error. The other corners were not run.
+no error at tt, and 298.2 to 348.2 mV, 107.5 mV, 133.0 mV and no error at ss_hot. Other benches and
+corners were not run.
 
 The drift bench holds READY high in its reads, which would now stop the replica. Its held logic
 takes READY from RST_N through a kit buffer, and each drift read is four cycles: two of the timed
