@@ -2144,7 +2144,10 @@ where it falls at sense enable, 0, 0 and 0.04%. With the replica path stopped th
 
 The other benches touched by the stop were run at tt alone, on the extracted core, one run each.
 The calibration bench lands on 16 with a replica swing of 325.4 mV, a sample margin of 2018 ps
-and a TRIM setup of 5095 ps (318.9 mV at -40 C). The function bench reads all 64 words with a
+and a TRIM setup of 5095 ps (318.9 mV at -40 C), and the landing bench, without its mismatch
+samples, lands on 16 with 324.2 mV. At ss_hot the calibration bench lands on 26 with 321.1 mV
+(327.2 mV at -40 C), and its sample margin of -37 ps stays the open row it was (-83 ps in the CI
+run of commit e13c897). The function bench reads all 64 words with a
 mux-to-clamp gap of 3.46 ns, a sense gap of 381 ps, no DOUT edge before READY and no replica
 firing after it (row replica_stopped); that run was one step before the and2 in rom_ctrl, which
 changes nothing once the first CLK rise has set READ_EN. The ctrl bench, whose READY now rises
