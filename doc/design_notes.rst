@@ -2065,7 +2065,8 @@ flow bench now reads instead of running the flow again), and rom256/cells.py wri
 netlist as a subcircuit of the kit's cells in their SPICE port order (build/cal/rom_cal_cells.sp,
 97 cells). Fillers are left out, this flow places no decap or tap cells, and every net carries its
 total wire capacitance from the flow's SPEF as a kit cparasitic to VSS. The power bench uses it in
-place of d_cosim and its six output buffers.
+place of d_cosim and its six output buffers. A power run now takes 263 s of CPU at tt against
+125 s as a deck with d_cosim, and the flow's 70 s moved from the flow bench into make.
 
 The runs below are the power bench at tt on the extracted core, one run a column, all reading the
 8 words right in 7 calibration cycles. Figures are in uA.
