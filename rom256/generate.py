@@ -51,7 +51,7 @@ def calibration_logic(vvp, supply="VDD"):
     analog = {name: f"{name.lower()}_dac" for name in outputs}
     lines = [
         "* calibration logic",
-        "ACALIN [CLK RST_N CAL_CMP] [dig_clk dig_rst_n dig_cmp] rom_cal_in",
+        "ACALIN [CAL_CLK RST_N CAL_CMP] [dig_clk dig_rst_n dig_cmp] rom_cal_in",
         f"ACAL [dig_clk dig_rst_n dig_cmp] [{' '.join(digital[name] for name in order)}] rom_cal_logic",
         f"ACALOUT [{' '.join(digital[name] for name in outputs)}] [{' '.join(analog[name] for name in outputs)}] rom_cal_out",
         ".model rom_cal_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p)",
@@ -65,9 +65,20 @@ def calibration_logic(vvp, supply="VDD"):
     return lines
 
 
+def clock_gate(supply="VDD"):
+    """The logic's clock, stopped once READY is out so that its clock tree is quiet in normal reads."""
+    return ["* logic clock gate",
+            "* The gate's latch is open while CLK is low. READY rises on a fall, so the gate shuts before",
+            "* the next rise, and a reset clears READY at once and opens it in the next low phase.",
+            f"XCALGN READY_N READY {supply} VSS sg13g2_inv_1",
+            f"XCALG CAL_CLK CLK READY_N {supply} VSS sg13g2_lgcp_1",
+            ""]
+
+
 def cell_logic(subckt, supply="VDD"):
     """rom_cal as its routed kit cells, from rom256.cells."""
-    return ["* calibration logic, routed cells", f"XCAL {' '.join(LOGIC_PORTS)} {supply} VSS {subckt}"]
+    ports = ["CAL_CLK"] + LOGIC_PORTS[1:]
+    return ["* calibration logic, routed cells", f"XCAL {' '.join(ports)} {supply} VSS {subckt}"]
 
 
 def held_logic(code):
@@ -116,10 +127,9 @@ def top_netlist(source, vvp, held=None, split=False, cells=None):
              ""]
     if held is not None:
         lines += held_logic(held)
-    elif cells:
-        lines += cell_logic(cells, supply("logic"))
     else:
-        lines += calibration_logic(vvp, supply("logic"))
+        lines += clock_gate(supply("logic"))
+        lines += cell_logic(cells, supply("logic")) if cells else calibration_logic(vvp, supply("logic"))
     lines.append(".ends rom256")
     return "\n".join(lines) + "\n"
 

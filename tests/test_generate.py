@@ -97,3 +97,13 @@ def test_held_top_refuses_a_code_out_of_range(code):
     from rom256.generate import top_netlist
     with pytest.raises(ValueError, match="outside 0 to 31"):
         top_netlist("x", "vvp", held=code)
+
+
+def test_logic_clock_stops_on_ready():
+    from rom256.generate import top_netlist
+    for text in (top_netlist("x", "vvp"), top_netlist("x", "vvp", cells="rom_cal_cells")):
+        assert "XCALGN READY_N READY VDD VSS sg13g2_inv_1" in text
+        assert "XCALG CAL_CLK CLK READY_N VDD VSS sg13g2_lgcp_1" in text
+    assert "ACALIN [CAL_CLK RST_N" in top_netlist("x", "vvp")
+    assert "XCAL CAL_CLK RST_N" in top_netlist("x", "vvp", cells="rom_cal_cells")
+    assert "lgcp" not in top_netlist("x", "vvp", held=16)

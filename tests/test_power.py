@@ -85,7 +85,7 @@ def test_split_top_feeds_each_block_alone():
     assert "VDD VSS VDD_ARRAY VDD_SENSE VDD_OUTPUT VDD_DECODER VDD_PULSE VDD_CONTROL VDD_LOGIC" in text.splitlines()[1]
     assert " VDD_CONTROL VSS rom_ctrl" in text and " VDD_DECODER VSS rom_rowdec" in text and " VDD_PULSE VSS rom_pulsegen" in text
     assert " VDD_ARRAY VSS rom_wires" in text and "VDD VSS VDD_ARRAY VDD_SENSE VDD_OUTPUT rom_core_by_block" in text
-    assert "XCAL CLK RST_N CAL_CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 READY RANGE VDD_LOGIC VSS rom_cal_cells" in text
+    assert "XCAL CAL_CLK RST_N CAL_CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 READY RANGE VDD_LOGIC VSS rom_cal_cells" in text
     assert "d_cosim" not in text and "sg13g2_buf_1" not in text
     plain = top_netlist("x", "vvp")
     assert "VDD_" not in plain and "d_cosim" in plain and " VDD VSS rom_core" in plain
