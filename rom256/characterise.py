@@ -65,15 +65,48 @@ echo "clamp_current_a = $&clamp_current_a"
 .endc
 """
 
-def release_deck(folder):
-    """Bitline steps when the even clamps release for a read of row 15, select 0, with the load image:
-    the control, decoder and pulse generator drive the drawn core, and the trim is tied at code 16.
-    No cell of row 15 conducts, so every line holds its step until the wordline rises."""
-    (folder / "rom_array.sp").write_text(array_netlist(load_image(), "the load image of rom256.characterise"))
+PRIMED_READ_NS = 10     # the second read of the release run starts one clock period after the first
+
+
+def probed_array(words, source, row):
+    """The array netlist with the replica cell of one row behind a current probe, vprobe."""
+    text = array_netlist(words, source)
+    cell = f"XR{row}CR BLR WL{row} VSS rom_cell0"
+    if text.count(cell) != 1:
+        raise CharacterisationError(f"the array netlist holds no single replica cell of row {row}")
+    return text.replace(cell, f"XR{row}CR BLRP WL{row} VSS rom_cell0\nvprobe BLR BLRP 0")
+
+
+def release_deck(folder, scheme="dvg2"):
+    """Two reads of row 15, select 0, with the load image: the control, decoder and pulse generator
+    drive the drawn core, and the trim is tied at code 16. Only the second read is measured, because
+    the first starts from the operating point, where the sense amplifiers have never fired. After a
+    decision the amplifier's tail sits near 0.85 V rather than 1.1 V at tt, so its input pair loads
+    the data line more, and every read of the macro follows a decision.
+
+    The second read gives the step of every even line when the wordline rises (no cell of row 15
+    conducts, so each line holds its step), the replica line's own step, and the charge its cell draws
+    up to the select's closing with the falls of BLR and DLR over the same time. The quiet data and
+    reference lines are read at the data amplifiers' sense enable and the VCAL line at the replica's.
+    A conventional ROM releases both parities on every read, so its run adds a second rom_ctrl with
+    A0 high whose odd clamp drivers take the odd lines, each driver with its own load as in DVG2."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "rom_array.sp").write_text(probed_array(load_image(), "the load image of rom256.characterise", 15))
     bitlines = " ".join([f"BL{n}" for n in range(16)] + ["BLR"])
     wordlines = " ".join(f"WL{n}" for n in range(16))
     controls = "PRE_E_N PRE_E PRE_O_N PRE_O PRE_R_N PRE_R Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 YS YSB PCD_N"
     ties = "\n".join(f"xtie{bit} TRIM{bit} vdd 0 {'sg13g2_tiehi' if bit == 4 else 'sg13g2_tielo'}" for bit in range(5))
+    outputs = "WLEN SAEP READY SAE READ_EN CLKI RA2 RA3 RA4 RA5 " + controls
+    if scheme == "dvg2":
+        control = f"xctrl CLK 0 0 AH AH AH AH {outputs} vdd 0 rom_ctrl"
+    elif scheme == "conventional":
+        kept = {"WLEN", "SAEP", "READY", "PRE_O_N", "PRE_O"}
+        odd = " ".join(name if name in kept else f"odd_{name}" for name in outputs.split())
+        even = outputs.replace("PRE_O_N PRE_O", "even_PRE_O_N even_PRE_O")
+        control = (f"xctrl CLK 0 0 AH AH AH AH {even} vdd 0 rom_ctrl\n"
+                   f"xctrl_odd CLK AH 0 AH AH AH AH {odd} vdd 0 rom_ctrl")
+    else:
+        raise CharacterisationError(f"no scheme {scheme}")
     steps = "\n".join(f'meas tran level{n} find v(bl{n}) at=$&rise\nlet step{n} = level{n} - v(vdd)[0]\necho "line {n} step_v $&step{n}"'
                        for n in range(0, 16, 2))
     shifts = "\n".join(
@@ -81,22 +114,22 @@ def release_deck(folder):
          for k in range(4)]
         + [f'meas tran ref{k} find v(ref{k}) at=$&sense\nlet rshift{k} = ref{k} - v(vref_source)[0]\necho "reference {k} shift_v $&rshift{k}"'
            for k in range(4)]
-        + ['meas tran refc find v(refc) at=$&sense\nlet cshift = refc - v(vcal_source)[0]\necho "calibration_shift_v = $&cshift"'])
+        + ['meas tran refc find v(refc) at=$&replica_sense\nlet cshift = refc - v(vcal_source)[0]\necho "calibration_shift_v = $&cshift"'])
     return f"""\
-* clamp release step of the even lines ahead of the wordline, and the shift of the quiet data and
-* reference lines from there to sense enable, with the references fed through 1 kohm as in the benches
+* two reads at code 16, the second measured: clamp release steps ahead of the wordline, the replica
+* line's charge balance up to the select's closing, and the quiet data and reference lines at sense
 .include rom_array.sp
 vdd vdd 0 {{vdd}}
 vrefs vref_source 0 {{vdd-{REFERENCE_DROP:g}}}
 rref vref_source VREF 1k
 vcals vcal_source 0 {{vdd-{CALIBRATION_DROP:g}}}
 rcal vcal_source VCAL 1k
-vclk clks 0 pwl(0 0 1n 0 1.1n {{vdd}} 6n {{vdd}} 6.1n 0)
+vclk clks 0 pwl(0 0 1n 0 1.1n {{vdd}} 6n {{vdd}} 6.1n 0 11n 0 11.1n {{vdd}} 16n {{vdd}} 16.1n 0)
 xclk CLK clks vdd 0 sg13g2_buf_4
 vhigh AH 0 {{vdd}}
 {ties}
 xready READY vdd 0 sg13g2_tiehi
-xctrl CLK 0 0 AH AH AH AH WLEN SAEP READY SAE READ_EN CLKI RA2 RA3 RA4 RA5 {controls} vdd 0 rom_ctrl
+{control}
 xdec RA2 RA3 RA4 RA5 WLEN {wordlines} vdd 0 rom_rowdec
 xpulse CLKI TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 WLEN SAEP vdd 0 rom_pulsegen
 xarray {bitlines} {wordlines} 0 rom_array
@@ -104,13 +137,31 @@ xwires {bitlines} {wordlines} vdd 0 rom_wires
 xcore {bitlines} {controls} SAE READ_EN VREF VCAL DOUT0 DOUT1 DOUT2 DOUT3 CAL_CMP DL0 DL1 DL2 DL3 DLR REF0 REF1 REF2 REF3 REFC vdd 0 rom_core
 .control
 set num_threads=1
-tran 5p 5.9n
+* Largest step 20 ps: at tt the figures of the second read came out within 1 mV and 0.1 fC of
+* those with 5 ps steps.
+tran 5p 15.9n 0 20p
+let start = {PRIMED_READ_NS}e-9
 let tenth = 0.1*v(vdd)[0]
-meas tran rise when v(wl15)=$&tenth rise=1
+meas tran rise when v(wl15)=$&tenth rise=1 from=$&start
 let half = 0.5*v(vdd)[0]
-meas tran sense when v(xcore.saed)=$&half rise=1
+meas tran sense when v(xcore.saed)=$&half rise=1 from=$&start
+meas tran replica_sense when v(xcore.saer)=$&half rise=1 from=$&start
+meas tran closing when v(ys)=$&half fall=1 from=$&rise
 {steps}
 {shifts}
+meas tran replica_level find v(blr) at=$&rise
+meas tran replica_data find v(dlr) at=$&rise
+meas tran replica_closed find v(blr) at=$&closing
+meas tran replica_data_closed find v(dlr) at=$&closing
+meas tran replica_current integ i(v.xarray.vprobe) from=$&rise to=$&closing
+let replica_step = replica_level - v(vdd)[0]
+let replica_charge = replica_current
+let replica_fall = replica_level - replica_closed
+let replica_data_fall = replica_data - replica_data_closed
+echo "replica step_v $&replica_step"
+echo "replica charge_c $&replica_charge"
+echo "replica bitline_fall_v $&replica_fall"
+echo "replica data_fall_v $&replica_data_fall"
 .endc
 """
 
@@ -407,6 +458,30 @@ def parse_release(text, where):
     return {int(n): float(value) for n, value in steps.items()}
 
 
+def parse_replica(text, where):
+    """The replica line in the measured read: its own step, the charge its cell drew up to the
+    select's closing, and the falls of BLR and DLR over the same time."""
+    found = dict(re.findall(r"^replica (\w+) (\S+)$", text, re.M))
+    names = ["step_v", "charge_c", "bitline_fall_v", "data_fall_v"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CharacterisationError(f"{where}: no replica {', '.join(missing)}")
+    try:
+        values = {name: float(found[name]) for name in names}
+    except ValueError:
+        raise CharacterisationError(f"{where}: a replica figure is not a number") from None
+    if values["charge_c"] <= 0 or values["data_fall_v"] <= 0 or values["bitline_fall_v"] <= 0:
+        raise CharacterisationError(f"{where}: the replica cell did not discharge its line ({values})")
+    return values
+
+
+def read_load(replica, replica_f, replica_alone_f):
+    """The data line's load in a read beyond the load run's small-signal value, from the replica's
+    charge balance: the charge its cell drew is C_BL times the fall of BLR plus C_DL times the fall
+    of DLR, with C_BL the line alone from the load run."""
+    return (replica["charge_c"] - replica_alone_f * replica["bitline_fall_v"]) / replica["data_fall_v"] - (replica_f - replica_alone_f)
+
+
 def parse_shifts(text, where):
     """Data line at sense enable less its bitline at the wordline's rise, and reference line at sense
     enable less its source, for the quiet lines of the release run."""
@@ -469,9 +544,9 @@ def mismatch_header(header_file):
     return changed
 
 
-def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3):
+def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3, conventional=True):
     """Every block parameter of the read model at the corner of header_file, as a dict for
-    rom256.model.Parameters."""
+    rom256.model.Parameters. Without the conventional run, its terms are None."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = [f".include {header_file}", f".include {netlist}"]
@@ -479,7 +554,6 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3)
     nominal_body, deltas = sense_deck(1)
     mismatch_body, _ = sense_deck(copies)
     (folder / "load").mkdir(parents=True, exist_ok=True)
-    (folder / "release").mkdir(parents=True, exist_ok=True)
     runs = {
         "cell": ("ROM256 model: cell current", CELL, header),
         "clamp": ("ROM256 model: clamp resistance", CLAMP, header),
@@ -489,6 +563,9 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3)
         "switch": ("ROM256 model: select switch resistance", SWITCH, header),
         "sense": ("ROM256 model: sense amplifier trip point", nominal_body, header),
     }
+    if conventional:
+        runs["release_conventional"] = ("ROM256 model: clamp release step, both parities released",
+                                        release_deck(folder / "release_conventional", "conventional"), header)
     if copies > 1:
         runs["sense_mismatch"] = ("ROM256 model: sense amplifier trip point, mismatch copies", mismatch_body,
                                   [".include ../mismatch.spice", f".include {netlist}"])
@@ -505,6 +582,15 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3)
     mean = worse_trip(sides)
     trips = [worse_trip(pair) for pair in parse_sense(logs["sense_mismatch"], deltas, copies, folder / "sense_mismatch")] if copies > 1 else []
     shifts = parse_shifts(logs["release"], folder / "release")
+    replica = parse_replica(logs["release"], folder / "release")
+    other = None
+    if conventional:
+        where = folder / "release_conventional"
+        other_shifts = parse_shifts(logs["release_conventional"], where)
+        other = {"release_step_v": parse_release(logs["release_conventional"], where),
+                 "replica_step_v": parse_replica(logs["release_conventional"], where)["step_v"],
+                 "data_shift_v": other_shifts["data"], "reference_shift_v": other_shifts["reference"],
+                 "calibration_shift_v": other_shifts["calibration"]}
     switch = figures(logs["switch"], ["mux_ohm", "pass_ohm"], folder / "switch")
     couplings = wire_couplings(netlist)
     if clamp["clamp_current_a"] <= 0:
@@ -515,7 +601,8 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3)
     sigma = math.sqrt(sum((trip - middle) ** 2 for trip in trips) / (len(trips) - 1)) if len(trips) > 1 else 0.0
     return {"vdd": vdd, "cell_on_a": cell["i_on_a"], "cell_on_low_a": cell["i_on_low_a"], "cell_off_a": cell["i_off_a"],
             "clamp_ohm": clamp["clamp_drop_v"] / clamp["clamp_current_a"], "release_step_v": release, "data_shift_v": shifts["data"], "reference_shift_v": shifts["reference"],
-            "calibration_shift_v": shifts["calibration"],
+            "calibration_shift_v": shifts["calibration"], "replica_step_v": replica["step_v"],
+            "read_load_f": read_load(replica, lines["replica"], lines["replica_alone"]), "conventional": other,
             "line_f": [lines[str(n)] for n in range(16)], "replica_f": lines["replica"],
             "replica_alone_f": lines["replica_alone"], "mux_ohm": switch["mux_ohm"], "pass_ohm": switch["pass_ohm"],
             "coupling_f": {f"{a},{b}": value for (a, b), value in sorted(couplings.items())},

@@ -11,6 +11,7 @@ REPLICA = COLUMNS         # the replica line's index, next to bitline 15
 LINES = COLUMNS + 1
 DRAINS_PER_ZERO = 8       # rom_blload repeats each 0-cell of the 16-row array seven times
 OFFSET_SIGMAS = 3         # the read decision takes the sense offset at its mean plus 3 sigma
+SCHEME_TERMS = ("release_step_v", "replica_step_v", "data_shift_v", "reference_shift_v", "calibration_shift_v")
 PATTERNS = {  # name: (aggressor zeros, victim zeros), scaled from the DVG paper's Table II
     "CP0": (0, 0), "CP1": (16, 0), "CP2": (16, 8), "CP3": (16, 15), "CP4": (8, 0),
     "CP5": (8, 8), "CP6": (8, 15), "CP7": (1, 0), "CP8": (1, 8), "CP9": (1, 15),
@@ -29,12 +30,14 @@ class Parameters:
     cell_off_a: float                # one off cell at VDD
     clamp_ohm: float                 # rom_prechg holding a line against its own cell
     release_step_v: dict             # even line: level above VDD at the wordline's rise, load image, select 0
+    replica_step_v: float            # the replica line's own level above VDD at the wordline's rise
     data_shift_v: float              # quiet data line at sense enable less its bitline at the wordline's rise
     reference_shift_v: float         # reference line at sense enable less VREF
     calibration_shift_v: float       # VCAL reference line at sense enable less VCAL
     line_f: list                     # each bitline to ground in a read of select 0, load image (column c holds c zeros)
     replica_f: float                 # replica line with its pass gate on and data line DLR, to ground
     replica_alone_f: float           # and with the pass gate off
+    read_load_f: float               # a data line's load in a read after a decision, beyond its load-run value
     mux_ohm: float                   # rom_colmux path, bitline to data line
     pass_ohm: float                  # replica pass gate (a rom_refline), BLR to DLR
     coupling_f: dict                 # "a,b": bitline-to-bitline capacitance of rom_wires
@@ -49,6 +52,7 @@ class Parameters:
     reference_v: float = 0.1         # VREF below VDD
     calibration_v: float = 0.245     # VCAL below VDD
     trip_samples_mv: list = field(default_factory=list)
+    conventional: dict = None        # SCHEME_TERMS of the run with both parities released
 
     def __post_init__(self):
         positive = {"vdd": self.vdd, "cell_on_a": self.cell_on_a, "cell_on_low_a": self.cell_on_low_a,
@@ -70,8 +74,20 @@ class Parameters:
         if not math.isclose(abs(self.trip_mean_v), max(abs(self.trip_after0_v), abs(self.trip_after1_v)), abs_tol=1e-9):
             raise ModelError(f"trip_mean_v {self.trip_mean_v:g} V is not the worse of trip_after0_v "
                              f"{self.trip_after0_v:g} V and trip_after1_v {self.trip_after1_v:g} V")
-        for name in ("data_shift_v", "reference_shift_v", "calibration_shift_v"):
+        for name in ("data_shift_v", "reference_shift_v", "calibration_shift_v", "replica_step_v", "read_load_f"):
             check(name, getattr(self, name))
+        if self.replica_f - self.replica_alone_f + self.read_load_f <= 0:
+            raise ModelError(f"read_load_f {self.read_load_f:g} F leaves the replica data line no load")
+        if self.conventional is not None:
+            if sorted(self.conventional) != sorted(SCHEME_TERMS):
+                raise ModelError(f"the conventional terms are {sorted(self.conventional)}, not {sorted(SCHEME_TERMS)}")
+            self.conventional = dict(self.conventional)
+            steps = {int(line): value for line, value in self.conventional["release_step_v"].items()}
+            self.conventional["release_step_v"] = steps
+            for line, value in steps.items():
+                check(f"conventional release_step_v[{line}]", value)
+            for name in SCHEME_TERMS[1:]:
+                check(f"conventional {name}", self.conventional[name])
 
         for pair, value in self.coupling_f.items():
             check(f"coupling_f[{pair}]", value, above=0.0, equal=True)
@@ -121,8 +137,10 @@ def coupled_sum(p, line):
 
 
 def replica_capacitance(p):
-    """The replica line as its cell sees it, with its data line: to ground and to its neighbours."""
-    return p.replica_f + coupled_sum(p, REPLICA), p.replica_f - p.replica_alone_f
+    """The replica line as its cell sees it, with its data line as a read loads it: to ground and to
+    its neighbours, and the data line's share."""
+    data = p.replica_f - p.replica_alone_f + p.read_load_f
+    return p.replica_alone_f + data + coupled_sum(p, REPLICA), data
 
 
 # bitline terms
@@ -162,13 +180,25 @@ def bitline_fall(p, drop, total, data, ohm, code):
     return drop + data / total * switch_lag(p, drop, total, data, ohm, code)
 
 
-def release_step(p, selected):
+def terms(p, scheme):
+    """The release run's terms of a scheme: DVG2 releases the selected parity, a conventional ROM both."""
+    if scheme == "dvg2":
+        return {name: getattr(p, name) for name in SCHEME_TERMS}
+    if scheme == "conventional":
+        if p.conventional is None:
+            raise ModelError("the parameters hold no conventional release run")
+        return p.conventional
+    raise ModelError(f"no scheme {scheme}")
+
+
+def release_step(p, selected, scheme="dvg2"):
     """Level above VDD when the clamp has released: the mean of the matching lines of the release run
     (selected lines carry their data line and its precharge, unselected ones float alone)."""
-    lines = [line for line in p.release_step_v if (line % 4 == 0) == selected]
+    steps = terms(p, scheme)["release_step_v"]
+    lines = [line for line in steps if (line % 4 == 0) == selected]
     if not lines:
         raise ModelError(f"the release run has no {'selected' if selected else 'unselected'} line")
-    return sum(p.release_step_v[line] for line in lines) / len(lines)
+    return sum(steps[line] for line in lines) / len(lines)
 
 
 def coupled_drops(own, clamped, capacitance, couplings):
@@ -197,14 +227,14 @@ def read(p, bits, row, select, code, scheme="dvg2"):
     read. DVG2 releases only the selected parity and clamps the other; a conventional ROM releases
     every line."""
     base, per_zero, data = line_fit(p)
+    data += p.read_load_f
+    scheme_terms = terms(p, scheme)
     zeros = [sum(1 - bits[r][column] for r in range(ROWS)) for column in range(COLUMNS)]
     selected = [column % 4 == select for column in range(COLUMNS)]
     if scheme == "dvg2":
         clamped = [column % 2 != select % 2 for column in range(COLUMNS)]
-    elif scheme == "conventional":
-        clamped = [False] * COLUMNS
     else:
-        raise ModelError(f"no scheme {scheme}")
+        clamped = [False] * COLUMNS
     # the replica line floats in every read and its own cell always conducts
     capacitance = [base + zeros[column] * per_zero + (data if selected[column] else 0.0) + coupled_sum(p, column)
                    for column in range(COLUMNS)] + [replica_capacitance(p)[0]]
@@ -220,8 +250,9 @@ def read(p, bits, row, select, code, scheme="dvg2"):
         column = 4 * bit + select
         off = DRAINS_PER_ZERO * zeros[column] - (1 if conducting[column] else 0)
         fall = drops[column] + leakage_drop(p, off, capacitance[column], code)
-        data_line = release_step(p, True) + p.data_shift_v - data_fall(p, fall, capacitance[column], data, p.mux_ohm, code)
-        reference_line = -p.reference_v + p.reference_shift_v
+        data_line = (release_step(p, True, scheme) + scheme_terms["data_shift_v"]
+                     - data_fall(p, fall, capacitance[column], data, p.mux_ohm, code))
+        reference_line = -p.reference_v + scheme_terms["reference_shift_v"]
         result[bit] = {"column": column, "stored": bits[row][column], "difference": data_line - reference_line}
     return result
 
@@ -256,26 +287,28 @@ def replica_swing(p, code):
     return bitline_fall(p, replica_drop(p, code), total, data, p.pass_ohm, code)
 
 
-def comparator(p, code):
+def comparator(p, code, scheme="dvg2"):
     """CAL_CMP of a calibration read at code: 1 when the replica data line ends below the VCAL line by
     more than the amplifier's mean trip point."""
     total, data = replica_capacitance(p)
-    data_line = release_step(p, True) + p.data_shift_v - data_fall(p, replica_drop(p, code), total, data, p.pass_ohm, code)
-    reference_line = -p.calibration_v + p.calibration_shift_v
+    scheme_terms = terms(p, scheme)
+    data_line = (scheme_terms["replica_step_v"] + scheme_terms["data_shift_v"]
+                 - data_fall(p, replica_drop(p, code), total, data, p.pass_ohm, code))
+    reference_line = -p.calibration_v + scheme_terms["calibration_shift_v"]
     return int(data_line - reference_line < p.trip_mean_v)
 
 
-def search(p):
+def search(p, scheme="dvg2"):
     """rom_cal's search: MSB first, one trial read a cycle, each trial bit cleared when its read gives CAL_CMP 1."""
     code = 0
     for bit in reversed(range(5)):
         trial = code | 1 << bit
-        code = trial if not comparator(p, trial) else code
+        code = trial if not comparator(p, trial, scheme) else code
     return code
 
 
-def swing_table(p):
-    return [(code, replica_swing(p, code), comparator(p, code)) for code in range(CODES)]
+def swing_table(p, scheme="dvg2"):
+    return [(code, replica_swing(p, code), comparator(p, code, scheme)) for code in range(CODES)]
 
 
 # crosstalk patterns over the whole array

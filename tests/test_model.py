@@ -17,7 +17,8 @@ def parameters(**changes):
         wordline_s=[(0.4 + 0.0125 * code) * 1e-9 for code in range(32)],
         pulse_charge_c=[(18 + 0.5 * code) * 1e-15 for code in range(32)],
         sense_after_s=[0.15e-9] * 32, trip_mean_v=0.002, trip_sigma_v=0.004, trip_after0_v=0.002, trip_after1_v=-0.001,
-        data_shift_v=0.010, reference_shift_v=0.012, calibration_shift_v=0.011)
+        data_shift_v=0.010, reference_shift_v=0.012, calibration_shift_v=0.011, replica_step_v=0.012, read_load_f=0.0,
+        conventional=None)
     values.update(changes)
     return Parameters(**values)
 
@@ -84,7 +85,7 @@ def test_read0_falls_by_swing_less_lag():
 
 
 def test_clamps_rescue_a_light_victim():
-    p = parameters()
+    p = parameters(conventional=CONVENTIONAL)
     bits = model.pattern_bits("CP7", "even")
     dvg2 = model.margins(p, bits, 0, 2, 20, "dvg2")[0]
     conventional = model.margins(p, bits, 0, 2, 20, "conventional")[0]
@@ -176,3 +177,100 @@ def test_wire_couplings_are_read_from_the_netlist(tmp_path):
     netlist.write_text(".subckt rom_wires A B\n.ends\n")
     with pytest.raises(CharacterisationError, match="no rom_core"):
         characterise.wire_couplings(netlist)
+
+
+CONVENTIONAL = {"release_step_v": {0: 0.012, 4: 0.012, 8: 0.012, 12: 0.012, 2: 0.025, 6: 0.025, 10: 0.025, 14: 0.025},
+                "replica_step_v": 0.012, "data_shift_v": 0.010, "reference_shift_v": 0.012, "calibration_shift_v": 0.011}
+
+
+def test_read_load_joins_the_data_line():
+    p = parameters(cell_off_a=0.0, coupling_f={}, read_load_f=10e-15)
+    bits = [[1] * 16 for _ in range(16)]
+    bits[3][6] = 0
+    found = model.read(p, bits, 3, 2, 10)
+    capacitance, data = 37e-15 + 1e-15 + 32e-15, 32e-15
+    drop = p.pulse_charge_c[10] / capacitance
+    tau = 5000 * (capacitance - data) * data / capacitance
+    lag = 5000 * data * drop / p.wordline_s[10] * (1 - math.exp(-p.wordline_s[10] / tau))
+    fall = drop - (capacitance - data) / capacitance * lag
+    assert found[1]["difference"] == pytest.approx(0.1 + 0.012 + 0.010 - 0.012 - fall)
+
+
+def test_read_load_slows_the_replica_line():
+    light, heavy = parameters(cell_off_a=0.0, coupling_f={}), parameters(cell_off_a=0.0, coupling_f={}, read_load_f=22e-15)
+    assert model.replica_capacitance(heavy) == pytest.approx((102e-15, 44e-15))
+    # a heavier data line takes more of the charge and trails its bitline further
+    assert model.replica_drop(heavy, 16) == pytest.approx(model.replica_drop(light, 16) * 80 / 102)
+    assert model.search(heavy) > model.search(light)
+
+
+def test_read_load_that_empties_the_data_line_stops_the_model():
+    with pytest.raises(ModelError, match="read_load_f"):
+        parameters(read_load_f=-22e-15)
+
+
+def test_replica_step_moves_the_comparison():
+    low, high = parameters(replica_step_v=0.0), parameters(replica_step_v=0.030)
+    assert model.search(high) > model.search(low)
+    total, data = model.replica_capacitance(low)
+    drop = model.replica_drop(low, 12)
+    expected = 0.0 + 0.010 - model.data_fall(low, drop, total, data, 5000.0, 12) - (-0.245 + 0.011) < 0.002
+    assert model.comparator(low, 12) == int(expected)
+
+
+def test_conventional_scheme_takes_its_own_release_run():
+    p = parameters(conventional=dict(CONVENTIONAL, replica_step_v=0.040, calibration_shift_v=-0.020))
+    assert model.terms(p, "dvg2")["replica_step_v"] == 0.012
+    assert model.terms(p, "conventional")["replica_step_v"] == 0.040
+    # a higher replica line and a lower VCAL line both need more swing before CAL_CMP turns
+    assert model.search(p, "conventional") > model.search(p, "dvg2")
+    steps = {**CONVENTIONAL["release_step_v"], 0: 0.030, 4: 0.030, 8: 0.030, 12: 0.030}
+    raised = parameters(cell_off_a=0.0, conventional=dict(CONVENTIONAL, release_step_v=steps))
+    bits = [[1] * 16 for _ in range(16)]
+    dvg2 = model.read(raised, bits, 3, 2, 10, "dvg2")[1]["difference"]
+    conventional = model.read(raised, bits, 3, 2, 10, "conventional")[1]["difference"]
+    assert conventional - dvg2 > 0.015
+
+
+def test_conventional_scheme_without_its_run_stops_the_model():
+    with pytest.raises(ModelError, match="conventional"):
+        model.search(parameters(), "conventional")
+    with pytest.raises(ModelError, match="conventional"):
+        parameters(conventional={"release_step_v": {0: 0.01}})
+    with pytest.raises(ModelError, match="conventional replica_step_v"):
+        parameters(conventional=dict(CONVENTIONAL, replica_step_v=float("nan")))
+    with pytest.raises(ModelError, match="no scheme"):
+        model.terms(parameters(), "dvg3")
+
+
+def test_read_load_from_the_replica_charge_balance():
+    # 30 fC drawn: 70 fF alone falls 0.3 V (21 fC), so the data line took 9 fC over its 0.25 V fall
+    replica = {"step_v": 0.004, "charge_c": 30e-15, "bitline_fall_v": 0.3, "data_fall_v": 0.25}
+    assert characterise.read_load(replica, 92e-15, 70e-15) == pytest.approx(36e-15 - 22e-15)
+
+
+def test_replica_figures_are_parsed_and_checked():
+    log = "replica step_v 0.0037\nreplica charge_c 3.2e-14\nreplica bitline_fall_v 0.33\nreplica data_fall_v 0.26\n"
+    assert characterise.parse_replica(log, "release") == {"step_v": 0.0037, "charge_c": 3.2e-14,
+                                                          "bitline_fall_v": 0.33, "data_fall_v": 0.26}
+    with pytest.raises(CharacterisationError, match="data_fall_v"):
+        characterise.parse_replica(log.replace("replica data_fall_v 0.26\n", ""), "release")
+    with pytest.raises(CharacterisationError, match="not a number"):
+        characterise.parse_replica(log.replace("0.26", "nan-ish"), "release")
+    with pytest.raises(CharacterisationError, match="did not discharge"):
+        characterise.parse_replica(log.replace("charge_c 3.2e-14", "charge_c -3.2e-14"), "release")
+
+
+def test_release_deck_measures_the_second_read(tmp_path):
+    deck = characterise.release_deck(tmp_path / "dvg2")
+    assert "from=$&start" in deck and "let start = 10e-9" in deck
+    assert "vprobe BLR BLRP 0" in (tmp_path / "dvg2" / "rom_array.sp").read_text()
+    assert "xctrl_odd" not in deck
+    conventional = characterise.release_deck(tmp_path / "conventional", "conventional")
+    odd = next(line for line in conventional.splitlines() if line.startswith("xctrl_odd"))
+    even = next(line for line in conventional.splitlines() if line.startswith("xctrl "))
+    # the second control has A0 high and drives the odd clamps; the first no longer does
+    assert odd.split()[1:4] == ["CLK", "AH", "0"] and " PRE_O_N PRE_O " in odd
+    assert " PRE_O_N " not in even and " PRE_E_N PRE_E " in even
+    with pytest.raises(CharacterisationError, match="no scheme"):
+        characterise.release_deck(tmp_path / "other", "dvg3")
