@@ -8,9 +8,9 @@ from pathlib import Path
 from . import cpu
 from .generate import array_netlist, top_netlist
 from .image import read_image
-from .measure import MeasureError, drift_calibration, drift_read, drift_worst
+from .measure import MeasureError, calibrated_read, drift_calibration, drift_read, drift_worst
 from .patterns import margin_image
-from .schedule import drift_calibration_schedule, drift_read_schedule, stimulus
+from .schedule import drift_calibration_schedule, drift_read_schedule, single_read_schedule, stimulus
 from .simulate import ROOT, SimulationError, run_ngspice
 from .waves import WaveError, read_wrdata
 
@@ -78,6 +78,25 @@ def read(folder, header, condition, words, code, vdd=None):
     _, cpu = run_ngspice(write_deck(folder, f"read at code {code}", header, condition, saved, stop), MINUTES)
     supply = vdd if condition is None else CONDITIONS[condition][0]
     return drift_read(read_wrdata(folder / "waves.txt"), schedule, supply), cpu
+
+
+def calibrate_and_read(folder, header, words, vdd):
+    """Reset, rom_cal's search through d_cosim and a read of the margin image in one run, at the
+    corner's own supply and temperature."""
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "rom_cal.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build" / "rom_cal.vvp")
+    _, (row, select) = margin_image()
+    schedule = single_read_schedule("calibrated_read", str(IMAGE), words, row, select)
+    (folder / "rom_array.sp").write_text(array_netlist(words, IMAGE.name))
+    (folder / "rom256.sp").write_text(top_netlist(IMAGE.name, "./rom_cal.vvp"))
+    (folder / "stimulus.sp").write_text(stimulus(schedule, folder))
+    stop = (schedule.cycles + 0.5) * schedule.period_ns
+    saved = list(dict.fromkeys(CALIBRATION_SAVED + READ_SAVED + ["v(xrom.wl0)", f"v(xrom.wl{row})"]))
+    _, cpu = run_ngspice(write_deck(folder, "calibration and read", header, None, saved, stop), MINUTES)
+    found, trials = calibrated_read(read_wrdata(folder / "waves.txt"), schedule, vdd)
+    return found, trials, cpu
 
 
 def main():

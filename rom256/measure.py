@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from .schedule import SEARCH, SYNC, load, trial_cycles
+from .schedule import RELEASE, SEARCH, SYNC, load, trial_cycles
 from .waves import WaveError, Waves, read_wrdata
 
 DOUT = ["dout0", "dout1", "dout2", "dout3"]
@@ -405,6 +405,24 @@ def drift_read(waves, schedule, vdd):
     found["read1_mv"], found["read0_mv"] = margins(waves, schedule, vdd)
     found["errors"] = held_read_errors(waves, schedule, vdd)
     return found
+
+
+def calibrated_read(waves, schedule, vdd):
+    """A run that calibrates and then reads the margin image: the landed code with its replica swing,
+    the margins and wrong words of the timed read, and each trial code of the search with the
+    replica's fall in its read, as (code, mV) pairs."""
+    cycle = schedule.timed[0]
+    found = {"cycles": calibration_cycles(waves, schedule, vdd)}
+    found["errors"], _ = read_errors(waves, schedule, vdd)
+    found["land_code"] = trim_code(waves, sense_time(waves, schedule, cycle, vdd, "xrom.sae"), vdd)
+    found["replica_swing_mv"], found["replica_at_sense_mv"], _ = replica_fall(waves, schedule, vdd, cycle, schedule.notes["row"])
+    found["read1_mv"], found["read0_mv"] = margins(waves, schedule, vdd)
+    release = schedule.resets[-1][1] if schedule.resets else RELEASE
+    trials = []
+    for trial in trial_cycles(release):
+        code = trim_code(waves, sense_time(waves, schedule, trial, vdd, "xrom.sae"), vdd)
+        trials.append((code, replica_fall(waves, schedule, vdd, trial, schedule.addresses[trial] >> 2)[0]))
+    return found, trials
 
 
 def drift_worst(cases):

@@ -475,3 +475,54 @@ def test_trim_setup_needs_an_edge_on_every_trial():
     del waves.signals["xrom.xpulse.clkt"]
     with pytest.raises(WaveError, match="clkt"):
         measure.trim_setup(waves, schedule, VDD)
+
+
+def calibrated_waves(trials=(16, 8, 12, 10, 11), landed=11):
+    """Reset, a search with trial codes in cycles 4 to 8 and two reads of row 0: the replica line falls
+    200 mV plus 10 mV a code in every read, and the timed read (select 2, word 3) has data lines 50 mV
+    above and 150 mV below their references."""
+    words = [3] * 64
+    addresses = calibration_addresses() + [1, 2]
+    schedule, waves = bench(words, addresses, [FIRST_READ + 1])
+    schedule.notes = {"row": 0, "select": 2}
+    time, ns = waves.time, 1e-9
+    codes = [0] * 4 + list(trials) + [landed, landed]
+    for bit in range(5):
+        waves.signals[f"xrom.trim{bit}"] = steps(time, [(cycle * 10 * ns, VDD * (code >> bit & 1)) for cycle, code in enumerate(codes)])
+    sae, wordline, clamp, replica = [], [(0, 0)], [], [(0, VDD)]
+    for cycle in range(schedule.cycles):
+        rise = schedule.rise_ns(cycle) * ns
+        sae += [(rise + 2 * ns, VDD), (rise + 5 * ns, 0)]
+        clamp += [(rise + 0.2 * ns, VDD), (rise + 5.2 * ns, 0)]
+        wordline += [(rise + 0.8 * ns, 0), (rise + 0.9 * ns, VDD), (rise + 1.6 * ns, VDD), (rise + 1.7 * ns, 0)]
+        bottom = VDD - 0.2 - 0.01 * codes[cycle]
+        replica += [(rise + 0.9 * ns, VDD), (rise + 1.7 * ns, bottom), (rise + 5.2 * ns, bottom), (rise + 5.5 * ns, VDD)]
+    waves.signals.update({"xrom.sae": steps(time, sae), "xrom.pre_r_n": steps(time, clamp), "xrom.wl0": ramp(time, wordline),
+                          "xrom.blr": ramp(time, replica)})
+    sense = (schedule.rise_ns(FIRST_READ + 1) + 2) * ns
+    waves.signals["xrom.xcore.saed"] = steps(time, [(sense, VDD), (sense + 3 * ns, 0)])
+    for bit, level in enumerate([1.15, 1.15, 0.95, 0.98]):
+        waves.signals[f"xrom.dl{bit}"] = [level] * len(time)
+        waves.signals[f"xrom.ref{bit}"] = [1.1] * len(time)
+    return schedule, waves
+
+
+def test_calibrated_read_known_answer():
+    schedule, waves = calibrated_waves()
+    found, trials = measure.calibrated_read(waves, schedule, VDD)
+    assert found["land_code"] == 11 and found["errors"] == 0 and found["cycles"] == SEARCH
+    assert found["replica_swing_mv"] == pytest.approx(310.0, abs=0.5)
+    assert found["read1_mv"] == pytest.approx(50.0) and found["read0_mv"] == pytest.approx(120.0)
+    assert [code for code, _ in trials] == [16, 8, 12, 10, 11]
+    assert [swing for _, swing in trials] == pytest.approx([360.0, 280.0, 320.0, 300.0, 310.0], abs=0.5)
+
+
+def test_calibrated_read_needs_ready_and_its_edges():
+    schedule, waves = calibrated_waves()
+    waves.signals["ready"] = [0.0] * len(waves.time)
+    with pytest.raises(MeasureError, match="READY"):
+        measure.calibrated_read(waves, schedule, VDD)
+    schedule, waves = calibrated_waves()
+    del waves.signals["xrom.trim3"]
+    with pytest.raises(WaveError, match="trim3"):
+        measure.calibrated_read(waves, schedule, VDD)
