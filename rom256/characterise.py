@@ -17,6 +17,7 @@ LOAD_PROBE_MV = 150
 CODES = 32
 REPLICA = 16             # the replica line's index among the bitlines
 ZEROS_PER_ROW = 8        # one drain in the array and seven in rom_blload for each 0-cell of a column
+REPLICA_OFF_CELLS = ZEROS_PER_ROW * 16 - 1
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I | re.M)
 
 
@@ -158,7 +159,9 @@ let replica_step = replica_level - v(vdd)[0]
 let replica_charge = replica_current
 let replica_fall = replica_level - replica_closed
 let replica_data_fall = replica_data - replica_data_closed
+let replica_window = closing - rise
 echo "replica step_v $&replica_step"
+echo "replica window_s $&replica_window"
 echo "replica charge_c $&replica_charge"
 echo "replica bitline_fall_v $&replica_fall"
 echo "replica data_fall_v $&replica_data_fall"
@@ -459,10 +462,10 @@ def parse_release(text, where):
 
 
 def parse_replica(text, where):
-    """The replica line in the measured read: its own step, the charge its cell drew up to the
-    select's closing, and the falls of BLR and DLR over the same time."""
+    """The replica line in the measured read: its own step, the charge its cell drew from the
+    wordline's rise to the select's closing, that time, and the falls of BLR and DLR over it."""
     found = dict(re.findall(r"^replica (\w+) (\S+)$", text, re.M))
-    names = ["step_v", "charge_c", "bitline_fall_v", "data_fall_v"]
+    names = ["step_v", "charge_c", "window_s", "bitline_fall_v", "data_fall_v"]
     missing = [name for name in names if name not in found]
     if missing:
         raise CharacterisationError(f"{where}: no replica {', '.join(missing)}")
@@ -470,16 +473,18 @@ def parse_replica(text, where):
         values = {name: float(found[name]) for name in names}
     except ValueError:
         raise CharacterisationError(f"{where}: a replica figure is not a number") from None
-    if values["charge_c"] <= 0 or values["data_fall_v"] <= 0 or values["bitline_fall_v"] <= 0:
+    if min(values["charge_c"], values["window_s"], values["data_fall_v"], values["bitline_fall_v"]) <= 0:
         raise CharacterisationError(f"{where}: the replica cell did not discharge its line ({values})")
     return values
 
 
-def read_load(replica, replica_f, replica_alone_f):
+def read_load(replica, replica_f, replica_alone_f, leakage_a):
     """The data line's load in a read beyond the load run's small-signal value, from the replica's
-    charge balance: the charge its cell drew is C_BL times the fall of BLR plus C_DL times the fall
-    of DLR, with C_BL the line alone from the load run."""
-    return (replica["charge_c"] - replica_alone_f * replica["bitline_fall_v"]) / replica["data_fall_v"] - (replica_f - replica_alone_f)
+    charge balance: the charge its cell drew, and its off cells' leakage (leakage_a) over the same
+    time, is C_BL times the fall of BLR plus C_DL times the fall of DLR, with C_BL the line alone
+    from the load run. At ff_hot the leakage is about 1 fC of the 33 fC."""
+    charge = replica["charge_c"] + leakage_a * replica["window_s"]
+    return (charge - replica_alone_f * replica["bitline_fall_v"]) / replica["data_fall_v"] - (replica_f - replica_alone_f)
 
 
 def parse_shifts(text, where):
@@ -602,7 +607,8 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3,
     return {"vdd": vdd, "cell_on_a": cell["i_on_a"], "cell_on_low_a": cell["i_on_low_a"], "cell_off_a": cell["i_off_a"],
             "clamp_ohm": clamp["clamp_drop_v"] / clamp["clamp_current_a"], "release_step_v": release, "data_shift_v": shifts["data"], "reference_shift_v": shifts["reference"],
             "calibration_shift_v": shifts["calibration"], "replica_step_v": replica["step_v"],
-            "read_load_f": read_load(replica, lines["replica"], lines["replica_alone"]), "conventional": other,
+            "read_load_f": read_load(replica, lines["replica"], lines["replica_alone"], REPLICA_OFF_CELLS * cell["i_off_a"]),
+            "conventional": other,
             "line_f": [lines[str(n)] for n in range(16)], "replica_f": lines["replica"],
             "replica_alone_f": lines["replica_alone"], "mux_ohm": switch["mux_ohm"], "pass_ohm": switch["pass_ohm"],
             "coupling_f": {f"{a},{b}": value for (a, b), value in sorted(couplings.items())},

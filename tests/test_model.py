@@ -245,13 +245,16 @@ def test_conventional_scheme_without_its_run_stops_the_model():
 
 def test_read_load_from_the_replica_charge_balance():
     # 30 fC drawn: 70 fF alone falls 0.3 V (21 fC), so the data line took 9 fC over its 0.25 V fall
-    replica = {"step_v": 0.004, "charge_c": 30e-15, "bitline_fall_v": 0.3, "data_fall_v": 0.25}
-    assert characterise.read_load(replica, 92e-15, 70e-15) == pytest.approx(36e-15 - 22e-15)
+    replica = {"step_v": 0.004, "charge_c": 30e-15, "window_s": 0.5e-9, "bitline_fall_v": 0.3, "data_fall_v": 0.25}
+    assert characterise.read_load(replica, 92e-15, 70e-15, 0.0) == pytest.approx(36e-15 - 22e-15)
+    # 2 uA of leakage for 0.5 ns adds 1 fC, which the data line took too
+    assert characterise.read_load(replica, 92e-15, 70e-15, 2e-6) == pytest.approx(40e-15 - 22e-15)
 
 
 def test_replica_figures_are_parsed_and_checked():
-    log = "replica step_v 0.0037\nreplica charge_c 3.2e-14\nreplica bitline_fall_v 0.33\nreplica data_fall_v 0.26\n"
-    assert characterise.parse_replica(log, "release") == {"step_v": 0.0037, "charge_c": 3.2e-14,
+    log = ("replica step_v 0.0037\nreplica window_s 6.8e-10\nreplica charge_c 3.2e-14\nreplica bitline_fall_v 0.33\n"
+           "replica data_fall_v 0.26\n")
+    assert characterise.parse_replica(log, "release") == {"step_v": 0.0037, "charge_c": 3.2e-14, "window_s": 6.8e-10,
                                                           "bitline_fall_v": 0.33, "data_fall_v": 0.26}
     with pytest.raises(CharacterisationError, match="data_fall_v"):
         characterise.parse_replica(log.replace("replica data_fall_v 0.26\n", ""), "release")
