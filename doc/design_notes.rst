@@ -2034,3 +2034,97 @@ of bench runs, of which xt64, function and margin take 163. The first clean-clon
 (commit 9f96c80) failed on the fault inverted_cal_cmp: cal_cosim loads the compiled rom_cal, and
 the fault's copy still held the unpatched build, so the bench gave 0 errors. The fault now rebuilds
 build/rom_cal.vvp after its patch, and the rerun caught it with 4 errors at every corner.
+
+Read model at its own calibration
+---------------------------------
+
+The model bench used to read the transistors at the model's own landed code, so the model's main
+error, a landing four to seven codes low, stayed outside model_agreement. Its macro run now resets
+the macro, lets rom_cal search through d_cosim as the calibration and landing benches do, and
+reads the margin image at the code the transistors landed on. The bench prints both codes, both
+replica swings, both worst read-1 and read-0 margins and each trial of the search with the model's
+swing at the same code, and the project row model_landing holds the gap to at most 2 codes.
+model_agreement now compares the model's worst read-1 at its code with the transistors' at theirs.
+
+Cause of the landing gap
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+We first put the search trials of the calibration bench (clean-clone CI run of commit e13c897,
+extracted rom_core) beside the model's swing table. At every corner the model's replica line fell
+7 to 9% further than the transistors' at the same code:
+
+========== ====== ============ ==========
+Corner     Code   Transistors  Model
+========== ====== ============ ==========
+tt         16     323.2 mV     350.2 mV
+tt         24     384.4 mV     412.4 mV
+ss_hot     16     268.1 mV     294.1 mV
+ss_hot     28     329.3 mV     354.4 mV
+ff_hot     12     312.7 mV     343.9 mV
+========== ====== ============ ==========
+
+The data line DLR also trailed BLR by 69 to 79 mV at the replica's sense enable at tt, where the
+model gave 54 mV, so the model needed less swing again before CAL_CMP turned. Both errors point the
+same way. The charge per pulse and the switch were not the cause. WL0's width in the macro came
+within 2% of the pulse run at every code, and a copy of the calibration run at tt with a current
+probe on row 0's replica cell gave 31.6 to 32.0 fC at code 16 against the pulse run's 32.4 fC, with
+the same 49.1 uA on the pulse's flat top as the cell run. The line was heavier. Its current over
+its slope came to 100.4 fF, where the load run gives 96.1 fF.
+
+The release run of the model showed why. It was one read from the operating point, and there it
+gave 94.1 fF and a 344.7 mV fall at code 16. Copies of it at tt narrowed the difference down:
+
+================================= ========== ========== ========== ============
+Release run at tt, code 16        C (I/S)    BLR fall   DLR lag    VCAL line
+================================= ========== ========== ========== ============
+one read, 5 ps steps (as it was)  94.1 fF    344.7 mV   56.2 mV    -2.9 mV
+largest step 0.1 ns               94.2 fF    336.6 mV   57.7 mV    -3.3 mV
+row 0 instead of row 15           (n/a)      345.6 mV   55.9 mV    -2.9 mV
+second of two reads               100.0 fF   329.2 mV   67.9 mV    +4.9 mV
+second read, READY low            100.0 fF   329.1 mV   67.7 mV    +4.8 mV
+calibration bench, code 16        100.2 fF   322.3 mV   69.4 mV    +4.4 mV
+================================= ========== ========== ========== ============
+
+The falls are taken from the wordline's 10% rise to the replica's sense enable and the VCAL line
+(REFC) is its level above VCAL's source there. Only the second read matches the macro, which always
+reads after a decision. At the operating point the sense amplifiers' tail nodes sit at 1.12 V at
+tt. After a decision the tail is pulled to 0 V, and in the low phase it only comes back to about
+0.86 V through the input pair, so when the next read lowers the data line the 8 um by 0.8 um input
+devices are still on and draw charge from it. Over a read that is 9.6 fF more on DLR than the load
+run's small-signal figure at the operating point, and the same device sits on every data line.
+The same run showed the reference lines 11.5 mV above VREF at sense in the second read against
+3 to 6 mV in the first, which had been an open difference to the macro read since the model was
+first built (Read model against the transistors).
+
+The 0.1 ns largest step of the macro benches shortens the pulse by about 2% (678 against 691 ps)
+and its charge by about 2% against the block runs' 5 to 20 ps. This accounts for about 8 mV of
+the remaining difference at tt, a code or less at every corner, and the model keeps the block
+runs' finer steps.
+
+Fix
+~~~
+
+The release run now reads row 15 twice at code 16 and measures only the second read: the even
+lines' steps, the quiet data and reference lines at the data amplifiers' sense enable, the VCAL
+line at the replica's own sense enable, the replica line's own step, and the charge that row 15's
+replica cell draws (through a probe) from the wordline's rise to the select's closing, with the
+falls of BLR and DLR over the same time. Its off cells' leakage over that time is added to the
+charge (about 1 fC of 33 fC at ff_hot; without it the read load there came out 4.3 fF instead of
+7.9 fF and the model landed 3 codes low). The charge balance Q = C_BL dV_BL + C_DL dV_DL with C_BL
+from the load run gives DLR's load in a read, and the excess over the load run (read_load_f) is
+added to DLR and to every data line, since each carries the same amplifier. The comparator takes
+the replica's own step rather than the mean of the selected data lines. A largest step of 20 ps
+gave the second read's figures within 1 mV and 0.1 fC of 5 ps steps, and the two-read run takes
+24 to 28 s of CPU against about 32 s for the old single read.
+
+A conventional ROM releases both parities on every read, so the release run has a second case in
+which a second rom_ctrl, A0 held high, drives the odd clamps, each driver with its own load as in
+DVG2. It gives the conventional scheme its own steps, shifts and replica step, and the model lands
+a conventional calibration of its own (model.search with the scheme). At tt the steps came out
+within 0.3 mV of DVG2's, because a released neighbour reaches a line only through its 4 fF
+coupling, and the replica's step was 2.8 mV against 3.7 mV.
+
+The model bench's macro run is the margin bench's schedule (two reset cycles, the 7-cycle search,
+the complement read and the timed read), 11.5 cycles against the 2.5 of the held-code read before.
+It took 89 s of CPU at tt (22 s before), and the whole bench 411 s (339 s in the CI run of commit
+e13c897).

@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MACRO = {"function", "xt64", "droop", "margin", "calibration", "landing", "power", "drift", "reset_read"}
-KIND = {"model": "model (block runs at the corner), against one macro read on the extracted rom_core",
+KIND = {"model": "model (block runs at the corner), against one macro search and read on the extracted rom_core",
         "logic": "RTL in Icarus, on the model's swing tables", "flow": "stock OpenROAD flow, routed rom_cal",
         "ctrl": "schematic, extracted rom_core as load"}
 TEXT = re.compile(r"(\S+) (\S*) ?\((.*?)\) at (.*?)(?:; (\d+) values from (\S+) to (\S+?)(?:,.*)?)?$")

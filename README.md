@@ -186,7 +186,7 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | rowdec | every row addressed once | wrong_rows, wordline edges |
 | ctrl | rom_ctrl with its loads | release_margin_ns, mux_to_clamp_ns, wrong_selects |
 | cal_cosim | rom_cal through d_cosim with a stand-in comparison of the trim code | cycles, land_code, rail searches, errors |
-| model | command bench: the read model's block runs at the corner (cell, clamp, release, load, pulse, switch, sense amplifier with ten mismatch copies), its calibration and judgement of every read of CP0 to CP9 over the whole array in both parities, as DVG2 and as a conventional ROM, and one macro read of the margin image at the model's code | xt_errors, patterns, agreement_mv, land_code, model_read1_mv, transistor_read1_mv |
+| model | command bench: the read model's block runs at the corner (cell, clamp, release for DVG2 and for a conventional ROM, load, pulse, switch, sense amplifier with ten mismatch copies), its own calibration for each scheme and judgement of every read of CP0 to CP9 over the whole array in both parities, and one macro run in which rom_cal calibrates the transistors and the margin image is read | xt_errors, patterns, land_code, conventional_land_code, transistor_land_code, landing_gap_codes, model and transistor swing, read1 and read0, agreement_mv, read0_agreement_mv |
 | logic | command bench, run once: rom_cal's self-checking testbench in Icarus on the model's swing table of each corner and on two tables that saturate, and the reset test from both power-up starts | failures, reset_unknowns |
 | flow | command bench, run once: rom_cal through the kit's stock OpenROAD flow with slow and fast corners and a 5% derate | route_drc_violations, antenna_violations, setup and hold slacks, derate_percent, supply_ua |
 | prechg_step, blload_check | the clamp's release step and droop on one parity line; rom_blload against 112 repeated cells | step and droop; capacitance and leakage |
