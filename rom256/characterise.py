@@ -155,16 +155,21 @@ meas tran replica_data find v(dlr) at=$&rise
 meas tran replica_closed find v(blr) at=$&closing
 meas tran replica_data_closed find v(dlr) at=$&closing
 meas tran replica_current integ i(v.xarray.vprobe) from=$&rise to=$&closing
+meas tran replica_data_sense find v(dlr) at=$&replica_sense
 let replica_step = replica_level - v(vdd)[0]
 let replica_charge = replica_current
 let replica_fall = replica_level - replica_closed
 let replica_data_fall = replica_data - replica_data_closed
 let replica_window = closing - rise
+let replica_data_offset = replica_data - replica_level
+let replica_data_shift = replica_data_sense - replica_data_closed
 echo "replica step_v $&replica_step"
 echo "replica window_s $&replica_window"
 echo "replica charge_c $&replica_charge"
 echo "replica bitline_fall_v $&replica_fall"
 echo "replica data_fall_v $&replica_data_fall"
+echo "replica data_offset_v $&replica_data_offset"
+echo "replica data_shift_v $&replica_data_shift"
 .endc
 """
 
@@ -463,9 +468,10 @@ def parse_release(text, where):
 
 def parse_replica(text, where):
     """The replica line in the measured read: its own step, the charge its cell drew from the
-    wordline's rise to the select's closing, that time, and the falls of BLR and DLR over it."""
+    wordline's rise to the select's closing, that time, the falls of BLR and DLR over it, DLR less
+    BLR at the wordline's rise, and DLR's change from the closing to the replica's sense enable."""
     found = dict(re.findall(r"^replica (\w+) (\S+)$", text, re.M))
-    names = ["step_v", "charge_c", "window_s", "bitline_fall_v", "data_fall_v"]
+    names = ["step_v", "charge_c", "window_s", "bitline_fall_v", "data_fall_v", "data_offset_v", "data_shift_v"]
     missing = [name for name in names if name not in found]
     if missing:
         raise CharacterisationError(f"{where}: no replica {', '.join(missing)}")
@@ -485,6 +491,12 @@ def read_load(replica, replica_f, replica_alone_f, leakage_a):
     from the load run. At ff_hot the leakage is about 1 fC of the 33 fC."""
     charge = replica["charge_c"] + leakage_a * replica["window_s"]
     return (charge - replica_alone_f * replica["bitline_fall_v"]) / replica["data_fall_v"] - (replica_f - replica_alone_f)
+
+
+def falling_shift(replica):
+    """DLR at the replica's sense enable less its own fall and its bitline's level at the wordline's
+    rise: the shift of a data line that fell with its cell, as data_shift_v is a quiet line's."""
+    return replica["data_offset_v"] + replica["data_shift_v"]
 
 
 def parse_shifts(text, where):
@@ -592,8 +604,9 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3,
     if conventional:
         where = folder / "release_conventional"
         other_shifts = parse_shifts(logs["release_conventional"], where)
+        other_replica = parse_replica(logs["release_conventional"], where)
         other = {"release_step_v": parse_release(logs["release_conventional"], where),
-                 "replica_step_v": parse_replica(logs["release_conventional"], where)["step_v"],
+                 "replica_step_v": other_replica["step_v"], "falling_shift_v": falling_shift(other_replica),
                  "data_shift_v": other_shifts["data"], "reference_shift_v": other_shifts["reference"],
                  "calibration_shift_v": other_shifts["calibration"]}
     switch = figures(logs["switch"], ["mux_ohm", "pass_ohm"], folder / "switch")
@@ -607,6 +620,7 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3,
     return {"vdd": vdd, "cell_on_a": cell["i_on_a"], "cell_on_low_a": cell["i_on_low_a"], "cell_off_a": cell["i_off_a"],
             "clamp_ohm": clamp["clamp_drop_v"] / clamp["clamp_current_a"], "release_step_v": release, "data_shift_v": shifts["data"], "reference_shift_v": shifts["reference"],
             "calibration_shift_v": shifts["calibration"], "replica_step_v": replica["step_v"],
+            "falling_shift_v": falling_shift(replica), "falling_data_v": replica["data_fall_v"],
             "read_load_f": read_load(replica, lines["replica"], lines["replica_alone"], REPLICA_OFF_CELLS * cell["i_off_a"]),
             "conventional": other,
             "line_f": [lines[str(n)] for n in range(16)], "replica_f": lines["replica"],

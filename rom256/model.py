@@ -11,7 +11,8 @@ REPLICA = COLUMNS         # the replica line's index, next to bitline 15
 LINES = COLUMNS + 1
 DRAINS_PER_ZERO = 8       # rom_blload repeats each 0-cell of the 16-row array seven times
 OFFSET_SIGMAS = 3         # the read decision takes the sense offset at its mean plus 3 sigma
-SCHEME_TERMS = ("release_step_v", "replica_step_v", "data_shift_v", "reference_shift_v", "calibration_shift_v")
+SCHEME_TERMS = ("release_step_v", "replica_step_v", "data_shift_v", "falling_shift_v", "reference_shift_v",
+                "calibration_shift_v")
 PATTERNS = {  # name: (aggressor zeros, victim zeros), scaled from the DVG paper's Table II
     "CP0": (0, 0), "CP1": (16, 0), "CP2": (16, 8), "CP3": (16, 15), "CP4": (8, 0),
     "CP5": (8, 8), "CP6": (8, 15), "CP7": (1, 0), "CP8": (1, 8), "CP9": (1, 15),
@@ -32,6 +33,8 @@ class Parameters:
     release_step_v: dict             # even line: level above VDD at the wordline's rise, load image, select 0
     replica_step_v: float            # the replica line's own level above VDD at the wordline's rise
     data_shift_v: float              # quiet data line at sense enable less its bitline at the wordline's rise
+    falling_shift_v: float           # the same for a data line that fell falling_data_v with its cell (DLR)
+    falling_data_v: float
     reference_shift_v: float         # reference line at sense enable less VREF
     calibration_shift_v: float       # VCAL reference line at sense enable less VCAL
     line_f: list                     # each bitline to ground in a read of select 0, load image (column c holds c zeros)
@@ -74,8 +77,10 @@ class Parameters:
         if not math.isclose(abs(self.trip_mean_v), max(abs(self.trip_after0_v), abs(self.trip_after1_v)), abs_tol=1e-9):
             raise ModelError(f"trip_mean_v {self.trip_mean_v:g} V is not the worse of trip_after0_v "
                              f"{self.trip_after0_v:g} V and trip_after1_v {self.trip_after1_v:g} V")
-        for name in ("data_shift_v", "reference_shift_v", "calibration_shift_v", "replica_step_v", "read_load_f"):
+        for name in ("data_shift_v", "reference_shift_v", "calibration_shift_v", "replica_step_v", "read_load_f",
+                     "falling_shift_v"):
             check(name, getattr(self, name))
+        check("falling_data_v", self.falling_data_v, above=0.0)
         if self.replica_f - self.replica_alone_f + self.read_load_f <= 0:
             raise ModelError(f"read_load_f {self.read_load_f:g} F leaves the replica data line no load")
         if self.conventional is not None:
@@ -176,6 +181,17 @@ def data_fall(p, drop, total, data, ohm, code):
     return drop - (total - data) / total * switch_lag(p, drop, total, data, ohm, code)
 
 
+def data_shift(p, fall, scheme="dvg2"):
+    """A data line's shift from its bitline's level at the wordline's rise to sense enable, less its
+    own fall. The release run gives it for a quiet line and for DLR, which fell falling_data_v, and
+    the two differ by 10 to 17 mV, because the amplifier's input pair is on while its line stays
+    near VDD and off once it has fallen. A line's shift is taken on the straight line between the
+    two, and held beyond them."""
+    scheme_terms = terms(p, scheme)
+    share = min(max(fall / p.falling_data_v, 0.0), 1.0)
+    return scheme_terms["data_shift_v"] + share * (scheme_terms["falling_shift_v"] - scheme_terms["data_shift_v"])
+
+
 def bitline_fall(p, drop, total, data, ohm, code):
     return drop + data / total * switch_lag(p, drop, total, data, ohm, code)
 
@@ -250,8 +266,8 @@ def read(p, bits, row, select, code, scheme="dvg2"):
         column = 4 * bit + select
         off = DRAINS_PER_ZERO * zeros[column] - (1 if conducting[column] else 0)
         fall = drops[column] + leakage_drop(p, off, capacitance[column], code)
-        data_line = (release_step(p, True, scheme) + scheme_terms["data_shift_v"]
-                     - data_fall(p, fall, capacitance[column], data, p.mux_ohm, code))
+        fallen = data_fall(p, fall, capacitance[column], data, p.mux_ohm, code)
+        data_line = release_step(p, True, scheme) + data_shift(p, fallen, scheme) - fallen
         reference_line = -p.reference_v + scheme_terms["reference_shift_v"]
         result[bit] = {"column": column, "stored": bits[row][column], "difference": data_line - reference_line}
     return result
@@ -292,8 +308,8 @@ def comparator(p, code, scheme="dvg2"):
     more than the amplifier's mean trip point."""
     total, data = replica_capacitance(p)
     scheme_terms = terms(p, scheme)
-    data_line = (scheme_terms["replica_step_v"] + scheme_terms["data_shift_v"]
-                 - data_fall(p, replica_drop(p, code), total, data, p.pass_ohm, code))
+    fallen = data_fall(p, replica_drop(p, code), total, data, p.pass_ohm, code)
+    data_line = scheme_terms["replica_step_v"] + data_shift(p, fallen, scheme) - fallen
     reference_line = -p.calibration_v + scheme_terms["calibration_shift_v"]
     return int(data_line - reference_line < p.trip_mean_v)
 

@@ -18,7 +18,7 @@ def parameters(**changes):
         pulse_charge_c=[(18 + 0.5 * code) * 1e-15 for code in range(32)],
         sense_after_s=[0.15e-9] * 32, trip_mean_v=0.002, trip_sigma_v=0.004, trip_after0_v=0.002, trip_after1_v=-0.001,
         data_shift_v=0.010, reference_shift_v=0.012, calibration_shift_v=0.011, replica_step_v=0.012, read_load_f=0.0,
-        conventional=None)
+        falling_shift_v=0.010, falling_data_v=0.25, conventional=None)
     values.update(changes)
     return Parameters(**values)
 
@@ -180,7 +180,8 @@ def test_wire_couplings_are_read_from_the_netlist(tmp_path):
 
 
 CONVENTIONAL = {"release_step_v": {0: 0.012, 4: 0.012, 8: 0.012, 12: 0.012, 2: 0.025, 6: 0.025, 10: 0.025, 14: 0.025},
-                "replica_step_v": 0.012, "data_shift_v": 0.010, "reference_shift_v": 0.012, "calibration_shift_v": 0.011}
+                "replica_step_v": 0.012, "data_shift_v": 0.010, "falling_shift_v": 0.010, "reference_shift_v": 0.012,
+                "calibration_shift_v": 0.011}
 
 
 def test_read_load_joins_the_data_line():
@@ -245,7 +246,7 @@ def test_conventional_scheme_without_its_run_stops_the_model():
 
 def test_read_load_from_the_replica_charge_balance():
     # 30 fC drawn: 70 fF alone falls 0.3 V (21 fC), so the data line took 9 fC over its 0.25 V fall
-    replica = {"step_v": 0.004, "charge_c": 30e-15, "window_s": 0.5e-9, "bitline_fall_v": 0.3, "data_fall_v": 0.25}
+    replica = {"charge_c": 30e-15, "window_s": 0.5e-9, "bitline_fall_v": 0.3, "data_fall_v": 0.25}
     assert characterise.read_load(replica, 92e-15, 70e-15, 0.0) == pytest.approx(36e-15 - 22e-15)
     # 2 uA of leakage for 0.5 ns adds 1 fC, which the data line took too
     assert characterise.read_load(replica, 92e-15, 70e-15, 2e-6) == pytest.approx(40e-15 - 22e-15)
@@ -253,9 +254,11 @@ def test_read_load_from_the_replica_charge_balance():
 
 def test_replica_figures_are_parsed_and_checked():
     log = ("replica step_v 0.0037\nreplica window_s 6.8e-10\nreplica charge_c 3.2e-14\nreplica bitline_fall_v 0.33\n"
-           "replica data_fall_v 0.26\n")
-    assert characterise.parse_replica(log, "release") == {"step_v": 0.0037, "charge_c": 3.2e-14, "window_s": 6.8e-10,
-                                                          "bitline_fall_v": 0.33, "data_fall_v": 0.26}
+           "replica data_fall_v 0.26\nreplica data_offset_v -0.002\nreplica data_shift_v 0.0035\n")
+    found = characterise.parse_replica(log, "release")
+    assert found == {"step_v": 0.0037, "charge_c": 3.2e-14, "window_s": 6.8e-10, "bitline_fall_v": 0.33,
+                     "data_fall_v": 0.26, "data_offset_v": -0.002, "data_shift_v": 0.0035}
+    assert characterise.falling_shift(found) == pytest.approx(0.0015)
     with pytest.raises(CharacterisationError, match="data_fall_v"):
         characterise.parse_replica(log.replace("replica data_fall_v 0.26\n", ""), "release")
     with pytest.raises(CharacterisationError, match="not a number"):
@@ -277,3 +280,27 @@ def test_release_deck_measures_the_second_read(tmp_path):
     assert " PRE_O_N " not in even and " PRE_E_N PRE_E " in even
     with pytest.raises(CharacterisationError, match="no scheme"):
         characterise.release_deck(tmp_path / "other", "dvg3")
+
+
+def test_data_shift_runs_from_quiet_to_fallen():
+    p = parameters(data_shift_v=0.012, falling_shift_v=0.002, falling_data_v=0.25)
+    assert model.data_shift(p, 0.0) == pytest.approx(0.012)
+    assert model.data_shift(p, 0.125) == pytest.approx(0.007)
+    assert model.data_shift(p, 0.25) == pytest.approx(0.002)
+    assert model.data_shift(p, 0.4) == pytest.approx(0.002)
+    assert model.data_shift(p, -0.01) == pytest.approx(0.012)
+
+
+def test_fallen_shift_lowers_a_read0_and_the_comparison():
+    quiet, fallen = parameters(cell_off_a=0.0), parameters(cell_off_a=0.0, falling_shift_v=-0.010)
+    bits = [[1] * 16 for _ in range(16)]
+    bits[3][6] = 0
+    assert model.read(quiet, bits, 3, 2, 10)[1]["difference"] - model.read(fallen, bits, 3, 2, 10)[1]["difference"] > 0.015
+    # a read-1 line barely falls, so it keeps the quiet line's shift
+    assert model.read(quiet, bits, 3, 2, 10)[0]["difference"] == pytest.approx(model.read(fallen, bits, 3, 2, 10)[0]["difference"])
+    assert model.search(fallen) < model.search(quiet)
+
+
+def test_falling_data_must_be_a_fall():
+    with pytest.raises(ModelError, match="falling_data_v"):
+        parameters(falling_data_v=0.0)
