@@ -189,31 +189,59 @@ the model's swing against trim code:
 
 .. image:: landing.png
 
+The model bench calibrates both ways at each corner: the model with its own search on its swing
+table, and the transistors with rom_cal's search through d_cosim in the bench's macro run
+(extracted rom_core), after which the margin image is read at the code each side landed on. The
+figures below are those runs (``signoff sim signoff/rom256.toml model --corner CORNER --samples 0
+-j 1``, one corner at a time, on the model of commit 49febd3), not the CI run named above.
+
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Transistors: code, replica swing
      - Model: code, replica swing
+     - Transistors: code, replica swing
+     - Read-1, model and transistors
+     - Read-0, model and transistors
+     - Read-1 difference
    * - tt
-     - 15, 322.8 mV
-     - 10, 302.8 mV
+     - 14, 314.3 mV
+     - 16, 321.4 mV
+     - 103.7 and 105.7 mV
+     - 149.6 and 155.0 mV
+     - 2.02 mV
    * - ss_cold
-     - 24, 326.3 mV
-     - 19, 316.4 mV
-   * - ff_hot
-     - 11, 304.1 mV
-     - 5, 281.6 mV
+     - 27, 333.2 mV
+     - 26, 335.1 mV
+     - 109.5 and 111.6 mV
+     - 155.7 and 161.7 mV
+     - 2.02 mV
    * - ss_hot
-     - 25, 310.8 mV
-     - 18, 305.7 mV
+     - 25, 314.2 mV
+     - 26, 322.7 mV
+     - 111.4 and 113.4 mV
+     - 155.7 and 161.1 mV
+     - 2.00 mV
+   * - ff_hot
+     - 9, 300.5 mV
+     - 11, 309.6 mV
+     - 85.2 and 87.8 mV
+     - 137.6 and 163.8 mV
+     - 2.64 mV
    * - fs_hot
-     - 9, 316.8 mV
-     - 5, 304.6 mV
+     - 8, 317.8 mV
+     - 10, 327.3 mV
+     - 98.3 and 100.0 mV
+     - 141.2 and 157.8 mV
+     - 1.69 mV
 
-The transistor figures are the calibration bench's (extracted rom_core) and the model's are the
-model bench's prediction at the same corner. The model lands lower, as Known limits explains, and
-the logic bench drives rom_cal from the model's tables.
+The landing gap is held to 2 codes by the project row model_landing and the read-1 difference to
+15 mV by model_agreement. The model lands within two codes of the transistors, below them at
+every corner but ss_cold. Its block runs
+use steps of 20 ps or less, and the macro benches a largest step of 0.1 ns, which draws about 2%
+less charge from the replica cell in each pulse. At tt the same macro run at 20 ps landed on the
+model's code 14 (doc/design_notes.rst, Read model at its own calibration). The logic bench drives
+rom_cal from the model's tables.
 
 Results
 -------
@@ -617,11 +645,17 @@ DVG2 against a conventional ROM
 
 The model judges every read of the 16-row array for each of CP0 to CP9, both parities, once as
 DVG2 and once as a conventional ROM that releases every bitline on every read, with the same
-reference. The patterns are those of "A Full Code-Patterns Coverage High-Speed Embedded ROM Using
-Dynamic Virtual Guardian Technique", Section IV-A, scaled from 512 rows to 16. A read counts as
-wrong when its difference is inside the sense amplifier's offset (nominal trip point and 3 sigma of
-ten mismatch copies). The paper's columns are its Table II at VREF = 1.45 V, measured on its
-fabricated ROMs. The model's columns are the worst over the five corners of the model bench.
+reference. Each scheme is calibrated on its own. The conventional one takes its release steps,
+line shifts and replica step from a release run in which a second rom_ctrl releases the odd
+parity together with the even one, and the model's search lands it at its own code
+(conventional_land_code). That came out on the DVG2 code at every corner (tt 14, ss_cold 27, ss_hot 25, ff_hot 9, fs_hot 8). The replica line is released on every read
+in both schemes and is shielded from BL15, so its step moved by 2 mV or less. The patterns are
+those of "A Full Code-Patterns Coverage High-Speed Embedded ROM Using Dynamic Virtual Guardian
+Technique", Section IV-A, scaled from 512 rows to 16. A read counts as wrong when its difference is
+inside the sense amplifier's offset (nominal trip point and 3 sigma of ten mismatch copies). The
+paper's columns are its Table II at VREF = 1.45 V, measured on its fabricated ROMs. The model's
+columns are the worst over the five corners of the model bench runs named in Read margins and
+waveforms. No transistor run backs the conventional column yet.
 
 .. list-table::
    :header-rows: 1
@@ -636,66 +670,66 @@ fabricated ROMs. The model's columns are the worst over the five corners of the 
      - 0 and 0
      - pass
      - pass
-     - 92.9 mV at ff_hot, 0
-     - 92.9 mV at ff_hot, 0
+     - 92.2 mV at ff_hot, 0
+     - 93.7 mV at ff_hot, 0
    * - CP1
      - 16 and 0
      - fail
      - pass
-     - 60.2 mV at ff_hot, 0
-     - 91.3 mV at ff_hot, 0
+     - 59.5 mV at ff_hot, 0
+     - 92.2 mV at ff_hot, 0
    * - CP2
      - 16 and 8
      - pass
      - pass
-     - 58.8 mV at ff_hot, 0
-     - 87.3 mV at ff_hot, 0
+     - 58.0 mV at ff_hot, 0
+     - 88.2 mV at ff_hot, 0
    * - CP3
      - 16 and 15
      - pass
      - pass
-     - 57.7 mV at ff_hot, 0
-     - 84.3 mV at ff_hot, 0
+     - 56.9 mV at ff_hot, 0
+     - 85.3 mV at ff_hot, 0
    * - CP4
      - 8 and 0
      - fail
      - pass
-     - 56.3 mV at ff_hot, 0
-     - 88.6 mV at ff_hot, 0
+     - 55.7 mV at ff_hot, 0
+     - 89.5 mV at ff_hot, 0
    * - CP5
      - 8 and 8
      - pass
      - pass
-     - 55.2 mV at ff_hot, 0
-     - 87.2 mV at ff_hot, 0
+     - 54.5 mV at ff_hot, 0
+     - 88.2 mV at ff_hot, 0
    * - CP6
      - 8 and 15
      - pass
      - pass
-     - 54.4 mV at ff_hot, 0
-     - 84.2 mV at ff_hot, 0
+     - 53.6 mV at ff_hot, 0
+     - 85.2 mV at ff_hot, 0
    * - CP7
      - 1 and 0
      - fail
      - pass
-     - 52.1 mV at ff_hot, 0
-     - 91.1 mV at ff_hot, 0
+     - 51.5 mV at ff_hot, 0
+     - 92.0 mV at ff_hot, 0
    * - CP8
      - 1 and 8
      - fail
      - pass
-     - 51.4 mV at ff_hot, 0
-     - 87.1 mV at ff_hot, 0
+     - 50.6 mV at ff_hot, 0
+     - 88.1 mV at ff_hot, 0
    * - CP9
      - 1 and 15
      - not legible
      - pass
-     - 50.8 mV at ff_hot, 0
-     - 84.1 mV at ff_hot, 0
+     - 50.0 mV at ff_hot, 0
+     - 85.1 mV at ff_hot, 0
 
 In this 16-row array no conventional read goes wrong, because the offset is small against what is
-left, but the conventional worst read-1 margin falls to 50.8 mV (CP9 at ff_hot), under the 60 mV
-that the specification asks, in every pattern with aggressors but CP1. DVG2 keeps at least 84.1 mV. The
+left, but the conventional worst read-1 margin falls to 50.0 mV (CP9 at ff_hot), under the 60 mV
+that the specification asks, in every pattern with aggressors. DVG2 keeps at least 85.1 mV. The
 paper's conventional ROM failed CP1, CP4, CP7 and CP8 at this reference. In the model the lightest
 aggressors (CP7 to CP9) give the weakest conventional reads and CP4 to CP6 follow, because a light
 aggressor swings furthest.
@@ -730,15 +764,14 @@ Known limits
   rom_core). A late decision costs at most that trial's bit, about one code.
 - The sense amplifier's mismatch spread at ff_hot is -18.7 to 16.6 mV (3 sigma of 20 samples,
   sa_trip), against +-15 mV. At tt it is -11.8 to 11.7 mV.
-- The model lands the calibration below the transistors at every corner (tt 11 against 16, ss_cold
-  20 against 25, ss_hot 18 against 26, ff_hot 6 against 10, fs_hot 6 against 10), because its
-  replica line falls about 10% faster than the transistors' at the same code: its charge per pulse
-  over the line's capacitance is about 5% high, and the data line's share of the switch lag adds
-  about 5%. Its read-0 margin of the margin image is optimistic for the same reason. The read-1
-  margin, the compared figure, agrees within the 15 mV of the specification.
-- The reference lines in the macro read sit 11 to 13 mV above VREF when the amplifiers fire, more
-  than the model's release run shows (3 to 6 mV). The data line of a read-1 rises by a similar
-  amount, so the read-1 difference is hardly moved, but the model does not yet reproduce either.
+- The model lands up to 2 codes from the transistors' search (tt 14 against 16, ss_cold 27
+  against 26, ss_hot 25 against 26, ff_hot 9 against 11, fs_hot 8 against 10; model bench,
+  extracted rom_core for the transistors). Most of the gap is the macro benches' 0.1 ns largest
+  step, which draws about 2% less charge from the replica cell than the block runs' finer steps.
+  At tt the macro run at 20 ps landed on the model's code. The model's read-0 margin of the
+  margin image is 5 to 6 mV below the transistors' at tt and the slow corners and 17 to 26 mV
+  below at fs_hot and ff_hot, each side at its own code.
+- No transistor run backs the model's conventional column yet.
 - Under drift the replica swing stays inside 250 to 400 mV at every corner, but not 40 mV inside
   both ends at ff_hot (286.9 mV) and fs_hot (371.8 mV) (drift bench, extracted rom_core).
 - The field solve of the edge row gives about half of Magic's ground term and two thirds of its

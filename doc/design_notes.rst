@@ -2097,9 +2097,8 @@ The same run showed the reference lines 11.5 mV above VREF at sense in the secon
 first built (Read model against the transistors).
 
 The 0.1 ns largest step of the macro benches shortens the pulse by about 2% (678 against 691 ps)
-and its charge by about 2% against the block runs' 5 to 20 ps. This accounts for about 8 mV of
-the remaining difference at tt, a code or less at every corner, and the model keeps the block
-runs' finer steps.
+and its charge by about 2% against the block runs' 5 to 20 ps, which the section after the fix
+comes back to.
 
 Fix
 ~~~
@@ -2126,5 +2125,81 @@ coupling, and the replica's step was 2.8 mV against 3.7 mV.
 
 The model bench's macro run is the margin bench's schedule (two reset cycles, the 7-cycle search,
 the complement read and the timed read), 11.5 cycles against the 2.5 of the held-code read before.
-It took 89 s of CPU at tt (22 s before), and the whole bench 411 s (339 s in the CI run of commit
-e13c897).
+It took 87 to 94 s of CPU over the five corners (20 to 22 s before), and the whole bench 391 to
+452 s (321 to 348 s in the CI run of commit e13c897), about 2,100 s over the five corners against
+1,658 s.
+
+Attempts and the macro benches' time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three versions of the fix were run on the model bench, one corner at a time (``signoff sim
+signoff/rom256.toml model --corner CORNER --samples 0 -j 1``). The table gives the model's code
+against the transistors' code from the bench's own macro run; the first row is the CI run of commit
+e13c897, whose transistor codes come from its calibration bench.
+
+============================================== ========= ======= ======= ======= =======
+Model version                                  tt        ss_cold ss_hot  ff_hot  fs_hot
+============================================== ========= ======= ======= ======= =======
+before (CI run of commit e13c897)              11/16     20/25   18/26   6/10    6/10
+1: second read, read load, replica step        16/16     -       -       8/11    -
+2: 1 with the off cells' leakage               16/16 (a) -       29/26   10/11   9/10
+3: 2 with DLR's own shift (taken)              14/16     27/26   25/26   9/11    8/10
+============================================== ========= ======= ======= ======= =======
+
+A dash is a corner that version was not run at.
+
+(a) The leakage at tt is 2.4 nA on the whole replica line, so version 1's run stands for version 2.
+
+Version 2 matched the transistors' swing at ss_hot within 1 to 8 mV at every trial code from 16 to
+28, yet landed 3 codes high, which at ss_hot is only 7 mV of swing because the top codes add 1 to
+6 mV each. The comparator gave DLR the shift of the quiet data lines, 12.2 mV at tt and 18.4 mV at
+ss_hot. A quiet line stays near VDD, where its amplifier's input pair is on, and it keeps rising
+after the select closes. DLR has fallen about 250 mV by then and its own shift (DLR less BLR at the
+wordline's rise, plus its change from the select's closing to the replica's sense enable, both in
+the release run's second read) is -0.7 mV at tt, 1.3 mV at ss_hot and 0.8 mV at ff_hot and fs_hot.
+The calibration bench's trial reads give +1 to +2 mV at tt and ss_hot. Version 3 gives a data line
+the quiet lines' shift when it has not fallen and DLR's when it has fallen as far as DLR, on a
+straight line between the two, and the comparator takes DLR's.
+
+With version 3 the model lands 2 codes below the transistors at tt. A copy of the bench's macro run
+at tt with a largest step of 20 ps, as the block runs use, landed on code 14, the model's code:
+
+============ ====================== ======================= ==============
+Code         Transistors, 0.1 ns    Transistors, 20 ps      Model
+============ ====================== ======================= ==============
+8            (not tried)            269.6 mV                269.5 mV
+12           (not tried)            301.0 mV                299.3 mV
+14           (not tried)            317.3 mV (landed)       314.3 mV
+15           (not tried)            324.7 mV                321.2 mV
+16           325.7 mV (landed)      332.2 mV                328.1 mV
+17           333.6 mV               (not tried)             335.1 mV
+read-1       105.7 mV               104.5 mV                103.7 mV
+read-0       155.0 mV               153.4 mV                149.6 mV
+============ ====================== ======================= ==============
+
+The swings are the replica's fall in each search trial, and read-1 and read-0 belong to the read of
+the margin image after the search. The macro benches' 0.1 ns step thus puts the transistors two
+codes higher at tt than the same netlist at 20 ps, and the model now follows the finer run within
+4 mV a code. The model bench's macro run keeps 0.1 ns, as the calibration and landing benches do,
+so its landing is the one they sign off. The 20 ps run took about 1.7 times as long (wall time of
+one run on a shared machine, not measured as CPU).
+
+The final version (commit 49febd3) at each corner, model bench, the transistors on the extracted
+rom_core after their own search:
+
+======== ============ ============ ============ ============ ========= ======== =========
+Corner   Codes        Swing,       Read-1,      Read-0,      Read-1    Read-0   Read load
+         (model,      model and    model and    model and    diff.     diff.    on DLR
+         transistors) transistors  transistors  transistors
+======== ============ ============ ============ ============ ========= ======== =========
+tt       14, 16       314.3, 321.4 103.7, 105.7 149.6, 155.0 2.02      5.36     9.6 fF
+ss_cold  27, 26       333.2, 335.1 109.5, 111.6 155.7, 161.7 2.02      5.96     14.4 fF
+ss_hot   25, 26       314.2, 322.7 111.4, 113.4 155.7, 161.1 2.00      5.49     11.7 fF
+ff_hot   9, 11        300.5, 309.6 85.2, 87.8   137.6, 163.8 2.64      26.24    7.9 fF
+fs_hot   8, 10        317.8, 327.3 98.3, 100.0  141.2, 157.8 1.69      16.68    7.8 fF
+======== ============ ============ ============ ============ ========= ======== =========
+
+Swings, margins and differences are in mV. model_agreement is met with 1.7 to 2.6 mV, inside the
+5 mV aim, and model_landing with at most 2 codes, at the limit at tt, ff_hot and fs_hot. The read-0
+difference is largest at ff_hot and fs_hot, where the model also lands two codes low, which alone
+takes about 16 mV off its read-0. The conventional scheme landed on the DVG2 code at every corner.
