@@ -86,8 +86,9 @@ def release_deck(folder, scheme="dvg2"):
     the data line more, and every read of the macro follows a decision.
 
     The second read gives the step of every even line when the wordline rises (no cell of row 15
-    conducts, so each line holds its step), the replica line's own step, and the charge its cell draws
-    up to the select's closing with the falls of BLR and DLR over the same time. The quiet data and
+    conducts, so each line holds its step), the replica line's own step, the charge its cell draws
+    up to the select's closing with the falls of BLR and DLR over the same time, and DLR's change
+    from there to the replica's sense enable. The quiet data and
     reference lines are read at the data amplifiers' sense enable and the VCAL line at the replica's.
     A conventional ROM releases both parities on every read, so its run adds a second rom_ctrl with
     A0 high whose odd clamp drivers take the odd lines, each driver with its own load as in DVG2."""

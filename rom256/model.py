@@ -184,7 +184,7 @@ def data_fall(p, drop, total, data, ohm, code):
 def data_shift(p, fall, scheme="dvg2"):
     """A data line's shift from its bitline's level at the wordline's rise to sense enable, less its
     own fall. The release run gives it for a quiet line and for DLR, which fell falling_data_v, and
-    the two differ by 10 to 17 mV, because the amplifier's input pair is on while its line stays
+    the two differ by 6 to 17 mV over the corners, because the amplifier's input pair is on while its line stays
     near VDD and off once it has fallen. A line's shift is taken on the straight line between the
     two, and held beyond them."""
     scheme_terms = terms(p, scheme)
