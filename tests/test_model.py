@@ -304,3 +304,12 @@ def test_fallen_shift_lowers_a_read0_and_the_comparison():
 def test_falling_data_must_be_a_fall():
     with pytest.raises(ModelError, match="falling_data_v"):
         parameters(falling_data_v=0.0)
+
+
+def test_probe_sits_on_the_replica_cell_alone():
+    words = characterise.load_image()
+    text = characterise.probed_array(words, "test", 15)
+    assert "XR15CR BLRP WL15 VSS rom_cell0\nvprobe BLR BLRP 0" in text
+    assert "XR14CR BLR WL14 VSS rom_cell0" in text and text.count("vprobe") == 1
+    with pytest.raises(CharacterisationError, match="row 16"):
+        characterise.probed_array(words, "test", 16)
