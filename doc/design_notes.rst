@@ -2203,3 +2203,8 @@ Swings, margins and differences are in mV. model_agreement is met with 1.7 to 2.
 5 mV aim, and model_landing with at most 2 codes, at the limit at tt, ff_hot and fs_hot. The read-0
 difference is largest at ff_hot and fs_hot, where the model also lands two codes low, which alone
 takes about 16 mV off its read-0. The conventional scheme landed on the DVG2 code at every corner.
+
+The logic bench takes its swing tables from the same block runs, so it was run once on this
+version (``signoff sim signoff/rom256.toml logic --samples 0 -j 1``). rom_cal landed on the model's
+codes (tt 14, ss_cold 27, ss_hot 25, ff_hot 9, fs_hot 8) with no failed check and no unknown
+output after reset, in 722 s of CPU (695 s in the CI run of commit e13c897).
