@@ -237,11 +237,10 @@ figures below are those runs (``signoff sim signoff/rom256.toml model --corner C
 
 The landing gap is held to 2 codes by the project row model_landing and the read-1 difference to
 15 mV by model_agreement. The model lands within two codes of the transistors, below them at
-every corner but ss_cold. Its block runs
-use steps of 20 ps or less, and the macro benches a largest step of 0.1 ns, which draws about 2%
-less charge from the replica cell in each pulse. At tt the same macro run at 20 ps landed on the
-model's code 14 (doc/design_notes.rst, Read model at its own calibration). The logic bench drives
-rom_cal from the model's tables.
+every corner but ss_cold. Its block runs use steps of 20 ps or less, and the macro benches a
+largest step of 0.1 ns, which draws about 2% less charge from the replica cell in each pulse. At
+tt the same macro run at 20 ps landed on the model's code 14 (doc/design_notes.rst, Read model at
+its own calibration). The logic bench drives rom_cal from the model's tables.
 
 Results
 -------
@@ -648,8 +647,9 @@ DVG2 and once as a conventional ROM that releases every bitline on every read, w
 reference. Each scheme is calibrated on its own. The conventional one takes its release steps,
 line shifts and replica step from a release run in which a second rom_ctrl releases the odd
 parity together with the even one, and the model's search lands it at its own code
-(conventional_land_code). That came out on the DVG2 code at every corner (tt 14, ss_cold 27, ss_hot 25, ff_hot 9, fs_hot 8). The replica line is released on every read
-in both schemes and is shielded from BL15, so its step moved by 2 mV or less. The patterns are
+(conventional_land_code). That came out on the DVG2 code at every corner (tt 14, ss_cold 27,
+ss_hot 25, ff_hot 9, fs_hot 8). The replica line is released on every read in both schemes and is
+shielded from BL15, so its step moved by 2 mV or less. The patterns are
 those of "A Full Code-Patterns Coverage High-Speed Embedded ROM Using Dynamic Virtual Guardian
 Technique", Section IV-A, scaled from 512 rows to 16. A read counts as wrong when its difference is
 inside the sense amplifier's offset (nominal trip point and 3 sigma of ten mismatch copies). The
