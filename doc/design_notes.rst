@@ -2208,3 +2208,8 @@ The logic bench takes its swing tables from the same block runs, so it was run o
 version (``signoff sim signoff/rom256.toml logic --samples 0 -j 1``). rom_cal landed on the model's
 codes (tt 14, ss_cold 27, ss_hot 25, ff_hot 9, fs_hot 8) with no failed check and no unknown
 output after reset, in 722 s of CPU (695 s in the CI run of commit e13c897).
+
+The planted fault slow_mux_pmos was applied to a copy of the tree and the model bench run on it at
+tt. The model counted 588 wrong words over the ten patterns, as before, so xt_patterns_model still
+catches it, and with the slow switch's lag the model landed on code 27 against the transistors' 16.
+The other corners were not run with the fault.
