@@ -2196,3 +2196,182 @@ it would save about 1 uA; that is an estimate, not a run. The larger blocks left
 come to about 45 uA by C V f), the pulse generator
 (62.3 uA), the four data amplifiers (about 15 uA each by the replica's share) and the logic's free
 clock (25.0 uA).
+
+Read model at its own calibration
+---------------------------------
+
+The model bench used to read the transistors at the model's own landed code, so the model's main
+error, a landing four to seven codes low, stayed outside model_agreement. Its macro run now resets
+the macro, lets rom_cal search through d_cosim as the calibration and landing benches do, and
+reads the margin image at the code the transistors landed on. The bench prints both codes, both
+replica swings, both worst read-1 and read-0 margins and each trial of the search with the model's
+swing at the same code, and the project row model_landing holds the gap to at most 2 codes.
+model_agreement now compares the model's worst read-1 at its code with the transistors' at theirs.
+
+Cause of the landing gap
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+We first put the search trials of the calibration bench (clean-clone CI run of commit e13c897,
+extracted rom_core) beside the model's swing table. At every corner the model's replica line fell
+7 to 9% further than the transistors' at the same code:
+
+========== ====== ============ ==========
+Corner     Code   Transistors  Model
+========== ====== ============ ==========
+tt         16     323.2 mV     350.2 mV
+tt         24     384.4 mV     412.4 mV
+ss_hot     16     268.1 mV     294.1 mV
+ss_hot     28     329.3 mV     354.4 mV
+ff_hot     12     312.7 mV     343.9 mV
+========== ====== ============ ==========
+
+The data line DLR also trailed BLR by 69 to 79 mV at the replica's sense enable at tt, where the
+model gave 54 mV, so the model needed less swing again before CAL_CMP turned. Both errors point the
+same way. The charge per pulse and the switch were not the cause. WL0's width in the macro came
+within 2% of the pulse run at every code, and a copy of the calibration run at tt with a current
+probe on row 0's replica cell gave 31.6 to 32.0 fC at code 16 against the pulse run's 32.4 fC, with
+the same 49.1 uA on the pulse's flat top as the cell run. The line was heavier. Its current over
+its slope came to 100.4 fF, where the load run gives 96.1 fF.
+
+The release run of the model showed why. It was one read from the operating point, and there it
+gave 94.1 fF and a 344.7 mV fall at code 16. Copies of it at tt narrowed the difference down:
+
+================================= ========== ========== ========== ============
+Release run at tt, code 16        C (I/S)    BLR fall   DLR lag    VCAL line
+================================= ========== ========== ========== ============
+one read, 5 ps steps (as it was)  94.1 fF    344.7 mV   56.2 mV    -2.9 mV
+largest step 0.1 ns               94.2 fF    336.6 mV   57.7 mV    -3.3 mV
+row 0 instead of row 15           (n/a)      345.6 mV   55.9 mV    -2.9 mV
+second of two reads               100.0 fF   329.2 mV   67.9 mV    +4.9 mV
+second read, READY low            100.0 fF   329.1 mV   67.7 mV    +4.8 mV
+calibration bench, code 16        100.2 fF   322.3 mV   69.4 mV    +4.4 mV
+================================= ========== ========== ========== ============
+
+The falls are taken from the wordline's 10% rise to the replica's sense enable and the VCAL line
+(REFC) is its level above VCAL's source there. Only the second read matches the macro, which always
+reads after a decision. At the operating point the sense amplifiers' tail nodes sit at 1.12 V at
+tt. After a decision the tail is pulled to 0 V, and in the low phase it only comes back to about
+0.86 V through the input pair, so when the next read lowers the data line the 8 um by 0.8 um input
+devices are still on and draw charge from it. Over a read that is 9.6 fF more on DLR than the load
+run's small-signal figure at the operating point, and the same device sits on every data line.
+The same run showed the reference lines 11.5 mV above VREF at sense in the second read against
+3 to 6 mV in the first, which had been an open difference to the macro read since the model was
+first built (Read model against the transistors).
+
+The 0.1 ns largest step of the macro benches shortens the pulse by about 2% (678 against 691 ps)
+and its charge by about 2% against the block runs' 5 to 20 ps, which the section after the fix
+comes back to.
+
+Fix
+~~~
+
+The release run now reads row 15 twice at code 16 and measures only the second read: the even
+lines' steps, the quiet data and reference lines at the data amplifiers' sense enable, the VCAL
+line at the replica's own sense enable, the replica line's own step, and the charge that row 15's
+replica cell draws (through a probe) from the wordline's rise to the select's closing, with the
+falls of BLR and DLR over the same time. Its off cells' leakage over that time is added to the
+charge (about 1 fC of 33 fC at ff_hot; without it the read load there came out 4.3 fF instead of
+7.9 fF and the model landed 3 codes low). The charge balance Q = C_BL dV_BL + C_DL dV_DL with C_BL
+from the load run gives DLR's load in a read, and the excess over the load run (read_load_f) is
+added to DLR and to every data line, since each carries the same amplifier. The comparator takes
+the replica's own step rather than the mean of the selected data lines. A largest step of 20 ps
+gave the second read's figures within 1 mV and 0.1 fC of 5 ps steps, and the two-read run takes
+24 to 28 s of CPU against about 32 s for the old single read.
+
+A conventional ROM releases both parities on every read, so the release run has a second case in
+which a second rom_ctrl, A0 held high, drives the odd clamps, each driver with its own load as in
+DVG2. It gives the conventional scheme its own steps, shifts and replica step, and the model lands
+a conventional calibration of its own (model.search with the scheme). At tt the steps came out
+within 0.3 mV of DVG2's, because a released neighbour reaches a line only through its 4 fF
+coupling, and the replica's step was 2.8 mV against 3.7 mV.
+
+The model bench's macro run is the margin bench's schedule (two reset cycles, the 7-cycle search,
+the complement read and the timed read), 11.5 cycles against the 2.5 of the held-code read before.
+It took 87 to 94 s of CPU over the five corners (20 to 22 s before), and the whole bench 391 to
+452 s (321 to 348 s in the CI run of commit e13c897), about 2,100 s over the five corners against
+1,658 s.
+
+Attempts and the macro benches' time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three versions of the fix were run on the model bench, one corner at a time (``signoff sim
+signoff/rom256.toml model --corner CORNER --samples 0 -j 1``). The table gives the model's code
+against the transistors' code from the bench's own macro run; the first row is the CI run of commit
+e13c897, whose transistor codes come from its calibration bench.
+
+============================================== ========= ======= ======= ======= =======
+Model version                                  tt        ss_cold ss_hot  ff_hot  fs_hot
+============================================== ========= ======= ======= ======= =======
+before (CI run of commit e13c897)              11/16     20/25   18/26   6/10    6/10
+1: second read, read load, replica step        16/16     -       -       8/11    -
+2: 1 with the off cells' leakage               16/16 (a) -       29/26   10/11   9/10
+3: 2 with DLR's own shift (taken)              14/16     27/26   25/26   9/11    8/10
+============================================== ========= ======= ======= ======= =======
+
+A dash is a corner that version was not run at.
+
+(a) The leakage at tt is 2.4 nA on the whole replica line, so version 1's run stands for version 2.
+
+Version 2 matched the transistors' swing at ss_hot within 1 to 8 mV at every trial code from 16 to
+28, yet landed 3 codes high, which at ss_hot is only 7 mV of swing because the top codes add 1 to
+6 mV each. The comparator gave DLR the shift of the quiet data lines, 12.2 mV at tt and 18.4 mV at
+ss_hot. A quiet line stays near VDD, where its amplifier's input pair is on, and it keeps rising
+after the select closes. DLR has fallen about 250 mV by then and its own shift (DLR less BLR at the
+wordline's rise, plus its change from the select's closing to the replica's sense enable, both in
+the release run's second read) is -0.7 mV at tt, 1.3 mV at ss_hot and 0.8 mV at ff_hot and fs_hot.
+The calibration bench's trial reads give +1 to +2 mV at tt and ss_hot. Version 3 gives a data line
+the quiet lines' shift when it has not fallen and DLR's when it has fallen as far as DLR, on a
+straight line between the two, and the comparator takes DLR's.
+
+With version 3 the model lands 2 codes below the transistors at tt. A copy of the bench's macro run
+at tt with a largest step of 20 ps, as the block runs use, landed on code 14, the model's code:
+
+============ ====================== ======================= ==============
+Code         Transistors, 0.1 ns    Transistors, 20 ps      Model
+============ ====================== ======================= ==============
+8            (not tried)            269.6 mV                269.5 mV
+12           (not tried)            301.0 mV                299.3 mV
+14           (not tried)            317.3 mV (landed)       314.3 mV
+15           (not tried)            324.7 mV                321.2 mV
+16           325.7 mV (landed)      332.2 mV                328.1 mV
+17           333.6 mV               (not tried)             335.1 mV
+read-1       105.7 mV               104.5 mV                103.7 mV
+read-0       155.0 mV               153.4 mV                149.6 mV
+============ ====================== ======================= ==============
+
+The swings are the replica's fall in each search trial, and read-1 and read-0 belong to the read of
+the margin image after the search. The macro benches' 0.1 ns step thus puts the transistors two
+codes higher at tt than the same netlist at 20 ps, and the model now follows the finer run within
+4 mV a code. The model bench's macro run keeps 0.1 ns, as the calibration and landing benches do,
+so its landing is the one they sign off. The 20 ps run took about 1.7 times as long (wall time of
+one run on a shared machine, not measured as CPU).
+
+The final version (commit 49febd3) at each corner, model bench, the transistors on the extracted
+rom_core after their own search:
+
+======== ============ ============ ============ ============ ========= ======== =========
+Corner   Codes        Swing,       Read-1,      Read-0,      Read-1    Read-0   Read load
+         (model,      model and    model and    model and    diff.     diff.    on DLR
+         transistors) transistors  transistors  transistors
+======== ============ ============ ============ ============ ========= ======== =========
+tt       14, 16       314.3, 321.4 103.7, 105.7 149.6, 155.0 2.02      5.36     9.6 fF
+ss_cold  27, 26       333.2, 335.1 109.5, 111.6 155.7, 161.7 2.02      5.96     14.4 fF
+ss_hot   25, 26       314.2, 322.7 111.4, 113.4 155.7, 161.1 2.00      5.49     11.7 fF
+ff_hot   9, 11        300.5, 309.6 85.2, 87.8   137.6, 163.8 2.64      26.24    7.9 fF
+fs_hot   8, 10        317.8, 327.3 98.3, 100.0  141.2, 157.8 1.69      16.68    7.8 fF
+======== ============ ============ ============ ============ ========= ======== =========
+
+Swings, margins and differences are in mV. model_agreement is met with 1.7 to 2.6 mV, inside the
+5 mV aim, and model_landing with at most 2 codes, at the limit at tt, ff_hot and fs_hot. The read-0
+difference is largest at ff_hot and fs_hot, where the model also lands two codes low, which alone
+takes about 16 mV off its read-0. The conventional scheme landed on the DVG2 code at every corner.
+
+The logic bench takes its swing tables from the same block runs, so it was run once on this
+version (``signoff sim signoff/rom256.toml logic --samples 0 -j 1``). rom_cal landed on the model's
+codes (tt 14, ss_cold 27, ss_hot 25, ff_hot 9, fs_hot 8) with no failed check and no unknown
+output after reset, in 722 s of CPU (695 s in the CI run of commit e13c897).
+
+The planted fault slow_mux_pmos was applied to a copy of the tree and the model bench run on it at
+tt. The model counted 588 wrong words over the ten patterns, as before, so xt_patterns_model still
+catches it, and with the slow switch's lag the model landed on code 27 against the transistors' 16.
+The other corners were not run with the fault.
