@@ -2375,3 +2375,25 @@ The planted fault slow_mux_pmos was applied to a copy of the tree and the model 
 tt. The model counted 588 wrong words over the ten patterns, as before, so xt_patterns_model still
 catches it, and with the slow switch's lag the model landed on code 27 against the transistors' 16.
 The other corners were not run with the fault.
+
+Logic clock stopped after READY
+-------------------------------
+
+With the replica path stopped, the power bench at tt gave 299.08 uA, 0.92 uA inside the 300 uA
+limit, and the calibration logic drew 25.0 uA of it. rom_cal's own clock gate shuts its registers
+one cycle after READY, but the clock tree in front of the gate's latch (eight buf_2, three of them
+the flow's latency-balancing delay buffers) kept toggling at 100 MHz on every read.
+
+The macro now gates the logic's clock ahead of rom_cal with a kit clock gate (sg13g2_lgcp_1) and an
+inverter of READY. The gate's latch is open while CLK is low, and READY rises on a CLK fall, so the
+gate shuts before the next rise. A reset clears READY at once, the gate opens in the next low phase
+and the synchroniser gets its clock. rom_cal's RTL and the flow are unchanged; the logic simply
+sees its clock about one gate later than CLK.
+
+The power bench at tt (extracted rom_core, rom_cal on its routed cells) then gives 275.89 uA with
+the logic at 1.30 uA and the other blocks within 0.5 uA of the run before (array 50.62, sense
+60.37, decoder 8.42, pulse 62.22, control 92.95 uA). The calibration bench lands on code 15 at tt
+(16 before, the code sitting on the comparator's trip point) with a replica swing of 317.5 mV, and
+on code 26 at ss_hot with 322.4 mV. cal_sample_margin is still timed against CLK's fall at the pin
+and gives -110 ps at ss_hot (was -83 ps), so the gate's delay is not counted in its favour.
+reset_read at tt reads right with a 0.47% pulse stretch.
