@@ -36,6 +36,8 @@ class Schedule:
     notes: dict = field(default_factory=dict)
     resets: list = field(default_factory=list)  # (low from cycle, released at cycle)
     period_ns: float = PERIOD_NS
+    high_ns: float = None                # CLK high time, half the period if None
+    address_ns: list = field(default_factory=list)  # when each cycle's address is applied, its start if empty
 
     @property
     def cycles(self):
@@ -170,21 +172,23 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.4g}n {level}" for time, level in points) + ")"
 
 
-def level_wave(levels, period, edge):
-    """A PWL from one logic level per cycle, each taking effect at that cycle's start (a falling edge)."""
+def level_wave(levels, period, edge, times=None):
+    """A PWL from one logic level per cycle, each taking effect at that cycle's start (a falling edge),
+    or at its entry in times (ns)."""
     points = [(0.0, "{vdd}" if levels[0] else "0")]
     for cycle in range(1, len(levels)):
         if levels[cycle] != levels[cycle - 1]:
-            start = cycle * period
+            start = times[cycle] if times else cycle * period
             points.append((start, "{vdd}" if levels[cycle - 1] else "0"))
             points.append((start + edge, "{vdd}" if levels[cycle] else "0"))
     return pwl(points)
 
 
-def clock_wave(cycles, period, edge):
+def clock_wave(cycles, period, edge, high=None):
     points = [(0.0, "0")]
     for cycle in range(cycles):
-        rise, fall = (cycle + 0.5) * period, (cycle + 1) * period
+        rise = (cycle + 0.5) * period
+        fall = rise + (period / 2 if high is None else high)
         points += [(rise, "0"), (rise + edge, "{vdd}"), (fall, "{vdd}"), (fall + edge, "0")]
     return pwl(points)
 
@@ -227,11 +231,11 @@ def stimulus(schedule, netlist_folder):
              "RCAL VCALS VCAL 1k",
              "",
              "* clock, reset and address, 100 ps edges through kit buffers",
-             f"VCLK CLKS 0 {clock_wave(schedule.cycles, period, edge)}",
+             f"VCLK CLKS 0 {clock_wave(schedule.cycles, period, edge, schedule.high_ns)}",
              f"VRST RSTS 0 {reset_wave(schedule, period, edge)}"]
     for bit in range(6):
         levels = [(address >> bit) & 1 for address in schedule.addresses]
-        lines.append(f"VA{bit} AS{bit} 0 {level_wave(levels, period, edge)}")
+        lines.append(f"VA{bit} AS{bit} 0 {level_wave(levels, period, edge, schedule.address_ns)}")
     lines += ["XDCLK CLK CLKS VDDB 0 sg13g2_buf_4",
               "XDRST RST_N RSTS VDDB 0 sg13g2_buf_2"]
     lines += [f"XDA{bit} A{bit} AS{bit} VDDB 0 sg13g2_buf_2" for bit in range(6)]

@@ -135,3 +135,21 @@ def test_search_is_one_trial_read_a_cycle():
     assert SEARCH == 7
     assert trial_cycles(RELEASE) == [4, 5, 6, 7, 8]
     assert FIRST_READ == trial_cycles(RELEASE)[-1] + 1
+
+
+def test_clock_high_time_moves_only_the_fall():
+    clock = clock_wave(2, 10.0, 0.1, high=3.0)
+    assert "5n 0 5.1n {vdd} 8n {vdd} 8.1n 0 15n 0 15.1n {vdd} 18n {vdd}" in clock
+    assert clock_wave(2, 10.0, 0.1, high=5.0) == clock_wave(2, 10.0, 0.1)
+
+
+def test_address_times_move_each_change():
+    assert level_wave([0, 1, 0], 10.0, 0.1, [0.0, 14.5, 25.2]) == "pwl(0n 0 14.5n 0 14.6n {vdd} 25.2n {vdd} 25.3n 0)"
+
+
+def test_stimulus_takes_the_schedule_timing():
+    from rom256.schedule import Schedule, stimulus
+    schedule = Schedule("x", "x", [0] * 64, [0, 63], high_ns=2.5, address_ns=[0.0, 13.0])
+    lines = {line.split()[0]: line for line in stimulus(schedule, ".").splitlines() if line[:1] == "V"}
+    assert "5.1n {vdd} 7.5n {vdd} 7.6n 0" in lines["VCLK"]
+    assert all("13n 0 13.1n {vdd}" in lines[f"VA{bit}"] for bit in range(6))
