@@ -169,7 +169,7 @@ def crosstalk_schedule(name, image, words, pattern_reads, reads=32):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.4g}n {level}" for time, level in points) + ")"
+    return "pwl(" + " ".join(f"{time:.6g}n {level}" for time, level in points) + ")"
 
 
 def level_wave(levels, period, edge, times=None):

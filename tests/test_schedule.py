@@ -153,3 +153,7 @@ def test_stimulus_takes_the_schedule_timing():
     lines = {line.split()[0]: line for line in stimulus(schedule, ".").splitlines() if line[:1] == "V"}
     assert "5.1n {vdd} 7.5n {vdd} 7.6n 0" in lines["VCLK"]
     assert all("13n 0 13.1n {vdd}" in lines[f"VA{bit}"] for bit in range(6))
+
+
+def test_edges_keep_10_ps_past_100_ns():
+    assert level_wave([0, 1], 10.0, 0.1, [0.0, 164.55]) == "pwl(0n 0 164.55n 0 164.65n {vdd})"
