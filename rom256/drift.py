@@ -51,13 +51,13 @@ def write_deck(folder, title, header, condition, saved, stop_ns):
     return deck
 
 
-def calibrate(folder, header, condition, words):
+def calibrate(folder, header, condition, words, array=None):
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / "rom_cal.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(ROOT / "build" / "rom_cal.vvp")
     schedule = drift_calibration_schedule(str(IMAGE), words)
-    (folder / "rom_array.sp").write_text(array_netlist(words, IMAGE.name))
+    (folder / "rom_array.sp").write_text(array or array_netlist(words, IMAGE.name))
     (folder / "rom256.sp").write_text(top_netlist(IMAGE.name, "./rom_cal.vvp"))
     (folder / "stimulus.sp").write_text(stimulus(schedule, folder))
     stop = (schedule.cycles + 0.25) * schedule.period_ns
@@ -66,11 +66,11 @@ def calibrate(folder, header, condition, words):
     return code, cycles, cpu
 
 
-def read(folder, header, condition, words, code, vdd=None):
+def read(folder, header, condition, words, code, vdd=None, array=None):
     folder.mkdir(parents=True, exist_ok=True)
     _, (row, select) = margin_image()
     schedule = drift_read_schedule(str(IMAGE), words, row, select)
-    (folder / "rom_array.sp").write_text(array_netlist(words, IMAGE.name))
+    (folder / "rom_array.sp").write_text(array or array_netlist(words, IMAGE.name))
     (folder / "rom256.sp").write_text(top_netlist(IMAGE.name, None, held=code))
     (folder / "stimulus.sp").write_text(stimulus(schedule, folder))
     stop = (schedule.cycles + 0.5) * schedule.period_ns
@@ -80,18 +80,19 @@ def read(folder, header, condition, words, code, vdd=None):
     return drift_read(read_wrdata(folder / "waves.txt"), schedule, supply), cpu
 
 
-def main():
+def main(header_file=None, array=None):
+    """The four cases, on signoff's header and the image's own array unless given others."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        header = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+        header = [f".include {header_file or os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
         words = read_image(IMAGE)
 
         # calibrations first, then the reads; two processes at a time as in xt64
         with ThreadPoolExecutor(2) as pool:
-            landed = {name: pool.submit(calibrate, folder / f"calibrate_{name}", header, name, words)
+            landed = {name: pool.submit(calibrate, folder / f"calibrate_{name}", header, name, words, array)
                       for name in dict.fromkeys(start for start, _ in CASES)}
             landed = {name: run.result() for name, run in landed.items()}
-            reads = [pool.submit(read, folder / f"read_{end}_from_{start}", header, end, words, landed[start][0])
+            reads = [pool.submit(read, folder / f"read_{end}_from_{start}", header, end, words, landed[start][0], None, array)
                      for start, end in CASES]
             reads = [run.result() for run in reads]
 
