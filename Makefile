@@ -4,7 +4,8 @@ BENCHES := function droop margin calibration landing power reset_read xt_a xt_b
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard rom256/*.py) $(wildcard tests/cases/*.hex)
 
-.PHONY: all netlists cases read test unit signoff clean layout plot wires crossings convergence datasheet-plots cpu
+.PHONY: all netlists cases read test unit signoff clean layout plot wires crossings convergence datasheet-plots cpu \
+	dvg-compare clock-high address-timing landing-mismatch drift-mismatch
 
 all: build/rom_cal.vvp netlists
 
@@ -99,6 +100,111 @@ $(CONV_RUNS):
 		$(if $(filter tight,$(conv_setting)),$(CONV_TIGHT)) --out $(conv_out) > $(conv_out).log 2>&1; status=$$?; \
 	echo "== droop at $(conv_corner), $(conv_setting) settings, exit $$status"; cat $(conv_out).log; \
 	[ $$status -eq 0 ] && ! grep -q '^row .*, missed' $(conv_out).log
+
+# DVG2 against a conventional ROM on transistors, run once by hand and never from CI. Each image is
+# read with the product rom_ctrl and with a copy in the run folder that releases both parities on
+# every read, each run in its own folder and log.
+DVG_CORNERS := tt ff_hot
+DVG_IMAGES := xt_a xt_b droop margin
+DVG_RUNS := $(foreach corner,$(DVG_CORNERS),$(foreach scheme,dvg2 conventional,$(foreach image,$(DVG_IMAGES),dvg/$(scheme)_$(image)/$(corner))))
+TIMING_JOBS ?= 3
+
+run_bench = $(word 2,$(subst /, ,$@))
+run_corner = $(word 3,$(subst /, ,$@))
+dvg_out = build/signoff/dvg_$(run_bench)_$(run_corner)
+
+.PHONY: $(DVG_RUNS)
+
+dvg-compare: all layout build/wires/rom_wires.sp
+	mkdir -p build/signoff
+	@$(MAKE) -k -j$(TIMING_JOBS) $(DVG_RUNS); status=$$?; \
+	for run in $(DVG_RUNS); do set -- $$(echo $$run | tr / ' '); \
+		printf '%-8s %-22s ' $$3 $$2; \
+		grep -hoE '^(errors|read1_mv|read0_mv|victim_droop_mv|cp[0-9]_read1_mv|cp[0-9]_wrong) = [^ ]+' \
+			build/signoff/dvg_$$2_$$3.log | tr '\n' ' '; echo; done; \
+	exit $$status
+
+$(DVG_RUNS):
+	@signoff sim sweeps/timing.toml $(run_bench) --corner $(run_corner) --samples 0 -j 1 \
+		--out $(dvg_out) > $(dvg_out).log 2>&1; status=$$?; \
+	echo "== $(run_bench) at $(run_corner), exit $$status"; cat $(dvg_out).log; \
+	[ $$status -eq 0 ] && grep -q '^errors = ' $(dvg_out).log
+
+# CLK high time stepped down at ss_hot with the period held at 10 ns, run once by hand. Each high time
+# reads the function image in its own folder and log.
+CLOCK_HIGHS ?= 4.75 4.5 4.25 4
+CLOCK_RUNS := $(foreach high,$(CLOCK_HIGHS),clock/$(high))
+clock_out = build/signoff/clock_high_$(word 2,$(subst /, ,$@))
+
+.PHONY: $(CLOCK_RUNS)
+
+clock-high: all layout build/wires/rom_wires.sp
+	mkdir -p build/signoff
+	@$(MAKE) -k -j$(TIMING_JOBS) $(CLOCK_RUNS); status=$$?; \
+	for high in $(CLOCK_HIGHS); do printf 'high %-5s ' $$high; \
+		grep -hoE '^(errors|land_code|latest_sense_ns|missed_sense|mux_to_clamp_ns|replica_swing_mv) = [^ ]+' \
+			build/signoff/clock_high_$$high.log | tr '\n' ' '; echo; done; \
+	exit $$status
+
+$(CLOCK_RUNS):
+	@signoff sim sweeps/timing.toml clock_high --corner ss_hot --samples 0 -j 1 --at clock_high=$(word 2,$(subst /, ,$@)) \
+		--out $(clock_out) > $(clock_out).log 2>&1; status=$$?; \
+	echo "== CLK high $(word 2,$(subst /, ,$@)) ns at ss_hot, exit $$status"; cat $(clock_out).log; \
+	[ $$status -eq 0 ] && grep -q '^errors = ' $(clock_out).log
+
+# Address setup and hold around CLK's rise at the slow and fast hot corners, run once by hand.
+ADDRESS_RUNS := $(foreach corner,ss_hot ff_hot,$(foreach kind,setup hold,address/address_$(kind)/$(corner)))
+address_out = build/signoff/$(run_bench)_$(run_corner)
+
+.PHONY: $(ADDRESS_RUNS)
+
+address-timing: all layout build/wires/rom_wires.sp
+	mkdir -p build/signoff
+	@$(MAKE) -k -j$(TIMING_JOBS) $(ADDRESS_RUNS); status=$$?; \
+	for run in $(ADDRESS_RUNS); do set -- $$(echo $$run | tr / ' '); \
+		printf '%-7s %-14s ' $$3 $$2; \
+		grep -hoE '^(errors|setup_pass_ns|setup_fail_ns|hold_pass_ns|hold_fail_ns) = [^ ]+' \
+			build/signoff/$$2_$$3.log | tr '\n' ' '; echo; done; \
+	exit $$status
+
+$(ADDRESS_RUNS):
+	@signoff sim sweeps/timing.toml $(run_bench) --corner $(run_corner) --samples 0 -j 1 \
+		--out $(address_out) > $(address_out).log 2>&1; status=$$?; \
+	echo "== $(run_bench) at $(run_corner), exit $$status"; cat $(address_out).log; \
+	[ $$status -eq 0 ] && grep -q '^errors = ' $(address_out).log
+
+# Drift and mismatch together, run once by hand. landing-mismatch repeats the tt mismatch run of the
+# landing bench to find its highest and lowest replica swing; drift-mismatch runs the drift cases on
+# those samples (DRIFT_SAMPLES) at fs_hot and ff_hot, each in its own folder and log.
+DRIFT_SAMPLES ?= SAMPLES_UNSET
+DRIFT_RUNS := $(foreach corner,fs_hot ff_hot,$(foreach sample,$(DRIFT_SAMPLES),drift/$(sample)/$(corner)))
+drift_out = build/signoff/drift_sample_$(word 2,$(subst /, ,$@))_$(run_corner)
+
+.PHONY: $(DRIFT_RUNS)
+
+landing-mismatch: all layout build/wires/rom_wires.sp
+	mkdir -p build/signoff
+	signoff sim signoff/rom256.toml landing --corner tt --samples 20 -j $(TIMING_JOBS) \
+		--out build/signoff/landing_mismatch > build/signoff/landing_mismatch.log 2>&1; status=$$?; \
+	cat build/signoff/landing_mismatch.log; \
+	for run in build/signoff/landing_mismatch/spec/landing/tt_sample_*; do printf '%-14s ' $${run##*/}; \
+		grep -hoE '^(replica_swing_mv|land_code) = [^ ]+' $$run/post.log | tr '\n' ' '; echo; done; \
+	exit $$status
+
+drift-mismatch: all layout build/wires/rom_wires.sp
+	mkdir -p build/signoff
+	@$(MAKE) -k -j$(TIMING_JOBS) $(DRIFT_RUNS); status=$$?; \
+	for run in $(DRIFT_RUNS); do set -- $$(echo $$run | tr / ' '); \
+		printf 'sample %-3s %-7s ' $$2 $$3; \
+		grep -hoE '^(replica_swing_mv|read1_mv|read0_mv|errors) = [^ ]+' \
+			build/signoff/drift_sample_$$2_$$3.log | tr '\n' ' '; echo; done; \
+	exit $$status
+
+$(DRIFT_RUNS):
+	@signoff sim sweeps/timing.toml drift_sample --corner $(run_corner) --samples 1 -j 1 \
+		--at sample=$(word 2,$(subst /, ,$@)) --out $(drift_out) > $(drift_out).log 2>&1; status=$$?; \
+	echo "== drift cases on landing sample $(word 2,$(subst /, ,$@)) at $(run_corner), exit $$status"; cat $(drift_out).log; \
+	[ $$status -eq 0 ] && grep -q '^errors = ' $(drift_out).log
 
 test: unit signoff
 
