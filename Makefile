@@ -121,14 +121,14 @@ dvg-compare: all layout build/wires/rom_wires.sp
 	for run in $(DVG_RUNS); do set -- $$(echo $$run | tr / ' '); \
 		printf '%-8s %-22s ' $$3 $$2; \
 		grep -hoE '^(errors|read1_mv|read0_mv|victim_droop_mv|cp[0-9]_read1_mv|cp[0-9]_wrong) = [^ ]+' \
-			build/signoff/dvg_$$2_$$3.log | tr '\n' ' '; echo; done; \
+			$$(find build/signoff/dvg_$$2_$$3/spec -name command.log) | tr '\n' ' '; echo; done; \
 	exit $$status
 
 $(DVG_RUNS):
 	@signoff sim sweeps/timing.toml $(run_bench) --corner $(run_corner) --samples 0 -j 1 \
 		--out $(dvg_out) > $(dvg_out).log 2>&1; status=$$?; \
 	echo "== $(run_bench) at $(run_corner), exit $$status"; cat $(dvg_out).log; \
-	[ $$status -eq 0 ] && grep -q '^errors = ' $(dvg_out).log
+	logs=$$(find $(dvg_out)/spec -name command.log); [ $$status -eq 0 ] && [ -n "$$logs" ] && grep -q '^errors = ' $$logs
 
 # CLK high time stepped down at ss_hot with the period held at 10 ns, run once by hand. Each high time
 # reads the function image in its own folder and log.
@@ -143,14 +143,14 @@ clock-high: all layout build/wires/rom_wires.sp
 	@$(MAKE) -k -j$(TIMING_JOBS) $(CLOCK_RUNS); status=$$?; \
 	for high in $(CLOCK_HIGHS); do printf 'high %-5s ' $$high; \
 		grep -hoE '^(errors|land_code|latest_sense_ns|missed_sense|mux_to_clamp_ns|replica_swing_mv) = [^ ]+' \
-			build/signoff/clock_high_$$high.log | tr '\n' ' '; echo; done; \
+			$$(find build/signoff/clock_high_$$high/spec -name command.log) | tr '\n' ' '; echo; done; \
 	exit $$status
 
 $(CLOCK_RUNS):
 	@signoff sim sweeps/timing.toml clock_high --corner ss_hot --samples 0 -j 1 --at clock_high=$(word 2,$(subst /, ,$@)) \
 		--out $(clock_out) > $(clock_out).log 2>&1; status=$$?; \
 	echo "== CLK high $(word 2,$(subst /, ,$@)) ns at ss_hot, exit $$status"; cat $(clock_out).log; \
-	[ $$status -eq 0 ] && grep -q '^errors = ' $(clock_out).log
+	logs=$$(find $(clock_out)/spec -name command.log); [ $$status -eq 0 ] && [ -n "$$logs" ] && grep -q '^errors = ' $$logs
 
 # Address setup and hold around CLK's rise at the slow and fast hot corners, run once by hand.
 ADDRESS_RUNS := $(foreach corner,ss_hot ff_hot,$(foreach kind,setup hold,address/address_$(kind)/$(corner)))
@@ -164,21 +164,23 @@ address-timing: all layout build/wires/rom_wires.sp
 	for run in $(ADDRESS_RUNS); do set -- $$(echo $$run | tr / ' '); \
 		printf '%-7s %-14s ' $$3 $$2; \
 		grep -hoE '^(errors|setup_pass_ns|setup_fail_ns|hold_pass_ns|hold_fail_ns) = [^ ]+' \
-			build/signoff/$$2_$$3.log | tr '\n' ' '; echo; done; \
+			$$(find build/signoff/$$2_$$3/spec -name command.log) | tr '\n' ' '; echo; done; \
 	exit $$status
 
 $(ADDRESS_RUNS):
 	@signoff sim sweeps/timing.toml $(run_bench) --corner $(run_corner) --samples 0 -j 1 \
 		--out $(address_out) > $(address_out).log 2>&1; status=$$?; \
 	echo "== $(run_bench) at $(run_corner), exit $$status"; cat $(address_out).log; \
-	[ $$status -eq 0 ] && grep -q '^errors = ' $(address_out).log
+	logs=$$(find $(address_out)/spec -name command.log); [ $$status -eq 0 ] && [ -n "$$logs" ] && grep -q '^errors = ' $$logs
 
 # Drift and mismatch together, run once by hand. landing-mismatch repeats the tt mismatch run of the
-# landing bench to find its highest and lowest replica swing; drift-mismatch runs the drift cases on
-# those samples (DRIFT_SAMPLES) at fs_hot and ff_hot, each in its own folder and log.
-DRIFT_SAMPLES ?= SAMPLES_UNSET
-DRIFT_RUNS := $(foreach corner,fs_hot ff_hot,$(foreach sample,$(DRIFT_SAMPLES),drift/$(sample)/$(corner)))
-drift_out = build/signoff/drift_sample_$(word 2,$(subst /, ,$@))_$(run_corner)
+# landing bench to find its highest and lowest replica swing. drift-mismatch runs the drift cases on
+# those two samples (DRIFT_SAMPLES, in the seeds of signoff's samples 1 and 2) at fs_hot and ff_hot,
+# a corner a run, each in its own folder and log. Each drift run keeps two ngspice processes busy,
+# so one corner runs at a time.
+DRIFT_SAMPLES ?= 6 2
+DRIFT_RUNS := $(foreach corner,fs_hot ff_hot,drift/$(corner))
+drift_out = build/signoff/drift_sample_$(word 2,$(subst /, ,$@))
 
 .PHONY: $(DRIFT_RUNS)
 
@@ -193,18 +195,18 @@ landing-mismatch: all layout build/wires/rom_wires.sp
 
 drift-mismatch: all layout build/wires/rom_wires.sp
 	mkdir -p build/signoff
-	@$(MAKE) -k -j$(TIMING_JOBS) $(DRIFT_RUNS); status=$$?; \
-	for run in $(DRIFT_RUNS); do set -- $$(echo $$run | tr / ' '); \
-		printf 'sample %-3s %-7s ' $$2 $$3; \
-		grep -hoE '^(replica_swing_mv|read1_mv|read0_mv|errors) = [^ ]+' \
-			build/signoff/drift_sample_$$2_$$3.log | tr '\n' ' '; echo; done; \
+	@$(MAKE) -k -j1 $(DRIFT_RUNS); status=$$?; \
+	for corner in fs_hot ff_hot; do for log in $$(find build/signoff/drift_sample_$$corner/spec -name command.log | sort); do \
+		printf '%-7s ' $$corner; grep -h '^drift cases on' $$log | tr '\n' ' '; \
+		grep -hoE '^(replica_swing_mv|read1_mv|read0_mv|errors) = [^ ]+' $$log | tr '\n' ' '; echo; done; done; \
 	exit $$status
 
 $(DRIFT_RUNS):
-	@signoff sim sweeps/timing.toml drift_sample --corner $(run_corner) --samples 1 -j 1 \
-		--at sample=$(word 2,$(subst /, ,$@)) --out $(drift_out) > $(drift_out).log 2>&1; status=$$?; \
-	echo "== drift cases on landing sample $(word 2,$(subst /, ,$@)) at $(run_corner), exit $$status"; cat $(drift_out).log; \
-	[ $$status -eq 0 ] && grep -q '^errors = ' $(drift_out).log
+	@signoff sim sweeps/timing.toml drift_sample --corner $(word 2,$(subst /, ,$@)) --samples 2 -j 1 \
+		--at landing_first=$(word 1,$(DRIFT_SAMPLES)) --at landing_second=$(word 2,$(DRIFT_SAMPLES)) \
+		--out $(drift_out) > $(drift_out).log 2>&1; status=$$?; \
+	echo "== drift cases on landing samples $(DRIFT_SAMPLES) at $(word 2,$(subst /, ,$@)), exit $$status"; cat $(drift_out).log; \
+	logs=$$(find $(drift_out)/spec -name command.log); [ $$status -eq 0 ] && [ $$(grep -l '^errors = ' $$logs | wc -l) -eq 2 ]
 
 test: unit signoff
 

@@ -1,9 +1,9 @@
-"""Command bench of the drift cases on one mismatch sample of the landing bench, run outside CI:
-python3 -m rom256.drift_sample, with --at sample=N and a mismatch row of one sample.
+"""Command bench of the drift cases on chosen mismatch samples of the landing bench, run outside CI:
+python3 -m rom256.drift_sample, run with --samples 2, --at landing_first=N and --at landing_second=M.
 
-signoff numbers the mismatch samples of a run 1, 2, 3 and so on and puts the number in the header's
-seed, so one chosen sample cannot be run alone. This bench takes the header signoff wrote for its
-first sample and puts the chosen sample's seed in its place. ngspice draws the mismatch of each
+signoff numbers the mismatch samples of a run 1, 2, 3 and so on, puts the number in the header's
+seed, and runs at least two, so a chosen sample cannot be run alone. This bench takes the header
+signoff wrote for its sample 1 or 2 and puts the seed of landing sample N or M in its place. ngspice draws the mismatch of each
 device in netlist order, so the drift decks must hold the landing bench's devices in the landing
 bench's order. The margin image has two columns without a 0-cell, whose load the array leaves out,
 so a load on VSS stands in for each: it draws its mismatch and loads nothing.
@@ -49,8 +49,10 @@ def padded_array(words, source):
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        sample = int(os.environ["SIGNOFF_SAMPLE"])
         seed = int(os.environ["SIGNOFF_SEED"])
+        if seed not in (1, 2):
+            raise ValueError(f"signoff's sample {seed}: run with --samples 2 and no --seed")
+        sample = int(os.environ["SIGNOFF_LANDING_FIRST" if seed == 1 else "SIGNOFF_LANDING_SECOND"])
         text = seeded_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(), seed, sample)
         header = folder / "header_sample.spice"
         header.write_text(f"* signoff's header of sample {seed} with the seed of sample {sample}, written by rom256.drift_sample\n" + text)

@@ -44,6 +44,11 @@ def test_padded_array_holds_the_landing_devices_in_order():
 
 def test_missing_sample_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.delenv("SIGNOFF_SAMPLE", raising=False)
+    monkeypatch.setenv("SIGNOFF_SEED", "2")
+    monkeypatch.setenv("SIGNOFF_LANDING_FIRST", "6")
+    monkeypatch.delenv("SIGNOFF_LANDING_SECOND", raising=False)
     assert drift_sample.main() == 1
-    assert "SIGNOFF_SAMPLE" in capsys.readouterr().err
+    assert "SIGNOFF_LANDING_SECOND" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert drift_sample.main() == 1
+    assert "--samples 2" in capsys.readouterr().err
