@@ -623,6 +623,14 @@ wrong when its difference is inside the sense amplifier's offset (nominal trip p
 ten mismatch copies). The paper's columns are its Table II at VREF = 1.45 V, measured on its
 fabricated ROMs. The model's columns are the worst over the five corners of the model bench.
 
+The transistor columns come from `make dvg-compare` (sweeps/timing.toml), which reads the xt_a,
+xt_b, droop and margin images on the extracted rom_core at tt and ff_hot, once with the product
+rom_ctrl and once with a copy of it that the bench writes into its run folder. In the copy the
+parity clamp gates (xpre_e and xpre_o) have their column input tied high, so both parities are
+released on every read. Each entry is the pattern victim's read-1 on the pattern's read, the worse
+of the two corners, and the wrong words of that read. The netlists under sp/ are those of commit
+ecf2bcb, and the commit of the run is recorded at its merge.
+
 .. list-table::
    :header-rows: 1
 
@@ -632,73 +640,169 @@ fabricated ROMs. The model's columns are the worst over the five corners of the 
      - Paper, DVG2
      - Model, conventional: worst read-1, wrong words
      - Model, DVG2: worst read-1, wrong words
+     - Transistors, conventional: worst read-1, wrong words
+     - Transistors, DVG2: worst read-1, wrong words
    * - CP0
      - 0 and 0
      - pass
      - pass
      - 92.9 mV at ff_hot, 0
      - 92.9 mV at ff_hot, 0
+     - 99.4 mV at ff_hot, 0
+     - 101.2 mV at ff_hot, 0
    * - CP1
      - 16 and 0
      - fail
      - pass
      - 60.2 mV at ff_hot, 0
      - 91.3 mV at ff_hot, 0
+     - 60.2 mV at ff_hot, 0
+     - 98.2 mV at ff_hot, 0
    * - CP2
      - 16 and 8
      - pass
      - pass
      - 58.8 mV at ff_hot, 0
      - 87.3 mV at ff_hot, 0
+     - 55.8 mV at ff_hot, 0
+     - 91.1 mV at ff_hot, 0
    * - CP3
      - 16 and 15
      - pass
      - pass
      - 57.7 mV at ff_hot, 0
      - 84.3 mV at ff_hot, 0
+     - 52.9 mV at ff_hot, 0
+     - 86.0 mV at ff_hot, 0
    * - CP4
      - 8 and 0
      - fail
      - pass
      - 56.3 mV at ff_hot, 0
      - 88.6 mV at ff_hot, 0
+     - 95.0 mV at ff_hot, 0
+     - 98.6 mV at ff_hot, 0
    * - CP5
      - 8 and 8
      - pass
      - pass
      - 55.2 mV at ff_hot, 0
      - 87.2 mV at ff_hot, 0
+     - 70.8 mV at ff_hot, 0
+     - 91.3 mV at ff_hot, 0
    * - CP6
      - 8 and 15
      - pass
      - pass
      - 54.4 mV at ff_hot, 0
      - 84.2 mV at ff_hot, 0
+     - 67.9 mV at ff_hot, 0
+     - 86.2 mV at ff_hot, 0
    * - CP7
      - 1 and 0
      - fail
      - pass
      - 52.1 mV at ff_hot, 0
      - 91.1 mV at ff_hot, 0
+     - 92.8 mV at ff_hot, 0
+     - 97.0 mV at ff_hot, 0
    * - CP8
      - 1 and 8
      - fail
      - pass
      - 51.4 mV at ff_hot, 0
      - 87.1 mV at ff_hot, 0
+     - 68.7 mV at ff_hot, 0
+     - 89.8 mV at ff_hot, 0
    * - CP9
      - 1 and 15
      - not legible
      - pass
      - 50.8 mV at ff_hot, 0
      - 84.1 mV at ff_hot, 0
+     - 66.3 mV at ff_hot, 0
+     - 84.8 mV at ff_hot, 0
 
-In this 16-row array no conventional read goes wrong, because the offset is small against what is
-left, but the conventional worst read-1 margin falls to 50.8 mV (CP9 at ff_hot), under the 60 mV
-that the specification asks, in every pattern with aggressors but CP1. DVG2 keeps at least 84.1 mV. The
-paper's conventional ROM failed CP1, CP4, CP7 and CP8 at this reference. In the model the lightest
-aggressors (CP7 to CP9) give the weakest conventional reads and CP4 to CP6 follow, because a light
-aggressor swings furthest.
+In this 16-row array no conventional read goes wrong in the model, because the offset is small
+against what is left, but the conventional worst read-1 margin falls to 50.8 mV (CP9 at ff_hot),
+under the 60 mV that the specification asks, in every pattern with aggressors but CP1. DVG2 keeps at
+least 84.1 mV. The paper's conventional ROM failed CP1, CP4, CP7 and CP8 at this reference. In the
+model the lightest aggressors (CP7 to CP9) give the weakest conventional reads and CP4 to CP6
+follow, because a light aggressor swings furthest.
+
+The transistors agree that no word goes wrong in either scheme, and that only the conventional
+read drops under 60 mV: 52.9 mV (CP3) and 55.8 mV (CP2) at ff_hot, where DVG2 keeps 84.8 mV or
+more. They rank the patterns by another term, though. In a conventional read the lines next to
+the victim float too, and a neighbour with a 0-cell on the read row pulls the victim down through
+the whole adjacent coupling. The xt images were drawn for DVG2, where those neighbours stay
+clamped, so what they hold is not part of the pattern. At ff_hot CP4 and CP7, whose neighbours
+read 1 on the read row, lose 4 mV against DVG2, the other patterns with one conducting neighbour
+lose 18 to 21 mV, and CP1 to CP3, between two columns of 0-cells, lose 33 to 38 mV. The pattern's own aggressors two pitches away couple through the second-neighbour
+capacitance, which the VSS shields cut about tenfold. Every image at both corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Image
+     - Scheme
+     - Victim droop, tt and ff_hot
+     - Worst read-1, tt and ff_hot
+     - Worst read-0, tt and ff_hot
+     - Wrong words, both corners
+   * - xt_a
+     - DVG2
+     -
+     - 104.7, 86.0 mV
+     - 146.2, 158.4 mV
+     - 0 of 64
+   * - xt_a
+     - conventional
+     -
+     - 69.2, 52.9 mV
+     - 165.1, 175.9 mV
+     - 0 of 64
+   * - xt_b
+     - DVG2
+     -
+     - 103.4, 84.8 mV
+     - 147.6, 158.9 mV
+     - 0 of 64
+   * - xt_b
+     - conventional
+     -
+     - 84.0, 66.3 mV
+     - 163.9, 175.0 mV
+     - 0 of 64
+   * - droop
+     - DVG2
+     - 2.1, 4.0 mV
+     - 104.0, 97.5 mV
+     -
+     - 0 of 2
+   * - droop
+     - conventional
+     - 42.5, 42.6 mV
+     - 67.3, 59.1 mV
+     -
+     - 0 of 2
+   * - margin
+     - DVG2
+     -
+     - 105.7, 87.8 mV
+     - 155.0, 163.8 mV
+     - 0 of 2
+   * - margin
+     - conventional
+     -
+     - 68.1, 54.6 mV
+     - 190.1, 194.9 mV
+     - 0 of 2
+
+The droop victim, bitline 6 with no 0-cell of its own between two conducting neighbours, falls
+42.5 mV in the conventional read against 2.1 mV with DVG2 at tt, where the specification allows
+15 mV. The read-0 margins grow in the conventional read because the neighbours that discharge pull
+a read-0 line further down. The DVG2 runs at ff_hot give the CI run's worst victim_droop and
+read1_margin (3.9531 and 87.817 mV) to the digits printed.
 
 Layout
 ------
