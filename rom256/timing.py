@@ -120,6 +120,18 @@ def address_figures(waves, schedule, vdd):
     return {"cycles": cycles, "errors": errors, "reads": reads, "rows": rows, "pass_ns": passed, "fail_ns": failed}
 
 
+def pin_high(waves, schedule, vdd):
+    """The shortest CLK high time at the macro's pin over the timed reads, VDD/2 to VDD/2."""
+    highs = []
+    for cycle in schedule.timed:
+        rise = waves.cross("clk", vdd / 2, True, (schedule.rise_ns(cycle) - 1) * 1e-9, (schedule.rise_ns(cycle) + 1) * 1e-9)
+        fall = None if rise is None else waves.cross("clk", vdd / 2, False, rise, rise + schedule.period_ns * 1e-9)
+        if fall is None:
+            raise MeasureError(f"cycle {cycle}: no whole CLK pulse at the pin")
+        highs.append(fall - rise)
+    return min(highs) * 1e9
+
+
 def clock_figures(waves, schedule, vdd):
     """The function bench's figures with a shorter high time, each one that cannot be taken named with
     its reason, and where the reads went wrong."""
@@ -138,6 +150,7 @@ def clock_figures(waves, schedule, vdd):
     except MeasureError as error:
         notes.append(f"replica_swing_mv: not taken, {error}")
 
+    found["pin_high_ns"] = pin_high(waves, schedule, vdd)
     late = []
     for cycle in schedule.timed:
         rise = schedule.rise_ns(cycle) * 1e-9

@@ -115,3 +115,17 @@ def test_bad_arguments_fail(monkeypatch):
     assert timing.main(["sideways"]) == 2
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert timing.main(["setup"]) == 1
+
+
+def test_pin_high_known_answer():
+    schedule = timing.clock_high_schedule(WORDS, 3.0)
+    stop = (schedule.cycles + 0.5) * 10e-9
+    time = [n * 20e-12 for n in range(int(stop / 20e-12) + 1)]
+    edges = []
+    for cycle in range(schedule.cycles):
+        edges += [((schedule.rise_ns(cycle) + 0.04) * 1e-9, VDD), ((schedule.rise_ns(cycle) + 3.06) * 1e-9, 0.0)]
+    waves = Waves(time, {"clk": ramp(time, edges)})
+    assert timing.pin_high(waves, schedule, VDD) == pytest.approx(3.02, abs=0.005)
+    del waves.signals["clk"]
+    with pytest.raises(Exception, match="clk"):
+        timing.pin_high(waves, schedule, VDD)
