@@ -23,6 +23,14 @@ class SampleError(ValueError):
     pass
 
 
+def landing_sample(text):
+    """A landing sample number as signoff passes a parameter (6.0 for 6)."""
+    value = float(text)
+    if not value.is_integer() or value < 1:
+        raise SampleError(f"landing sample {text} is not a sample number")
+    return int(value)
+
+
 def seeded_header(text, seed, sample):
     """signoff's header of a mismatch sample with its seed replaced by the chosen sample's."""
     if not re.search(r"(?m)^\.lib \S+ mos_\w+_mismatch\s*$", text):
@@ -52,7 +60,7 @@ def main():
         seed = int(os.environ["SIGNOFF_SEED"])
         if seed not in (1, 2):
             raise ValueError(f"signoff's sample {seed}: run with --samples 2 and no --seed")
-        sample = int(os.environ["SIGNOFF_LANDING_FIRST" if seed == 1 else "SIGNOFF_LANDING_SECOND"])
+        sample = landing_sample(os.environ["SIGNOFF_LANDING_FIRST" if seed == 1 else "SIGNOFF_LANDING_SECOND"])
         text = seeded_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(), seed, sample)
         header = folder / "header_sample.spice"
         header.write_text(f"* signoff's header of sample {seed} with the seed of sample {sample}, written by rom256.drift_sample\n" + text)

@@ -52,3 +52,10 @@ def test_missing_sample_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_SEED", "3")
     assert drift_sample.main() == 1
     assert "--samples 2" in capsys.readouterr().err
+
+
+def test_sample_numbers_as_signoff_passes_them():
+    assert drift_sample.landing_sample("6.0") == 6 and drift_sample.landing_sample("17") == 17
+    for text in ("2.5", "0", "-3.0"):
+        with pytest.raises(drift_sample.SampleError):
+            drift_sample.landing_sample(text)
