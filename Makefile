@@ -177,10 +177,13 @@ $(ADDRESS_RUNS):
 # landing bench to find its highest and lowest replica swing. drift-mismatch runs the drift cases on
 # those two samples (DRIFT_SAMPLES, in the seeds of signoff's samples 1 and 2) at fs_hot and ff_hot,
 # a corner a run, each in its own folder and log. Each drift run keeps two ngspice processes busy,
-# so one corner runs at a time.
+# so one corner runs at a time. DRIFT_SETTINGS passes solver settings (-D reltol=1e-4) and
+# DRIFT_TAG names the folder of such a run.
 DRIFT_SAMPLES ?= 6 2
+DRIFT_SETTINGS ?=
+DRIFT_TAG ?=
 DRIFT_RUNS := $(foreach corner,fs_hot ff_hot,drift/$(corner))
-drift_out = build/signoff/drift_sample_$(word 2,$(subst /, ,$@))
+drift_out = build/signoff/drift_sample_$(word 2,$(subst /, ,$@))$(DRIFT_TAG)
 
 .PHONY: $(DRIFT_RUNS)
 
@@ -196,13 +199,13 @@ landing-mismatch: all layout build/wires/rom_wires.sp
 drift-mismatch: all layout build/wires/rom_wires.sp
 	mkdir -p build/signoff
 	@$(MAKE) -k -j1 $(DRIFT_RUNS); status=$$?; \
-	for corner in fs_hot ff_hot; do for log in $$(find build/signoff/drift_sample_$$corner/spec -name command.log | sort); do \
+	for corner in fs_hot ff_hot; do for log in $$(find build/signoff/drift_sample_$$corner$(DRIFT_TAG)/spec -name command.log | sort); do \
 		printf '%-7s ' $$corner; grep -h '^drift cases on' $$log | tr '\n' ' '; \
 		grep -hoE '^(replica_swing_mv|read1_mv|read0_mv|errors) = [^ ]+' $$log | tr '\n' ' '; echo; done; done; \
 	exit $$status
 
 $(DRIFT_RUNS):
-	@signoff sim sweeps/timing.toml drift_sample --corner $(word 2,$(subst /, ,$@)) --samples 2 -j 1 \
+	@signoff sim sweeps/timing.toml drift_sample --corner $(word 2,$(subst /, ,$@)) --samples 2 -j 1 $(DRIFT_SETTINGS) \
 		--at landing_first=$(word 1,$(DRIFT_SAMPLES)) --at landing_second=$(word 2,$(DRIFT_SAMPLES)) \
 		--out $(drift_out) > $(drift_out).log 2>&1; status=$$?; \
 	echo "== drift cases on landing samples $(DRIFT_SAMPLES) at $(word 2,$(subst /, ,$@)), exit $$status"; cat $(drift_out).log; \
