@@ -132,7 +132,7 @@ $(DVG_RUNS):
 
 # CLK high time stepped down at ss_hot with the period held at 10 ns, run once by hand. Each high time
 # reads the function image in its own folder and log.
-CLOCK_HIGHS ?= 4.75 4.5 4.25 4
+CLOCK_HIGHS ?= 4.5 4 3.875 3.75 3.5
 CLOCK_RUNS := $(foreach high,$(CLOCK_HIGHS),clock/$(high))
 clock_out = build/signoff/clock_high_$(word 2,$(subst /, ,$@))
 

@@ -129,10 +129,12 @@ Timing
      - every bench runs at 100 MHz; shorter periods were not run
    * - Clock high
      - tCH
-     - 5 ns
+     - 3.875 ns
      -
-     - as run; CLK's fall returns the precharge and resets the sense amplifiers, so it must come
-       after the data (clock to data 4.59 ns at ss_hot), and rom_cal takes each trial on it
+     - ss_hot at a 10 ns period, `make clock-high`, function image, extracted rom_core: every word
+       right at 3.875 ns (3.857 ns at the pin) and 31 of 64 wrong at 3.75 ns, where the amplifiers
+       fired at the fall. CLK's fall precharges the data lines and resets the amplifiers, whose
+       output latches hold DOUT after it, and rom_cal takes each trial on it. Other corners not run
    * - Clock low
      - tCL
      - 5 ns
@@ -140,17 +142,19 @@ Timing
      - as run; the clamps and data lines precharge while CLK is low
    * - Address setup to CLK rise
      - tAS
-     - 5 ns
+     - 0.08 ns
      -
-     - as run, every bench changes A on CLK's fall. The address registers and column latches are
-       kit cells (dfrbpq_1, dllrq_1) whose Liberty setup at the slow corner is at most 0.77 ns over
-       its slew range (an estimate from the Liberty, not simulated)
+     - ss_hot, `make address-timing`, extracted rom_core: ten reads of the function image, each
+       toggling all six address lines, read right down to 0.080 ns of setup and wrong at
+       -0.024 ns (0.069 and -0.032 ns at ff_hot), all at the pins. The benches themselves change
+       A on CLK's fall, 5 ns ahead
    * - Address hold after CLK rise
      - tAH
-     - 5 ns
+     - 0.15 ns
      -
-     - as run; the same cells' Liberty hold at the slow corner is at most 0.21 ns at their clock pin
-       (estimate, not simulated)
+     - ss_hot, same run: right down to 0.147 ns of hold and wrong at 0.086 ns (0.102 and 0.040 ns
+       at ff_hot). The row flops and the column latches take A on the buffered clock, so the hold
+       covers the clock buffer
    * - Clock to data
      - tCD
      -
@@ -847,7 +851,8 @@ Known limits
   both ends at ff_hot (286.9 mV) and fs_hot (371.8 mV) (drift bench, extracted rom_core).
 - The field solve of the edge row gives about half of Magic's ground term and two thirds of its
   neighbour coupling, which is not traced yet. rom_wires keeps Magic's figures, the heavier ones.
-- Address setup and hold have been run at 5 ns each only.
+- Address setup and hold were run at ss_hot and ff_hot only, in steps of about 0.1 ns
+  (`make address-timing`).
 - The logic's supply current is the stock flow's estimate at its default activity, not a
   simulation, and with it the macro is about 315 uA against 300 uA.
 - The stretch row at 0.95 V reads 45 of 64 words wrong (xt64 at tt).

@@ -2034,3 +2034,137 @@ of bench runs, of which xt64, function and margin take 163. The first clean-clon
 (commit 9f96c80) failed on the fault inverted_cal_cmp: cal_cosim loads the compiled rom_cal, and
 the fault's copy still held the unpatched build, so the bench gave 0 errors. The fault now rebuilds
 build/rom_cal.vvp after its patch, and the rerun caught it with 4 errors at every corner.
+
+DVG2 against a conventional read, read timing, and drift with mismatch
+----------------------------------------------------------------------
+
+These runs are made by hand through make targets of their own and never from CI. Each target runs
+`signoff sim` on sweeps/timing.toml, which includes signoff/rom256.toml and adds command benches
+(rom256/dvg.py, rom256/timing.py, rom256/drift_sample.py) and one mismatch row for the last of
+them. Every run has its own folder and log under build/signoff, and all of them read the extracted
+rom_core. The netlists under sp/ were those of commit ecf2bcb.
+
+DVG2 against a conventional read (`make dvg-compare`). The xt_a, xt_b, droop and margin images
+were read at tt and ff_hot with the product rom_ctrl and with a copy that rom256/dvg.py writes into
+the run folder from sp/rom_ctrl.sp. In the copy the column inputs of xpre_e and xpre_o (col0_b and
+col0) are tied to the control's tie-high net, so both parities are released on every read. The
+substitution fails the run if either gate or the subcircuit name is not found exactly once, so a
+change of rom_ctrl cannot leave the copy silently equal to the product. The figures are measure.py's
+(wrong words over the compared reads, data line less reference line at the amplifiers' enable,
+victim droop of the droop image), taken over every timed read of an image.
+
+=============== ========================== ========================== ==============================
+Image           DVG2, tt / ff_hot          Conventional, tt / ff_hot  Figure
+=============== ========================== ========================== ==============================
+droop           2.1 / 4.0 mV               42.5 / 42.6 mV             victim droop
+xt_a            104.7 / 86.0 mV            69.2 / 52.9 mV             worst read-1
+xt_b            103.4 / 84.8 mV            84.0 / 66.3 mV             worst read-1
+margin          105.7 / 87.8 mV            68.1 / 54.6 mV             worst read-1
+margin          155.0 / 163.8 mV           190.1 / 194.9 mV           worst read-0
+=============== ========================== ========================== ==============================
+
+No word came out wrong in any of the 16 runs. The conventional read falls under the 60 mV read-1
+limit at ff_hot (CP2 and CP3 in xt_a, and the margin image), and its droop victim falls 42.5 mV,
+nearly three times the 15 mV limit. The weakest conventional reads are the victims whose adjacent
+lines hold a 0-cell on the read row. Those lines float and discharge in a conventional read, and
+the images, drawn for DVG2, put 0-cells there freely. The patterns' own aggressors two pitches away
+move the result by only about 4 mV (CP4 and CP7, whose neighbours read 1), because the Metal3
+shields cut the second-neighbour coupling. The datasheet has the figures by pattern. The DVG2 runs
+repeat the CI run's worst droop and read-1 (3.9531 and 87.817 mV at ff_hot) exactly, so the bench
+reads the same circuit as the droop and margin benches. The 16 runs took 58 CPU minutes.
+
+CLK high time (`make clock-high`). The function image was read at ss_hot with a 10 ns period and
+the high phase shortened, calibration included, through the schedule's high_ns. The high time at
+the macro's pin is 19 ps shorter than at the source, because of the bench's clock buffer.
+
+=========== =========== ============ ===== ============== =================== ===============
+High (ns)   At pin (ns) Wrong words  Code  Replica swing  Latest enable (ns)  Mux to clamp
+=========== =========== ============ ===== ============== =================== ===============
+4.5         4.481       0 of 64      28    336.1 mV       3.70                1.69 ns
+4.0         3.981       0 of 64      24    325.0 mV       3.64                1.25 ns
+3.875       3.857       0 of 64      24    326.5 mV       3.64                1.12 ns
+3.75        3.731       31 of 64     28    351.3 mV       3.73                0.90 ns
+3.5         3.481       48 of 64     31    366.8 mV       3.78                0.58 ns
+=========== =========== ============ ===== ============== =================== ===============
+
+The latest enable is the data amplifiers' fire (SAED) after CLK's rise, the worst of the 64 reads.
+Down to 3.875 ns every word read right and the search landed inside the window. At 3.75 ns 31
+words were wrong: the data amplifiers fired up to 3.73 ns after CLK's rise, at the very fall at the pin
+(3.731 ns), where the data lines precharge again and the amplifiers are reset. At 3.5 ns the fall
+also came ahead of the replica amplifier's decision on every trial, so the search climbed to code 31
+with RANGE high, the longer pulse put the enable at 3.78 ns, after the fall, and 48 words went wrong.
+Clock to data (4.37 to 4.59 ns at ss_hot) can exceed the high time because each amplifier's output
+latch holds its decision after the fall. What the high phase must cover is the amplifiers' enable
+and decision, about 3.7 ns at ss_hot. The landing code moves with the high time (28 at 4.5 ns, 24
+at 4.0 ns), because rom_cal takes each trial on the fall, and at ss_hot the closest trial settles
+only around the 5 ns fall (cal_sample_margin). At 3.75 ns the search landed four codes above the
+3.875 ns run, and its longer pulse moved the enable from 3.64 to 3.73 ns, so the read failed
+through the calibration as much as through the read itself. The four steps of 0.25 ns were run
+first and 3.875 ns after them, one process each (73 cycles, 520 to 550 s of CPU a run).
+
+Address setup and hold (`make address-timing`). Ten reads of the function image each toggle all
+six address lines against the read next to them (the complement address, ahead of the read for
+setup and after it for hold). The test addresses are chosen so that their word differs from the
+word of every address one line away, and a read passes only when its word is right and the row
+flops and column latches hold its address 2 ns after the rise. The address edge is stepped from
+1.2 to -0.15 ns ahead of the rise (setup) and from 1.0 to -0.1 ns after it (hold), and the figures
+are taken at the macro's pins, CLK's rise to the latest (setup) or earliest (hold) of the six
+address crossings.
+
+========= ======================= ======================= ====================================
+Corner    Setup, passes / fails   Hold, passes / fails    What the first failure held
+========= ======================= ======================= ====================================
+ss_hot    0.080 / -0.024 ns       0.147 / 0.086 ns        setup: A0 old (latch); hold: A3 new
+ff_hot    0.069 / -0.032 ns       0.102 / 0.040 ns        setup: A0, A2, A4 old; hold: A5 new
+========= ======================= ======================= ====================================
+
+Every larger setup or hold read right. A setup near zero is enough because the column latches are
+open while CLK is low and the row flops take A on CLKI, one buffer after CLK. The hold is positive
+for the same reason: the flops and latches close on CLKI, so A must stay until the clock buffer has
+switched, 0.15 ns at ss_hot.
+
+Drift with mismatch (`make landing-mismatch`, then `make drift-mismatch`). The tt mismatch run
+of the landing bench (20 samples, the command of `make landing-mismatch`, run into
+build/signoff/timing_landing_mismatch) gave 311.66 to 330.99 mV, as in CI. Sample 2 gave the
+highest replica swing (330.99 mV, code 14) and sample 6 the lowest (311.66 mV, code 20).
+
+signoff cannot give a drift run one chosen sample. It numbers a run's samples from 1 and writes the
+number as the header's seed (with --seed S they start at S x 10000 + 1), and it refuses --samples 1,
+so sample 6 could only be reached by running samples 1 to 6 at every corner. Nor would the drift
+bench reproduce a sample's mismatch under its seed. ngspice draws each device's mismatch in
+netlist order, and the drift bench's margin image has two columns without a 0-cell, whose bitline
+load rom256.generate leaves out, so every device after them draws other numbers. The expanded
+netlists (ngspice `listing e`, seed 6, tt) of the landing deck and of the drift bench's calibration
+deck agreed on only 1,015 of 1,485 devices, and on none of rom_core's.
+
+The nearest equivalent we found is rom256/drift_sample.py. It runs the drift bench's four cases on
+the header that signoff writes for its mismatch sample 1 or 2, with the seed replaced by that of
+landing sample 6 or 2, and pads the margin image's array with a load on VSS for each column that
+has none. The padding draws its mismatch and loads nothing. The same listing then matched the
+landing deck on every device of the calibration deck but the 16 column loads, whose draws are the
+same numbers scaled by their own m (seven times each image's 0-cell count), and on every device of
+the read decks but the 28 of the held trim's tie cells, which stand in for the logic's buffers.
+signoff's headers of two samples differ only in the seed line (the landing decks of samples 1 and
+2 compared). The listing was a one-off check on decks written from the landing run and from
+drift_sample's netlists, outside the make targets.
+
+=========== =============== ================= ================= ================= ===========
+Corner      Landing sample  Drifted swing     Worst read-1      Worst read-0      Wrong words
+=========== =============== ================= ================= ================= ===========
+ff_hot      6 (311.7 mV)    310.2 to 376.3 mV 86.9 mV           161.1 mV          0 of 8
+ff_hot      2 (331.0 mV)    268.1 to 332.2 mV 84.6 mV           125.5 mV          0 of 8
+fs_hot      2 (331.0 mV)    302.6 to 349.7 mV 99.2 mV           127.6 mV          0 of 8
+@@FS6ROW@@
+=========== =============== ================= ================= ================= ===========
+
+The limits are 250 to 400 mV for the swing and 60 mV for each margin. Without mismatch the drift
+bench gives 286.85 mV at ff_hot and 371.79 mV at fs_hot at the two ends (CI run of e13c897).
+@@FS6TEXT@@
+
+The samples that bound the tt landing do not bound the drift. Their tt swings differ mostly by
+where each lands inside one trim step (codes 14 and 20), and under drift the sample with the lowest
+tt swing gave the highest drifted swing at both corners, and the highest the lowest.
+
+Two of these targets started together once raced on their common prerequisites (`layout`
+rewrites the GDS and `build/wires/rom_wires.sp` extracts the edge row), and one of them stopped on
+a missing rom_edge.spice before any run. Start one target at a time.
