@@ -103,7 +103,9 @@ $(CONV_RUNS):
 
 # DVG2 against a conventional ROM on transistors, run once by hand and never from CI. Each image is
 # read with the product rom_ctrl and with a copy in the run folder that releases both parities on
-# every read, each run in its own folder and log.
+# every read, each run in its own folder and log. signoff rounds the figures it prints, so these
+# targets read the bench's own output. Start one of them at a time: each rebuilds the layout and
+# the edge row's extraction first, and two together have raced there.
 DVG_CORNERS := tt ff_hot
 DVG_IMAGES := xt_a xt_b droop margin
 DVG_RUNS := $(foreach corner,$(DVG_CORNERS),$(foreach scheme,dvg2 conventional,$(foreach image,$(DVG_IMAGES),dvg/$(scheme)_$(image)/$(corner))))
@@ -152,8 +154,10 @@ $(CLOCK_RUNS):
 	echo "== CLK high $(word 2,$(subst /, ,$@)) ns at ss_hot, exit $$status"; cat $(clock_out).log; \
 	logs=$$(find $(clock_out)/spec -name command.log); [ $$status -eq 0 ] && [ -n "$$logs" ] && grep -q '^errors = ' $$logs
 
-# Address setup and hold around CLK's rise at the slow and fast hot corners, run once by hand.
-ADDRESS_RUNS := $(foreach corner,ss_hot ff_hot,$(foreach kind,setup hold,address/address_$(kind)/$(corner)))
+# Address setup and hold around CLK's rise at the slow and fast hot corners, run once by hand, and
+# in finer steps at ss_hot.
+ADDRESS_RUNS := $(foreach corner,ss_hot ff_hot,$(foreach kind,setup hold,address/address_$(kind)/$(corner))) \
+	$(foreach kind,setup hold,address/address_$(kind)_fine/ss_hot)
 address_out = build/signoff/$(run_bench)_$(run_corner)
 
 .PHONY: $(ADDRESS_RUNS)

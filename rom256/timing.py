@@ -36,6 +36,10 @@ TESTS = [58, 5, 10, 51, 60, 27, 46, 35, 22, 39]
 OFFSETS = {"setup": [1.2, 0.8, 0.6, 0.45, 0.35, 0.25, 0.15, 0.05, -0.05, -0.15],
            "hold": [1.0, 0.6, 0.45, 0.35, 0.25, 0.18, 0.12, 0.06, 0.0, -0.1]}
 
+# 20 ps steps around the edges that the first runs found at ss_hot
+FINE = {"setup": [0.14, 0.12, 0.10, 0.08, 0.06, 0.04, 0.02, 0.0, -0.02, -0.04],
+        "hold": [0.22, 0.20, 0.18, 0.16, 0.14, 0.12, 0.10, 0.08, 0.06, 0.04]}
+
 # Registers are read this long after the CLK rise, well after their clock to Q.
 CAPTURED_NS = 2.0
 
@@ -167,8 +171,8 @@ def clock_figures(waves, schedule, vdd):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("clock_high", "setup", "hold"):
-        print("usage: python3 -m rom256.timing clock_high|setup|hold  (clock_high takes --at clock_high=NS)", file=sys.stderr)
+    if not argv or argv[0] not in ("clock_high", "setup", "hold") or argv[1:] not in ([], ["fine"]) or argv == ["clock_high", "fine"]:
+        print("usage: python3 -m rom256.timing clock_high|setup|hold [fine]  (clock_high takes --at clock_high=NS)", file=sys.stderr)
         return 2
     kind = argv[0]
     try:
@@ -183,7 +187,8 @@ def main(argv=None):
             schedule, saved = clock_high_schedule(words, high), CLOCK_SAVED
             title = f"ROM256 function image with CLK high {high:g} ns"
         else:
-            schedule, saved = address_schedule(kind, words), ADDRESS_SAVED
+            offsets = FINE[kind] if argv[1:] == ["fine"] else OFFSETS[kind]
+            schedule, saved = address_schedule(kind, words, offsets), ADDRESS_SAVED
             title = f"ROM256 address {kind}, edges {' '.join(f'{o:g}' for o in schedule.notes['offsets'])} ns from CLK rise"
         deck = macro_deck(folder / kind, title, header, words, IMAGE.name, schedule, saved)
         _, seconds = run_ngspice(deck, MINUTES)

@@ -111,8 +111,16 @@ def test_clock_high_schedule_keeps_the_function_reads():
     assert schedule.high_ns == 3.5 and schedule.addresses == plain.addresses and schedule.timed == plain.timed
 
 
+def test_fine_steps_fit_the_test_addresses():
+    for kind in ("setup", "hold"):
+        schedule = timing.address_schedule(kind, WORDS, timing.FINE[kind])
+        assert len(schedule.timed) == len(timing.FINE[kind]) and schedule.address_ns == sorted(schedule.address_ns)
+
+
 def test_bad_arguments_fail(monkeypatch):
     assert timing.main(["sideways"]) == 2
+    assert timing.main(["clock_high", "fine"]) == 2
+    assert timing.main(["setup", "coarse"]) == 2
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert timing.main(["setup"]) == 1
 
