@@ -142,19 +142,19 @@ Timing
      - as run; the clamps and data lines precharge while CLK is low
    * - Address setup to CLK rise
      - tAS
-     - 0.08 ns
+     - 0.07 ns
      -
-     - ss_hot, `make address-timing`, extracted rom_core: ten reads of the function image, each
-       toggling all six address lines, read right down to 0.080 ns of setup and wrong at
-       -0.024 ns (0.069 and -0.032 ns at ff_hot), all at the pins. The benches themselves change
-       A on CLK's fall, 5 ns ahead
+     - `make address-timing`, extracted rom_core, reads of the function image that each toggle all
+       six address lines, figures at the pins: right down to 0.069 ns and wrong at -0.032 ns at
+       ff_hot (0.1 ns steps), right down to -0.013 ns and wrong at -0.024 ns at ss_hot (20 ps
+       steps). The benches themselves change A on CLK's fall, 5 ns ahead
    * - Address hold after CLK rise
      - tAH
-     - 0.15 ns
+     - 0.12 ns
      -
-     - ss_hot, same run: right down to 0.147 ns of hold and wrong at 0.086 ns (0.102 and 0.040 ns
-       at ff_hot). The row flops and the column latches take A on the buffered clock, so the hold
-       covers the clock buffer
+     - same runs: right down to 0.112 ns and wrong at 0.086 ns at ss_hot (20 ps steps), right down
+       to 0.102 ns and wrong at 0.040 ns at ff_hot. The row flops and the column latches take A on
+       the buffered clock, so the hold covers the clock buffer
    * - Clock to data
      - tCD
      -
@@ -851,8 +851,8 @@ Known limits
   both ends at ff_hot (286.9 mV) and fs_hot (371.8 mV) (drift bench, extracted rom_core).
 - The field solve of the edge row gives about half of Magic's ground term and two thirds of its
   neighbour coupling, which is not traced yet. rom_wires keeps Magic's figures, the heavier ones.
-- Address setup and hold were run at ss_hot and ff_hot only, in steps of about 0.1 ns
-  (`make address-timing`).
+- Address setup and hold were run at ss_hot and ff_hot only, in 20 ps steps at ss_hot and 0.1 ns
+  steps at ff_hot (`make address-timing`).
 - The logic's supply current is the stock flow's estimate at its default activity, not a
   simulation, and with it the macro is about 315 uA against 300 uA.
 - The stretch row at 0.95 V reads 45 of 64 words wrong (xt64 at tt).

@@ -2089,10 +2089,11 @@ High (ns)   At pin (ns) Wrong words  Code  Replica swing  Latest enable (ns)  Mu
 
 The latest enable is the data amplifiers' fire (SAED) after CLK's rise, the worst of the 64 reads.
 Down to 3.875 ns every word read right and the search landed inside the window. At 3.75 ns 31
-words were wrong: the data amplifiers fired up to 3.73 ns after CLK's rise, at the very fall at the pin
-(3.731 ns), where the data lines precharge again and the amplifiers are reset. At 3.5 ns the fall
-also came ahead of the replica amplifier's decision on every trial, so the search climbed to code 31
-with RANGE high, the longer pulse put the enable at 3.78 ns, after the fall, and 48 words went wrong.
+words were wrong: the data amplifiers fired up to 3.73 ns after CLK's rise, at the very fall at
+the pin (3.731 ns), where the data lines precharge again and the amplifiers are reset. At 3.5 ns
+the fall came about as early as the replica amplifier's own enable, the search ended on code 31
+with RANGE high, the longer pulse put the enable at 3.78 ns, after the fall, and 48 words went
+wrong.
 Clock to data (4.37 to 4.59 ns at ss_hot) can exceed the high time because each amplifier's output
 latch holds its decision after the fall. What the high phase must cover is the amplifiers' enable
 and decision, about 3.7 ns at ss_hot. The landing code moves with the high time (28 at 4.5 ns, 24
@@ -2106,22 +2107,26 @@ Address setup and hold (`make address-timing`). Ten reads of the function image 
 six address lines against the read next to them (the complement address, ahead of the read for
 setup and after it for hold). The test addresses are chosen so that their word differs from the
 word of every address one line away, and a read passes only when its word is right and the row
-flops and column latches hold its address 2 ns after the rise. The address edge is stepped from
-1.2 to -0.15 ns ahead of the rise (setup) and from 1.0 to -0.1 ns after it (hold), and the figures
-are taken at the macro's pins, CLK's rise to the latest (setup) or earliest (hold) of the six
-address crossings.
+flops and column latches hold its address 2 ns after the rise. The address edge was stepped from
+1.2 to -0.15 ns ahead of the rise (setup) and from 1.0 to -0.1 ns after it (hold) at ss_hot and
+ff_hot, and then in 20 ps steps around the edges at ss_hot. The figures are taken at the macro's
+pins, from CLK's rise to the latest (setup) or earliest (hold) of the six address crossings.
 
-========= ======================= ======================= ====================================
-Corner    Setup, passes / fails   Hold, passes / fails    What the first failure held
-========= ======================= ======================= ====================================
-ss_hot    0.080 / -0.024 ns       0.147 / 0.086 ns        setup: A0 old (latch); hold: A3 new
-ff_hot    0.069 / -0.032 ns       0.102 / 0.040 ns        setup: A0, A2, A4 old; hold: A5 new
-========= ======================= ======================= ====================================
+============== ======================= ======================= ======================================
+Run            Setup, passes / fails   Hold, passes / fails    What the first failure held
+============== ======================= ======================= ======================================
+ss_hot         0.080 / -0.024 ns       0.147 / 0.086 ns        setup: A0 old; hold: A3 new
+ss_hot, 20 ps  -0.013 ns / none        0.112 / 0.086 ns        hold: A3 and A4 new
+ff_hot         0.069 / -0.032 ns       0.102 / 0.040 ns        setup: A0, A2, A4 old; hold: A5 new
+============== ======================= ======================= ======================================
 
-Every larger setup or hold read right. A setup near zero is enough because the column latches are
+Every larger setup or hold read right. The edges depend a little on the address, since the
+reads differ in which lines rise and which fall (address 22 failed at -0.024 ns in the first run
+and passed at 0.008 ns in the second). A setup near zero is enough because the column latches are
 open while CLK is low and the row flops take A on CLKI, one buffer after CLK. The hold is positive
 for the same reason: the flops and latches close on CLKI, so A must stay until the clock buffer has
-switched, 0.15 ns at ss_hot.
+switched, about 0.1 ns at ss_hot. The datasheet gives 0.07 ns of setup and 0.12 ns of hold, the
+passing figures that cover both corners. Each run took about 4 CPU minutes.
 
 Drift with mismatch (`make landing-mismatch`, then `make drift-mismatch`). The tt mismatch run
 of the landing bench (20 samples, the command of `make landing-mismatch`, run into
