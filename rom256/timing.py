@@ -1,5 +1,5 @@
 """Command benches of the read clock's high time and the address setup and hold, run outside CI:
-python3 -m rom256.timing clock_high|setup|hold."""
+python3 -m rom256.timing clock_high|setup|hold [fine]."""
 
 import os
 import sys
@@ -10,7 +10,7 @@ from . import cpu
 from .build import CASES
 from .dvg import macro_deck
 from .image import read_image
-from .measure import (DOUT, MeasureError, calibration_cycles, held_changes, mux_to_clamp, read_errors, replica_fall,
+from .measure import (MeasureError, calibration_cycles, held_changes, mux_to_clamp, read_errors, replica_fall,
                       sense_gap, trim_code, word_read)
 from .schedule import FIRST_READ, Schedule, calibration_addresses, function_schedule
 from .simulate import SimulationError, run_ngspice
