@@ -2153,18 +2153,36 @@ signoff's headers of two samples differ only in the seed line (the landing decks
 2 compared). The listing was a one-off check on decks written from the landing run and from
 drift_sample's netlists, outside the make targets.
 
-=========== =============== ================= ================= ================= ===========
-Corner      Landing sample  Drifted swing     Worst read-1      Worst read-0      Wrong words
-=========== =============== ================= ================= ================= ===========
-ff_hot      6 (311.7 mV)    310.2 to 376.3 mV 86.9 mV           161.1 mV          0 of 8
-ff_hot      2 (331.0 mV)    268.1 to 332.2 mV 84.6 mV           125.5 mV          0 of 8
-fs_hot      2 (331.0 mV)    302.6 to 349.7 mV 99.2 mV           127.6 mV          0 of 8
-@@FS6ROW@@
-=========== =============== ================= ================= ================= ===========
+========================== ================= ================= ================= ===========
+Run                        Drifted swing     Worst read-1      Worst read-0      Wrong words
+========================== ================= ================= ================= ===========
+ff_hot, sample 6           310.2 to 376.3 mV 86.9 mV           161.1 mV          0 of 8
+ff_hot, sample 2           268.1 to 332.2 mV 84.6 mV           125.5 mV          0 of 8
+fs_hot, sample 2           302.6 to 349.7 mV 99.2 mV           127.6 mV          0 of 8
+fs_hot, sample 6           345.0 to 410.4 mV 101.9 mV          152.8 mV          0 of 6
+fs_hot, sample 2, 1e-4     307.7 to 344.7 mV 98.2 mV           116.3 mV          0 of 8
+fs_hot, sample 6, 1e-4     348.0 to 405.3 mV 101.0 mV          151.4 mV          0 of 8
+========================== ================= ================= ================= ===========
 
 The limits are 250 to 400 mV for the swing and 60 mV for each margin. Without mismatch the drift
-bench gives 286.85 mV at ff_hot and 371.79 mV at fs_hot at the two ends (CI run of e13c897).
-@@FS6TEXT@@
+bench gives 286.85 mV at ff_hot and 371.79 mV at fs_hot at the two ends (CI run of e13c897). The
+first fs_hot run stopped on sample 6 in one case: the read at 1.32 V and -40 C of the code landed
+at 1.08 V and 125 C ended at its first time point ("Timestep too small", trouble at node vref),
+so the bench failed and `make drift-mismatch` ended non-zero. Its other three cases are in the
+table, taken afterwards from their waveforms with the drift bench's own measurement. Both samples
+were then run again at fs_hot with reltol 1e-4 (`make drift/fs_hot DRIFT_SETTINGS="-D
+reltol=1e-4" DRIFT_TAG=_reltol1e-4`), and every case ran. That run ended non-zero too, because the
+sweep's row missed.
+
+Drift and mismatch together leave the window at fs_hot. On sample 6 a code landed at 1.08 V and
+-40 C and read at 1.32 V and 125 C gives 405.3 mV, and one landed at 1.08 V and 125 C and read at
+1.32 V and -40 C gives 404.3 mV. The CI settings gave 410.4 mV in the first case. The read margins
+stay far from 60 mV (read-1 at least 84.6 mV, read-0 at least 116.3 mV) and no word was wrong, so
+the swing limit is missed with the reads still sound. At ff_hot the low end falls from 286.85 to
+268.1 mV, 18 mV inside the window. The tolerance alone moved the landed codes by up to two (sample 6
+landed on 20, 13, 18 and 14 at reltol 1e-3 and on 18, 12, 17 and 13 at 1e-4), which moved the
+ends of the swing by about 5 mV. Only the two samples were run, so the spread over more samples is
+not known. The fs_hot runs took 15 CPU minutes at reltol 1e-3 and 30 at 1e-4, and the ff_hot run 14.
 
 The samples that bound the tt landing do not bound the drift. Their tt swings differ mostly by
 where each lands inside one trim step (codes 14 and 20), and under drift the sample with the lowest
