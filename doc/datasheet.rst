@@ -850,11 +850,12 @@ Known limits
 - Under drift the replica swing stays inside 250 to 400 mV at every corner, but not 40 mV inside
   both ends at ff_hot (286.9 mV) and fs_hot (371.8 mV) (drift bench, extracted rom_core).
 - Drift and mismatch together leave the window at fs_hot. On sample 6 of the landing bench's tt
-  mismatch run, the code landed at 1.08 V and read at 1.32 V gives a replica swing of 405.3 mV
-  against 400 mV (404.3 mV from 125 C to -40 C, 410.4 mV at the CI solver settings), and at
-  ff_hot sample 2 falls to 268.1 mV (`make drift-mismatch`, extracted rom_core). The read margins
-  hold (read-1 at least 84.6 mV, read-0 at least 116.3 mV) and no word was wrong. Only the samples
-  with the highest and the lowest tt landing were run, and they do not bound the drift.
+  mismatch run, the code landed at 1.08 V and -40 C and read at 1.32 V and 125 C gives a replica
+  swing of 405.3 mV against 400 mV (404.3 mV landed at 125 C and read at -40 C, and 410.4 mV at
+  the CI solver settings), and at ff_hot sample 2 falls to 268.1 mV (`make drift-mismatch`,
+  extracted rom_core). The read margins hold (read-1 at least 84.6 mV, read-0 at least 116.3 mV)
+  and no word was wrong. Only the samples with the highest and the lowest tt landing were run, and
+  they do not bound the drift.
 - The field solve of the edge row gives about half of Magic's ground term and two thirds of its
   neighbour coupling, which is not traced yet. rom_wires keeps Magic's figures, the heavier ones.
 - Address setup and hold were run at ss_hot and ff_hot only, in 20 ps steps at ss_hot and 0.1 ns

@@ -2093,15 +2093,14 @@ words were wrong: the data amplifiers fired up to 3.73 ns after CLK's rise, at t
 the pin (3.731 ns), where the data lines precharge again and the amplifiers are reset. At 3.5 ns
 the fall came about as early as the replica amplifier's own enable, the search ended on code 31
 with RANGE high, the longer pulse put the enable at 3.78 ns, after the fall, and 48 words went
-wrong.
-Clock to data (4.37 to 4.59 ns at ss_hot) can exceed the high time because each amplifier's output
-latch holds its decision after the fall. What the high phase must cover is the amplifiers' enable
+wrong. Clock to data (4.37 to 4.59 ns at ss_hot) can exceed the high time because each
+amplifier's output latch holds its decision after the fall. What the high phase must cover is the amplifiers' enable
 and decision, about 3.7 ns at ss_hot. The landing code moves with the high time (28 at 4.5 ns, 24
 at 4.0 ns), because rom_cal takes each trial on the fall, and at ss_hot the closest trial settles
 only around the 5 ns fall (cal_sample_margin). At 3.75 ns the search landed four codes above the
 3.875 ns run, and its longer pulse moved the enable from 3.64 to 3.73 ns, so the read failed
-through the calibration as much as through the read itself. The four steps of 0.25 ns were run
-first and 3.875 ns after them, one process each (73 cycles, 520 to 550 s of CPU a run).
+through the calibration as much as through the read itself. The runs at 4.5, 4.0 and 3.5 ns came
+first, then 3.75 and 3.875 ns, one process each (73 cycles, 520 to 550 s of CPU a run).
 
 Address setup and hold (`make address-timing`). Ten reads of the function image each toggle all
 six address lines against the read next to them (the complement address, ahead of the read for
@@ -2159,7 +2158,7 @@ Run                        Drifted swing     Worst read-1      Worst read-0     
 ff_hot, sample 6           310.2 to 376.3 mV 86.9 mV           161.1 mV          0 of 8
 ff_hot, sample 2           268.1 to 332.2 mV 84.6 mV           125.5 mV          0 of 8
 fs_hot, sample 2           302.6 to 349.7 mV 99.2 mV           127.6 mV          0 of 8
-fs_hot, sample 6           345.0 to 410.4 mV 101.9 mV          152.8 mV          0 of 6
+fs_hot, sample 6, 3 cases  345.0 to 410.4 mV 101.9 mV          152.8 mV          0 of 6
 fs_hot, sample 2, 1e-4     307.7 to 344.7 mV 98.2 mV           116.3 mV          0 of 8
 fs_hot, sample 6, 1e-4     348.0 to 405.3 mV 101.0 mV          151.4 mV          0 of 8
 ========================== ================= ================= ================= ===========
@@ -2169,7 +2168,8 @@ bench gives 286.85 mV at ff_hot and 371.79 mV at fs_hot at the two ends (CI run 
 first fs_hot run stopped on sample 6 in one case: the read at 1.32 V and -40 C of the code landed
 at 1.08 V and 125 C ended at its first time point ("Timestep too small", trouble at node vref),
 so the bench failed and `make drift-mismatch` ended non-zero. Its other three cases are in the
-table, taken afterwards from their waveforms with the drift bench's own measurement. Both samples
+table, taken afterwards from their waveforms by a one-off call of the drift bench's own
+measurement (rom256.measure.drift_read). Both samples
 were then run again at fs_hot with reltol 1e-4 (`make drift/fs_hot DRIFT_SETTINGS="-D
 reltol=1e-4" DRIFT_TAG=_reltol1e-4`), and every case ran. That run ended non-zero too, because the
 sweep's row missed.
@@ -2184,9 +2184,9 @@ landed on 20, 13, 18 and 14 at reltol 1e-3 and on 18, 12, 17 and 13 at 1e-4), wh
 ends of the swing by about 5 mV. Only the two samples were run, so the spread over more samples is
 not known. The fs_hot runs took 15 CPU minutes at reltol 1e-3 and 30 at 1e-4, and the ff_hot run 14.
 
-The samples that bound the tt landing do not bound the drift. Their tt swings differ mostly by
-where each lands inside one trim step (codes 14 and 20), and under drift the sample with the lowest
-tt swing gave the highest drifted swing at both corners, and the highest the lowest.
+The samples that bound the tt landing do not bound the drift: the sample with the lowest tt swing
+gave the highest drifted swing at both corners, and the highest the lowest. A sample's tt swing
+depends on where it lands within one trim step (14 to 20 mV), which says little about its drift.
 
 Two of these targets started together once raced on their common prerequisites (`layout`
 rewrites the GDS and `build/wires/rom_wires.sp` extracts the edge row), and one of them stopped on
