@@ -129,10 +129,12 @@ Timing
      - every bench runs at 100 MHz; shorter periods were not run
    * - Clock high
      - tCH
-     - 5 ns
+     - 3.875 ns
      -
-     - as run; CLK's fall returns the precharge and resets the sense amplifiers, so it must come
-       after the data (clock to data 4.59 ns at ss_hot), and rom_cal takes each trial on it
+     - ss_hot at a 10 ns period, `make clock-high`, function image, extracted rom_core: every word
+       right at 3.875 ns (3.857 ns at the pin) and 31 of 64 wrong at 3.75 ns, where the amplifiers
+       fired at the fall. CLK's fall precharges the data lines and resets the amplifiers, whose
+       output latches hold DOUT after it, and rom_cal takes each trial on it. Other corners not run
    * - Clock low
      - tCL
      - 5 ns
@@ -140,17 +142,19 @@ Timing
      - as run; the clamps and data lines precharge while CLK is low
    * - Address setup to CLK rise
      - tAS
-     - 5 ns
+     - 0.07 ns
      -
-     - as run, every bench changes A on CLK's fall. The address registers and column latches are
-       kit cells (dfrbpq_1, dllrq_1) whose Liberty setup at the slow corner is at most 0.77 ns over
-       its slew range (an estimate from the Liberty, not simulated)
+     - `make address-timing`, extracted rom_core, reads of the function image that each toggle all
+       six address lines, figures at the pins: right down to 0.069 ns and wrong at -0.032 ns at
+       ff_hot (0.1 ns steps), right down to -0.013 ns and wrong at -0.024 ns at ss_hot (20 ps
+       steps). The benches themselves change A on CLK's fall, 5 ns ahead
    * - Address hold after CLK rise
      - tAH
-     - 5 ns
+     - 0.12 ns
      -
-     - as run; the same cells' Liberty hold at the slow corner is at most 0.21 ns at their clock pin
-       (estimate, not simulated)
+     - same runs: right down to 0.112 ns and wrong at 0.086 ns at ss_hot (20 ps steps), right down
+       to 0.102 ns and wrong at 0.040 ns at ff_hot. The row flops and the column latches take A on
+       the buffered clock, so the hold covers the clock buffer
    * - Clock to data
      - tCD
      -
@@ -685,7 +689,15 @@ Technique", Section IV-A, scaled from 512 rows to 16. A read counts as wrong whe
 inside the sense amplifier's offset (nominal trip point and 3 sigma of ten mismatch copies). The
 paper's columns are its Table II at VREF = 1.45 V, measured on its fabricated ROMs. The model's
 columns are the worst over the five corners of the model bench runs named in Read margins and
-waveforms. No transistor run backs the conventional column yet.
+waveforms.
+
+The transistor columns come from `make dvg-compare` (sweeps/timing.toml), which reads the xt_a,
+xt_b, droop and margin images on the extracted rom_core at tt and ff_hot, once with the product
+rom_ctrl and once with a copy of it that the bench writes into its run folder. In the copy the
+parity clamp gates (xpre_e and xpre_o) have their column input tied high, so both parities are
+released on every read. Each entry is the pattern victim's read-1 on the pattern's read, the worse
+of the two corners, and the wrong words of that read. The netlists under sp/ are those of commit
+ecf2bcb, and the commit of the run is recorded at its merge.
 
 .. list-table::
    :header-rows: 1
@@ -696,73 +708,169 @@ waveforms. No transistor run backs the conventional column yet.
      - Paper, DVG2
      - Model, conventional: worst read-1, wrong words
      - Model, DVG2: worst read-1, wrong words
+     - Transistors, conventional: worst read-1, wrong words
+     - Transistors, DVG2: worst read-1, wrong words
    * - CP0
      - 0 and 0
      - pass
      - pass
      - 92.2 mV at ff_hot, 0
      - 93.7 mV at ff_hot, 0
+     - 99.4 mV at ff_hot, 0
+     - 101.2 mV at ff_hot, 0
    * - CP1
      - 16 and 0
      - fail
      - pass
      - 59.5 mV at ff_hot, 0
      - 92.2 mV at ff_hot, 0
+     - 60.2 mV at ff_hot, 0
+     - 98.2 mV at ff_hot, 0
    * - CP2
      - 16 and 8
      - pass
      - pass
      - 58.0 mV at ff_hot, 0
      - 88.2 mV at ff_hot, 0
+     - 55.8 mV at ff_hot, 0
+     - 91.1 mV at ff_hot, 0
    * - CP3
      - 16 and 15
      - pass
      - pass
      - 56.9 mV at ff_hot, 0
      - 85.3 mV at ff_hot, 0
+     - 52.9 mV at ff_hot, 0
+     - 86.0 mV at ff_hot, 0
    * - CP4
      - 8 and 0
      - fail
      - pass
      - 55.7 mV at ff_hot, 0
      - 89.5 mV at ff_hot, 0
+     - 95.0 mV at ff_hot, 0
+     - 98.6 mV at ff_hot, 0
    * - CP5
      - 8 and 8
      - pass
      - pass
      - 54.5 mV at ff_hot, 0
      - 88.2 mV at ff_hot, 0
+     - 70.8 mV at ff_hot, 0
+     - 91.3 mV at ff_hot, 0
    * - CP6
      - 8 and 15
      - pass
      - pass
      - 53.6 mV at ff_hot, 0
      - 85.2 mV at ff_hot, 0
+     - 67.9 mV at ff_hot, 0
+     - 86.2 mV at ff_hot, 0
    * - CP7
      - 1 and 0
      - fail
      - pass
      - 51.5 mV at ff_hot, 0
      - 92.0 mV at ff_hot, 0
+     - 92.8 mV at ff_hot, 0
+     - 97.0 mV at ff_hot, 0
    * - CP8
      - 1 and 8
      - fail
      - pass
      - 50.6 mV at ff_hot, 0
      - 88.1 mV at ff_hot, 0
+     - 68.7 mV at ff_hot, 0
+     - 89.8 mV at ff_hot, 0
    * - CP9
      - 1 and 15
      - not legible
      - pass
      - 50.0 mV at ff_hot, 0
      - 85.1 mV at ff_hot, 0
+     - 66.3 mV at ff_hot, 0
+     - 84.8 mV at ff_hot, 0
 
-In this 16-row array no conventional read goes wrong, because the offset is small against what is
+In this 16-row array no conventional read goes wrong in the model, because the offset is small against what is
 left, but the conventional worst read-1 margin falls to 50.0 mV (CP9 at ff_hot), under the 60 mV
 that the specification asks, in every pattern with aggressors. DVG2 keeps at least 85.1 mV. The
 paper's conventional ROM failed CP1, CP4, CP7 and CP8 at this reference. In the model the lightest
 aggressors (CP7 to CP9) give the weakest conventional reads and CP4 to CP6 follow, because a light
 aggressor swings furthest.
+
+The transistors agree that no word goes wrong in either scheme, and that only the conventional
+read drops under 60 mV: 52.9 mV (CP3) and 55.8 mV (CP2) at ff_hot, where DVG2 keeps 84.8 mV or
+more. They rank the patterns by another term, though. In a conventional read the lines next to
+the victim float too, and a neighbour with a 0-cell on the read row pulls the victim down through
+the whole adjacent coupling. The xt images were drawn for DVG2, where those neighbours stay
+clamped, so what they hold is not part of the pattern. At ff_hot CP4 and CP7, whose neighbours
+read 1 on the read row, lose 4 mV against DVG2, the other patterns with one conducting neighbour
+lose 18 to 21 mV, and CP1 to CP3, between two columns of 0-cells, lose 33 to 38 mV. The pattern's own aggressors two pitches away couple through the second-neighbour
+capacitance, which the VSS shields cut about tenfold. Every image at both corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Image
+     - Scheme
+     - Victim droop, tt and ff_hot
+     - Worst read-1, tt and ff_hot
+     - Worst read-0, tt and ff_hot
+     - Wrong words, both corners
+   * - xt_a
+     - DVG2
+     -
+     - 104.7, 86.0 mV
+     - 146.2, 158.4 mV
+     - 0 of 64
+   * - xt_a
+     - conventional
+     -
+     - 69.2, 52.9 mV
+     - 165.1, 175.9 mV
+     - 0 of 64
+   * - xt_b
+     - DVG2
+     -
+     - 103.4, 84.8 mV
+     - 147.6, 158.9 mV
+     - 0 of 64
+   * - xt_b
+     - conventional
+     -
+     - 84.0, 66.3 mV
+     - 163.9, 175.0 mV
+     - 0 of 64
+   * - droop
+     - DVG2
+     - 2.1, 4.0 mV
+     - 104.0, 97.5 mV
+     -
+     - 0 of 2
+   * - droop
+     - conventional
+     - 42.5, 42.6 mV
+     - 67.3, 59.1 mV
+     -
+     - 0 of 2
+   * - margin
+     - DVG2
+     -
+     - 105.7, 87.8 mV
+     - 155.0, 163.8 mV
+     - 0 of 2
+   * - margin
+     - conventional
+     -
+     - 68.1, 54.6 mV
+     - 190.1, 194.9 mV
+     - 0 of 2
+
+The droop victim, bitline 6 with no 0-cell of its own between two conducting neighbours, falls
+42.5 mV in the conventional read against 2.1 mV with DVG2 at tt, where the specification allows
+15 mV. The read-0 margins grow in the conventional read because the neighbours that discharge pull
+a read-0 line further down. The DVG2 runs at ff_hot give the CI run's worst victim_droop and
+read1_margin (3.9531 and 87.817 mV) to the digits printed.
 
 Layout
 ------
@@ -801,12 +909,19 @@ Known limits
   At tt the macro run at 20 ps landed on the model's code. The model's read-0 margin of the
   margin image is 5 to 6 mV below the transistors' at tt and the slow corners and 17 to 26 mV
   below at fs_hot and ff_hot, each side at its own code.
-- No transistor run backs the model's conventional column yet.
 - Under drift the replica swing stays inside 250 to 400 mV at every corner, but not 40 mV inside
   both ends at ff_hot (286.9 mV) and fs_hot (371.8 mV) (drift bench, extracted rom_core).
+- Drift and mismatch together leave the window at fs_hot. On sample 6 of the landing bench's tt
+  mismatch run, the code landed at 1.08 V and -40 C and read at 1.32 V and 125 C gives a replica
+  swing of 405.3 mV against 400 mV (404.3 mV landed at 125 C and read at -40 C, and 410.4 mV at
+  the CI solver settings), and at ff_hot sample 2 falls to 268.1 mV (`make drift-mismatch`,
+  extracted rom_core). The read margins hold (read-1 at least 84.6 mV, read-0 at least 116.3 mV)
+  and no word was wrong. Only the samples with the highest and the lowest tt landing were run, and
+  they do not bound the drift.
 - The field solve of the edge row gives about half of Magic's ground term and two thirds of its
   neighbour coupling, which is not traced yet. rom_wires keeps Magic's figures, the heavier ones.
-- Address setup and hold have been run at 5 ns each only.
+- Address setup and hold were run at ss_hot and ff_hot only, in 20 ps steps at ss_hot and 0.1 ns
+  steps at ff_hot (`make address-timing`).
 - The supply current is simulated at tt only, and the search in that run lands one code lower on
   the logic's cells (15) than through d_cosim (16).
 - The stretch row at 0.95 V reads 45 of 64 words wrong (xt64 at tt).
