@@ -288,9 +288,9 @@ Review of the release
 ---------------------
 
 The signed-off release was read as netlists, benches, waveforms and one clean-clone CI run by a
-reader with no part in it. Its findings on the bitline load, the release step and the sense
-amplifier's memory are fixed, and the CI cost is cut but stands above its aim. G5 stands open
-in signoff/pending (model_own_codes) until its own work is done.
+reader with no part in it. Its findings on the bitline load, the release step, the sense
+amplifier's memory, the supply current and the model's comparison are fixed, and the CI cost is cut
+but stands above its aim.
 
 .. list-table::
    :header-rows: 1
@@ -335,10 +335,13 @@ in signoff/pending (model_own_codes) until its own work is done.
      - The power bench gives every block its own supply, splits the extracted rom_core by the
        nets of each device, and runs rom_cal on its routed cells with the SPEF's wire load. The
        replica path stops after READY (its amplifier from the first read, its clamp from the
-       second), which brings the macro from 320.8 to 299.1 uA at tt with the logic in.
+       second), and a kit clock gate stops the logic's clock ahead of its clock tree once READY is
+       out. The macro went from 320.8 uA (logic on its cells, nothing stopped) to 299.1 uA with
+       the replica stopped and 275.9 uA with the logic's clock gated, at tt with the logic in.
      - rows supply_current and supply_with_logic (the same figure, logic in), supply_block_sum and
-       replica_stopped; tests/test_power.py and tests/test_cells.py; design notes (Supply by
-       block). The margin to 300 uA is 1 uA, and the aim of 250 uA is not met.
+       replica_stopped; tests/test_power.py, tests/test_cells.py and tests/test_generate.py;
+       design notes (Supply by block, Logic clock stopped after READY). The aim of 250 uA is not
+       met: the control block's parity clamp lines and the pulse generator take 155 uA.
    * - G4
      - clamp_release_step held by 0.71 mV at ss_hot, and a looser charge tolerance moved it 4 mV.
      - moderate
@@ -350,8 +353,31 @@ in signoff/pending (model_own_codes) until its own work is done.
      - The model's agreement run reads the transistors at the model's own landed code, read-0 is
        never compared, and no transistor run backs the conventional column.
      - moderate
-     - Not fixed yet.
-     - signoff/pending (model_own_codes).
+     - The model bench's macro run calibrates the transistors with their own search and reads the
+       margin image at their code, and prints both codes, swings and read-0 margins. The cause of
+       the 4 to 7 code gap was the model's release run, a single read from the operating point,
+       where no amplifier had fired: after a decision the input pair loads its data line with 8
+       to 14 fF more. The release run now measures a second read, and the replica takes its own
+       line shift. The model lands within 2 codes at every corner. The conventional scheme takes
+       its own release run and landing, and `make dvg-compare` reads the xt, droop and margin
+       images at tt and ff_hot with a bench-only copy of rom_ctrl that releases both parities.
+     - rows model_agreement (each side at its own code) and model_landing; tests/test_model.py and
+       tests/test_model_bench.py; design notes (Read model at its own calibration, DVG2 against a
+       conventional read); the datasheet's conventional columns.
+   * - G6
+     - Minor: the CLK high time was stated, not run; the clamp release was judged against a fixed
+       0.8 ns; the ctrl bench's VCAL sat 290 mV below VDD; drift and mismatch were never combined;
+       address hold was run at 5 ns only.
+     - minor
+     - The ctrl bench carries rom_pulsegen and rom_rowdec with the array's load and judges the
+       release against each cycle's wordline reaching 0.1 V, with VCAL 0.25 V below VDD.
+       `make clock-high` steps the high time down at ss_hot, `make address-timing` finds the
+       setup and hold at ss_hot and ff_hot, and `make drift-mismatch` runs the fs_hot and ff_hot
+       drift cases on the tt landing's extreme mismatch samples.
+     - row clamp_release_before_wordline; the README's CLK and address text and the datasheet's
+       timing table; design notes (Clamp release against the wordline's own rise, DVG2 against a
+       conventional read). Drift with mismatch reaches 405.3 mV at fs_hot, over the 400 mV end
+       (signoff/pending, drift_landing_margin).
    * - CI
      - One clean-clone CI run took 55 to 64 minutes and 405 to 461 CPU minutes on 8 cores, against
        an aim of 30 minutes and about 200 CPU minutes, and every macro run spent 12 cycles in the
