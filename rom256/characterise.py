@@ -78,7 +78,31 @@ def probed_array(words, source, row):
     return text.replace(cell, f"XR{row}CR BLRP WL{row} VSS rom_cell0\nvprobe BLR BLRP 0")
 
 
-def release_deck(folder, scheme="dvg2"):
+REPLICA_MEASURES = """\
+meas tran replica_level find v(blr) at=$&rise
+meas tran replica_data find v(dlr) at=$&rise
+meas tran replica_closed find v(blr) at=$&closing
+meas tran replica_data_closed find v(dlr) at=$&closing
+meas tran replica_current integ i(v.xarray.vprobe) from=$&rise to=$&closing
+meas tran replica_data_sense find v(dlr) at=$&replica_sense
+let replica_step = replica_level - v(vdd)[0]
+let replica_charge = replica_current
+let replica_fall = replica_level - replica_closed
+let replica_data_fall = replica_data - replica_data_closed
+let replica_window = closing - rise
+let replica_data_offset = replica_data - replica_level
+let replica_data_shift = replica_data_sense - replica_data_closed
+echo "replica step_v $&replica_step"
+echo "replica window_s $&replica_window"
+echo "replica charge_c $&replica_charge"
+echo "replica bitline_fall_v $&replica_fall"
+echo "replica data_fall_v $&replica_data_fall"
+echo "replica data_offset_v $&replica_data_offset"
+echo "replica data_shift_v $&replica_data_shift"
+"""
+
+
+def release_deck(folder, scheme="dvg2", part="data"):
     """Two reads of row 15, select 0, with the load image: the control, decoder and pulse generator
     drive the drawn core, and the trim is tied at code 16. Only the second read is measured, because
     the first starts from the operating point, where the sense amplifiers have never fired. After a
@@ -91,7 +115,14 @@ def release_deck(folder, scheme="dvg2"):
     from there to the replica's sense enable. The quiet data and
     reference lines are read at the data amplifiers' sense enable and the VCAL line at the replica's.
     A conventional ROM releases both parities on every read, so its run adds a second rom_ctrl with
-    A0 high whose odd clamp drivers take the odd lines, each driver with its own load as in DVG2."""
+    A0 high whose odd clamp drivers take the odd lines, each driver with its own load as in DVG2.
+
+    The data amplifiers fire only once READY is out and the replica only before, and from the second
+    read after READY the replica clamp is held. So part "data" runs normal reads (READY high) for the
+    steps and the data and reference lines, and part "replica" runs calibration reads (READY low) for
+    the replica and the VCAL line."""
+    if part not in ("data", "replica"):
+        raise CharacterisationError(f"no release run part {part}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "rom_array.sp").write_text(probed_array(load_image(), "the load image of rom256.characterise", 15))
     bitlines = " ".join([f"BL{n}" for n in range(16)] + ["BLR"])
@@ -115,8 +146,18 @@ def release_deck(folder, scheme="dvg2"):
         [f'meas tran dl{k} find v(dl{k}) at=$&sense\nlet shift{k} = dl{k} - level{4 * k}\necho "data {k} shift_v $&shift{k}"'
          for k in range(4)]
         + [f'meas tran ref{k} find v(ref{k}) at=$&sense\nlet rshift{k} = ref{k} - v(vref_source)[0]\necho "reference {k} shift_v $&rshift{k}"'
-           for k in range(4)]
-        + ['meas tran refc find v(refc) at=$&replica_sense\nlet cshift = refc - v(vcal_source)[0]\necho "calibration_shift_v = $&cshift"'])
+           for k in range(4)])
+    if part == "data":
+        measures = f"""meas tran sense when v(xcore.saed)=$&half rise=1 from=$&start
+{steps}
+{shifts}"""
+    else:
+        measures = f"""meas tran replica_sense when v(xcore.saer)=$&half rise=1 from=$&start
+meas tran closing when v(ys)=$&half fall=1 from=$&rise
+meas tran refc find v(refc) at=$&replica_sense
+let cshift = refc - v(vcal_source)[0]
+echo "calibration_shift_v = $&cshift"
+{REPLICA_MEASURES}"""
     return f"""\
 * two reads at code 16, the second measured: clamp release steps ahead of the wordline, the replica
 * line's charge balance up to the select's closing, and the quiet data and reference lines at sense
@@ -130,7 +171,7 @@ vclk clks 0 pwl(0 0 1n 0 1.1n {{vdd}} 6n {{vdd}} 6.1n 0 11n 0 11.1n {{vdd}} 16n 
 xclk CLK clks vdd 0 sg13g2_buf_4
 vhigh AH 0 {{vdd}}
 {ties}
-xready READY vdd 0 sg13g2_tiehi
+xready READY vdd 0 {'sg13g2_tiehi' if part == 'data' else 'sg13g2_tielo'}
 {control}
 xdec RA2 RA3 RA4 RA5 WLEN {wordlines} vdd 0 rom_rowdec
 xpulse CLKI TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 WLEN SAEP vdd 0 rom_pulsegen
@@ -146,31 +187,7 @@ let start = {PRIMED_READ_NS}e-9
 let tenth = 0.1*v(vdd)[0]
 meas tran rise when v(wl15)=$&tenth rise=1 from=$&start
 let half = 0.5*v(vdd)[0]
-meas tran sense when v(xcore.saed)=$&half rise=1 from=$&start
-meas tran replica_sense when v(xcore.saer)=$&half rise=1 from=$&start
-meas tran closing when v(ys)=$&half fall=1 from=$&rise
-{steps}
-{shifts}
-meas tran replica_level find v(blr) at=$&rise
-meas tran replica_data find v(dlr) at=$&rise
-meas tran replica_closed find v(blr) at=$&closing
-meas tran replica_data_closed find v(dlr) at=$&closing
-meas tran replica_current integ i(v.xarray.vprobe) from=$&rise to=$&closing
-meas tran replica_data_sense find v(dlr) at=$&replica_sense
-let replica_step = replica_level - v(vdd)[0]
-let replica_charge = replica_current
-let replica_fall = replica_level - replica_closed
-let replica_data_fall = replica_data - replica_data_closed
-let replica_window = closing - rise
-let replica_data_offset = replica_data - replica_level
-let replica_data_shift = replica_data_sense - replica_data_closed
-echo "replica step_v $&replica_step"
-echo "replica window_s $&replica_window"
-echo "replica charge_c $&replica_charge"
-echo "replica bitline_fall_v $&replica_fall"
-echo "replica data_fall_v $&replica_data_fall"
-echo "replica data_offset_v $&replica_data_offset"
-echo "replica data_shift_v $&replica_data_shift"
+{measures}
 .endc
 """
 
@@ -500,16 +517,17 @@ def falling_shift(replica):
     return replica["data_offset_v"] + replica["data_shift_v"]
 
 
-def parse_shifts(text, where):
+def parse_shifts(text, replica_text, where):
     """Data line at sense enable less its bitline at the wordline's rise, and reference line at sense
-    enable less its source, for the quiet lines of the release run."""
+    enable less its source, for the quiet lines of the release run's normal read, and the VCAL line at
+    the replica's sense enable less its source, from its calibration read."""
     found = {}
     for kind in ("data", "reference"):
         values = dict(re.findall(rf"^{kind} (\d) shift_v (\S+)$", text, re.M))
         if sorted(values) != ["0", "1", "2", "3"]:
             raise CharacterisationError(f"{where}: no {kind} line shift for every bit")
         found[kind] = sum(float(value) for value in values.values()) / 4
-    found["calibration"] = figures(text, ["calibration_shift_v"], where)["calibration_shift_v"]
+    found["calibration"] = figures(replica_text, ["calibration_shift_v"], where)["calibration_shift_v"]
     return found
 
 
@@ -576,6 +594,8 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3,
         "cell": ("ROM256 model: cell current", CELL, header),
         "clamp": ("ROM256 model: clamp resistance", CLAMP, header),
         "release": ("ROM256 model: clamp release step", release_deck(folder / "release"), header),
+        "release_replica": ("ROM256 model: replica line in a calibration read",
+                            release_deck(folder / "release_replica", part="replica"), header),
         "load": ("ROM256 model: bitline capacitance", load_deck(folder / "load", vdd), header),
         "pulse": ("ROM256 model: wordline pulse per trim code", pulse_deck(), header),
         "switch": ("ROM256 model: select switch resistance", SWITCH, header),
@@ -584,6 +604,8 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3,
     if conventional:
         runs["release_conventional"] = ("ROM256 model: clamp release step, both parities released",
                                         release_deck(folder / "release_conventional", "conventional"), header)
+        runs["release_conventional_replica"] = ("ROM256 model: replica line in a calibration read, both parities released",
+                                                release_deck(folder / "release_conventional_replica", "conventional", "replica"), header)
     if copies > 1:
         runs["sense_mismatch"] = ("ROM256 model: sense amplifier trip point, mismatch copies", mismatch_body,
                                   [".include ../mismatch.spice", f".include {netlist}"])
@@ -599,13 +621,13 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3,
     sides = parse_sense(logs["sense"], deltas, 1, folder / "sense")[0]
     mean = worse_trip(sides)
     trips = [worse_trip(pair) for pair in parse_sense(logs["sense_mismatch"], deltas, copies, folder / "sense_mismatch")] if copies > 1 else []
-    shifts = parse_shifts(logs["release"], folder / "release")
-    replica = parse_replica(logs["release"], folder / "release")
+    shifts = parse_shifts(logs["release"], logs["release_replica"], folder / "release")
+    replica = parse_replica(logs["release_replica"], folder / "release_replica")
     other = None
     if conventional:
         where = folder / "release_conventional"
-        other_shifts = parse_shifts(logs["release_conventional"], where)
-        other_replica = parse_replica(logs["release_conventional"], where)
+        other_shifts = parse_shifts(logs["release_conventional"], logs["release_conventional_replica"], where)
+        other_replica = parse_replica(logs["release_conventional_replica"], folder / "release_conventional_replica")
         other = {"release_step_v": parse_release(logs["release_conventional"], where),
                  "replica_step_v": other_replica["step_v"], "falling_shift_v": falling_shift(other_replica),
                  "data_shift_v": other_shifts["data"], "reference_shift_v": other_shifts["reference"],

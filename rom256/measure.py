@@ -323,6 +323,7 @@ def trim_code(waves, time, vdd):
 REPLICA_LATCH = ["xrom.xcore.xsar_latchp", "xrom.xcore.xsar_latchn"]
 TRIM = [f"xrom.trim{bit}" for bit in range(5)]
 TRIM_LATCH_GATE = "xrom.xpulse.clkt"
+LOGIC_CLOCK = "xrom.cal_clk"
 
 
 def settled(waves, name, vdd, start, stop):
@@ -332,11 +333,11 @@ def settled(waves, name, vdd, start, stop):
     return last_cross(waves, name, (0.9 if high else 0.1) * vdd, high, start, stop)
 
 
-def clock_edge(waves, schedule, time_ns, rising, vdd):
-    """CLK's crossing of VDD/2 within 1 ns of its scheduled time."""
-    when = waves.cross("clk", vdd / 2, rising, (time_ns - 1) * 1e-9, (time_ns + 1) * 1e-9)
+def clock_edge(waves, schedule, time_ns, rising, vdd, clock="clk"):
+    """A clock's crossing of VDD/2 within 1 ns of CLK's scheduled edge."""
+    when = waves.cross(clock, vdd / 2, rising, (time_ns - 1) * 1e-9, (time_ns + 1) * 1e-9)
     if when is None:
-        raise MeasureError(f"no CLK {'rise' if rising else 'fall'} near {time_ns:g} ns")
+        raise MeasureError(f"no {clock} {'rise' if rising else 'fall'} near {time_ns:g} ns")
     return when
 
 
@@ -347,8 +348,9 @@ def search_release(schedule):
 
 
 def cal_sample_margin(waves, schedule, vdd):
-    """CAL_CMP settled ahead of the CLK fall that samples it, worst trial read of the last search, in
-    ps, with the latest replica sense enable after CLK's rise in ns.
+    """CAL_CMP settled ahead of the logic clock's fall that samples it (CAL_CLK, CLK through the
+    logic's clock gate), worst trial read of the last search, in ps, with the latest replica sense
+    enable after CLK's rise in ns.
 
     A read that repeats the last decision gives CAL_CMP no edge, so each read is timed from its
     replica latch: the time its two nodes come VDD/2 apart, plus the latch-to-CAL_CMP delay, which is
@@ -360,7 +362,7 @@ def cal_sample_margin(waves, schedule, vdd):
     reads = []
     for cycle in trial_cycles(search_release(schedule)):
         rise = clock_edge(waves, schedule, schedule.rise_ns(cycle), True, vdd)
-        fall = clock_edge(waves, schedule, schedule.rise_ns(cycle) + schedule.period_ns / 2, False, vdd)
+        fall = clock_edge(waves, schedule, schedule.rise_ns(cycle) + schedule.period_ns / 2, False, vdd, LOGIC_CLOCK)
         stop = rise + schedule.period_ns * 1e-9
         resolved = apart.cross("apart", vdd / 2, True, rise, stop)
         if resolved is None:

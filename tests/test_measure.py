@@ -434,7 +434,8 @@ def search_waves(decisions, resolve_ns=None, cmp_ns=3.2, codes=(16, 24, 20, 18, 
         last = decision
     for cycle in range(schedule.cycles):
         gate.extend([((schedule.rise_ns(cycle) + 0.2) * 1e-9, VDD), (((cycle + 1) * 10 + 0.2) * 1e-9, 0)])
-    signals = {"clk": steps(time, clock), "xrom.xcore.xsar_latchp": steps(time, latchp, VDD),
+    signals = {"clk": steps(time, clock), "xrom.cal_clk": steps(time, [(when + 0.1e-9, level) for when, level in clock]),
+               "xrom.xcore.xsar_latchp": steps(time, latchp, VDD),
                "xrom.xcore.xsar_latchn": steps(time, latchn, VDD), "xrom.cal_cmp": steps(time, compare),
                "xrom.xcore.saer": steps(time, enable), "xrom.xpulse.clkt": steps(time, gate)}
     trims = [((cycle * 10 + trim_ns.get(cycle, 0.1)) * 1e-9, code) for cycle, code in zip(range(4, 10), codes)]
@@ -445,29 +446,34 @@ def search_waves(decisions, resolve_ns=None, cmp_ns=3.2, codes=(16, 24, 20, 18, 
 
 def test_sample_margin_known_answer():
     # CAL_CMP reaches 90% 3.245 ns after the rise, 0.22 ns after the latch nodes come 600 mV apart at
-    # 3.025 ns, and CLK falls through VDD/2 at 5.025 ns: 1.78 ns on every read
+    # 3.025 ns, and the logic's gated clock falls through VDD/2 0.1 ns after CLK, at 5.125 ns: 1.88 ns
+    # on every read
     schedule, waves = search_waves([1, 1, 0, 0, 1])
     margin, enable = measure.cal_sample_margin(waves, schedule, VDD)
-    assert margin == pytest.approx(1780, abs=5)
+    assert margin == pytest.approx(1880, abs=5)
     assert enable == pytest.approx(2.0, abs=0.005)
 
 
 def test_sample_margin_times_a_repeated_decision_from_its_latch():
     # the second read repeats the first decision and resolves 1 ns late, so CAL_CMP has no edge there:
-    # 5.025 - (4.025 + 0.22) ns
+    # 5.125 - (4.025 + 0.22) ns
     schedule, waves = search_waves([1, 1, 0, 0, 1], resolve_ns={5: 4.0})
-    assert measure.cal_sample_margin(waves, schedule, VDD)[0] == pytest.approx(780, abs=5)
+    assert measure.cal_sample_margin(waves, schedule, VDD)[0] == pytest.approx(880, abs=5)
 
 
 def test_sample_margin_goes_negative_past_the_fall():
     schedule, waves = search_waves([1, 1, 0, 0, 1], cmp_ns=5.5)
-    assert measure.cal_sample_margin(waves, schedule, VDD)[0] == pytest.approx(5025 - 5545, abs=5)
+    assert measure.cal_sample_margin(waves, schedule, VDD)[0] == pytest.approx(5125 - 5545, abs=5)
 
 
 def test_sample_margin_needs_its_nodes_and_an_edge():
     schedule, waves = search_waves([1, 1, 0, 0, 1])
     del waves.signals["xrom.xcore.xsar_latchn"]
     with pytest.raises(WaveError, match="xsar_latchn"):
+        measure.cal_sample_margin(waves, schedule, VDD)
+    schedule, waves = search_waves([1, 1, 0, 0, 1])
+    del waves.signals["xrom.cal_clk"]
+    with pytest.raises(WaveError, match="cal_clk"):
         measure.cal_sample_margin(waves, schedule, VDD)
     schedule, waves = search_waves([0, 0, 0, 0, 0])
     waves.signals["xrom.xcore.xsar_latchn"] = [0.0] * len(waves.time)

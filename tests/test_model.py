@@ -282,6 +282,26 @@ def test_release_deck_measures_the_second_read(tmp_path):
         characterise.release_deck(tmp_path / "other", "dvg3")
 
 
+def test_release_runs_split_normal_and_calibration_reads(tmp_path):
+    data = characterise.release_deck(tmp_path / "data")
+    replica = characterise.release_deck(tmp_path / "replica", part="replica")
+    # the data amplifiers fire only with READY high, the replica only with it low
+    assert "xready READY vdd 0 sg13g2_tiehi" in data and "xready READY vdd 0 sg13g2_tielo" in replica
+    assert "v(xcore.saed)" in data and "v(xcore.saer)" not in data and "replica charge_c" not in data
+    assert "v(xcore.saer)" in replica and "v(xcore.saed)" not in replica and "data 0 shift_v" not in replica
+    assert "calibration_shift_v" in replica and "line 0 step_v" in data
+    with pytest.raises(CharacterisationError, match="no release run part"):
+        characterise.release_deck(tmp_path / "other", part="both")
+
+
+def test_shifts_take_the_vcal_line_from_the_calibration_read():
+    data = "".join(f"data {k} shift_v 0.01{k}\nreference {k} shift_v 0.02\n" for k in range(4))
+    found = characterise.parse_shifts(data, "calibration_shift_v = 0.005\n", "release")
+    assert found == pytest.approx({"data": 0.0115, "reference": 0.02, "calibration": 0.005})
+    with pytest.raises(CharacterisationError, match="calibration_shift_v"):
+        characterise.parse_shifts(data, data, "release")
+
+
 def test_data_shift_runs_from_quiet_to_fallen():
     p = parameters(data_shift_v=0.012, falling_shift_v=0.002, falling_data_v=0.25)
     assert model.data_shift(p, 0.0) == pytest.approx(0.012)
