@@ -428,14 +428,17 @@ def drift_read(waves, schedule, vdd):
 def calibrated_read(waves, schedule, vdd):
     """A run that calibrates and then reads the margin image: the landed code with its replica swing,
     the margins and wrong words of the timed read, and each trial code of the search with the
-    replica's fall in its read, as (code, mV) pairs."""
+    replica's fall in its read, as (code, mV) pairs. The replica swing comes from the first read
+    after the search, because the replica clamp is held from the second one on."""
     cycle = schedule.timed[0]
+    release = schedule.resets[-1][1] if schedule.resets else RELEASE
+    first = release + SEARCH
     found = {"cycles": calibration_cycles(waves, schedule, vdd)}
     found["errors"], _ = read_errors(waves, schedule, vdd)
     found["land_code"] = trim_code(waves, sense_time(waves, schedule, cycle, vdd, "xrom.sae"), vdd)
-    found["replica_swing_mv"], found["replica_at_sense_mv"], _ = replica_fall(waves, schedule, vdd, cycle, schedule.notes["row"])
+    found["replica_swing_mv"], found["replica_at_sense_mv"], _ = replica_fall(
+        waves, schedule, vdd, first, schedule.addresses[first] >> 2)
     found["read1_mv"], found["read0_mv"] = margins(waves, schedule, vdd)
-    release = schedule.resets[-1][1] if schedule.resets else RELEASE
     trials = []
     for trial in trial_cycles(release):
         code = trim_code(waves, sense_time(waves, schedule, trial, vdd, "xrom.sae"), vdd)

@@ -537,7 +537,9 @@ def calibrated_waves(trials=(16, 8, 12, 10, 11), landed=11):
         clamp += [(rise + 0.2 * ns, VDD), (rise + 5.2 * ns, 0)]
         wordline += [(rise + 0.8 * ns, 0), (rise + 0.9 * ns, VDD), (rise + 1.6 * ns, VDD), (rise + 1.7 * ns, 0)]
         bottom = VDD - 0.2 - 0.01 * codes[cycle]
-        replica += [(rise + 0.9 * ns, VDD), (rise + 1.7 * ns, bottom), (rise + 5.2 * ns, bottom), (rise + 5.5 * ns, VDD)]
+        # the replica clamp holds the line from the second read after the search
+        if cycle < FIRST_READ + 1:
+            replica += [(rise + 0.9 * ns, VDD), (rise + 1.7 * ns, bottom), (rise + 5.2 * ns, bottom), (rise + 5.5 * ns, VDD)]
     waves.signals.update({"xrom.sae": steps(time, sae), "xrom.pre_r_n": steps(time, clamp), "xrom.wl0": ramp(time, wordline),
                           "xrom.blr": ramp(time, replica)})
     sense = (schedule.rise_ns(FIRST_READ + 1) + 2) * ns
