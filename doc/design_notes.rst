@@ -2554,3 +2554,20 @@ depends on where it lands within one trim step (14 to 20 mV), which says little 
 Two of these targets started together once raced on their common prerequisites (`layout`
 rewrites the GDS and `build/wires/rom_wires.sp` extracts the edge row), and one of them stopped on
 a missing rom_edge.spice before any run. Start one target at a time.
+
+Model release run after the replica stop
+----------------------------------------
+
+With the replica amplifier enabled only before READY and the replica clamp held from the second
+read after it, the model's release run (READY tied high, two reads, the second measured) no longer
+saw the replica amplifier fire, and its measure of the replica's sense enable failed. The data
+amplifiers fire only after READY and the replica only before, so no single read of the macro has
+both. The release run is now two runs of the same deck: a normal read with READY high for the
+clamp steps and the data and reference lines, and a calibration read with READY low for the
+replica line's charge balance and the VCAL line. The conventional case does the same. The model
+bench's macro run takes the transistors' replica swing in the first read after the search, as the
+calibration bench does, because the margin image's timed read is the second read and its replica
+line is held.
+
+The model bench at tt after both changes (extracted rom_core) lands the model on code 14 and the
+transistors on 16, a gap of 2 codes, with read-1 margins 1.95 mV apart.
