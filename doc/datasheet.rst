@@ -630,10 +630,13 @@ e13c897. The model, logic and flow rows come from the model, the RTL and the sto
 Supply current
 --------------
 
-The macro draws 299.1 uA reading the all-0 image at 100 MHz, 1.2 V, 27 C, tt, after calibration,
-with every block on transistors and rom_cal on its routed cells with their wire capacitance. Each
-block has its own supply in the power bench, and the extracted rom_core is split over the array,
-sense and output blocks by the nets of each device (doc/design_notes.rst, Supply by block).
+The macro draws 275.9 uA reading the all-0 image at 100 MHz, 1.2 V, 27 C, tt, after calibration,
+with every block on transistors and rom_cal on its routed cells with their wire capacitance (power
+bench, extracted rom_core). Each block has its own supply in the power bench, and the extracted
+rom_core is split over the array, sense and output blocks by the nets of each device
+(doc/design_notes.rst, Supply by block). After READY the replica amplifier no longer fires, the
+replica clamp is held from the second read, and a clock gate stops the logic's clock ahead of its
+clock tree.
 
 .. list-table::
    :header-rows: 1
@@ -643,28 +646,28 @@ sense and output blocks by the nets of each device (doc/design_notes.rst, Supply
      - uA
      - Contents
    * - Array
-     - 50.22
+     - 50.62
      - clamps and dummies, edge row, bitline wires and load
    * - Sense
-     - 60.45
+     - 60.37
      - column mux, data and reference lines with their precharge, five amplifiers, enable gates
    * - Output
      - 0.00
      - DOUT buffers and the CAL_CMP buffer (the image reads 0 on every bit)
    * - Decoder
-     - 8.38
+     - 8.42
      - rom_rowdec
    * - Pulse generator
-     - 62.29
+     - 62.22
      - rom_pulsegen
    * - Control
-     - 92.72
+     - 92.95
      - rom_ctrl, with the clock buffer and the clamp and select drivers
    * - Calibration logic
-     - 25.02
-     - rom_cal's 97 routed cells, most of it the clock that still runs to the gate latch
+     - 1.30
+     - rom_cal's 97 routed cells and the clock gate ahead of them, stopped after READY
    * - Macro
-     - 299.08
+     - 275.89
      - the sum of the blocks, which equals the total of every source
 
 Run: power bench, tt, extracted rom_core, schematic of the other blocks, commit (filled in at the
@@ -922,8 +925,8 @@ Known limits
   neighbour coupling, which is not traced yet. rom_wires keeps Magic's figures, the heavier ones.
 - Address setup and hold were run at ss_hot and ff_hot only, in 20 ps steps at ss_hot and 0.1 ns
   steps at ff_hot (`make address-timing`).
-- The supply current is simulated at tt only, and the search in that run lands one code lower on
-  the logic's cells (15) than through d_cosim (16).
+- The supply current is simulated at tt only. The parity clamp lines and the pulse generator take
+  155 uA of the 275.9 uA, and the 250 uA that the design aimed at is not reached.
 - The stretch row at 0.95 V reads 45 of 64 words wrong (xt64 at tt).
 
 Open items
