@@ -925,8 +925,9 @@ Known limits
   neighbour coupling, which is not traced yet. rom_wires keeps Magic's figures, the heavier ones.
 - Address setup and hold were run at ss_hot and ff_hot only, in 20 ps steps at ss_hot and 0.1 ns
   steps at ff_hot (`make address-timing`).
-- The supply current is simulated at tt only. The parity clamp lines and the pulse generator take
-  155 uA of the 275.9 uA, and the 250 uA that the design aimed at is not reached.
+- The supply current is simulated at tt only. The control block, with its parity clamp drivers, and
+  the pulse generator take 155 uA of the 275.9 uA, and the 250 uA that the design aimed at is not
+  reached.
 - The stretch row at 0.95 V reads 45 of 64 words wrong (xt64 at tt).
 
 Open items

@@ -341,7 +341,7 @@ but stands above its aim.
      - rows supply_current and supply_with_logic (the same figure, logic in), supply_block_sum and
        replica_stopped; tests/test_power.py, tests/test_cells.py and tests/test_generate.py;
        design notes (Supply by block, Logic clock stopped after READY). The aim of 250 uA is not
-       met: the control block's parity clamp lines and the pulse generator take 155 uA.
+       met: the control block, with its parity clamp drivers, and the pulse generator take 155 uA.
    * - G4
      - clamp_release_step held by 0.71 mV at ss_hot, and a looser charge tolerance moved it 4 mV.
      - moderate
