@@ -672,9 +672,10 @@ clock tree.
 
 Run: power bench, tt, extracted rom_core, schematic of the other blocks, commit (filled in at the
 next CI run). The replica path stops once READY is out: from the first read after READY its
-amplifier does not fire, and from the second its clamp stays on. That saves 21.8 uA, and without
-it the macro drew 320.8 uA in the same bench. Before the stop, the same bench with rom_cal through
-d_cosim, whose current it leaves out, gave 294.0 uA, the figure of the CI run of commit e13c897.
+amplifier does not fire, and from the second its clamp stays on. That saved 21.8 uA, and the
+logic's clock gate another 23.2 uA; with neither, the macro drew 320.8 uA in the same bench.
+Before this work the bench ran rom_cal through d_cosim, whose current it leaves out, and gave
+294.0 uA, the figure of the CI run of commit e13c897.
 
 DVG2 against a conventional ROM
 -------------------------------
