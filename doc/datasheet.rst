@@ -686,8 +686,8 @@ reference. Each scheme is calibrated on its own. The conventional one takes its 
 line shifts and replica step from a release run in which a second rom_ctrl releases the odd
 parity together with the even one, and the model's search lands it at its own code
 (conventional_land_code). That came out on the DVG2 code at every corner (tt 14, ss_cold 27,
-ss_hot 25, ff_hot 9, fs_hot 8). The replica line is released on every read in both schemes and is
-shielded from BL15, so its step moved by 2 mV or less. The patterns are
+ss_hot 25, ff_hot 9, fs_hot 8). The replica line is released in every calibration read of both
+schemes and is shielded from BL15, so its step moved by 2 mV or less. The patterns are
 those of "A Full Code-Patterns Coverage High-Speed Embedded ROM Using Dynamic Virtual Guardian
 Technique", Section IV-A, scaled from 512 rows to 16. A read counts as wrong when its difference is
 inside the sense amplifier's offset (nominal trip point and 3 sigma of ten mismatch copies). The
