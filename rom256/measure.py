@@ -30,9 +30,15 @@ def calibration_cycles(waves, schedule, vdd):
     return sum(1 for cycle in range(release, schedule.cycles) if schedule.rise_ns(cycle) * 1e-9 <= when)
 
 
+def sample_time(schedule, cycle):
+    """Where a read's word is taken, 50 ps before CLK's scheduled fall. The bench's clock buffer puts
+    the pin's edges 0.1 to 0.2 ns after the scheduled ones, so this stays inside the 5 ns clock to
+    data from the pin's rise at every corner."""
+    return (schedule.rise_ns(cycle) + schedule.period_ns / 2 - 0.05) * 1e-9
+
+
 def word_read(waves, schedule, cycle, vdd):
-    """DOUT just before the clock falls."""
-    time = (schedule.rise_ns(cycle) + 0.48 * schedule.period_ns) * 1e-9
+    time = sample_time(schedule, cycle)
     return sum((waves.at(name, time) > vdd / 2) << bit for bit, name in enumerate(DOUT))
 
 
@@ -85,7 +91,7 @@ def reset_in_read(waves, schedule, vdd):
     if ready is None or ready > schedule.rise_ns(final) * 1e-9:
         raise MeasureError(f"cycle {final}: READY had not risen again")
     errors = sum(word_read(waves, schedule, read, vdd) != schedule.expected(read) for read in (cycle, final))
-    sampled = (schedule.rise_ns(cycle) + 0.48 * schedule.period_ns) * 1e-9
+    sampled = sample_time(schedule, cycle)
     edges = dout_edges(waves, vdd, sampled, schedule.rise_ns(final) * 1e-9)
     stretch = (wlen_width(waves, schedule, cycle, vdd) / wlen_width(waves, schedule, cycle - 1, vdd) - 1) * 100
     return errors, edges, stretch

@@ -569,3 +569,14 @@ def test_calibrated_read_needs_ready_and_its_edges():
     del waves.signals["xrom.trim3"]
     with pytest.raises(WaveError, match="trim3"):
         measure.calibrated_read(waves, schedule, VDD)
+
+
+def test_word_is_taken_just_before_the_scheduled_fall():
+    # DOUT turns to 1010 4.9 ns after the rise of read cycle 2, which is still in time
+    schedule = Schedule("x", "none", [0] * 64, [0] * 4)
+    time = grid(40)
+    rise = schedule.rise_ns(2)
+    waves = Waves(time, {name: steps(time, [((rise + 4.9) * 1e-9, VDD * (0b1010 >> bit & 1))]) for bit, name in enumerate(measure.DOUT)})
+    assert measure.sample_time(schedule, 2) == pytest.approx((rise + 4.95) * 1e-9)
+    assert measure.word_read(waves, schedule, 2, VDD) == 0b1010
+    assert measure.word_read(waves, schedule, 1, VDD) == 0
