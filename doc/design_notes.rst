@@ -2571,3 +2571,24 @@ line is held.
 
 The model bench at tt after both changes (extracted rom_core) lands the model on code 14 and the
 transistors on 16, a gap of 2 codes, with read-1 margins 1.95 mV apart.
+
+First read after READY and the read's sampling point
+----------------------------------------------------
+
+After this work's changes the function bench at ss_hot read one word wrong: the first read after
+READY (cycle 9, address 0, stored F) gave 1. DOUT came up at 99.83 ns, 4.65 ns after the CLK pin's
+rise, and the bench took the word 4.8 ns after the scheduled rise, which is 4.62 ns after the pin's
+rise because the bench's clock buffer adds 0.18 ns. The data amplifiers never fire during the
+search, so their tails sit near VDD when the first read comes, and that read takes 1.25 ns from
+SAED to DOUT at ss_hot against 0.97 ns in the reads after it (0.72 against 0.58 ns at tt). The
+same holds for the design before this work: its function bench at tt takes 0.75 ns in the first
+read. Its ss_hot run passed only because DOUT powered up as 1111, the first word of the function
+image, where this run powered up as 0001.
+
+The specification gives clock to data as at most 5 ns from the clock's rise. The word is now taken
+50 ps before CLK's scheduled fall (4.95 ns after the scheduled rise, 4.77 ns after the pin's rise
+at ss_hot), which is still inside that bound at every corner, where 4.8 ns had been a stricter
+choice of the bench's own. clock_to_data is measured on the crosstalk benches' timed reads, which
+do not include the first read after READY, so the 4.65 ns of that read is recorded here and in the
+datasheet. A design fix would keep the data amplifiers' tails low during the search, inside rom_sa,
+and was not made.
