@@ -129,12 +129,14 @@ Timing
      - every bench runs at 100 MHz; shorter periods were not run
    * - Clock high
      - tCH
-     - 3.875 ns
+     - 3.75 ns
      -
      - ss_hot at a 10 ns period, `make clock-high`, function image, extracted rom_core: every word
-       right at 3.875 ns (3.857 ns at the pin) and 31 of 64 wrong at 3.75 ns, where the amplifiers
-       fired at the fall. CLK's fall precharges the data lines and resets the amplifiers, whose
-       output latches hold DOUT after it, and rom_cal takes each trial on it. Other corners not run
+       right at 4.5, 4, 3.875 and 3.75 ns (3.731 ns at the pin) and 28 of 64 wrong at 3.5 ns, where
+       the search ended on code 31 with RANGE high. CLK's fall precharges the data lines and resets
+       the amplifiers, whose output latches hold DOUT after it, and rom_cal takes each trial on it,
+       so the landing moves with the high time (code 28 at 4.5 ns, 24 at 3.75 to 4 ns, 26 at 5 ns).
+       Other corners not run
    * - Clock low
      - tCL
      - 5 ns
@@ -158,8 +160,10 @@ Timing
    * - Clock to data
      - tCD
      -
-     - 4.59 ns
-     - ss_hot, xt64 bench, worst of the crosstalk sequence, extracted rom_core (1.951 ns at ff_hot)
+     - 4.65 ns
+     - ss_hot, the first read after READY in the function bench, extracted rom_core: the data
+       amplifiers have not fired during the search and take 0.28 ns longer. The crosstalk sequence's
+       worst is 4.59 ns at ss_hot (xt64 bench, 1.951 ns at ff_hot)
    * - Calibration time, RST_N release to READY
      - tCAL
      -

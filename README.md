@@ -39,7 +39,7 @@ control are schematic netlists.
 
 | Port | Direction | Description |
 |---|---|---|
-| CLK | in | Read clock, 100 MHz at 50% duty. A read starts on the rising edge. The sense amplifiers fire late in the high phase and are reset on the fall, where rom_cal also takes each trial of its search. At ss_hot with a 10 ns period the function image read right with CLK high for 3.875 ns (3.857 ns at the pin) and failed at 3.75 ns, where the search landed four codes higher and the data amplifiers fired at the fall, 3.73 ns after the rise, so 31 of 64 words were wrong (`make clock-high`). The data can come after the fall (clock to data 4.37 to 4.59 ns at ss_hot), because each amplifier's output latch holds its decision. The replica amplifier settles its closest trial only around a 5 ns fall at ss_hot (see signoff/pending), so the landing code moves with the high time. |
+| CLK | in | Read clock, 100 MHz at 50% duty. A read starts on the rising edge. The sense amplifiers fire late in the high phase and are reset on the fall, where rom_cal also takes each trial of its search. At ss_hot with a 10 ns period the function image read right with CLK high for 3.75 ns (3.731 ns at the pin) and failed at 3.5 ns, where the search ended on code 31, so 28 of 64 words were wrong (`make clock-high`). The data can come after the fall (clock to data up to 4.65 ns at ss_hot, in the first read after READY), because each amplifier's output latch holds its decision. The replica amplifier settles its closest trial only around a 5 ns fall at ss_hot (see signoff/pending), so the landing code moves with the high time. |
 | RST_N | in | Low holds the calibration logic in reset, and READY falls at once, which wakes the replica path for the new search. A read already started when it falls finishes, and DOUT then holds that word until the first read after the new search. |
 | A[5:0] | in | Address, set up at least 0.07 ns before CLK rises and held 0.12 ns after it (ss_hot and ff_hot, `make address-timing`, at the pins). A[5:2] is the row and A[1:0] the column within each group of four bitlines. |
 | DOUT[3:0] | out | Read data, held from one read's sense enable to the next. |
