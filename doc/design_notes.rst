@@ -2592,3 +2592,13 @@ choice of the bench's own. clock_to_data is measured on the crosstalk benches' t
 do not include the first read after READY, so the 4.65 ns of that read is recorded here and in the
 datasheet. A design fix would keep the data amplifiers' tails low during the search, inside rom_sa,
 and was not made.
+
+CLK high time on this design
+----------------------------
+
+`make clock-high` ran again at ss_hot after the replica stop and the logic's clock gate, and its
+waveforms were measured again once the word was taken 50 ps before the scheduled fall (First read
+after READY and the read's sampling point). The search lands on code 28 at 4.5 ns, 24 at 4, 3.875
+and 3.75 ns, and 31 with RANGE high at 3.5 ns. Every word reads right down to 3.75 ns (3.731 ns at
+the pin), and 3.5 ns gives 28 of 64 wrong. With the 4.8 ns sampling point the same runs had each
+read the first word after READY wrong, and the run at 4.5 ns seven words.
