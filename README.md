@@ -7,7 +7,8 @@ is placed and 1 where it is not. The bitlines use the dynamic virtual guardian s
 and odd bitlines have their own precharge-clamp control, and while the selected parity floats and
 is sensed, the other parity stays clamped at VDD and shields it. At start-up a successive-
 approximation search in SystemVerilog trims the wordline pulse on a replica column of 0-cells, so
-the bitline swing lands near 320 mV at every corner.
+the bitline swing lands near 320 mV at every corner. Once READY is out, the replica column stops
+and a kit clock gate stops the logic's clock.
 
 Everything here is transistor-level SPICE on the kit's models, with the calibration logic
 co-simulated through ngspice's d_cosim and Icarus, except in the power bench, which simulates
