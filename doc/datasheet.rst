@@ -705,7 +705,7 @@ rom_ctrl and once with a copy of it that the bench writes into its run folder. I
 parity clamp gates (xpre_e and xpre_o) have their column input tied high, so both parities are
 released on every read. Each entry is the pattern victim's read-1 on the pattern's read, the worse
 of the two corners, and the wrong words of that read. The netlists under sp/ are those of commit
-ecf2bcb, and the commit of the run is recorded at its merge.
+4425b97.
 
 .. list-table::
    :header-rows: 1
@@ -724,80 +724,80 @@ ecf2bcb, and the commit of the run is recorded at its merge.
      - pass
      - 92.2 mV at ff_hot, 0
      - 93.7 mV at ff_hot, 0
-     - 99.4 mV at ff_hot, 0
-     - 101.2 mV at ff_hot, 0
+     - 100.2 mV at ff_hot, 0
+     - 102.8 mV at ff_hot, 0
    * - CP1
      - 16 and 0
      - fail
      - pass
      - 59.5 mV at ff_hot, 0
      - 92.2 mV at ff_hot, 0
-     - 60.2 mV at ff_hot, 0
-     - 98.2 mV at ff_hot, 0
+     - 61.0 mV at ff_hot, 0
+     - 98.7 mV at ff_hot, 0
    * - CP2
      - 16 and 8
      - pass
      - pass
      - 58.0 mV at ff_hot, 0
      - 88.2 mV at ff_hot, 0
-     - 55.8 mV at ff_hot, 0
-     - 91.1 mV at ff_hot, 0
+     - 56.4 mV at ff_hot, 0
+     - 91.5 mV at ff_hot, 0
    * - CP3
      - 16 and 15
      - pass
      - pass
      - 56.9 mV at ff_hot, 0
      - 85.3 mV at ff_hot, 0
-     - 52.9 mV at ff_hot, 0
-     - 86.0 mV at ff_hot, 0
+     - 53.5 mV at ff_hot, 0
+     - 86.3 mV at ff_hot, 0
    * - CP4
      - 8 and 0
      - fail
      - pass
      - 55.7 mV at ff_hot, 0
      - 89.5 mV at ff_hot, 0
-     - 95.0 mV at ff_hot, 0
-     - 98.6 mV at ff_hot, 0
+     - 95.7 mV at ff_hot, 0
+     - 99.1 mV at ff_hot, 0
    * - CP5
      - 8 and 8
      - pass
      - pass
      - 54.5 mV at ff_hot, 0
      - 88.2 mV at ff_hot, 0
-     - 70.8 mV at ff_hot, 0
-     - 91.3 mV at ff_hot, 0
+     - 71.4 mV at ff_hot, 0
+     - 91.7 mV at ff_hot, 0
    * - CP6
      - 8 and 15
      - pass
      - pass
      - 53.6 mV at ff_hot, 0
      - 85.2 mV at ff_hot, 0
-     - 67.9 mV at ff_hot, 0
-     - 86.2 mV at ff_hot, 0
+     - 68.4 mV at ff_hot, 0
+     - 86.5 mV at ff_hot, 0
    * - CP7
      - 1 and 0
      - fail
      - pass
      - 51.5 mV at ff_hot, 0
      - 92.0 mV at ff_hot, 0
-     - 92.8 mV at ff_hot, 0
-     - 97.0 mV at ff_hot, 0
+     - 93.6 mV at ff_hot, 0
+     - 98.2 mV at ff_hot, 0
    * - CP8
      - 1 and 8
      - fail
      - pass
      - 50.6 mV at ff_hot, 0
      - 88.1 mV at ff_hot, 0
-     - 68.7 mV at ff_hot, 0
-     - 89.8 mV at ff_hot, 0
+     - 69.4 mV at ff_hot, 0
+     - 90.8 mV at ff_hot, 0
    * - CP9
      - 1 and 15
      - not legible
      - pass
      - 50.0 mV at ff_hot, 0
      - 85.1 mV at ff_hot, 0
-     - 66.3 mV at ff_hot, 0
-     - 84.8 mV at ff_hot, 0
+     - 66.8 mV at ff_hot, 0
+     - 85.6 mV at ff_hot, 0
 
 In this 16-row array no conventional read goes wrong in the model, because the offset is small against what is
 left, but the conventional worst read-1 margin falls to 50.0 mV (CP9 at ff_hot), under the 60 mV
@@ -807,12 +807,12 @@ aggressors (CP7 to CP9) give the weakest conventional reads and CP4 to CP6 follo
 aggressor swings furthest.
 
 The transistors agree that no word goes wrong in either scheme, and that only the conventional
-read drops under 60 mV: 52.9 mV (CP3) and 55.8 mV (CP2) at ff_hot, where DVG2 keeps 84.8 mV or
+read drops under 60 mV: 53.5 mV (CP3) and 56.4 mV (CP2) at ff_hot, where DVG2 keeps 85.6 mV or
 more. They rank the patterns by another term, though. In a conventional read the lines next to
 the victim float too, and a neighbour with a 0-cell on the read row pulls the victim down through
 the whole adjacent coupling. The xt images were drawn for DVG2, where those neighbours stay
 clamped, so what they hold is not part of the pattern. At ff_hot CP4 and CP7, whose neighbours
-read 1 on the read row, lose 4 mV against DVG2, the other patterns with one conducting neighbour
+read 1 on the read row, lose 3 to 5 mV against DVG2, the other patterns with one conducting neighbour
 lose 18 to 21 mV, and CP1 to CP3, between two columns of 0-cells, lose 33 to 38 mV. The pattern's own aggressors two pitches away couple through the second-neighbour
 capacitance, which the VSS shields cut about tenfold. Every image at both corners:
 
@@ -828,57 +828,56 @@ capacitance, which the VSS shields cut about tenfold. Every image at both corner
    * - xt_a
      - DVG2
      -
-     - 104.7, 86.0 mV
-     - 146.2, 158.4 mV
+     - 104.9, 86.3 mV
+     - 151.5, 158.7 mV
      - 0 of 64
    * - xt_a
      - conventional
      -
-     - 69.2, 52.9 mV
-     - 165.1, 175.9 mV
+     - 67.3, 53.5 mV
+     - 168.8, 175.3 mV
      - 0 of 64
    * - xt_b
      - DVG2
      -
-     - 103.4, 84.8 mV
-     - 147.6, 158.9 mV
+     - 103.7, 85.6 mV
+     - 154.1, 159.2 mV
      - 0 of 64
    * - xt_b
      - conventional
      -
-     - 84.0, 66.3 mV
-     - 163.9, 175.0 mV
+     - 83.0, 66.8 mV
+     - 164.5, 174.8 mV
      - 0 of 64
    * - droop
      - DVG2
-     - 2.1, 4.0 mV
-     - 104.0, 97.5 mV
+     - 1.7, 3.3 mV
+     - 103.4, 98.6 mV
      -
      - 0 of 2
    * - droop
      - conventional
-     - 42.5, 42.6 mV
-     - 67.3, 59.1 mV
+     - 42.5, 41.7 mV
+     - 66.7, 59.8 mV
      -
      - 0 of 2
    * - margin
      - DVG2
      -
-     - 105.7, 87.8 mV
-     - 155.0, 163.8 mV
+     - 105.8, 88.1 mV
+     - 158.8, 160.8 mV
      - 0 of 2
    * - margin
      - conventional
      -
-     - 68.1, 54.6 mV
-     - 190.1, 194.9 mV
+     - 68.5, 55.2 mV
+     - 189.3, 193.1 mV
      - 0 of 2
 
 The droop victim, bitline 6 with no 0-cell of its own between two conducting neighbours, falls
-42.5 mV in the conventional read against 2.1 mV with DVG2 at tt, where the specification allows
+42.5 mV in the conventional read against 1.7 mV with DVG2 at tt, where the specification allows
 15 mV. The read-0 margins grow in the conventional read because the neighbours that discharge pull
-a read-0 line further down. The DVG2 runs at ff_hot give the CI run's worst victim_droop and
-read1_margin (3.9531 and 87.817 mV) to the digits printed.
+a read-0 line further down.
 
 Layout
 ------

@@ -2602,3 +2602,10 @@ after READY and the read's sampling point). The search lands on code 28 at 4.5 n
 and 3.75 ns, and 31 with RANGE high at 3.5 ns. Every word reads right down to 3.75 ns (3.731 ns at
 the pin), and 3.5 ns gives 28 of 64 wrong. With the 4.8 ns sampling point the same runs had each
 read the first word after READY wrong, and the run at 4.5 ns seven words.
+
+`make dvg-compare` ran again on the netlists of commit 4425b97 (replica stop and logic clock gate
+in). No word was wrong in any run. At ff_hot the conventional read keeps 53.5 mV of read-1 on xt_a
+(CP3) and 55.2 mV on the margin image, against 85.6 and 88.1 mV with DVG2, and the droop victim
+falls 41.7 mV against 3.3 mV (42.5 against 1.7 mV at tt). The datasheet's columns are from this
+run. The address timing and the drift with mismatch were not run again; their figures are of
+commit ecf2bcb's netlists, whose read path after READY is the same.
