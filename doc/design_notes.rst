@@ -2607,5 +2607,5 @@ read the first word after READY wrong, and the run at 4.5 ns seven words.
 in). No word was wrong in any run. At ff_hot the conventional read keeps 53.5 mV of read-1 on xt_a
 (CP3) and 55.2 mV on the margin image, against 85.6 and 88.1 mV with DVG2, and the droop victim
 falls 41.7 mV against 3.3 mV (42.5 against 1.7 mV at tt). The datasheet's columns are from this
-run. The address timing and the drift with mismatch were not run again; their figures are of
-commit ecf2bcb's netlists, whose read path after READY is the same.
+run. The address timing and the drift with mismatch were not run again after the replica stop
+and the clock gate, so their figures are of commit ecf2bcb's netlists.
