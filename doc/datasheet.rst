@@ -146,7 +146,8 @@ Timing
      - tAS
      - 0.07 ns
      -
-     - `make address-timing`, extracted rom_core, reads of the function image that each toggle all
+     - `make address-timing` on the netlists of commit ecf2bcb, before the replica stop and the
+       logic's clock gate, extracted rom_core, reads of the function image that each toggle all
        six address lines, figures at the pins: right down to 0.069 ns and wrong at -0.032 ns at
        ff_hot (0.1 ns steps), right down to -0.013 ns and wrong at -0.024 ns at ss_hot (20 ps
        steps). The benches themselves change A on CLK's fall, 5 ns ahead
@@ -921,7 +922,7 @@ Known limits
 - Drift and mismatch together leave the window at fs_hot. On sample 6 of the landing bench's tt
   mismatch run, the code landed at 1.08 V and -40 C and read at 1.32 V and 125 C gives a replica
   swing of 405.3 mV against 400 mV (404.3 mV landed at 125 C and read at -40 C, and 410.4 mV at
-  the CI solver settings), and at ff_hot sample 2 falls to 268.1 mV (`make drift-mismatch`,
+  the CI solver settings), and at ff_hot sample 2 falls to 268.1 mV (`make drift-mismatch` on the netlists of commit ecf2bcb,
   extracted rom_core). The read margins hold (read-1 at least 84.6 mV, read-0 at least 116.3 mV)
   and no word was wrong. Only the samples with the highest and the lowest tt landing were run, and
   they do not bound the drift.
