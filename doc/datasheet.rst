@@ -691,7 +691,7 @@ reference. Each scheme is calibrated on its own. The conventional one takes its 
 line shifts and replica step from a release run in which a second rom_ctrl releases the odd
 parity together with the even one, and the model's search lands it at its own code
 (conventional_land_code). That came out on the DVG2 code at every corner (tt 14, ss_cold 27,
-ss_hot 25, ff_hot 9, fs_hot 8). The replica line is released in every calibration read of both
+ss_hot 25, ff_hot 9, fs_hot 9). The replica line is released in every calibration read of both
 schemes and is shielded from BL15, so its step moved by 2 mV or less. The patterns are
 those of "A Full Code-Patterns Coverage High-Speed Embedded ROM Using Dynamic Virtual Guardian
 Technique", Section IV-A, scaled from 512 rows to 16. A read counts as wrong when its difference is
@@ -911,12 +911,13 @@ Known limits
 - The sense amplifier's mismatch spread at ff_hot is -18.7 to 16.6 mV (3 sigma of 20 samples,
   sa_trip), against +-15 mV. At tt it is -11.8 to 11.7 mV.
 - The model lands up to 2 codes from the transistors' search (tt 14 against 16, ss_cold 27
-  against 26, ss_hot 25 against 26, ff_hot 9 against 11, fs_hot 8 against 10; model bench,
-  extracted rom_core for the transistors). Most of the gap is the macro benches' 0.1 ns largest
-  step, which draws about 2% less charge from the replica cell than the block runs' finer steps.
-  At tt the macro run at 20 ps landed on the model's code. The model's read-0 margin of the
-  margin image is 5 to 6 mV below the transistors' at tt and the slow corners and 17 to 26 mV
-  below at fs_hot and ff_hot, each side at its own code.
+  against 25, ss_hot 25 against 25, ff_hot 9 against 11, fs_hot 9 against 10; model bench,
+  extracted rom_core for the transistors), so model_landing holds at its limit at tt, ff_hot and
+  ss_cold. Most of the gap is the macro benches' 0.1 ns largest step, which draws about 2% less
+  charge from the replica cell than the block runs' finer steps. At tt the macro run at 20 ps
+  landed on the model's code. The model's read-0 margin of the margin image is within 3 to 9 mV
+  of the transistors' at tt, fs_hot and the slow corners and 25 mV below at ff_hot, each side at
+  its own code.
 - Under drift the replica swing stays inside 250 to 400 mV at every corner, but not 40 mV inside
   both ends at ff_hot (286.9 mV) and fs_hot (371.8 mV) (drift bench, extracted rom_core).
 - Drift and mismatch together leave the window at fs_hot. On sample 6 of the landing bench's tt
