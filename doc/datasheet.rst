@@ -13,8 +13,8 @@ column of 0-cells, so the bitline swing is set near 320 mV at every corner.
 Every figure below names the bench, the corner and whether it comes from the model, the schematic
 or the extracted layout. Macro benches simulate the extracted rom_core with the schematic array,
 decoder, pulse generator and control. The figures and the plots other than the layout are from
-the clean-clone CI run of commit e13c897 (`bash .ci/run`, `signoff run signoff/rom256.toml`), whose
-spec check met 49 of 51 rows and which ended SIGNOFF OPEN for rom256, because cal_sample_margin and
+the clean-clone CI run of commit 4425b97 (`bash .ci/run`, `signoff run signoff/rom256.toml`), whose
+spec check met 53 of 55 rows and which ended SIGNOFF OPEN for rom256, because cal_sample_margin and
 sa_offset_mismatch_ff_hot are missed and stand in signoff/pending.
 
 Block diagram
@@ -201,8 +201,7 @@ the model's swing against trim code:
 The model bench calibrates both ways at each corner: the model with its own search on its swing
 table, and the transistors with rom_cal's search through d_cosim in the bench's macro run
 (extracted rom_core), after which the margin image is read at the code each side landed on. The
-figures below are those runs (``signoff sim signoff/rom256.toml model --corner CORNER --samples 0
--j 1``, one corner at a time, on the model of commit 49febd3), not the CI run named above.
+figures below are the model bench's runs in the clean-clone CI run of commit 4425b97.
 
 .. list-table::
    :header-rows: 1
@@ -214,39 +213,39 @@ figures below are those runs (``signoff sim signoff/rom256.toml model --corner C
      - Read-0, model and transistors
      - Read-1 difference
    * - tt
-     - 14, 314.3 mV
-     - 16, 321.4 mV
-     - 103.7 and 105.7 mV
-     - 149.6 and 155.0 mV
-     - 2.02 mV
+     - 14, 314.5 mV
+     - 16, 322.4 mV
+     - 103.9 and 105.8 mV
+     - 149.7 and 158.8 mV
+     - 1.95 mV
    * - ss_cold
-     - 27, 333.2 mV
-     - 26, 335.1 mV
-     - 109.5 and 111.6 mV
-     - 155.7 and 161.7 mV
-     - 2.02 mV
+     - 27, 332.5 mV
+     - 25, 326.0 mV
+     - 109.9 and 113.7 mV
+     - 153.9 and 152.0 mV
+     - 3.73 mV
    * - ss_hot
-     - 25, 314.2 mV
-     - 26, 322.7 mV
-     - 111.4 and 113.4 mV
-     - 155.7 and 161.1 mV
-     - 2.00 mV
+     - 25, 313.3 mV
+     - 25, 313.6 mV
+     - 112.0 and 114.2 mV
+     - 153.5 and 156.4 mV
+     - 2.23 mV
    * - ff_hot
-     - 9, 300.5 mV
-     - 11, 309.6 mV
-     - 85.2 and 87.8 mV
-     - 137.6 and 163.8 mV
-     - 2.64 mV
+     - 9, 299.3 mV
+     - 11, 306.0 mV
+     - 85.2 and 88.1 mV
+     - 135.6 and 160.8 mV
+     - 2.90 mV
    * - fs_hot
-     - 8, 317.8 mV
-     - 10, 327.3 mV
-     - 98.3 and 100.0 mV
-     - 141.2 and 157.8 mV
-     - 1.69 mV
+     - 9, 325.5 mV
+     - 10, 325.4 mV
+     - 98.4 and 100.4 mV
+     - 147.6 and 153.3 mV
+     - 2.07 mV
 
 The landing gap is held to 2 codes by the project row model_landing and the read-1 difference to
 15 mV by model_agreement. The model lands within two codes of the transistors, below them at
-every corner but ss_cold. Its block runs use steps of 20 ps or less, and the macro benches a
+tt, ff_hot and fs_hot, on their code at ss_hot and above them at ss_cold. Its block runs use steps of 20 ps or less, and the macro benches a
 largest step of 0.1 ns, which draws about 2% less charge from the replica cell in each pulse. At
 tt the same macro run at 20 ps landed on the model's code 14 (doc/design_notes.rst, Read model at
 its own calibration). The logic bench drives rom_cal from the model's tables.
@@ -255,7 +254,7 @@ Results
 -------
 
 Every row of the specification and every project row, from the clean-clone CI run of commit
-e13c897. The model, logic and flow rows come from the model, the RTL and the stock flow as the Netlist or model column says.
+4425b97. The model, logic and flow rows come from the model, the RTL and the stock flow as the Netlist or model column says.
 
 .. list-table::
    :header-rows: 1
@@ -307,60 +306,60 @@ e13c897. The model, logic and flow rows come from the model, the RTL and the sto
      - 0
      - all five corners
      - model
-     - model (block runs at the corner), against one macro read on the extracted rom_core
+     - model (block runs at the corner), against one macro search and read on the extracted rom_core
      - met
    * - xt_patterns_model_count
      - at least 10
      - 10
      - all five corners
      - model
-     - model (block runs at the corner), against one macro read on the extracted rom_core
+     - model (block runs at the corner), against one macro search and read on the extracted rom_core
      - met
    * - xt_patterns_low_vdd
      - at most 0
-     - 45
+     - 33
      - tt vdd=0.95
      - xt64
      - extracted rom_core
      - missed (stretch row, gates nothing)
    * - clock_to_data
      - at most 5 ns
-     - 1.951 to 4.59 ns
+     - 1.957 to 4.601 ns
      - all five corners, worst ss_hot
      - xt64
      - extracted rom_core
      - met
    * - victim_droop
      - at most 15 mV
-     - 0.99687 to 3.9531 mV
+     - 0.68713 to 3.2972 mV
      - all five corners, worst ff_hot
      - droop
      - extracted rom_core
      - met
    * - read1_margin
      - at least 60 mV
-     - 87.817 to 113.4 mV
+     - 88.091 to 114.21 mV
      - all five corners, worst ff_hot
      - margin
      - extracted rom_core
      - met
    * - read0_margin
      - at least 60 mV
-     - 154.99 to 163.85 mV
-     - all five corners, worst tt
+     - 151.96 to 160.76 mV
+     - all five corners, worst ss_cold
      - margin
      - extracted rom_core
      - met
    * - read1_margin_mismatch
      - at least 60 mV
-     - 103.99 to 106.98 mV
+     - 103.77 to 106.8 mV
      - tt, 20 mismatch samples
      - margin
      - extracted rom_core
      - met
    * - read0_margin_mismatch
      - at least 60 mV
-     - 128.84 to 190.72 mV
+     - 122.54 to 183.79 mV
      - tt, 20 mismatch samples
      - margin
      - extracted rom_core
@@ -374,31 +373,31 @@ e13c897. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - replica_swing
      - 250 to 400 mV
-     - 299.35 to 326.64 mV
+     - 296.66 to 322.69 mV
      - all five corners, worst ff_hot
      - calibration
      - extracted rom_core
      - met
    * - replica_swing_fast_cold
      - 250 to 400 mV
-     - 314.331 mV
+     - 314.82 mV
      - ff_hot temp=-40
      - calibration
      - extracted rom_core
      - met
    * - supply_current
      - at most 300 uA
-     - 293.964 uA
+     - 275.893 uA
      - tt
      - power
      - extracted rom_core
      - met
    * - model_agreement
      - at most 15 mV
-     - 2.8493 to 9.6045 mV
-     - all five corners, worst ss_hot
+     - 1.9459 to 3.7329 mV
+     - all five corners, worst ss_cold
      - model
-     - model (block runs at the corner), against one macro read on the extracted rom_core
+     - model (block runs at the corner), against one macro search and read on the extracted rom_core
      - met
    * - logic_bench
      - at most 0
@@ -465,19 +464,26 @@ e13c897. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - mux_clamp_gap
      - at least 0 ns
-     - 2.2343 to 3.9052 ns
+     - 2.2273 to 3.8988 ns
      - all five corners, worst ss_hot
      - function
      - extracted rom_core
      - met
    * - sense_gap
      - at least 100 ps
-     - 256.47 to 619.05 ps
+     - 270.7 to 650.27 ps
      - all five corners, worst ff_hot
      - function
      - extracted rom_core
      - met
    * - dout_held
+     - at most 0
+     - 0
+     - all five corners
+     - function
+     - extracted rom_core
+     - met
+   * - replica_stopped
      - at most 0
      - 0
      - all five corners
@@ -500,15 +506,15 @@ e13c897. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - reset_read_pulse
      - -5 to 5 %
-     - -1.2606 to 1.284 %
-     - all five corners, worst ss_cold
+     - -1.091 to 1.0225 %
+     - all five corners, worst fs_hot
      - reset_read
      - extracted rom_core
      - met
    * - clamp_release_step
      - -15 to 15 mV
-     - 1.0697 to 7.3713 mV
-     - all five corners, worst ss_hot
+     - 1.6658 to 8.1055 mV
+     - all five corners, worst ss_cold
      - droop
      - extracted rom_core
      - met
@@ -539,7 +545,7 @@ e13c897. The model, logic and flow rows come from the model, the RTL and the sto
      - ff_hot, 3 sigma of 20 mismatch samples
      - sa_trip
      - schematic
-     - missed (signoff/pending)
+     - missed
    * - rowdec_decode
      - at most 0
      - 0
@@ -554,6 +560,13 @@ e13c897. The model, logic and flow rows come from the model, the RTL and the sto
      - pulse_trim
      - schematic
      - met
+   * - model_landing
+     - at most 2
+     - 0 to 2
+     - all five corners, worst tt
+     - model
+     - model (block runs at the corner), against one macro search and read on the extracted rom_core
+     - met
    * - calibration_in_range
      - at most 0
      - 0
@@ -563,43 +576,43 @@ e13c897. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - cal_sample_margin
      - at least 300 ps
-     - -82.678 to 2804.9 ps
+     - -6.8724 to 2727.3 ps
      - all five corners, worst ss_hot
      - calibration
      - extracted rom_core
-     - missed (signoff/pending)
+     - missed
    * - cal_trim_setup
      - at least 0 ps
-     - 5062.1 to 5177.8 ps
-     - all five corners, worst ff_hot
+     - 5023.7 to 5078.8 ps
+     - all five corners, worst fs_hot
      - calibration
      - extracted rom_core
      - met
    * - replica_swing_mismatch
      - 250 to 400 mV
-     - 311.66 to 330.99 mV
+     - 307.6 to 334.9 mV
      - tt, 20 mismatch samples
      - landing
      - extracted rom_core
      - met
    * - drift_replica_swing
      - 250 to 400 mV
-     - 286.85 to 371.79 mV
+     - 288.39 to 367.89 mV
      - all five corners, worst fs_hot
      - drift
      - extracted rom_core
      - met
    * - drift_read1_margin
      - at least 60 mV
-     - 85.111 to 107.5 mV
+     - 85.26 to 107.26 mV
      - all five corners, worst ff_hot
      - drift
      - extracted rom_core
      - met
    * - drift_read0_margin
      - at least 60 mV
-     - 132.2 to 139.85 mV
-     - all five corners, worst ss_cold
+     - 131.9 to 145.23 mV
+     - all five corners, worst fs_hot
      - drift
      - extracted rom_core
      - met
@@ -612,8 +625,8 @@ e13c897. The model, logic and flow rows come from the model, the RTL and the sto
      - met
    * - clamp_release_before_wordline
      - at least 0 ns
-     - 0.40733 to 0.60309 ns
-     - all five corners, worst ss_hot
+     - 0.31878 to 0.74263 ns
+     - all five corners, worst ff_hot
      - ctrl
      - schematic, extracted rom_core as load
      - met
@@ -623,6 +636,20 @@ e13c897. The model, logic and flow rows come from the model, the RTL and the sto
      - all five corners
      - ctrl
      - schematic, extracted rom_core as load
+     - met
+   * - supply_with_logic
+     - at most 300 uA
+     - 275.893 uA
+     - tt
+     - power
+     - extracted rom_core
+     - met
+   * - supply_block_sum
+     - -1 to 1 %
+     - 8.24136e-14 %
+     - tt
+     - power
+     - extracted rom_core
      - met
    * - cal_sequences
      - at most 0
@@ -675,8 +702,8 @@ clock tree.
      - 275.89
      - the sum of the blocks, which equals the total of every source
 
-Run: power bench, tt, extracted rom_core, schematic of the other blocks, commit (filled in at the
-next CI run). The replica path stops once READY is out: from the first read after READY its
+Run: power bench, tt, extracted rom_core, schematic of the other blocks, in the clean-clone CI run
+of commit 4425b97. The replica path stops once READY is out: from the first read after READY its
 amplifier does not fire, and from the second its clamp stays on. That saved 21.8 uA, and the
 logic's clock gate another 23.2 uA; with neither, the macro drew 320.8 uA in the same bench.
 Before this work the bench ran rom_cal through d_cosim, whose current it leaves out, and gave
@@ -723,23 +750,23 @@ of the two corners, and the wrong words of that read. The netlists under sp/ are
      - 0 and 0
      - pass
      - pass
-     - 92.2 mV at ff_hot, 0
-     - 93.7 mV at ff_hot, 0
+     - 90.9 mV at ff_hot, 0
+     - 93.6 mV at ff_hot, 0
      - 100.2 mV at ff_hot, 0
      - 102.8 mV at ff_hot, 0
    * - CP1
      - 16 and 0
      - fail
      - pass
-     - 59.5 mV at ff_hot, 0
-     - 92.2 mV at ff_hot, 0
+     - 58.6 mV at ff_hot, 0
+     - 92.1 mV at ff_hot, 0
      - 61.0 mV at ff_hot, 0
      - 98.7 mV at ff_hot, 0
    * - CP2
      - 16 and 8
      - pass
      - pass
-     - 58.0 mV at ff_hot, 0
+     - 57.1 mV at ff_hot, 0
      - 88.2 mV at ff_hot, 0
      - 56.4 mV at ff_hot, 0
      - 91.5 mV at ff_hot, 0
@@ -747,7 +774,7 @@ of the two corners, and the wrong words of that read. The netlists under sp/ are
      - 16 and 15
      - pass
      - pass
-     - 56.9 mV at ff_hot, 0
+     - 56.0 mV at ff_hot, 0
      - 85.3 mV at ff_hot, 0
      - 53.5 mV at ff_hot, 0
      - 86.3 mV at ff_hot, 0
@@ -755,7 +782,7 @@ of the two corners, and the wrong words of that read. The netlists under sp/ are
      - 8 and 0
      - fail
      - pass
-     - 55.7 mV at ff_hot, 0
+     - 54.8 mV at ff_hot, 0
      - 89.5 mV at ff_hot, 0
      - 95.7 mV at ff_hot, 0
      - 99.1 mV at ff_hot, 0
@@ -763,15 +790,15 @@ of the two corners, and the wrong words of that read. The netlists under sp/ are
      - 8 and 8
      - pass
      - pass
-     - 54.5 mV at ff_hot, 0
-     - 88.2 mV at ff_hot, 0
+     - 53.6 mV at ff_hot, 0
+     - 88.1 mV at ff_hot, 0
      - 71.4 mV at ff_hot, 0
      - 91.7 mV at ff_hot, 0
    * - CP6
      - 8 and 15
      - pass
      - pass
-     - 53.6 mV at ff_hot, 0
+     - 52.7 mV at ff_hot, 0
      - 85.2 mV at ff_hot, 0
      - 68.4 mV at ff_hot, 0
      - 86.5 mV at ff_hot, 0
@@ -779,7 +806,7 @@ of the two corners, and the wrong words of that read. The netlists under sp/ are
      - 1 and 0
      - fail
      - pass
-     - 51.5 mV at ff_hot, 0
+     - 50.6 mV at ff_hot, 0
      - 92.0 mV at ff_hot, 0
      - 93.6 mV at ff_hot, 0
      - 98.2 mV at ff_hot, 0
@@ -787,7 +814,7 @@ of the two corners, and the wrong words of that read. The netlists under sp/ are
      - 1 and 8
      - fail
      - pass
-     - 50.6 mV at ff_hot, 0
+     - 49.8 mV at ff_hot, 0
      - 88.1 mV at ff_hot, 0
      - 69.4 mV at ff_hot, 0
      - 90.8 mV at ff_hot, 0
@@ -795,13 +822,13 @@ of the two corners, and the wrong words of that read. The netlists under sp/ are
      - 1 and 15
      - not legible
      - pass
-     - 50.0 mV at ff_hot, 0
+     - 49.1 mV at ff_hot, 0
      - 85.1 mV at ff_hot, 0
      - 66.8 mV at ff_hot, 0
      - 85.6 mV at ff_hot, 0
 
-In this 16-row array no conventional read goes wrong in the model, because the offset is small against what is
-left, but the conventional worst read-1 margin falls to 50.0 mV (CP9 at ff_hot), under the 60 mV
+In this 16-row array no conventional read goes wrong in the model, because the offset is small
+against what is left, but the conventional worst read-1 margin falls to 49.1 mV (CP9 at ff_hot), under the 60 mV
 that the specification asks, in every pattern with aggressors. DVG2 keeps at least 85.1 mV. The
 paper's conventional ROM failed CP1, CP4, CP7 and CP8 at this reference. In the model the lightest
 aggressors (CP7 to CP9) give the weakest conventional reads and CP4 to CP6 follow, because a light
@@ -905,9 +932,11 @@ and its reset test and the reset_read bench cover it.
 Known limits
 ------------
 
-- The search settles its closest trial only 83 ps after CLK's fall at ss_hot and 150 ps ahead of
-  it at ss_cold, against the 300 ps that cal_sample_margin asks (calibration bench, extracted
-  rom_core). A late decision costs at most that trial's bit, about one code.
+- The search settles its closest trial only 6.9 ps after the logic clock's fall at ss_hot and
+  153 ps ahead of it at ss_cold, against the 300 ps that cal_sample_margin asks (calibration
+  bench, extracted rom_core). A late decision costs at most that trial's bit, about one code.
+- The first read after READY is the slowest, 4.65 ns from the CLK pin's rise to DOUT at ss_hot
+  (function bench), because the data amplifiers do not fire during the search.
 - The sense amplifier's mismatch spread at ff_hot is -18.7 to 16.6 mV (3 sigma of 20 samples,
   sa_trip), against +-15 mV. At tt it is -11.8 to 11.7 mV.
 - The model lands up to 2 codes from the transistors' search (tt 14 against 16, ss_cold 27
@@ -919,7 +948,7 @@ Known limits
   of the transistors' at tt, fs_hot and the slow corners and 25 mV below at ff_hot, each side at
   its own code.
 - Under drift the replica swing stays inside 250 to 400 mV at every corner, but not 40 mV inside
-  both ends at ff_hot (286.9 mV) and fs_hot (371.8 mV) (drift bench, extracted rom_core).
+  both ends at ff_hot (288.4 mV) and fs_hot (367.9 mV) (drift bench, extracted rom_core).
 - Drift and mismatch together leave the window at fs_hot. On sample 6 of the landing bench's tt
   mismatch run, the code landed at 1.08 V and -40 C and read at 1.32 V and 125 C gives a replica
   swing of 405.3 mV against 400 mV (404.3 mV landed at 125 C and read at -40 C, and 410.4 mV at
@@ -934,7 +963,7 @@ Known limits
 - The supply current is simulated at tt only. The control block, with its parity clamp drivers, and
   the pulse generator take 155 uA of the 275.9 uA, and the 250 uA that the design aimed at is not
   reached.
-- The stretch row at 0.95 V reads 45 of 64 words wrong (xt64 at tt).
+- The stretch row at 0.95 V reads 33 of 64 words wrong (xt64 at tt).
 
 Open items
 ----------
@@ -944,10 +973,9 @@ signoff/pending lists every open item with its reason. At the run named above it
 - rom256:spec:cal_sample_margin and rom256:spec:sa_offset_mismatch_ff_hot: the two rows above that
   are missed, each after the attempts in doc/design_notes.rst.
 - drift_landing_margin: the drifted replica swing keeps 250 to 400 mV but not 40 mV inside both
-  ends at ff_hot and fs_hot.
-- ci_time: `bash .ci/run` took 52 minutes and 372 CPU minutes on 8 cores against an aim of 30
+  ends at ff_hot and fs_hot, and with the tt landing's extreme mismatch samples fs_hot reaches
+  405.3 mV.
+- ci_time: `bash .ci/run` took 70 minutes and 449 CPU minutes on 8 cores against an aim of 30
   minutes and about 200 CPU minutes.
-- supply_by_block, model_own_codes: findings of the review of the release not fixed yet
-  (doc/design_review.rst).
 - wire_cap_agreement: the field solve and Magic disagree on the ground and neighbour terms.
-- xt_patterns_low_vdd: the stretch row reads 45 words wrong at 0.95 V.
+- xt_patterns_low_vdd: the stretch row reads 33 words wrong at 0.95 V.

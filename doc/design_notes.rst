@@ -2609,3 +2609,13 @@ in). No word was wrong in any run. At ff_hot the conventional read keeps 53.5 mV
 falls 41.7 mV against 3.3 mV (42.5 against 1.7 mV at tt). The datasheet's columns are from this
 run. The address timing and the drift with mismatch were not run again after the replica stop
 and the clock gate, so their figures are of commit ecf2bcb's netlists.
+
+The clean-clone CI run of commit 4425b97 exited 0 in 4180 s with 449 CPU minutes (`make cpu`: 445
+CPU minutes of bench runs). rom256 ended SIGNOFF OPEN with 53 of 55 rows met and 3 of 3 faults
+caught, the two missed rows being cal_sample_margin (-6.9 ps at ss_hot, 153 ps at ss_cold) and
+sa_offset_mismatch_ff_hot (-18.7 to 16.6 mV), both in signoff/pending. rom_core ended SIGNOFF PASS.
+Its figures equal the single runs above: supply 275.89 uA, model landing gaps 2, 2, 0, 2 and 1
+codes (tt, ss_cold, ss_hot, ff_hot, fs_hot), function 0 wrong words at every corner, and
+clamp_release_before_wordline 0.319 ns at ff_hot. The run took 18 minutes more than the one of
+commit e13c897, mostly in the drift (+890 CPU s), model (+870), ctrl (+660), power (+110) and
+model fault (+1,220) runs.

@@ -391,4 +391,5 @@ but stands above its aim.
      - rows calibration_cycles, cal_sample_margin, cal_trim_setup, cal_sequences, logic_bench,
        flow_setup_slow and flow_setup_fast; `make cpu` and the README's Simulation time; design
        notes (One trial a cycle, CI cost). ci_time and cal_sample_margin stay open in
-       signoff/pending.
+       signoff/pending. The clean-clone run of commit 4425b97, with the power bench on transistors
+       throughout and the model bench's own search, took 70 minutes and 449 CPU minutes.

@@ -52,9 +52,9 @@ control are schematic netlists.
 
 ## Results
 
-The table is from the clean-clone CI run of commit e13c897 (`bash .ci/run`, which runs
+The table is from the clean-clone CI run of commit 4425b97 (`bash .ci/run`, which runs
 `signoff run signoff/rom256.toml` and then `signoff run signoff/rom_core.toml`). Its rom256 spec
-check met 49 of its 51 rows. The two it missed, cal_sample_margin and sa_offset_mismatch_ff_hot,
+check met 53 of its 55 rows. The two it missed, cal_sample_margin and sa_offset_mismatch_ff_hot,
 stand in signoff/pending with their reasons, so the rom256 verdict is SIGNOFF OPEN and not a
 sign-off. The macro
 benches simulate the extracted rom_core with the schematic array, rom_blload, rom_wires (written
@@ -73,20 +73,20 @@ corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), f
 | function_reads | at least 64 | 64 | all five corners | function | extracted rom_core | met |
 | xt_patterns | at most 0 | 0 | all five corners | xt64 | extracted rom_core | met |
 | xt_reads | at least 64 | 64 | all five corners | xt64 | extracted rom_core | met |
-| xt_patterns_model | at most 0 | 0 | all five corners | model | model (block runs at the corner), against one macro read on the extracted rom_core | met |
-| xt_patterns_model_count | at least 10 | 10 | all five corners | model | model (block runs at the corner), against one macro read on the extracted rom_core | met |
-| xt_patterns_low_vdd | at most 0 | 45 | tt vdd=0.95 | xt64 | extracted rom_core | missed (stretch row, gates nothing) |
-| clock_to_data | at most 5 ns | 1.951 to 4.59 ns | all five corners, worst ss_hot | xt64 | extracted rom_core | met |
-| victim_droop | at most 15 mV | 0.99687 to 3.9531 mV | all five corners, worst ff_hot | droop | extracted rom_core | met |
-| read1_margin | at least 60 mV | 87.817 to 113.4 mV | all five corners, worst ff_hot | margin | extracted rom_core | met |
-| read0_margin | at least 60 mV | 154.99 to 163.85 mV | all five corners, worst tt | margin | extracted rom_core | met |
-| read1_margin_mismatch | at least 60 mV | 103.99 to 106.98 mV | tt, 20 mismatch samples | margin | extracted rom_core | met |
-| read0_margin_mismatch | at least 60 mV | 128.84 to 190.72 mV | tt, 20 mismatch samples | margin | extracted rom_core | met |
+| xt_patterns_model | at most 0 | 0 | all five corners | model | model (block runs at the corner), against one macro search and read on the extracted rom_core | met |
+| xt_patterns_model_count | at least 10 | 10 | all five corners | model | model (block runs at the corner), against one macro search and read on the extracted rom_core | met |
+| xt_patterns_low_vdd | at most 0 | 33 | tt vdd=0.95 | xt64 | extracted rom_core | missed (stretch row, gates nothing) |
+| clock_to_data | at most 5 ns | 1.957 to 4.601 ns | all five corners, worst ss_hot | xt64 | extracted rom_core | met |
+| victim_droop | at most 15 mV | 0.68713 to 3.2972 mV | all five corners, worst ff_hot | droop | extracted rom_core | met |
+| read1_margin | at least 60 mV | 88.091 to 114.21 mV | all five corners, worst ff_hot | margin | extracted rom_core | met |
+| read0_margin | at least 60 mV | 151.96 to 160.76 mV | all five corners, worst ss_cold | margin | extracted rom_core | met |
+| read1_margin_mismatch | at least 60 mV | 103.77 to 106.8 mV | tt, 20 mismatch samples | margin | extracted rom_core | met |
+| read0_margin_mismatch | at least 60 mV | 122.54 to 183.79 mV | tt, 20 mismatch samples | margin | extracted rom_core | met |
 | calibration_cycles | at most 16 | 7 | all five corners | calibration | extracted rom_core | met |
-| replica_swing | 250 to 400 mV | 299.35 to 326.64 mV | all five corners, worst ff_hot | calibration | extracted rom_core | met |
-| replica_swing_fast_cold | 250 to 400 mV | 314.331 mV | ff_hot temp=-40 | calibration | extracted rom_core | met |
-| supply_current | at most 300 uA | 293.964 uA | tt | power | extracted rom_core | met |
-| model_agreement | at most 15 mV | 2.8493 to 9.6045 mV | all five corners, worst ss_hot | model | model (block runs at the corner), against one macro read on the extracted rom_core | met |
+| replica_swing | 250 to 400 mV | 296.66 to 322.69 mV | all five corners, worst ff_hot | calibration | extracted rom_core | met |
+| replica_swing_fast_cold | 250 to 400 mV | 314.82 mV | ff_hot temp=-40 | calibration | extracted rom_core | met |
+| supply_current | at most 300 uA | 275.893 uA | tt | power | extracted rom_core | met |
+| model_agreement | at most 15 mV | 1.9459 to 3.7329 mV | all five corners, worst ss_cold | model | model (block runs at the corner), against one macro search and read on the extracted rom_core | met |
 | logic_bench | at most 0 | 0 | tt | logic | RTL in Icarus, on the model's swing tables | met |
 | logic_reset | at most 0 | 0 | tt | logic | RTL in Icarus, on the model's swing tables | met |
 | flow_route_drc | at most 0 | 0 | tt | flow | stock OpenROAD flow, routed rom_cal | met |
@@ -96,40 +96,44 @@ corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), f
 | flow_setup_fast | at least 0 ns | 0.3259 ns | tt | flow | stock OpenROAD flow, routed rom_cal | met |
 | flow_hold_fast | at least 0 ns | 0.121 ns | tt | flow | stock OpenROAD flow, routed rom_cal | met |
 | flow_derate | at least 5 % | 5 % | tt | flow | stock OpenROAD flow, routed rom_cal | met |
-| mux_clamp_gap | at least 0 ns | 2.2343 to 3.9052 ns | all five corners, worst ss_hot | function | extracted rom_core | met |
-| sense_gap | at least 100 ps | 256.47 to 619.05 ps | all five corners, worst ff_hot | function | extracted rom_core | met |
+| mux_clamp_gap | at least 0 ns | 2.2273 to 3.8988 ns | all five corners, worst ss_hot | function | extracted rom_core | met |
+| sense_gap | at least 100 ps | 270.7 to 650.27 ps | all five corners, worst ff_hot | function | extracted rom_core | met |
 | dout_held | at most 0 | 0 | all five corners | function | extracted rom_core | met |
+| replica_stopped | at most 0 | 0 | all five corners | function | extracted rom_core | met |
 | reset_read_words | at most 0 | 0 | all five corners | reset_read | extracted rom_core | met |
 | reset_read_held | at most 0 | 0 | all five corners | reset_read | extracted rom_core | met |
-| reset_read_pulse | -5 to 5 % | -1.2606 to 1.284 % | all five corners, worst ss_cold | reset_read | extracted rom_core | met |
-| clamp_release_step | -15 to 15 mV | 1.0697 to 7.3713 mV | all five corners, worst ss_hot | droop | extracted rom_core | met |
+| reset_read_pulse | -5 to 5 % | -1.091 to 1.0225 % | all five corners, worst fs_hot | reset_read | extracted rom_core | met |
+| clamp_release_step | -15 to 15 mV | 1.6658 to 8.1055 mV | all five corners, worst ss_cold | droop | extracted rom_core | met |
 | sa_trip_residual | -15 to 15 mV | -1.375 to -0.875 mV | all five corners, worst ff_hot | sa_trip | schematic | met |
 | sa_memory | -2 to 2 mV | -0.25 to 0 mV | all five corners, worst tt | sa_trip | schematic | met |
 | sa_offset_mismatch | -15 to 15 mV | -11.786 to 11.711 mV | tt, 3 sigma of 20 mismatch samples | sa_trip | schematic | met |
 | sa_offset_mismatch_ff_hot | -15 to 15 mV | -18.718 to 16.618 mV | ff_hot, 3 sigma of 20 mismatch samples | sa_trip | schematic | missed (signoff/pending) |
 | rowdec_decode | at most 0 | 0 | all five corners | rowdec | schematic | met |
 | trim_step | at most 60 mV | 13.679 to 20 mV | all five corners, worst fs_hot | pulse_trim | schematic | met |
+| model_landing | at most 2 | 0 to 2 | all five corners, worst tt | model | model (block runs at the corner), against one macro search and read on the extracted rom_core | met |
 | calibration_in_range | at most 0 | 0 | all five corners | calibration | extracted rom_core | met |
-| cal_sample_margin | at least 300 ps | -82.678 to 2804.9 ps | all five corners, worst ss_hot | calibration | extracted rom_core | missed (signoff/pending) |
-| cal_trim_setup | at least 0 ps | 5062.1 to 5177.8 ps | all five corners, worst ff_hot | calibration | extracted rom_core | met |
-| replica_swing_mismatch | 250 to 400 mV | 311.66 to 330.99 mV | tt, 20 mismatch samples | landing | extracted rom_core | met |
-| drift_replica_swing | 250 to 400 mV | 286.85 to 371.79 mV | all five corners, worst fs_hot | drift | extracted rom_core | met |
-| drift_read1_margin | at least 60 mV | 85.111 to 107.5 mV | all five corners, worst ff_hot | drift | extracted rom_core | met |
-| drift_read0_margin | at least 60 mV | 132.2 to 139.85 mV | all five corners, worst ss_cold | drift | extracted rom_core | met |
+| cal_sample_margin | at least 300 ps | -6.8724 to 2727.3 ps | all five corners, worst ss_hot | calibration | extracted rom_core | missed (signoff/pending) |
+| cal_trim_setup | at least 0 ps | 5023.7 to 5078.8 ps | all five corners, worst fs_hot | calibration | extracted rom_core | met |
+| replica_swing_mismatch | 250 to 400 mV | 307.6 to 334.9 mV | tt, 20 mismatch samples | landing | extracted rom_core | met |
+| drift_replica_swing | 250 to 400 mV | 288.39 to 367.89 mV | all five corners, worst fs_hot | drift | extracted rom_core | met |
+| drift_read1_margin | at least 60 mV | 85.26 to 107.26 mV | all five corners, worst ff_hot | drift | extracted rom_core | met |
+| drift_read0_margin | at least 60 mV | 131.9 to 145.23 mV | all five corners, worst fs_hot | drift | extracted rom_core | met |
 | drift_errors | at most 0 | 0 | all five corners | drift | extracted rom_core | met |
-| clamp_release_before_wordline | at least 0 ns | 0.40733 to 0.60309 ns | all five corners, worst ss_hot | ctrl | schematic, extracted rom_core as load | met |
+| clamp_release_before_wordline | at least 0 ns | 0.31878 to 0.74263 ns | all five corners, worst ff_hot | ctrl | schematic, extracted rom_core as load | met |
 | ctrl_selects | at most 0 | 0 | all five corners | ctrl | schematic, extracted rom_core as load | met |
+| supply_with_logic | at most 300 uA | 275.893 uA | tt | power | extracted rom_core | met |
+| supply_block_sum | -1 to 1 % | 8.24136e-14 % | tt | power | extracted rom_core | met |
 | cal_sequences | at most 0 | 0 | all five corners | cal_cosim | schematic | met |
 
 The same run caught all three rom256 faults (inverted_cal_cmp by cal_sequences, swapped_clamp_parity
 by read0_margin, slow_mux_pmos by xt_patterns_model) and ended SIGNOFF OPEN for rom256. The stretch
-row xt_patterns_low_vdd, which gates nothing, read 45 of 64 words wrong at 0.95 V and stands in
+row xt_patterns_low_vdd, which gates nothing, read 33 of 64 words wrong at 0.95 V and stands in
 signoff/pending. The rom_core configuration in the same run gave no DRC violation, an LVS match
 (304 devices and 55 ports, rom_edge 17 devices and 19 ports), a capacitance-only extraction
 (544.3 fF of wiring in rom_core, 6.01 fF in the edge row), core_victim_droop of 1.17 to 4.02 mV
 against 15 mV over the five corners, and caught its layout fault open_precharge_drain in LVS:
-SIGNOFF PASS for rom_core. The whole `bash .ci/run` took 3148 s (52 minutes, `make test` 3144 s)
-on 8 cores with 372 CPU minutes (every child process, measured with getrusage).
+SIGNOFF PASS for rom_core. The whole `bash .ci/run` took 4180 s (70 minutes, `make test` 4175 s)
+on 8 cores with 449 CPU minutes (every child process, measured with getrusage).
 The datasheet (doc/datasheet.rst) carries the same table with the timing, the supply current with
 the logic's share, and the model's DVG2 against conventional comparison. signoff/pending lists the
 project's open items: the two missed rows and the project's own items, which no locked row judges.
@@ -234,41 +238,44 @@ took 115 s and 137 s of CPU at two machine loads, so CPU figures less than about
 be read as equal.
 
 The table is `make cpu CPU_RUNS="build/signoff/rom256 build/signoff/rom_core"` on the clean-clone
-CI run of commit e13c897, one line a bench with its runs (corners and mismatch samples) added up.
+CI run of commit 4425b97, one line a bench with its runs (corners and mismatch samples) added up.
+The flow's own 70 s now run in make ahead of signoff, and the flow bench only reads its reports.
 Fault lines are the reruns of a row's bench with the fault's patch applied.
 
 | Bench | Run | Runs | CPU s |
 |---|---|---|---|
-| xt64 | spec | 6 | 4177 |
-| function | spec | 5 | 3205 |
-| margin | spec | 25 | 2446 |
-| landing | spec | 20 | 1870 |
-| drift | spec | 5 | 1782 |
-| model | spec | 5 | 1658 |
-| calibration | spec | 6 | 865 |
-| sa_trip | spec | 45 | 775 |
-| reset_read | spec | 5 | 721 |
-| logic | spec | 1 | 695 |
+| xt64 | spec | 6 | 4188 |
+| function | spec | 5 | 3243 |
+| drift | spec | 5 | 2673 |
+| model | spec | 5 | 2530 |
+| margin | spec | 25 | 2247 |
+| landing | spec | 20 | 2183 |
+| ctrl | spec | 5 | 1046 |
+| sa_trip | spec | 45 | 960 |
+| reset_read | spec | 5 | 856 |
+| logic | spec | 1 | 811 |
+| calibration | spec | 6 | 795 |
 | pulse_trim | spec | 5 | 670 |
-| droop | spec | 5 | 448 |
-| core_droop | rom_core spec | 5 | 423 |
-| ctrl | spec | 5 | 383 |
-| power | spec | 1 | 139 |
-| rowdec | spec | 5 | 114 |
-| flow | spec | 1 | 67 |
-| cal_cosim | spec | 5 | 26 |
-| model | fault slow_mux_pmos | 5 | 1342 |
-| margin | fault swapped_clamp_parity | 5 | 367 |
-| cal_cosim | fault inverted_cal_cmp | 5 | 27 |
-| all | | 170 | 22201 (370.0 CPU minutes) |
+| droop | spec | 5 | 500 |
+| core_droop | rom_core spec | 5 | 496 |
+| power | spec | 1 | 251 |
+| rowdec | spec | 5 | 106 |
+| cal_cosim | spec | 5 | 33 |
+| flow | spec | 1 | 0 |
+| model | fault slow_mux_pmos | 5 | 2558 |
+| margin | fault swapped_clamp_parity | 5 | 526 |
+| cal_cosim | fault inverted_cal_cmp | 5 | 42 |
+| all | | 170 | 26714 (445.2 CPU minutes) |
 
 A macro run at tt costs about 7 s of CPU for each simulated 10 ns cycle on the extracted core (margin,
 115 s for 16.5 cycles on commit a626de6, 3,460 time points of which 626 were rejected, 14,756 Newton
 iterations, 92% of the transient in loading the 1,465 PSP devices). The plan's budget is 5 s. The
-whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 52 minutes and 372 CPU minutes for
-commit e13c897 (getrusage of every child process), down from 62 minutes and 461 CPU minutes for
-commit 2c90f0b, against an aim of 30 minutes and about 200 CPU minutes, so ci_time stays in
-signoff/pending. doc/design_notes.rst (CI time, CI cost) has the earlier runs and the cuts.
+whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 70 minutes and 449 CPU minutes for
+commit 4425b97 (getrusage of every child process), up from 52 minutes and 372 CPU minutes for
+commit e13c897, against an aim of 30 minutes and about 200 CPU minutes, so ci_time stays in
+signoff/pending. The power bench on transistors throughout, the model bench's own search and
+split release run, the drift reads of four cycles and the ctrl bench's wordline path added most
+of it. doc/design_notes.rst (CI time, CI cost) has the earlier runs and the cuts.
 
 ## Documents
 
