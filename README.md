@@ -129,8 +129,8 @@ The same run caught all three rom256 faults (inverted_cal_cmp by cal_sequences, 
 by read0_margin, slow_mux_pmos by xt_patterns_model) and ended SIGNOFF OPEN for rom256. The stretch
 row xt_patterns_low_vdd, which gates nothing, read 33 of 64 words wrong at 0.95 V and stands in
 signoff/pending. The rom_core configuration in the same run gave no DRC violation, an LVS match
-(304 devices and 55 ports, rom_edge 17 devices and 19 ports), a capacitance-only extraction
-(544.3 fF of wiring in rom_core, 6.01 fF in the edge row), core_victim_droop of 1.17 to 4.02 mV
+(302 devices and 55 ports, rom_edge 17 devices and 19 ports), a capacitance-only extraction
+(544.9 fF of wiring in rom_core, 6.01 fF in the edge row), core_victim_droop of 0.85 to 3.32 mV
 against 15 mV over the five corners, and caught its layout fault open_precharge_drain in LVS:
 SIGNOFF PASS for rom_core. The whole `bash .ci/run` took 4180 s (70 minutes, `make test` 4175 s)
 on 8 cores with 449 CPU minutes (every child process, measured with getrusage).
