@@ -11,7 +11,7 @@ from .image import read_image
 from .measure import MeasureError, calibrated_read, drift_calibration, drift_read, drift_worst
 from .patterns import margin_image
 from .schedule import drift_calibration_schedule, drift_read_schedule, single_read_schedule, stimulus
-from .simulate import ROOT, SimulationError, run_ngspice, transient
+from .simulate import ROOT, SimulationError, run_ngspice
 from .waves import WaveError, read_wrdata
 
 IMAGE = ROOT / "tests" / "cases" / "margin.hex"
@@ -41,7 +41,11 @@ def write_deck(folder, title, header, condition, saved, stop_ns):
         levels = [f".param vdd={vdd:g}", f".temp {temp:g}"]
     lines = [f"ROM256 drift, {title} at {label(condition)}", *header, *levels,
              ".include rom_array.sp", ".include rom256.sp", ".include stimulus.sp",
-             *transient(saved, stop_ns)]
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(saved),
+             f"tran 0.1n {stop_ns:g}n",
+             "wrdata waves.txt " + " ".join(saved),
+             ".endc", ".end"]
     deck = folder / "run.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck

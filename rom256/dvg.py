@@ -12,7 +12,7 @@ from .generate import array_netlist, top_netlist
 from .image import read_image
 from .measure import MeasureError, line_droop, read_errors, sense_time, word_read
 from .schedule import stimulus
-from .simulate import ROOT, SimulationError, run_ngspice, transient
+from .simulate import ROOT, SimulationError, run_ngspice
 from .waves import WaveError, read_wrdata
 
 IMAGES = ["xt_a", "xt_b", "droop", "margin"]
@@ -67,7 +67,11 @@ def macro_deck(folder, title, header, words, source, schedule, saved, top=None, 
     includes = [f".include {name}" for name in [*extra, "rom_array.sp", "rom256.sp", "stimulus.sp"]]
     stop = (schedule.cycles + 0.5) * schedule.period_ns
     lines = [title, *header, *includes,
-             *transient(saved, stop)]
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(saved),
+             f"tran 0.1n {stop:g}n",
+             "wrdata waves.txt " + " ".join(saved),
+             ".endc", ".end"]
     deck = folder / "run.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck

@@ -528,11 +528,6 @@ def figures(bench, waves, schedule, vdd):
     return found
 
 
-def print_figures(found):
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
@@ -546,7 +541,8 @@ def main(argv=None):
     except (KeyError, MeasureError, WaveError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print_figures(found)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

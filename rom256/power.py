@@ -8,9 +8,9 @@ from pathlib import Path
 from . import cpu
 from .cells import cell_types
 from .generate import BLOCKS, CORE_BLOCKS, supply_net
-from .measure import MeasureError, calibration_cycles, mean_current, print_figures, read_errors, supply_current, trim_code
+from .measure import MeasureError, calibration_cycles, mean_current, read_errors, supply_current, trim_code
 from .schedule import load
-from .simulate import SimulationError, run_ngspice, transient
+from .simulate import SimulationError, run_ngspice
 from .waves import WaveError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -163,7 +163,11 @@ def deck(folder, header, netlist, stop_ns):
              f".include {ROOT}/build/power/rom256.sp",
              f".include {ROOT}/build/power/stimulus.sp",
              ".options method=gear reltol=1e-3 xtrtol=7 klu",
-             *transient(SAVED, stop_ns)]
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(SAVED),
+             f"tran 0.1n {stop_ns:g}n",
+             "wrdata waves.txt " + " ".join(SAVED),
+             ".endc", ".end"]
     path = folder / "power.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -189,7 +193,8 @@ def main():
     except (KeyError, PowerError, SimulationError, MeasureError, WaveError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print_figures(found)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

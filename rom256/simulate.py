@@ -26,16 +26,6 @@ class SimulationError(RuntimeError):
     pass
 
 
-def transient(saved, stop_ns):
-    """The control block of a macro deck: one thread, a transient to stop_ns and the saved nodes
-    written to waves.txt."""
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "save " + " ".join(saved),
-            f"tran 0.1n {stop_ns:g}n",
-            "wrdata waves.txt " + " ".join(saved),
-            ".endc", ".end"]
-
-
 def macro_deck(bench, folder, header, stop_ns):
     """The deck of one macro bench, with the logic's compiled model linked into the run folder,
     because ngspice lowers the case of sim_args paths."""
@@ -49,7 +39,11 @@ def macro_deck(bench, folder, header, stop_ns):
              ".include rom256.sp",
              f".include {ROOT}/build/{bench}/stimulus.sp",
              ".options method=gear reltol=1e-3 xtrtol=7 klu",
-             *transient(SAVED, stop_ns)]
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(SAVED),
+             f"tran 0.1n {stop_ns:g}n",
+             "wrdata waves.txt " + " ".join(SAVED),
+             ".endc", ".end"]
     deck = folder / f"{bench}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck

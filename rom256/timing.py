@@ -10,7 +10,7 @@ from . import cpu
 from .build import CASES
 from .dvg import macro_deck
 from .image import read_image
-from .measure import (MeasureError, calibration_cycles, held_changes, mux_to_clamp, print_figures, read_errors, replica_fall,
+from .measure import (MeasureError, calibration_cycles, held_changes, mux_to_clamp, read_errors, replica_fall,
                       sense_gap, trim_code, word_read)
 from .schedule import FIRST_READ, Schedule, calibration_addresses, function_schedule
 from .simulate import SimulationError, run_ngspice
@@ -210,7 +210,8 @@ def main(argv=None):
         for cycle, address, stored, read in wrong:
             print(f"wrong read: cycle {cycle}, address {address}, stored {stored:X}, read {read:X}")
         print(f"clock_high_ns = {high:g}")
-        print_figures(found)
+        for name, value in found.items():
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
         return 0
     print(f"{kind} (ns)  address  held  read  result")
     for figure, address, held, read, right in found["rows"]:
