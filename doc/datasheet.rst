@@ -60,7 +60,9 @@ Ports
    * - RST_N
      - in
      - Low holds the calibration logic in reset and clears READY at once. A read already started
-       finishes, and DOUT holds that word until the first read after the new search.
+       finishes, and DOUT holds that word until the first read after the new search. Hold RST_N
+       low from power-up until VDD is within 1.08 to 1.32 V, because the search sets the pulse for
+       the supply at which it runs.
    * - A[5:0]
      - in
      - Address. A[5:2] is the row and A[1:0] the column within each group of four bitlines.
@@ -102,7 +104,8 @@ Operating conditions
      -
    * - Clock
      - 100 MHz, 50% duty
-     - every bench runs at 100 MHz with 100 ps edges through a kit buffer
+     - every macro bench runs at 100 MHz with CLK from a kit buf_4 fed with a 100 ps edge, and A
+       from kit buf_2. tAS and tAH hold for this drive; a slower clock edge needs more hold
    * - Output load
      - 20 fF and one kit inverter
      - on each DOUT, READY and RANGE
@@ -150,14 +153,17 @@ Timing
        logic's clock gate, extracted rom_core, reads of the function image that each toggle all
        six address lines, figures at the pins: right down to 0.069 ns and wrong at -0.032 ns at
        ff_hot (0.1 ns steps), right down to -0.013 ns and wrong at -0.024 ns at ss_hot (20 ps
-       steps). The benches themselves change A on CLK's fall, 5 ns ahead
+       steps), with CLK from a kit buf_4 fed with a 100 ps edge and A from kit buf_2. The benches
+       themselves change A on CLK's fall, 5 ns ahead
    * - Address hold after CLK rise
      - tAH
      - 0.12 ns
      -
      - same runs: right down to 0.112 ns and wrong at 0.086 ns at ss_hot (20 ps steps), right down
-       to 0.102 ns and wrong at 0.040 ns at ff_hot. The row flops and the column latches take A on
-       the buffered clock, so the hold covers the clock buffer
+       to 0.102 ns and wrong at 0.040 ns at ff_hot, with the same drive. The row flops and the
+       column latches take A on the buffered clock, so the hold covers the clock buffer and grows
+       with a slower clock edge: with CLK from a kit buf_2, reads at ss_hot fail at 0.12 ns of hold
+       (function image, extracted rom_core, a run outside CI)
    * - Clock to data
      - tCD
      -
@@ -332,7 +338,7 @@ Every row of the specification and every project row, from the clean-clone CI ru
    * - victim_droop
      - at most 15 mV
      - 0.68713 to 3.2972 mV
-     - all five corners, worst ff_hot
+     - all five corners, worst ff_hot; on a victim line with no 0-cell of its own, measured from its level at the wordline's rise; a victim whose other cells are 0-cells droops further by their leakage, which the droop bench does not include
      - droop
      - extracted rom_core
      - met
@@ -903,8 +909,9 @@ capacitance, which the VSS shields cut about tenfold. Every image at both corner
      - 0 of 2
 
 The droop victim, bitline 6 with no 0-cell of its own between two conducting neighbours, falls
-42.5 mV in the conventional read against 1.7 mV with DVG2 at tt, where the specification allows
-15 mV. The read-0 margins grow in the conventional read because the neighbours that discharge pull
+42.5 mV below its level at the wordline's rise in the conventional read against 1.7 mV with DVG2
+at tt, where the specification allows 15 mV. A victim whose other cells are 0-cells droops further
+by their leakage, which the droop image does not include. The read-0 margins grow in the conventional read because the neighbours that discharge pull
 a read-0 line further down.
 
 Layout

@@ -393,3 +393,8 @@ but stands above its aim.
        notes (One trial a cycle, CI cost). ci_time and cal_sample_margin stay open in
        signoff/pending. The clean-clone run of commit 4425b97, with the power bench on transistors
        throughout and the model bench's own search, took 70 minutes and 449 CPU minutes.
+   * - G7
+     - The documents overstated victim droop, address hold and automatic calibration.
+     - minor
+     - Droop rows name their victim; hold names its clock drive; RST_N stays low until VDD is in range.
+     - README and datasheet port, timing and results rows.

@@ -16,6 +16,10 @@ MACRO = {"function", "xt64", "droop", "margin", "calibration", "landing", "power
 KIND = {"model": "model (block runs at the corner), against one macro search and read on the extracted rom_core",
         "logic": "RTL in Icarus, on the model's swing tables", "flow": "stock OpenROAD flow, routed rom_cal",
         "ctrl": "schematic, extracted rom_core as load"}
+# Conditions of a row's figure that its bench sets and a reader must know.
+CONDITION = {"victim_droop": "on a victim line with no 0-cell of its own, measured from its level at the wordline's "
+                             "rise; a victim whose other cells are 0-cells droops further by their leakage, which "
+                             "the droop bench does not include"}
 TEXT = re.compile(r"(\S+) (\S*) ?\((.*?)\) at (.*?)(?:; (\d+) values from (\S+) to (\S+?)(?:,.*)?)?$")
 
 
@@ -75,6 +79,8 @@ def rows(report):
         status = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
         if spec.get("stretch"):
             status += " (stretch row, gates nothing)"
+        if name in CONDITION:
+            where = f"{where}; {CONDITION[name]}"
         yield [name, limit(spec), result, where, bench, netlist, status]
 
 

@@ -41,8 +41,8 @@ control are schematic netlists.
 | Port | Direction | Description |
 |---|---|---|
 | CLK | in | Read clock, 100 MHz at 50% duty. A read starts on the rising edge. The sense amplifiers fire late in the high phase and are reset on the fall, where rom_cal also takes each trial of its search. At ss_hot with a 10 ns period the function image read right with CLK high for 3.75 ns (3.731 ns at the pin) and failed at 3.5 ns, where the search ended on code 31, so 28 of 64 words were wrong (`make clock-high`). The data can come after the fall (clock to data up to 4.65 ns at ss_hot, in the first read after READY), because each amplifier's output latch holds its decision. The replica amplifier settles its closest trial only around a 5 ns fall at ss_hot (see signoff/pending), so the landing code moves with the high time. |
-| RST_N | in | Low holds the calibration logic in reset, and READY falls at once, which wakes the replica path for the new search. A read already started when it falls finishes, and DOUT then holds that word until the first read after the new search. |
-| A[5:0] | in | Address, set up at least 0.07 ns before CLK rises and held 0.12 ns after it (ss_hot and ff_hot, `make address-timing`, at the pins). A[5:2] is the row and A[1:0] the column within each group of four bitlines. |
+| RST_N | in | Low holds the calibration logic in reset, and READY falls at once, which wakes the replica path for the new search. A read already started when it falls finishes, and DOUT then holds that word until the first read after the new search. Hold RST_N low from power-up until VDD is within 1.08 to 1.32 V, because the search sets the pulse for the supply at which it runs. |
+| A[5:0] | in | Address, set up at least 0.07 ns before CLK rises and held 0.12 ns after it (ss_hot and ff_hot, `make address-timing`, at the pins, with CLK from a kit buf_4 fed with a 100 ps edge and A from kit buf_2). A slower clock edge needs more hold: with CLK from a kit buf_2, reads at ss_hot fail at 0.12 ns of hold (function image, extracted rom_core, a run outside CI). A[5:2] is the row and A[1:0] the column within each group of four bitlines. |
 | DOUT[3:0] | out | Read data, held from one read's sense enable to the next. |
 | READY | out | High once the pulse width is set. Reads whose CLK rise comes before it are not performed, and DOUT holds. |
 | RANGE | out | High with READY when the search ended on code 0 or 31. |
@@ -77,7 +77,7 @@ corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), f
 | xt_patterns_model_count | at least 10 | 10 | all five corners | model | model (block runs at the corner), against one macro search and read on the extracted rom_core | met |
 | xt_patterns_low_vdd | at most 0 | 33 | tt vdd=0.95 | xt64 | extracted rom_core | missed (stretch row, gates nothing) |
 | clock_to_data | at most 5 ns | 1.957 to 4.601 ns | all five corners, worst ss_hot | xt64 | extracted rom_core | met |
-| victim_droop | at most 15 mV | 0.68713 to 3.2972 mV | all five corners, worst ff_hot | droop | extracted rom_core | met |
+| victim_droop | at most 15 mV | 0.68713 to 3.2972 mV | all five corners, worst ff_hot; on a victim line with no 0-cell of its own, measured from its level at the wordline's rise; a victim whose other cells are 0-cells droops further by their leakage, which the droop bench does not include | droop | extracted rom_core | met |
 | read1_margin | at least 60 mV | 88.091 to 114.21 mV | all five corners, worst ff_hot | margin | extracted rom_core | met |
 | read0_margin | at least 60 mV | 151.96 to 160.76 mV | all five corners, worst ss_cold | margin | extracted rom_core | met |
 | read1_margin_mismatch | at least 60 mV | 103.77 to 106.8 mV | tt, 20 mismatch samples | margin | extracted rom_core | met |
@@ -131,8 +131,8 @@ row xt_patterns_low_vdd, which gates nothing, read 33 of 64 words wrong at 0.95 
 signoff/pending. The rom_core configuration in the same run gave no DRC violation, an LVS match
 (302 devices and 55 ports, rom_edge 17 devices and 19 ports), a capacitance-only extraction
 (544.9 fF of wiring in rom_core, 6.01 fF in the edge row), core_victim_droop of 0.85 to 3.32 mV
-against 15 mV over the five corners, and caught its layout fault open_precharge_drain in LVS:
-SIGNOFF PASS for rom_core. The whole `bash .ci/run` took 4180 s (70 minutes, `make test` 4175 s)
+against 15 mV over the five corners (the same victim line, with no 0-cell of its own), and caught
+its layout fault open_precharge_drain in LVS: SIGNOFF PASS for rom_core. The whole `bash .ci/run` took 4180 s (70 minutes, `make test` 4175 s)
 on 8 cores with 449 CPU minutes (every child process, measured with getrusage).
 The datasheet (doc/datasheet.rst) carries the same table with the timing, the supply current with
 the logic's share, and the model's DVG2 against conventional comparison. signoff/pending lists the
@@ -171,7 +171,7 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 |---|---|
 | function | pseudo-random words (seed 256) |
 | xt_a, xt_b | the crosstalk patterns CP0 to CP9 scaled to 16 rows, two images because patterns that share aggressor lines must share their 0-cell count |
-| droop | bitline 6 reads 1 beside discharging same-parity lines and conducting clamped neighbours |
+| droop | bitline 6, with no 0-cell of its own, reads 1 beside discharging same-parity lines and conducting clamped neighbours |
 | margin | the worst read-1 for crosstalk and for leakage, and the worst read-0, in one read |
 | allzero | every cell a 0-cell, for the supply current |
 
