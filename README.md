@@ -277,6 +277,13 @@ signoff/pending. The power bench on transistors throughout, the model bench's ow
 split release run, the drift reads of four cycles and the ctrl bench's wordline path added most
 of it. doc/design_notes.rst (CI time, CI cost) has the earlier runs and the cuts.
 
+The last clean-clone CI run, of commit 07a0416, which changed documents only, exited 0 in 8438 s
+(141 minutes, `make test` 8431 s) with 858 CPU minutes (getrusage) and 833 CPU minutes of bench
+runs by `make cpu`, on an 8-core machine of this workplace. Its rows, figures and verdicts equal
+those of the 4425b97 run (doc/results.py gives the same table from its report), but every bench
+took about twice the CPU there (the slow_mux_pmos fault's model runs 5,742 s against 2,558 s, the
+logic bench 1,691 s against 722 s), so that run is past the 120-minute landing limit.
+
 ## Documents
 
 doc/datasheet.rst is the macro's datasheet, with its timing, results and plots. Its tables come
