@@ -56,8 +56,15 @@ $(FLOW_RESULTS)/6_final.v: rtl/rom_cal.sv $(wildcard flow/rom_cal/*) rom256/flow
 build/cal/rom_cal_cells.sp: $(FLOW_RESULTS)/6_final.v rom256/cells.py
 	$(PYTHON) -m rom256.cells $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $@
 
+# The first configuration (rom256) prints as it runs. The others (rom_core, a few minutes) run beside
+# it with their output in build/signoff/NAME.log, printed once each has ended. Any failure fails.
 signoff: all layout build/wires/rom_wires.sp build/cal/rom_cal_cells.sp
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/signoff; status=0; started=; \
+	for config in $(wordlist 2,$(words $(CONFIGS)),$(CONFIGS)); do name=$$(basename $$config .toml); \
+		signoff run $$config > build/signoff/$$name.log 2>&1 & started="$$started $$!:$$name"; done; \
+	signoff run $(firstword $(CONFIGS)) || status=1; \
+	for run in $$started; do wait $${run%%:*} || status=1; echo; cat build/signoff/$${run#*:}.log; done; \
+	exit $$status
 
 # Crossing corners, run once by hand and never from CI. Every run goes to its own folder and
 # log under build/signoff, and the sub-make keeps going past a failed run but ends non-zero.

@@ -2619,3 +2619,84 @@ codes (tt, ss_cold, ss_hot, ff_hot, fs_hot), function 0 wrong words at every cor
 clamp_release_before_wordline 0.319 ns at ff_hot. The run took 18 minutes more than the one of
 commit e13c897, mostly in the drift (+890 CPU s), model (+870), ctrl (+660), power (+110) and
 model fault (+1,220) runs.
+
+CI time on a slower machine
+---------------------------
+
+The CI run of commit 07a0416 (documents only) did not finish inside the 7200 s landing limit: make
+was stopped in rom256's `signoff run`. The same run on an 8-core machine here took 8438 s, with
+every bench at about twice the CPU of the 4425b97 run. In this session the margin bench at tt took
+204 s of CPU (``signoff sim signoff/rom256.toml margin --corner tt``, one run alone), against about
+90 s a run in the 4425b97 run, so the machines of this kind are now about twice as slow, and CI must
+fit that.
+
+Where that run's 8438 s went: 5748 s in rom256's spec check, 2258 s in its faults, and about 430 s
+in the flow, the layout, the edge row's extraction and rom_core's run. The spec check starts its
+runs in row order, eight at a time, and keeps the cores busy: about 44,000 CPU seconds over eight
+cores is 5500 s, so only less CPU shortens it. In the faults check signoff gives each of the three
+faults 8 // 3 = 2 cores, so the model fault's five model runs go in three waves, and each model run
+did its block runs three at a time and then its macro read, one after the other.
+
+These cuts leave every row, sample and corner as it was, and move no figure except where stated:
+
+1. replica_swing_mismatch now reads the margin bench's 20 samples, which search and read anyway,
+   and the landing bench leaves CI (its 20 runs took 205 s of CPU each at tt here). The figure is
+   the replica's fall in the first read after READY, measured as the calibration bench and the
+   model bench's macro read measure it (``first_read_replica`` in rom256/measure.py). At tt
+   without mismatch the margin bench gave 322.36 mV at code 16 and the landing bench 317.46 mV at
+   code 15 (``signoff sim`` at tt, this session): the margin image moves the search across a code
+   boundary, where the entry Replica swing from the margin bench had found 1.2 mV between the two
+   images at the same code. That entry had kept the landing bench to give the calibration bench's
+   figure to 0.5 mV; the mismatch row now holds the search and read of the margin image instead.
+   The margin bench's own figures did not move (read-1 105.826 mV and read-0 158.848 mV at tt,
+   before and after its deck saved the replica's nodes).
+2. The drift bench sets supply and temperature itself, so at ss_cold and ss_hot it ran the same
+   eight simulations twice. The first of the two corners to take a lock beside the run folders now
+   runs them and leaves their results there, and the other reads them. The key is a hash of the
+   header without its comment, supply and temperature lines, the netlist, rom_cal.vvp, the image and
+   the bench's sources, so corners whose inputs differ in anything else run their own.
+   ``signoff sim ... drift --corner ss_cold,ss_hot``: ss_hot ran them in 1010 s of CPU, ss_cold took
+   0.3 s, and both printed the same figures.
+3. The model bench runs its macro read beside its block runs, which still go three at a time, so a
+   model run lasts the longer of the two and not their sum. This shortens each of the model fault's
+   three waves, and its CPU is unchanged.
+4. The ctrl bench's largest step is 50 ps instead of 20 ps: at tt 352.7 s of CPU against 420.3 s,
+   with every edge time within 0.3 ps (release margin 0.45464 against 0.45440 ns). 100 ps gave
+   352.4 s, no further cut, because its reltol of 1e-4 sets the step on the edges.
+5. make runs rom_core's `signoff run` beside rom256's and prints its output after it.
+6. The project rows stand in signoff/rom256.toml with the long runs (drift, ctrl, reset_read,
+   pulse_trim) ahead of the short block benches, so these fill the cores at the end.
+7. Each crosstalk image's ngspice process may now take the xt64 bench's own 80 minutes, not 40, so a
+   crowded machine meets signoff's limit for the bench and not a shorter one of ours.
+8. The logic bench's swing tables come from the model bench's block runs at each corner, without
+   the mismatch copies and the conventional runs. rom256/shared.py keys each block deck by its text
+   and the text of the project files it includes, comment lines left out, and the first bench to
+   take a key's lock runs it while the other reads its log. For the keys to match, the logic bench
+   now writes each corner's header as signoff does (the diode section of the corner's process, the
+   bondpad include and the configuration's options), which adds nothing its decks use.
+9. The model bench starts its two longest block runs first (the ten-copy sense run, 373 s of CPU at
+   tt, and the pulse run, 226 s), because the ten-copy run had started last and set the end.
+10. The two circuit faults are tried at tt alone, on two new project rows that are the typical
+    points of read0_margin and xt_patterns_model, as function_typical is of function. A fault's
+    rerun simulates its target row alone at that row's corners, so slow_mux_pmos now costs one model
+    run instead of five in three waves. On patched copies at tt, swapped_clamp_parity gave a read-0
+    margin of -90.8 mV (margin bench) and slow_mux_pmos 588 wrong model words over the ten patterns
+    (model bench). The spec check still judges both locked rows at all five corners.
+
+Tried or weighed and not taken:
+
+- pulse_trim with a 50 ps largest step instead of 25 ps: 278.7 s against 324.4 s at tt, but the
+  smallest step between codes moved from 11.66 to 10.59 mV.
+- A larger largest step in the macro decks: the model bench's landing gap stands at its limit of
+  2 codes at tt, ss_cold and ff_hot, and most of that gap is the 0.1 ns step (Read model at its
+  own calibration), so a coarser step would move the transistors' landing away from the model.
+- One reset cycle instead of two before the search: every macro run would be a cycle shorter,
+  but every search's history would change, with the same risk at the landing gap's limit.
+- The model bench's macro read is the margin bench's run at the same corner (at tt both gave
+  read-1 105.826 mV, read-0 158.848 mV and code 16), but the margin bench is a plain deck that
+  signoff runs itself, so the two are not shared.
+
+``signoff sim signoff/rom256.toml model logic --corner tt`` with the shared runs: each of the
+eight block runs the two benches have in common at tt ran once, four in each bench, and the model
+bench gave the figures of its run alone (model code 14, transistor code 16, agreement 1.94585 mV),
+the logic bench no failure and no unknown output.

@@ -398,3 +398,8 @@ but stands above its aim.
      - minor
      - Droop rows name their victim; hold names its clock drive; RST_N stays low until VDD is in range.
      - README and datasheet port, timing and results rows.
+   * - G8
+     - CI of 07a0416 ran past 7200 s on a machine twice as slow.
+     - serious
+     - Shared runs, landing bench out of CI, faults tried at tt, parallel model read.
+     - Design notes, CI time on a slower machine; README, Simulation time.

@@ -9,9 +9,10 @@ from pathlib import Path
 
 from .generate import array_netlist
 from .schedule import CALIBRATION_DROP, REFERENCE_DROP
-from .simulate import ROOT, SimulationError, run_ngspice
+from . import shared
+from .simulate import ROOT, SimulationError
 
-MINUTES = 15
+MINUTES = 60
 SENSE_COPIES = 10
 LOAD_PROBE_MV = 150
 CODES = 32
@@ -409,9 +410,8 @@ def write_deck(folder, title, header, body):
 
 
 def run(folder, title, header, body):
-    deck = write_deck(folder, title, header, body)
-    text, _ = run_ngspice(deck, MINUTES)
-    return text
+    # The logic bench's tables repeat the model bench's block runs at each corner, so they are shared.
+    return shared.run(write_deck(folder, title, header, body), MINUTES)
 
 
 def figures(text, names, where):
@@ -609,8 +609,14 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3,
     if copies > 1:
         runs["sense_mismatch"] = ("ROM256 model: sense amplifier trip point, mismatch copies", mismatch_body,
                                   [".include ../mismatch.spice", f".include {netlist}"])
+    # The two longest runs start first, so that the others fill the remaining workers around them.
+    longest = [name for name in ("sense_mismatch", "pulse") if name in runs]
+    order = longest + [name for name in runs if name not in longest]
     with ThreadPoolExecutor(jobs) as pool:
-        logs = {name: pool.submit(run, folder / name, title, lines, body) for name, (title, body, lines) in runs.items()}
+        logs = {}
+        for name in order:
+            title, body, lines = runs[name]
+            logs[name] = pool.submit(run, folder / name, title, lines, body)
         logs = {name: future.result() for name, future in logs.items()}
 
     cell = figures(logs["cell"], ["i_on_a", "i_on_low_a", "i_off_a"], folder / "cell")
@@ -655,15 +661,29 @@ def characterise(folder, header_file, netlist, vdd, copies=SENSE_COPIES, jobs=3,
             "reference_v": REFERENCE_DROP, "calibration_v": CALIBRATION_DROP}
 
 
+def spice_options(config=ROOT / "signoff" / "rom256.toml"):
+    """The simulator options of the signoff configuration, its [vars] filled in."""
+    with open(config, "rb") as stream:
+        settings = tomllib.load(stream)
+    options = settings["spice"]["options"]
+    for name, value in settings.get("vars", {}).items():
+        options = options.replace(f"${name}", str(value))
+    return options
+
+
 def corner_header(corner, kit=None):
-    """Header lines for a corner of the limits file, for runs outside a signoff bench (the logic bench's tables)."""
+    """Header lines for a corner of the limits file, for runs outside a signoff bench (the logic bench's
+    tables). They are the lines signoff writes for a bench at that corner, so that the logic bench's
+    block runs equal the model bench's and are shared (rom256.shared)."""
     kit = Path(kit or os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     process = corner["process"]
     sections = {"cornerMOSlv.lib": f"mos_{process}", "cornerMOShv.lib": f"mos_{process}",
                 "cornerRES.lib": f"res_{corner.get('res', 'typ')}", "cornerCAP.lib": f"cap_{corner.get('cap', 'typ')}",
-                "cornerHBT.lib": f"hbt_{corner.get('hbt', 'typ')}", "cornerDIO.lib": "dio_tt"}
+                "cornerHBT.lib": f"hbt_{corner.get('hbt', 'typ')}",
+                "cornerDIO.lib": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
     lines = [f"* {corner['name']}"] + [f".lib {kit}/{name} {section}" for name, section in sections.items()]
-    lines += [".option seed=1 method=gear reltol=1e-3 xtrtol=7 klu", f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
+    lines += [f".include {kit}/sg13g2_bondpad.lib", f".option seed=1 {spice_options()}",
+              f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
     return "\n".join(lines) + "\n"
 
 

@@ -1,11 +1,14 @@
 """Command bench drift: the trim landed at one supply and temperature extreme, read at the opposite one."""
 
+import hashlib
+import json
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cpu
+from . import cpu, shared
 from .generate import array_netlist, top_netlist
 from .image import read_image
 from .measure import MeasureError, calibrated_read, drift_calibration, drift_read, drift_worst
@@ -22,7 +25,7 @@ CALIBRATION_SAVED = ["v(clk)", "v(rst_n)", "v(ready)", "v(xrom.trim0)", "v(xrom.
 READ_SAVED = ["v(clk)", "v(dout0)", "v(dout1)", "v(dout2)", "v(dout3)", "v(xrom.sae)", "v(xrom.xcore.saed)",
               "v(xrom.dl0)", "v(xrom.dl1)", "v(xrom.dl2)", "v(xrom.dl3)", "v(xrom.ref0)", "v(xrom.ref1)",
               "v(xrom.ref2)", "v(xrom.ref3)", "v(xrom.blr)", "v(xrom.pre_r_n)"]
-MINUTES = 20
+MINUTES = 60
 
 
 def label(condition):
@@ -99,21 +102,71 @@ def calibrate_and_read(folder, header, words, vdd):
     return found, trials, cpu
 
 
+# Sources whose text shapes the eight runs, for the key of a shared run.
+SOURCES = ["drift.py", "generate.py", "schedule.py", "measure.py", "waves.py"]
+
+
+def shared_key(header_file, netlist, array):
+    """A key for the inputs of the eight runs, or None if one can't be read. The header's comment
+    lines, supply and temperature are left out, because every run sets its own supply and
+    temperature. ss_cold and ss_hot give the same key when their models, options and netlists are
+    equal, as they are with the same process and wcs parasitics."""
+    digest = hashlib.sha256()
+    try:
+        header = Path(header_file).read_text()
+        kept = [line for line in header.splitlines() if not re.match(r"\s*(\*|\.temp\b|\.param\s+vdd\s*=)", line, re.I)]
+        digest.update("\n".join(kept).encode())
+        for path in [Path(netlist), ROOT / "build" / "rom_cal.vvp", IMAGE, *(Path(__file__).parent / name for name in SOURCES)]:
+            digest.update(path.read_bytes())
+    except OSError:
+        return None
+    digest.update((array or "").encode())
+    digest.update(repr((CONDITIONS, CASES, CALIBRATION_SAVED, READ_SAVED)).encode())
+    return digest.hexdigest()[:20]
+
+
+def run_cases(folder, header, words, array):
+    """The four calibrations, then the four reads, two processes at a time as in xt64."""
+    with ThreadPoolExecutor(2) as pool:
+        landed = {name: pool.submit(calibrate, folder / f"calibrate_{name}", header, name, words, array)
+                  for name in dict.fromkeys(start for start, _ in CASES)}
+        landed = {name: run.result() for name, run in landed.items()}
+        reads = [pool.submit(read, folder / f"read_{end}_from_{start}", header, end, words, landed[start][0], None, array)
+                 for start, end in CASES]
+        reads = [run.result() for run in reads]
+    return landed, reads
+
+
+def shared_cases(folder, header, words, array, key):
+    """The eight runs, shared between the corners of one signoff run whose key is equal. The first
+    corner to take the lock beside the run folders runs them and leaves their results there; a later
+    one reads them, so its own log holds no ngspice CPU. Without a key each corner runs its own."""
+    if key is None:
+        return run_cases(folder, header, words, array), None
+    place = folder.parent
+    with shared.locked(place / f"shared-{key}.lock"):
+        record = place / f"shared-{key}.json"
+        if record.is_file():
+            stored = json.loads(record.read_text())
+            landed = {name: tuple(found) for name, found in stored["landed"].items()}
+            return (landed, [tuple(found) for found in stored["reads"]]), stored["folder"]
+        landed, reads = run_cases(folder, header, words, array)
+        record.write_text(json.dumps({"folder": str(folder), "landed": landed, "reads": reads}, indent=1) + "\n")
+        return (landed, reads), None
+
+
 def main(header_file=None, array=None):
     """The four cases, on signoff's header and the image's own array unless given others."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        header = [f".include {header_file or os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+        header_file = header_file or os.environ["SIGNOFF_HEADER"]
+        header = [f".include {header_file}", f".include {os.environ['SIGNOFF_NETLIST']}"]
         words = read_image(IMAGE)
-
-        # calibrations first, then the reads; two processes at a time as in xt64
-        with ThreadPoolExecutor(2) as pool:
-            landed = {name: pool.submit(calibrate, folder / f"calibrate_{name}", header, name, words, array)
-                      for name in dict.fromkeys(start for start, _ in CASES)}
-            landed = {name: run.result() for name, run in landed.items()}
-            reads = [pool.submit(read, folder / f"read_{end}_from_{start}", header, end, words, landed[start][0], None, array)
-                     for start, end in CASES]
-            reads = [run.result() for run in reads]
+        key = shared_key(header_file, os.environ["SIGNOFF_NETLIST"], array)
+        (landed, reads), source = shared_cases(folder, header, words, array, key)
+        if source:
+            print(f"the eight runs are those of {source}, whose inputs are this corner's (key {key}); "
+                  f"their CPU is counted in that run's log")
 
         cases = []
         for (start, end), (found, cpu) in zip(CASES, reads):

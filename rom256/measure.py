@@ -431,19 +431,32 @@ def drift_read(waves, schedule, vdd):
     return found
 
 
-def calibrated_read(waves, schedule, vdd):
-    """A run that calibrates and then reads the margin image: the landed code with its replica swing,
-    the margins and wrong words of the timed read, and each trial code of the search with the
-    replica's fall in its read, as (code, mV) pairs. The replica swing comes from the first read
-    after the search, because the replica clamp is held from the second one on."""
-    cycle = schedule.timed[0]
+def first_read_replica(waves, schedule, vdd):
+    """The replica swing after calibration, from the first read after the search, because the
+    replica clamp is held from the second one on, and the landed code at that read's sense enable.
+    The read must follow READY's rise."""
     release = schedule.resets[-1][1] if schedule.resets else RELEASE
     first = release + SEARCH
+    if ready_time(waves, schedule, vdd)[1] > schedule.rise_ns(first) * 1e-9:
+        raise MeasureError(f"READY rose after the read of cycle {first}")
+    found = {}
+    found["replica_swing_mv"], found["replica_at_sense_mv"], found["replica_to_clamp_mv"] = replica_fall(
+        waves, schedule, vdd, first, schedule.addresses[first] >> 2)
+    found["land_code"] = trim_code(waves, sense_time(waves, schedule, first, vdd, "xrom.sae"), vdd)
+    return found
+
+
+def calibrated_read(waves, schedule, vdd):
+    """A run that calibrates and then reads the margin image: the landed code with its replica swing
+    (first_read_replica), the margins and wrong words of the timed read, and each trial code of the
+    search with the replica's fall in its read, as (code, mV) pairs."""
+    cycle = schedule.timed[0]
+    release = schedule.resets[-1][1] if schedule.resets else RELEASE
     found = {"cycles": calibration_cycles(waves, schedule, vdd)}
     found["errors"], _ = read_errors(waves, schedule, vdd)
+    replica = first_read_replica(waves, schedule, vdd)
+    found["replica_swing_mv"], found["replica_at_sense_mv"] = replica["replica_swing_mv"], replica["replica_at_sense_mv"]
     found["land_code"] = trim_code(waves, sense_time(waves, schedule, cycle, vdd, "xrom.sae"), vdd)
-    found["replica_swing_mv"], found["replica_at_sense_mv"], _ = replica_fall(
-        waves, schedule, vdd, first, schedule.addresses[first] >> 2)
     found["read1_mv"], found["read0_mv"] = margins(waves, schedule, vdd)
     trials = []
     for trial in trial_cycles(release):
@@ -497,6 +510,7 @@ def figures(bench, waves, schedule, vdd):
         found.update({f"read1_{name}_mv": value for name, value in terms.items()})
         for name, value in access_terms(waves, schedule, vdd).items():
             found[f"access_{name}" if name == "missed_bits" else f"access_{name}_ns"] = value
+        found.update(first_read_replica(waves, schedule, vdd))
     elif bench == "landing":
         cycle = schedule.timed[0]
         if ready_time(waves, schedule, vdd)[1] > schedule.rise_ns(cycle) * 1e-9:

@@ -22,8 +22,14 @@ from .waves import WaveError
 FAILURES = (KeyError, OSError, ValueError, CharacterisationError, SimulationError, MeasureError, ModelError, WaveError)
 
 
-def parameters(folder, header_file, netlist, vdd, copies, conventional=True):
-    found = characterise(folder, header_file, netlist, vdd, copies=copies, conventional=conventional)
+# Block runs of one model run side by side, three at a time, with the macro read beside them: four
+# ngspice processes, one more than when the macro read followed the block runs. More would crowd
+# the other benches' runs in CI, which run side by side with it under their own time limits.
+BLOCK_JOBS = 3
+
+
+def parameters(folder, header_file, netlist, vdd, copies, conventional=True, jobs=3):
+    found = characterise(folder, header_file, netlist, vdd, copies=copies, jobs=jobs, conventional=conventional)
     (folder / "parameters.json").write_text(json.dumps(found, indent=1) + "\n")
     return Parameters(**found)
 
@@ -60,7 +66,15 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         header_file, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        p = parameters(folder / "blocks", header_file, netlist, vdd, copies=10)
+        words = read_image(drift.IMAGE)
+        header = [f".include {header_file}", f".include {netlist}"]
+        # The macro read needs nothing from the block runs, so it runs beside them. A model run's wall
+        # time is then the longer of the two, not their sum; it sets the length of the planted faults'
+        # stage in CI, where signoff shares the cores among the three faults, two each of eight.
+        with ThreadPoolExecutor(1) as pool:
+            macro = pool.submit(drift.calibrate_and_read, folder / "macro_read", header, words, vdd)
+            p = parameters(folder / "blocks", header_file, netlist, vdd, copies=10, jobs=BLOCK_JOBS)
+            found, trials, macro_cpu = macro.result()
 
         # calibration the model predicts, each scheme with its own release run
         code = search(p)
@@ -72,11 +86,8 @@ def main():
         conventional = judge_patterns(p, conventional_code, "conventional")
 
         # margin image: model at its code, transistors after their own search
-        words = read_image(drift.IMAGE)
         _, (row, select) = margin_image()
         model_one, model_zero, model_wrong = image_margins(p, words, row, select, code)
-        header = [f".include {header_file}", f".include {netlist}"]
-        found, trials, macro_cpu = drift.calibrate_and_read(folder / "macro_read", header, words, vdd)
         block_cpu = ", ".join(f"{path.parent.name} {cpu.log_seconds(path):.1f} s" for path in sorted((folder / "blocks").glob("*/run.log")))
     except FAILURES as error:
         print(f"error: {error}", file=sys.stderr)

@@ -22,6 +22,11 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) ab
                      r"could not find|unable to open|too (few|many) parameters", re.I | re.M)
 
 
+# Each crosstalk image's ngspice process may take as long as signoff gives the whole xt64 bench
+# (minutes = 80 in signoff/rom256.toml), so a crowded CI machine meets signoff's own limit first.
+MINUTES = 80
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -91,7 +96,7 @@ def crosstalk(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
         header = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
         with ThreadPoolExecutor(2) as pool:
-            runs = {bench: pool.submit(run_bench, bench, folder / bench, header, 40) for bench in ("xt_a", "xt_b")}
+            runs = {bench: pool.submit(run_bench, bench, folder / bench, header, MINUTES) for bench in ("xt_a", "xt_b")}
         errors = reads = 0
         worst = 0.0
         for bench, run in runs.items():

@@ -154,7 +154,8 @@ minutes of one core):
     make read
 
 The second installs what the tests use and passes them, calling the test command `make test`
-(unit tests, then `signoff run` on each configuration in signoff/):
+(unit tests, then `signoff run` on each configuration in signoff/, rom_core's beside rom256's with
+its output printed once it has ended):
 
     bash .ci/run
 
@@ -182,18 +183,19 @@ bench under build/, and `make` runs it. A malformed image stops it with the file
 | function | reset, calibration, all 64 addresses | errors, reads, mux_to_clamp_ns, sense_gap_ps, held_changes, cycles |
 | xt64 | command bench: one ngspice process for each crosstalk image, the two side by side, each calibrating and reading 32 words with a read of the nearest complement before each of its 16 timed reads | errors, reads, clock_to_data_ns |
 | droop | calibration, one read of the droop image | victim_droop_mv, release_step_mv |
-| margin | calibration, one read of the margin image | read1_mv, read0_mv, read1_* and access_* terms |
+| margin | calibration, one read of the margin image; its 20 mismatch samples at tt serve read1_margin_mismatch, read0_margin_mismatch and replica_swing_mismatch | read1_mv, read0_mv, read1_* and access_* terms, and replica_swing_mv with land_code from the first read after READY |
 | reset_read | calibration, a read, RST_N falling 1.5 ns into the next read, calibration, a read | errors, held_changes, pulse_stretch_pct |
+| drift | command bench: four cases, each a search at one supply and temperature extreme (1.08 or 1.32 V, -40 or 125 C) and a read of the margin image with that code held at the opposite one, two ngspice processes at a time. The bench sets supply and temperature itself, so ss_cold and ss_hot run the same eight simulations: the first of the two to start runs them and the other reads their results (shared-KEY.json beside the run folders, under a lock) | replica_swing_mv (both ends), read1_mv, read0_mv, errors, land_code of each start |
 | calibration | a reset in mid-search, a whole search with reads on both parities, one read | cycles, replica_swing_mv, land_code, range_flag, sample_margin_ps (CAL_CMP ahead of the sampling fall), trim_setup_ps |
-| landing | the calibration bench's search and read without its reset in mid-search, for the mismatch run of replica_swing_mismatch | as calibration |
+| landing | the calibration bench's search and read without its reset in mid-search; no row uses it, so CI does not run it, and `make landing-mismatch` and `make drift-mismatch` run it by hand | as calibration |
 | power | command bench: calibration and 8 reads of the all-0 image at 100 MHz, each block on its own supply, rom_cal on its routed cells | supply_ua (every block, the logic too), array_ua, sense_ua, output_ua, decoder_ua, pulse_ua, control_ua, logic_ua, block_sum_ua, block_difference_pct, land_code |
 | sa_trip | rom_sa trip point after a read of 0 and after a read of 1, with a real data line on INP, its reference line on INN and the extracted wiring of both | trip_after0_mv, trip_after1_mv, memory_mv, trip_mv (the one of the two farther from zero), band_mv, decide_ns |
 | pulse_trim | rom_pulsegen and rom_rowdec on a replica-like bitline, all 32 codes | swing and step per code, land_code |
 | rowdec | every row addressed once | wrong_rows, wordline edges |
 | ctrl | rom_ctrl with its loads | release_margin_ns, mux_to_clamp_ns, wrong_selects |
 | cal_cosim | rom_cal through d_cosim with a stand-in comparison of the trim code | cycles, land_code, rail searches, errors |
-| model | command bench: the read model's block runs at the corner (cell, clamp, release for DVG2 and for a conventional ROM, load, pulse, switch, sense amplifier with ten mismatch copies), its own calibration for each scheme and judgement of every read of CP0 to CP9 over the whole array in both parities, and one macro run in which rom_cal calibrates the transistors and the margin image is read | xt_errors, patterns, land_code, conventional_land_code, transistor_land_code, landing_gap_codes, model and transistor swing, read1 and read0, agreement_mv, read0_agreement_mv |
-| logic | command bench, run once: rom_cal's self-checking testbench in Icarus on the model's swing table of each corner and on two tables that saturate, and the reset test from both power-up starts | failures, reset_unknowns |
+| model | command bench: the read model's block runs at the corner (cell, clamp, release for DVG2 and for a conventional ROM, load, pulse, switch, sense amplifier with ten mismatch copies), its own calibration for each scheme and judgement of every read of CP0 to CP9 over the whole array in both parities, and one macro run, beside the block runs, in which rom_cal calibrates the transistors and the margin image is read | xt_errors, patterns, land_code, conventional_land_code, transistor_land_code, landing_gap_codes, model and transistor swing, read1 and read0, agreement_mv, read0_agreement_mv |
+| logic | command bench, run once: rom_cal's self-checking testbench in Icarus on the model's swing table of each corner and on two tables that saturate, and the reset test from both power-up starts. The tables' block runs are the model bench's nominal ones, and each is run once for both benches (rom256/shared.py) | failures, reset_unknowns |
 | flow | command bench, run once: the figures of rom_cal's run through the kit's stock OpenROAD flow with slow and fast corners and a 5% derate, which make starts ahead of signoff in build/flow | route_drc_violations, antenna_violations, setup and hold slacks, derate_percent, supply_ua |
 | prechg_step, blload_check | the clamp's release step and droop on one parity line; rom_blload against 112 repeated cells | step and droop; capacitance and leakage |
 
