@@ -13,8 +13,8 @@ column of 0-cells, so the bitline swing is set near 320 mV at every corner.
 Every figure below names the bench, the corner and whether it comes from the model, the schematic
 or the extracted layout. Macro benches simulate the extracted rom_core with the schematic array,
 decoder, pulse generator and control. The figures and the plots other than the layout are from
-the clean-clone CI run of commit 4425b97 (`bash .ci/run`, `signoff run signoff/rom256.toml`), whose
-spec check met 53 of 55 rows and which ended SIGNOFF OPEN for rom256, because cal_sample_margin and
+the clean-clone CI run of commit 4fd148a (`bash .ci/run`, `signoff run signoff/rom256.toml`), whose
+spec check met 55 of 57 rows and which ended SIGNOFF OPEN for rom256, because cal_sample_margin and
 sa_offset_mismatch_ff_hot are missed and stand in signoff/pending.
 
 Block diagram
@@ -207,7 +207,7 @@ the model's swing against trim code:
 The model bench calibrates both ways at each corner: the model with its own search on its swing
 table, and the transistors with rom_cal's search through d_cosim in the bench's macro run
 (extracted rom_core), after which the margin image is read at the code each side landed on. The
-figures below are the model bench's runs in the clean-clone CI run of commit 4425b97.
+figures below are the model bench's runs in the clean-clone CI run of commit 4fd148a.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +260,7 @@ Results
 -------
 
 Every row of the specification and every project row, from the clean-clone CI run of commit
-4425b97. The model, logic and flow rows come from the model, the RTL and the stock flow as the Netlist or model column says.
+4fd148a. The model, logic and flow rows come from the model, the RTL and the stock flow as the Netlist or model column says.
 
 .. list-table::
    :header-rows: 1
@@ -468,6 +468,20 @@ Every row of the specification and every project row, from the clean-clone CI ru
      - flow
      - stock OpenROAD flow, routed rom_cal
      - met
+   * - xt_patterns_model_typical
+     - at most 0
+     - 0
+     - tt
+     - model
+     - model (block runs at the corner), against one macro search and read on the extracted rom_core
+     - met
+   * - read0_margin_typical
+     - at least 60 mV
+     - 158.848 mV
+     - tt
+     - margin
+     - extracted rom_core
+     - met
    * - mux_clamp_gap
      - at least 0 ns
      - 2.2273 to 3.8988 ns
@@ -496,6 +510,48 @@ Every row of the specification and every project row, from the clean-clone CI ru
      - function
      - extracted rom_core
      - met
+   * - drift_replica_swing
+     - 250 to 400 mV
+     - 288.39 to 367.89 mV
+     - all five corners, worst fs_hot
+     - drift
+     - extracted rom_core
+     - met
+   * - drift_read1_margin
+     - at least 60 mV
+     - 85.26 to 107.26 mV
+     - all five corners, worst ff_hot
+     - drift
+     - extracted rom_core
+     - met
+   * - drift_read0_margin
+     - at least 60 mV
+     - 131.9 to 145.23 mV
+     - all five corners, worst fs_hot
+     - drift
+     - extracted rom_core
+     - met
+   * - drift_errors
+     - at most 0
+     - 0
+     - all five corners
+     - drift
+     - extracted rom_core
+     - met
+   * - clamp_release_before_wordline
+     - at least 0 ns
+     - 0.31866 to 0.74302 ns
+     - all five corners, worst ff_hot
+     - ctrl
+     - schematic, extracted rom_core as load
+     - met
+   * - ctrl_selects
+     - at most 0
+     - 0
+     - all five corners
+     - ctrl
+     - schematic, extracted rom_core as load
+     - met
    * - reset_read_words
      - at most 0
      - 0
@@ -516,6 +572,13 @@ Every row of the specification and every project row, from the clean-clone CI ru
      - all five corners, worst fs_hot
      - reset_read
      - extracted rom_core
+     - met
+   * - trim_step
+     - at most 60 mV
+     - 13.679 to 20 mV
+     - all five corners, worst fs_hot
+     - pulse_trim
+     - schematic
      - met
    * - clamp_release_step
      - -15 to 15 mV
@@ -559,13 +622,6 @@ Every row of the specification and every project row, from the clean-clone CI ru
      - rowdec
      - schematic
      - met
-   * - trim_step
-     - at most 60 mV
-     - 13.679 to 20 mV
-     - all five corners, worst fs_hot
-     - pulse_trim
-     - schematic
-     - met
    * - model_landing
      - at most 2
      - 0 to 2
@@ -596,52 +652,10 @@ Every row of the specification and every project row, from the clean-clone CI ru
      - met
    * - replica_swing_mismatch
      - 250 to 400 mV
-     - 307.6 to 334.9 mV
+     - 306.13 to 335.2 mV
      - tt, 20 mismatch samples
-     - landing
+     - margin
      - extracted rom_core
-     - met
-   * - drift_replica_swing
-     - 250 to 400 mV
-     - 288.39 to 367.89 mV
-     - all five corners, worst fs_hot
-     - drift
-     - extracted rom_core
-     - met
-   * - drift_read1_margin
-     - at least 60 mV
-     - 85.26 to 107.26 mV
-     - all five corners, worst ff_hot
-     - drift
-     - extracted rom_core
-     - met
-   * - drift_read0_margin
-     - at least 60 mV
-     - 131.9 to 145.23 mV
-     - all five corners, worst fs_hot
-     - drift
-     - extracted rom_core
-     - met
-   * - drift_errors
-     - at most 0
-     - 0
-     - all five corners
-     - drift
-     - extracted rom_core
-     - met
-   * - clamp_release_before_wordline
-     - at least 0 ns
-     - 0.31878 to 0.74263 ns
-     - all five corners, worst ff_hot
-     - ctrl
-     - schematic, extracted rom_core as load
-     - met
-   * - ctrl_selects
-     - at most 0
-     - 0
-     - all five corners
-     - ctrl
-     - schematic, extracted rom_core as load
      - met
    * - supply_with_logic
      - at most 300 uA
@@ -709,7 +723,7 @@ clock tree.
      - the sum of the blocks, which equals the total of every source
 
 Run: power bench, tt, extracted rom_core, schematic of the other blocks, in the clean-clone CI run
-of commit 4425b97. The replica path stops once READY is out: from the first read after READY its
+of commit 4fd148a. The replica path stops once READY is out: from the first read after READY its
 amplifier does not fire, and from the second its clamp stays on. That saved 21.8 uA, and the
 logic's clock gate another 23.2 uA; with neither, the macro drew 320.8 uA in the same bench.
 Before this work the bench ran rom_cal through d_cosim, whose current it leaves out, and gave
@@ -982,7 +996,7 @@ signoff/pending lists every open item with its reason. At the run named above it
 - drift_landing_margin: the drifted replica swing keeps 250 to 400 mV but not 40 mV inside both
   ends at ff_hot and fs_hot, and with the tt landing's extreme mismatch samples fs_hot reaches
   405.3 mV.
-- ci_time: `bash .ci/run` took 70 minutes and 449 CPU minutes on 8 cores against an aim of 30
-  minutes and about 200 CPU minutes.
+- ci_time: `bash .ci/run` took 82 minutes and 610 CPU minutes on 8 cores of a machine about twice
+  as slow as the one of earlier runs, against an aim of 30 minutes and about 200 CPU minutes.
 - wire_cap_agreement: the field solve and Magic disagree on the ground and neighbour terms.
 - xt_patterns_low_vdd: the stretch row reads 33 words wrong at 0.95 V.

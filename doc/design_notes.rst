@@ -2700,3 +2700,15 @@ Tried or weighed and not taken:
 eight block runs the two benches have in common at tt ran once, four in each bench, and the model
 bench gave the figures of its run alone (model code 14, transistor code 16, agreement 1.94585 mV),
 the logic bench no failure and no unknown output.
+
+The clean-clone CI run of commit 4fd148a, with these cuts, exited 0 in 4904 s (`make test`
+4894 s) with 610 CPU minutes, on the same machine as the 8438 s run: 4446 s in rom256's spec check
+against 5748 s, 266 s in its faults against 2258 s, and rom_core's SIGNOFF PASS beside it.
+``make cpu`` counts 603.5 CPU minutes against 833. rom256 ended SIGNOFF OPEN with 55 of 57 rows
+met (the same two misses) and 3 of 3 faults caught. Every figure equals the 4425b97 run's but two:
+replica_swing_mismatch, now from the margin bench, 306.13 to 335.2 mV against 307.6 to 334.9 mV,
+and clamp_release_before_wordline, with the ctrl bench's 50 ps step, 0.31866 to 0.74302 ns against
+0.31878 to 0.74263 ns. The logic bench took 1 s of CPU of its own, every block run being the model
+bench's, and drift at ss_cold 0 s. The aim of 30 minutes is still missed by far, and a machine
+with two cores would take about five hours. The largest items left are the xt64, function, model
+and margin runs, about 64% of the CPU, and the 9-cycle reset and search ahead of every macro read.

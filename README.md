@@ -52,9 +52,9 @@ control are schematic netlists.
 
 ## Results
 
-The table is from the clean-clone CI run of commit 4425b97 (`bash .ci/run`, which runs
-`signoff run signoff/rom256.toml` and then `signoff run signoff/rom_core.toml`). Its rom256 spec
-check met 53 of its 55 rows. The two it missed, cal_sample_margin and sa_offset_mismatch_ff_hot,
+The table is from the clean-clone CI run of commit 4fd148a (`bash .ci/run`, which runs
+`signoff run signoff/rom256.toml` with `signoff run signoff/rom_core.toml` beside it). Its rom256
+spec check met 55 of its 57 rows. The two it missed, cal_sample_margin and sa_offset_mismatch_ff_hot,
 stand in signoff/pending with their reasons, so the rom256 verdict is SIGNOFF OPEN and not a
 sign-off. The macro
 benches simulate the extracted rom_core with the schematic array, rom_blload, rom_wires (written
@@ -96,44 +96,49 @@ corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), f
 | flow_setup_fast | at least 0 ns | 0.3259 ns | tt | flow | stock OpenROAD flow, routed rom_cal | met |
 | flow_hold_fast | at least 0 ns | 0.121 ns | tt | flow | stock OpenROAD flow, routed rom_cal | met |
 | flow_derate | at least 5 % | 5 % | tt | flow | stock OpenROAD flow, routed rom_cal | met |
+| xt_patterns_model_typical | at most 0 | 0 | tt | model | model (block runs at the corner), against one macro search and read on the extracted rom_core | met |
+| read0_margin_typical | at least 60 mV | 158.848 mV | tt | margin | extracted rom_core | met |
 | mux_clamp_gap | at least 0 ns | 2.2273 to 3.8988 ns | all five corners, worst ss_hot | function | extracted rom_core | met |
 | sense_gap | at least 100 ps | 270.7 to 650.27 ps | all five corners, worst ff_hot | function | extracted rom_core | met |
 | dout_held | at most 0 | 0 | all five corners | function | extracted rom_core | met |
 | replica_stopped | at most 0 | 0 | all five corners | function | extracted rom_core | met |
+| drift_replica_swing | 250 to 400 mV | 288.39 to 367.89 mV | all five corners, worst fs_hot | drift | extracted rom_core | met |
+| drift_read1_margin | at least 60 mV | 85.26 to 107.26 mV | all five corners, worst ff_hot | drift | extracted rom_core | met |
+| drift_read0_margin | at least 60 mV | 131.9 to 145.23 mV | all five corners, worst fs_hot | drift | extracted rom_core | met |
+| drift_errors | at most 0 | 0 | all five corners | drift | extracted rom_core | met |
+| clamp_release_before_wordline | at least 0 ns | 0.31866 to 0.74302 ns | all five corners, worst ff_hot | ctrl | schematic, extracted rom_core as load | met |
+| ctrl_selects | at most 0 | 0 | all five corners | ctrl | schematic, extracted rom_core as load | met |
 | reset_read_words | at most 0 | 0 | all five corners | reset_read | extracted rom_core | met |
 | reset_read_held | at most 0 | 0 | all five corners | reset_read | extracted rom_core | met |
 | reset_read_pulse | -5 to 5 % | -1.091 to 1.0225 % | all five corners, worst fs_hot | reset_read | extracted rom_core | met |
+| trim_step | at most 60 mV | 13.679 to 20 mV | all five corners, worst fs_hot | pulse_trim | schematic | met |
 | clamp_release_step | -15 to 15 mV | 1.6658 to 8.1055 mV | all five corners, worst ss_cold | droop | extracted rom_core | met |
 | sa_trip_residual | -15 to 15 mV | -1.375 to -0.875 mV | all five corners, worst ff_hot | sa_trip | schematic | met |
 | sa_memory | -2 to 2 mV | -0.25 to 0 mV | all five corners, worst tt | sa_trip | schematic | met |
 | sa_offset_mismatch | -15 to 15 mV | -11.786 to 11.711 mV | tt, 3 sigma of 20 mismatch samples | sa_trip | schematic | met |
 | sa_offset_mismatch_ff_hot | -15 to 15 mV | -18.718 to 16.618 mV | ff_hot, 3 sigma of 20 mismatch samples | sa_trip | schematic | missed (signoff/pending) |
 | rowdec_decode | at most 0 | 0 | all five corners | rowdec | schematic | met |
-| trim_step | at most 60 mV | 13.679 to 20 mV | all five corners, worst fs_hot | pulse_trim | schematic | met |
 | model_landing | at most 2 | 0 to 2 | all five corners, worst tt | model | model (block runs at the corner), against one macro search and read on the extracted rom_core | met |
 | calibration_in_range | at most 0 | 0 | all five corners | calibration | extracted rom_core | met |
 | cal_sample_margin | at least 300 ps | -6.8724 to 2727.3 ps | all five corners, worst ss_hot | calibration | extracted rom_core | missed (signoff/pending) |
 | cal_trim_setup | at least 0 ps | 5023.7 to 5078.8 ps | all five corners, worst fs_hot | calibration | extracted rom_core | met |
-| replica_swing_mismatch | 250 to 400 mV | 307.6 to 334.9 mV | tt, 20 mismatch samples | landing | extracted rom_core | met |
-| drift_replica_swing | 250 to 400 mV | 288.39 to 367.89 mV | all five corners, worst fs_hot | drift | extracted rom_core | met |
-| drift_read1_margin | at least 60 mV | 85.26 to 107.26 mV | all five corners, worst ff_hot | drift | extracted rom_core | met |
-| drift_read0_margin | at least 60 mV | 131.9 to 145.23 mV | all five corners, worst fs_hot | drift | extracted rom_core | met |
-| drift_errors | at most 0 | 0 | all five corners | drift | extracted rom_core | met |
-| clamp_release_before_wordline | at least 0 ns | 0.31878 to 0.74263 ns | all five corners, worst ff_hot | ctrl | schematic, extracted rom_core as load | met |
-| ctrl_selects | at most 0 | 0 | all five corners | ctrl | schematic, extracted rom_core as load | met |
+| replica_swing_mismatch | 250 to 400 mV | 306.13 to 335.2 mV | tt, 20 mismatch samples | margin | extracted rom_core | met |
 | supply_with_logic | at most 300 uA | 275.893 uA | tt | power | extracted rom_core | met |
 | supply_block_sum | -1 to 1 % | 8.24136e-14 % | tt | power | extracted rom_core | met |
 | cal_sequences | at most 0 | 0 | all five corners | cal_cosim | schematic | met |
 
-The same run caught all three rom256 faults (inverted_cal_cmp by cal_sequences, swapped_clamp_parity
-by read0_margin, slow_mux_pmos by xt_patterns_model) and ended SIGNOFF OPEN for rom256. The stretch
+The same run caught all three rom256 faults (inverted_cal_cmp by cal_sequences at every corner,
+swapped_clamp_parity by read0_margin_typical and slow_mux_pmos by xt_patterns_model_typical, the
+typical points of read0_margin and xt_patterns_model, on which each is tried at tt alone) and
+ended SIGNOFF OPEN for rom256. The stretch
 row xt_patterns_low_vdd, which gates nothing, read 33 of 64 words wrong at 0.95 V and stands in
 signoff/pending. The rom_core configuration in the same run gave no DRC violation, an LVS match
 (302 devices and 55 ports, rom_edge 17 devices and 19 ports), a capacitance-only extraction
 (544.9 fF of wiring in rom_core, 6.01 fF in the edge row), core_victim_droop of 0.85 to 3.32 mV
 against 15 mV over the five corners (the same victim line, with no 0-cell of its own), and caught
-its layout fault open_precharge_drain in LVS: SIGNOFF PASS for rom_core. The whole `bash .ci/run` took 4180 s (70 minutes, `make test` 4175 s)
-on 8 cores with 449 CPU minutes (every child process, measured with getrusage).
+its layout fault open_precharge_drain in LVS: SIGNOFF PASS for rom_core. The whole `bash .ci/run`
+took 4904 s (82 minutes, `make test` 4894 s) on 8 cores with 610 CPU minutes (every child process,
+measured with getrusage).
 The datasheet (doc/datasheet.rst) carries the same table with the timing, the supply current with
 the logic's share, and the model's DVG2 against conventional comparison. signoff/pending lists the
 project's open items: the two missed rows and the project's own items, which no locked row judges.
@@ -240,51 +245,53 @@ took 115 s and 137 s of CPU at two machine loads, so CPU figures less than about
 be read as equal.
 
 The table is `make cpu CPU_RUNS="build/signoff/rom256 build/signoff/rom_core"` on the clean-clone
-CI run of commit 4425b97, one line a bench with its runs (corners and mismatch samples) added up.
-The flow's own 70 s now run in make ahead of signoff, and the flow bench only reads its reports.
-Fault lines are the reruns of a row's bench with the fault's patch applied.
+CI run of commit 4fd148a, one line a bench with its runs (corners and mismatch samples) added up.
+The flow runs in make ahead of signoff, and the flow bench only reads its reports. The logic
+bench's block runs and the drift bench's runs at ss_cold are those of the model bench and of the
+drift bench at ss_hot, which have the same inputs (rom256/shared.py, rom256/drift.py), so they
+count there. Fault lines are the reruns of a fault's target row with the fault's patch applied.
 
 | Bench | Run | Runs | CPU s |
 |---|---|---|---|
-| xt64 | spec | 6 | 4188 |
-| function | spec | 5 | 3243 |
-| drift | spec | 5 | 2673 |
-| model | spec | 5 | 2530 |
-| margin | spec | 25 | 2247 |
-| landing | spec | 20 | 2183 |
-| ctrl | spec | 5 | 1046 |
-| sa_trip | spec | 45 | 960 |
-| reset_read | spec | 5 | 856 |
-| logic | spec | 1 | 811 |
-| calibration | spec | 6 | 795 |
-| pulse_trim | spec | 5 | 670 |
-| droop | spec | 5 | 500 |
-| core_droop | rom_core spec | 5 | 496 |
-| power | spec | 1 | 251 |
-| rowdec | spec | 5 | 106 |
-| cal_cosim | spec | 5 | 33 |
+| xt64 | spec | 6 | 7697 |
+| function | spec | 5 | 5981 |
+| model | spec | 5 | 4906 |
+| margin | spec | 25 | 4511 |
+| drift | spec | 5 | 2941 |
+| calibration | spec | 6 | 1502 |
+| sa_trip | spec | 45 | 1434 |
+| reset_read | spec | 5 | 1366 |
+| ctrl | spec | 5 | 1311 |
+| pulse_trim | spec | 5 | 1135 |
+| core_droop | rom_core spec | 5 | 1000 |
+| droop | spec | 5 | 774 |
+| power | spec | 1 | 390 |
+| rowdec | spec | 5 | 178 |
+| cal_cosim | spec | 5 | 54 |
+| logic | spec | 1 | 1 |
 | flow | spec | 1 | 0 |
-| model | fault slow_mux_pmos | 5 | 2558 |
-| margin | fault swapped_clamp_parity | 5 | 526 |
-| cal_cosim | fault inverted_cal_cmp | 5 | 42 |
-| all | | 170 | 26714 (445.2 CPU minutes) |
+| model | fault slow_mux_pmos | 1 | 818 |
+| margin | fault swapped_clamp_parity | 1 | 161 |
+| cal_cosim | fault inverted_cal_cmp | 5 | 49 |
+| all | | 142 | 36209 (603.5 CPU minutes) |
 
-A macro run at tt costs about 7 s of CPU for each simulated 10 ns cycle on the extracted core (margin,
-115 s for 16.5 cycles on commit a626de6, 3,460 time points of which 626 were rejected, 14,756 Newton
-iterations, 92% of the transient in loading the 1,465 PSP devices). The plan's budget is 5 s. The
-whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 70 minutes and 449 CPU minutes for
-commit 4425b97 (getrusage of every child process), up from 52 minutes and 372 CPU minutes for
-commit e13c897, against an aim of 30 minutes and about 200 CPU minutes, so ci_time stays in
-signoff/pending. The power bench on transistors throughout, the model bench's own search and
-split release run, the drift reads of four cycles and the ctrl bench's wordline path added most
-of it. doc/design_notes.rst (CI time, CI cost) has the earlier runs and the cuts.
+The machines of this kind are now about twice as slow as those of the earlier runs: the margin
+bench at tt took 204 s of CPU alone in this session against about 90 s a run in the CI run of
+commit 4425b97, whose table summed to 445 CPU minutes. A macro run at tt costs about 18 s of CPU
+for each simulated 10 ns cycle on this machine (margin, 204 s for 11.5 cycles, 2,385 time points
+of which 406 were rejected, 9,951 Newton iterations, 177 of the 194 s of the transient in loading
+the devices). The plan's budget is 5 s.
 
-The last clean-clone CI run, of commit 07a0416, which changed documents only, exited 0 in 8438 s
-(141 minutes, `make test` 8431 s) with 858 CPU minutes (getrusage) and 833 CPU minutes of bench
-runs by `make cpu`, on an 8-core machine of this workplace. Its rows, figures and verdicts equal
-those of the 4425b97 run (doc/results.py gives the same table from its report), but every bench
-took about twice the CPU there (the slow_mux_pmos fault's model runs 5,742 s against 2,558 s, the
-logic bench 1,691 s against 722 s), so that run is past the 120-minute landing limit.
+The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 4904 s (82 minutes, `make test`
+4894 s) and 610 CPU minutes (getrusage of every child process) for commit 4fd148a: 4446 s in
+rom256's spec check, 266 s in its faults, and rom_core's run beside it. The run of commit 07a0416,
+the same benches as 4425b97 before these cuts, took 8438 s and 858 CPU minutes on a machine of the
+same speed, past the 120-minute landing limit. The cuts are the margin bench's samples serving
+replica_swing_mismatch in place of the landing bench's, shared runs for the drift bench's two ss
+corners and for the logic bench's tables, the circuit faults tried at tt on their typical-corner
+rows, the model bench's macro read beside its block runs and a 50 ps largest step in the ctrl
+bench (doc/design_notes.rst, CI time on a slower machine). The aim of 30 minutes and about 200 CPU
+minutes is not met, so ci_time stays in signoff/pending.
 
 ## Documents
 
